@@ -1,0 +1,51 @@
+# atrium-tiles. `make` builds every layout and runs every sign-off (the main job);
+# `make check` runs the project's own tests, the XOR against the kit and the sign-offs.
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK := ihp-sg13g2
+export PDK
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+BUILD := build
+
+TILE_CELLS := $(basename $(notdir $(wildcard tiles/cells/*.tcl)))
+TILE_GDS := $(TILE_CELLS:%=$(BUILD)/gds/%.gds)
+UNITS := $(BUILD)/gds/.units
+LIB := $(wildcard tiles/lib/*.tcl) tiles/build.tcl
+
+.PHONY: all layout units xor test test-tiles check signoff signoff-tiles clean
+.DELETE_ON_ERROR:
+
+all: layout signoff
+
+layout: $(TILE_GDS)
+
+units: $(UNITS)
+
+$(UNITS): tiles/units.tcl tiles/lib/gds.tcl tiles/lib/hbt.tcl
+	tclsh tiles/units.tcl $(BUILD)/gds
+	touch $@
+
+$(BUILD)/gds/%.gds: tiles/cells/%.tcl $(LIB) $(UNITS)
+	$(MAGIC) tiles/build.tcl $< $(BUILD) > $(BUILD)/$*.build.log 2>&1 || { tail -5 $(BUILD)/$*.build.log; exit 1; }
+	@grep '^built ' $(BUILD)/$*.build.log
+
+# The library's npn13G2 unit against the kit's PCell, Nx = 1, 2, 4, 8, 10.
+xor: $(UNITS)
+	$(KLAYOUT) -rd gds_dir=$(BUILD)/gds -rd nx="1 2 4 8 10" -r tiles/xor/xor.py
+
+test: test-tiles
+
+test-tiles:
+	tclsh tiles/tests/all.tcl
+	bash tiles/tests/xor_test.sh
+
+signoff: signoff-tiles
+
+signoff-tiles: layout
+	signoff run signoff/tiles.toml
+
+check: test xor signoff
+
+clean:
+	rm -rf $(BUILD)

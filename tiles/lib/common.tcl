@@ -1,0 +1,77 @@
+# Shared by every generator: rule values (named once, by their rule in the SG13G2 Layout
+# Rules), painting helpers and dict checks. Coordinates are um; Magic runs with
+# `units microns` (the kit's magicrc).
+
+namespace eval rules {
+    variable grid   0.005 ;# manufacturing grid
+    variable Cnt_a  0.16  ;# Cnt.a   Cont width
+    variable Cnt_b  0.18  ;# Cnt.b   Cont space
+    variable Cnt_c  0.07  ;# Cnt.c   Activ enclosure of Cont
+    variable M1_a   0.16  ;# M1.a    Metal1 width
+    variable M1_b   0.18  ;# M1.b    Metal1 space
+    variable V1_a   0.19  ;# V1.a    Via1 width (Vn.a for Via2 to Via4)
+    variable V1_c1  0.05  ;# V1.c1   Metal1 endcap enclosure of Via1 (Mn.c1, Vn.c1 likewise)
+    variable V1_c   0.01  ;# V1.c    Metal1 enclosure of Via1
+    variable Mn_a   0.20  ;# Mn.a    Metal2 to Metal5 width
+    variable Mn_b   0.21  ;# Mn.b    Metal2 to Metal5 space
+    variable Mn_d   0.144 ;# Mn.d    Metal2 to Metal5 area (um2)
+    variable Mn_e   0.24  ;# Mn.e    space beside a line wider than 0.39 um
+    variable npnG2_c 0.20 ;# npnG2.c pSD enclosure of Activ in the NPN substrate tie
+    variable npnG2_e 0.27 ;# npnG2.e unrelated Cont space to TRANS
+    variable pSD_c1 0.03  ;# pSD.c1  pSD enclosure of P+Activ in PWell
+}
+
+namespace eval tiles {
+    variable gdsdir build/gds   ;# where unit cells are written; set by tiles/build.tcl
+}
+
+# Snap a coordinate to the manufacturing grid.
+proc tiles::snap {v} {
+    return [expr {round($v / $rules::grid) * $rules::grid}]
+}
+
+# Paint a Magic type over a rectangle given in um.
+proc tiles::rect {type x1 y1 x2 y2} {
+    foreach v {x1 y1 x2 y2} {set $v [tiles::snap [set $v]]}
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $type
+}
+
+# A via region centred on (x, y): Magic places one centred cut in it. The region is the cut
+# plus the endcap enclosure on each side in x (V1.c1 / Vn.c1) and w tall.
+proc tiles::via {type x y {w 0.29}} {
+    set hx [expr {($rules::V1_a + 2 * $rules::V1_c1) / 2.0}]
+    set hy [expr {$w / 2.0}]
+    tiles::rect $type [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
+# A label that is also a port, on a metal type, over a rectangle.
+proc tiles::pin {name type x1 y1 x2 y2} {
+    tiles::rect $type $x1 $y1 $x2 $y2
+    box [tiles::snap $x1]um [tiles::snap $y1]um [tiles::snap $x2]um [tiles::snap $y2]um
+    label $name c $type
+    port make
+}
+
+# Dict checks: stop with a message that names the key.
+proc tiles::need {d proc keys} {
+    foreach k $keys {
+        if {![dict exists $d $k]} {error "$proc: dict has no key '$k'"}
+    }
+}
+
+proc tiles::only {d proc keys} {
+    foreach k [dict keys $d] {
+        if {$k ni $keys} {error "$proc: unknown key '$k' (keys: $keys)"}
+    }
+}
+
+proc tiles::count {d proc key min max} {
+    set v [dict get $d $key]
+    if {![string is integer -strict $v] || $v < $min || $v > $max} {
+        error "$proc: key '$key' must be an integer from $min to $max, got '$v'"
+    }
+    return $v
+}

@@ -1,0 +1,111 @@
+# The library's own tests that need no Magic (plain tclsh): dict checks of the generators,
+# the pattern rules, the unit's shape description and the GDS writer.
+#   tclsh tiles/tests/all.tcl      (exit 1 on any failure)
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+foreach f {common gds ring hbt} {source [file join $here .. lib $f.tcl]}
+
+set pins {A {c cA b bA e eA} B {c cB b bB e eB} sub sub}
+proc arr {args} {
+    set d [dict create name t nx 1 ring sub dummies 1 pattern {ABBA} pins $::pins]
+    foreach {k v} $args {if {$v eq "-"} {dict unset d $k} else {dict set d $k $v}}
+    return $d
+}
+
+# --- dict checks: each stops with a message naming the key
+test missing-key {a dict without pattern names the key} -body {
+    hbt_array [arr pattern -]
+} -returnCodes error -result {hbt_array: dict has no key 'pattern'}
+test unknown-key {an unknown key is named} -body {
+    hbt_array [arr colour red]
+} -returnCodes error -match glob -result {hbt_array: unknown key 'colour'*}
+test unknown-letter {a letter that pins does not name} -body {
+    hbt_array [arr pattern {ABCA}]
+} -returnCodes error -result {hbt_array: key 'pattern' holds letter 'C', which key 'pins' does not name}
+test unequal-rows {rows of unequal length} -body {
+    hbt_array [arr pattern {AB BAA}]
+} -returnCodes error -match glob -result {hbt_array: key 'pattern' has rows of unequal length*}
+test centroid-aabb {AABB: the groups cannot share a centroid} -body {
+    hbt_array [arr pattern {AABB}]
+} -returnCodes error -match glob -result {*key 'pattern' gives group 'A' a centroid off*}
+test centroid-bbaa {BBAA, the other order, fails the same way} -body {
+    hbt_array [arr pattern {BBAA}]
+} -returnCodes error -match glob -result {*key 'pattern' gives group 'A' a centroid off*}
+test centroid-rows {a 2-D pattern off by one row fails} -body {
+    hbt_array [arr pattern {AB AB}]
+} -returnCodes error -match glob -result {*centroid off*}
+test group-unused {pins names a group that the pattern does not hold} -body {
+    hbt_array [arr pattern {AA} pins {A {c a b b e e} B {c c b d e f} sub s}]
+} -returnCodes error -match glob -result {*names group 'B', which key 'pattern' does not hold}
+test nx-low {nx 0 is refused} -body {
+    hbt_array [arr nx 0]
+} -returnCodes error -result {hbt_array: key 'nx' must be an integer from 1 to 10, got '0'}
+test nx-high {nx 11 is refused} -body {
+    hbt_array [arr nx 11]
+} -returnCodes error -result {hbt_array: key 'nx' must be an integer from 1 to 10, got '11'}
+test nx-garbled {nx that is no number is refused} -body {
+    hbt_array [arr nx one]
+} -returnCodes error -match glob -result {*key 'nx' must be an integer*}
+test dummies-zero {an array without end dummies is refused} -body {
+    hbt_array [arr dummies 0]
+} -returnCodes error -result {hbt_array: key 'dummies' must be an integer from 1 to 4, got '0'}
+test ring-none {npn13G2 arrays need their tie contacted} -body {
+    hbt_array [arr ring none]
+} -returnCodes error -match glob -result {hbt_array: key 'ring' must be sub*}
+test unit-pins {hbt_unit without an emitter pin} -body {
+    hbt_unit {name u nx 1 ring sub pins {c c b b sub s}}
+} -returnCodes error -result {hbt_unit: key 'pins' has no terminal 'e'}
+test ring-narrow {a ring narrower than Cnt.a + 2 Cnt.c is refused} -body {
+    ring {name r kind sub width 0.29 enclose {0 0 1 1} pins {sub s}}
+} -returnCodes error -match glob -result {ring: key 'width' must be at least 0.3*}
+test ring-kind {an unknown ring kind is refused} -body {
+    ring {name r kind deep width 0.5 enclose {0 0 1 1} pins {sub s}}
+} -returnCodes error -result {ring: key 'kind' must be sub, got 'deep'}
+test ring-empty {an empty enclosed box is refused} -body {
+    ring {name r kind sub width 0.5 enclose {1 0 1 1} pins {sub s}}
+} -returnCodes error -match glob -result {ring: key 'enclose' is empty*}
+
+# --- patterns that do share a centroid
+test pattern-pair {ABBA} -body {hbt::check_pattern t {ABBA} [dict remove $pins sub]} -result {4 1}
+test pattern-quad {AB/BA} -body {hbt::check_pattern t {AB BA} [dict remove $pins sub]} -result {2 2}
+test pattern-ratio8 {one at the centre of eight} -body {
+    hbt::check_pattern t {BBB BAB BBB} [dict remove $pins sub]
+} -result {3 3}
+
+# --- the unit's description
+proc layer_area {shapes l d} {
+    set a 0.0
+    foreach s $shapes {
+        if {[lindex $s 0] == $l && [lindex $s 1] == $d && [lindex $s 2] ne "poly" && [lindex $s 2] ne "text"} {
+            lassign [lrange $s 2 5] x1 y1 x2 y2
+            set a [expr {$a + ($x2 - $x1) * ($y2 - $y1)}]
+        }
+    }
+    return $a
+}
+test unit-emitters {one 0.07 x 0.90 um emitter window per Nx (npn13G2.a)} -body {
+    set out {}
+    foreach nx {1 4 10} {lappend out [format %.4f [layer_area [hbt::unit_shapes $nx] 33 0]]}
+    set out
+} -result {0.0630 0.2520 0.6300}
+test unit-nx-range {the description refuses Nx 0} -body {
+    hbt::unit_shapes 0
+} -returnCodes error -match glob -result {*nx must be an integer from 1 to 10*}
+test unit-text {the recognition text lies inside TRANS} -body {
+    set t [lsearch -inline -index 3 [hbt::unit_shapes 1] npn13G2]
+    lassign [lrange $t 4 5] x y
+    expr {$x > -2.45 && $x < 2.45 && $y > -2.43 && $y < 2.88}
+} -result 1
+
+# --- the GDS writer: GDSII reals (excess-64, base 16) for the two UNITS values
+proc hex {b} {binary scan $b H* h; return $h}
+test real8-dbu {1e-3} -body {hex [gds::_real8 1e-3]} -result 3e4189374bc6a7f0
+test real8-metre {1e-9} -body {hex [gds::_real8 1e-9]} -result 3944b82fa09b5a54
+test real8-one {1.0} -body {hex [gds::_real8 1.0]} -result 4110000000000000
+
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
+cleanupTests
+puts "tiles tests: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,51 @@
+# atrium-tiles
+
+A layout-primitive library for IHP SG13G2, written in Magic Tcl, and two blocks drawn with it
+that prove it: a class-A log-domain Chebyshev low-pass on npn13G2 (`logfilter/`) and the
+capless LDO that feeds it (`ldo/`). The library (`tiles/`) draws the npn13G2 unit from its own
+description (proved equal to the kit's PCell by XOR), common-centroid arrays of it with end
+dummies and one shared substrate ring, and guard rings.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | the main job: builds every layout into `build/` and runs every sign-off |
+| `make check` | the test command: the own tests, the XOR against the kit, and every sign-off |
+| `make layout` | only the layouts (`build/gds/CELL.gds`, `build/mag/CELL.mag`) |
+| `make xor` | the library's npn13G2 unit against the kit's SG13_dev PCell, Nx = 1, 2, 4, 8, 10 |
+| `make signoff-tiles` | `signoff run signoff/tiles.toml` |
+
+`.ci/run` installs what is missing, runs `make check` and prints `signoff/pending`.
+
+## Tools the project needs
+
+Magic (layout, extraction), KLayout (XOR, the kit's DRC deck), ngspice (benches), netgen
+(LVS), xschem (schematics and symbols), OpenVAF (behavioural models), tclsh with tcltest, and
+`signoff`, the sign-off command of this machine. The kit is `ihp-sg13g2` under `$PDK_ROOT`.
+
+## Sign-off
+
+`signoff run signoff/NAME.toml` judges each deliverable against its locked specification
+(`signoff/NAME.limits.toml`). Only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list, `signoff/pending`, which names every
+row, cell, view and fault not met or not built yet, each with its reason.
+
+| configuration | deliverable | state |
+|---|---|---|
+| `signoff/tiles.toml` | the library's showcase cells | hbt_unit, hbt_pair, hbt_quad, hbt_ratio8, ring_sub built; mirrors, MIM, rppd pending |
+| `signoff/logfilter.toml` | the log-domain filter | not built yet |
+| `signoff/ldo.toml` | the LDO | not built yet |
+
+## Layout
+
+```
+tiles/lib/      generators (Magic Tcl): common (rules, helpers), gds (GDSII writer), ring, hbt
+tiles/cells/    showcase cells: CELL.tcl (a dict and one call) + CELL.spice (schematic)
+tiles/benches/  ngspice decks of the tiles rows (quad, ratio)
+tiles/xor/      KLayout Python: the library's npn13G2 unit against the kit's PCell
+tiles/tests/    tcltest cases of the generators, XOR tests and their planted patch
+signoff/        configurations, locked limits, pending
+docs/           review.md (design-review findings and what covers them), ci-budget.md
+doc/            design_review.rst (cases of the second review)
+```
