@@ -13,7 +13,7 @@ TILE_GDS := $(TILE_CELLS:%=$(BUILD)/gds/%.gds)
 UNITS := $(BUILD)/gds/.units
 LIB := $(wildcard tiles/lib/*.tcl) tiles/build.tcl
 
-.PHONY: all layout units xor test test-tiles check signoff signoff-tiles clean
+.PHONY: all layout units xor test test-tiles check signoff signoff-tiles signoff-logfilter signoff-ldo clean
 .DELETE_ON_ERROR:
 
 all: layout signoff
@@ -40,10 +40,18 @@ test-tiles:
 	tclsh tiles/tests/all.tcl
 	bash tiles/tests/xor_test.sh
 
-signoff: signoff-tiles
+# Each sign-off ends on SIGNOFF PASS or OPEN (exit 0) or FAIL (exit 1). They run one after
+# another: each spreads its own runs over the cores.
+signoff: signoff-tiles signoff-logfilter signoff-ldo
 
 signoff-tiles: layout
 	signoff run signoff/tiles.toml
+
+signoff-logfilter: | signoff-tiles
+	signoff run signoff/logfilter.toml
+
+signoff-ldo: | signoff-logfilter
+	signoff run signoff/ldo.toml
 
 check: test xor signoff
 

@@ -253,35 +253,74 @@ proc hbt_array {d} {
     set outer [ring [dict create name ring kind sub width $w pins [dict create sub $subport] \
         enclose [list $xi1 [expr {-($NR - 1) * $py + $yi1}] [expr {($NC - 1) * $px + $xi2}] $yi2]]]
 
-    # lines: every column carries c, b and e of every group, 0.3 um wide at 0.6 um pitch
-    set nets {}
-    foreach t {c b e} {dict for {g p} $groups {lappend nets [list $g $t [dict get $p $t]]}}
-    set lw 0.3; set lp 0.6
-    set nl [llength $nets]
-    if {$nl * $lp > $px - $lp} {error "hbt_array: key 'pins' has too many groups for one column"}
-    set term [hbt::terminals $nx]
-    set ybot [expr {-($NR - 1) * $py + $yi1}]
-    set ytop [lindex $outer 3]
-    set bus0 [expr {$ytop + 1.0}]
-    for {set i 0} {$i < $NC} {incr i} {
-        set ox [expr {$i * $px}]
-        set xc [expr {$ox + $s / 2.0}]
-        set k 0
-        foreach n $nets {
-            set xl [expr {$xc + ($k - ($nl - 1) / 2.0) * $lp}]
-            dict set lx $i [lindex $n 0] [lindex $n 1] $xl
-            tiles::rect m3 [expr {$xl - $lw / 2}] $ybot [expr {$xl + $lw / 2}] [expr {$bus0 + $k * 0.8 + 0.2}]
-            tiles::via via3 $xl [expr {$bus0 + $k * 0.8}]
-            incr k
-        }
+    # Lines: every column carries c, b and e of every group on Metal3. The emitter lines,
+    # which carry each unit's whole current, run 0.9 um wide over the units' emitter Metal2
+    # and land on it through arrays of Via2 (one cut has 9 ohm typical, RVIA2 in the
+    # process specification); the collector and base lines, 0.3 um wide at 0.6 um pitch, run
+    # beside them, mirrored between the two halves of the groups.
+    set gl [dict keys $groups]
+    set G [llength $gl]
+    set lw 0.3; set lp 0.6; set ew 0.9; set ep 1.2
+    set ehalf [expr {($G * $ew + ($G - 1) * ($ep - $ew)) / 2.0}]
+    set cb {}
+    foreach g $gl {lappend cb [list $g c] [list $g b]}
+    set nleft [expr {[llength $cb] / 2}]
+    set left [lreverse [lrange $cb 0 [expr {$nleft - 1}]]]
+    set right [lrange $cb $nleft end]
+    set reach [expr {$ehalf + ($lp - $lw) + max([llength $left], [llength $right]) * $lp}]
+    if {$reach > $px / 2.0 - $lw} {
+        error "hbt_array: key 'pins' has too many groups for one column ($G)"
+    }
+    # offsets from the column centre and widths, by {group terminal}
+    set k 0
+    foreach g $gl {
+        dict set off $g e [expr {($k - ($G - 1) / 2.0) * $ep}]
+        dict set wid $g e $ew
+        incr k
     }
     set k 0
-    set xb1 [expr {[dict get $lx 0 [lindex $nets 0 0] [lindex $nets 0 1]] - 0.3}]
-    set xb2 [expr {[dict get $lx [expr {$NC - 1}] [lindex $nets end 0] [lindex $nets end 1]] + 0.3}]
-    foreach n $nets {
-        set y [expr {$bus0 + $k * 0.8}]
-        tiles::pin [lindex $n 2] m4 $xb1 [expr {$y - 0.2}] $xb2 [expr {$y + 0.2}]
+    foreach n $left {
+        dict set off {*}$n [expr {-($ehalf + ($lp - $lw) + $lw / 2.0 + $k * $lp)}]
+        dict set wid {*}$n $lw
         incr k
+    }
+    set k 0
+    foreach n $right {
+        dict set off {*}$n [expr {$ehalf + ($lp - $lw) + $lw / 2.0 + $k * $lp}]
+        dict set wid {*}$n $lw
+        incr k
+    }
+    # buses above the ring, on Metal4: collector and base 0.4 um tall, emitter 0.9 um
+    set ybot [expr {-($NR - 1) * $py + $yi1}]
+    set cursor [expr {[lindex $outer 3] + 0.8}]
+    set nets {}
+    foreach t {c b e} {foreach g $gl {lappend nets [list $g $t]}}
+    foreach n $nets {
+        set h [expr {[lindex $n 1] eq "e" ? $ew : 0.4}]
+        dict set busy {*}$n [expr {$cursor + $h / 2.0}]
+        dict set bush {*}$n $h
+        set cursor [expr {$cursor + $h + 0.4}]
+    }
+    set xb1 [expr {$s / 2.0 - $px / 2.0 + $lw}]
+    set xb2 [expr {($NC - 1) * $px + $s / 2.0 + $px / 2.0 - $lw}]
+    foreach n $nets {
+        set y [dict get $busy {*}$n]; set h [dict get $bush {*}$n]
+        tiles::pin [dict get $groups [lindex $n 0] [lindex $n 1]] m4 $xb1 [expr {$y - $h / 2}] $xb2 [expr {$y + $h / 2}]
+    }
+    for {set i 0} {$i < $NC} {incr i} {
+        set xc [expr {$i * $px + $s / 2.0}]
+        foreach n $nets {
+            set xl [expr {$xc + [dict get $off {*}$n]}]
+            set w [dict get $wid {*}$n]
+            set y [dict get $busy {*}$n]; set h [dict get $bush {*}$n]
+            dict set lx $i {*}$n $xl
+            tiles::rect m3 [expr {$xl - $w / 2}] $ybot [expr {$xl + $w / 2}] [expr {$y + $h / 2}]
+            if {[lindex $n 1] eq "e"} {
+                hbt::via_array via3 [expr {$xl - $w / 2}] [expr {$y - $h / 2}] [expr {$xl + $w / 2}] [expr {$y + $h / 2}]
+            } else {
+                tiles::via via3 $xl $y
+            }
+        }
     }
 
     # units: signal units to their lines, dummies tied to the mesh
@@ -298,6 +337,13 @@ proc hbt_array {d} {
     }
 }
 
+# A via array over the overlap x1 y1 x2 y2 of two metals: the region is inset by the endcap
+# enclosure (Vn.c1) on every side; Magic fills it with cuts at the rules' pitch.
+proc hbt::via_array {type x1 y1 x2 y2} {
+    set e $rules::V1_c1
+    tiles::rect $type [expr {$x1 + $e}] [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}]
+}
+
 # A dummy: collector, base and emitter under one Metal1 plate joined to the tie strips on
 # both sides, so all its terminals sit on the substrate.
 proc hbt::tie_dummy {nx ox oy} {
@@ -308,8 +354,10 @@ proc hbt::tie_dummy {nx ox oy} {
     tiles::rect m1 [expr {$ox + $xo1}] [expr {$oy + $by1}] [expr {$ox + $xo2}] [expr {$oy + $cy2}]
 }
 
-# A signal unit: c and b from their Metal1 strips by Via1 to a Metal2 stub, e from its Metal2,
-# each by Via2 onto its Metal3 line (x positions in lines: dict c/b/e -> x).
+# A signal unit: c and b from their Metal1 strips by one Via1 to a Metal2 stub and one Via2
+# onto their lines (they carry the collector current and the base current); e from its
+# Metal2 through a Via2 array wherever its line crosses it (x positions in lines: dict
+# c/b/e -> x).
 proc hbt::connect {nx ox oy lines} {
     set t [hbt::terminals $nx]
     set hv 0.105   ;# half height of a via row: 0.21 fits the 0.24 um terminal strips
@@ -327,9 +375,10 @@ proc hbt::connect {nx ox oy lines} {
     }
     lassign [dict get $t e] - x1 y1 x2 y2
     set xl [dict get $lines e]
-    set ye [expr {$oy + ($y1 + $y2) / 2.0}]
-    if {$xl < $ox + $x1 + 0.2 || $xl > $ox + $x2 - 0.2} {
-        tiles::rect m2 [expr {min($xl - $ends, $ox + $x1)}] [expr {$ye - $hv}] [expr {max($xl + $ends, $ox + $x2)}] [expr {$ye + $hv}]
+    set ew 0.9
+    set a [expr {max($xl - $ew / 2, $ox + $x1)}]; set b [expr {min($xl + $ew / 2, $ox + $x2)}]
+    if {$b - $a < $rules::V1_a + 2 * $rules::V1_c1} {
+        error "hbt: the emitter line at $xl misses the emitter Metal2 of the unit at $ox"
     }
-    tiles::via via2 $xl $ye [expr {2 * $hv}]
+    hbt::via_array via2 $a [expr {$oy + $y1}] $b [expr {$oy + $y2}]
 }
