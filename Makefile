@@ -13,7 +13,7 @@ TILE_GDS := $(TILE_CELLS:%=$(BUILD)/gds/%.gds)
 UNITS := $(BUILD)/gds/.units
 LIB := $(wildcard tiles/lib/*.tcl) tiles/build.tcl
 
-.PHONY: all layout units xor test test-tiles check signoff signoff-tiles signoff-logfilter signoff-ldo clean
+.PHONY: all layout units xor check-layout test test-tiles check signoff signoff-tiles signoff-logfilter signoff-ldo clean
 .DELETE_ON_ERROR:
 
 all: layout signoff
@@ -34,11 +34,23 @@ $(BUILD)/gds/%.gds: tiles/cells/%.tcl $(LIB) $(UNITS)
 xor: $(UNITS)
 	$(KLAYOUT) -rd gds_dir=$(BUILD)/gds -rd nx="1 2 4 8 10" -r tiles/xor/xor.py
 
+# The layout checker (tiles/check) on every built cell: labels, centroids, dummies, rings.
+check-layout: layout
+	@mkdir -p $(BUILD)/check; fail=0; \
+	for c in $(TILE_CELLS); do \
+	    $(MAGIC) tiles/check/check.tcl tiles/cells/$$c.tcl tiles/cells/$$c.spice $(BUILD)/gds/$$c.gds \
+	        $(BUILD)/check/$$c > $(BUILD)/check/$$c.log 2>&1 || fail=1; \
+	    grep '^check-layout:' $(BUILD)/check/$$c.log || { echo "check-layout: $$c: error: the checker printed nothing"; fail=1; }; \
+	done; \
+	if [ $$fail -ne 0 ]; then echo "check-layout: FAIL"; exit 1; fi; echo "check-layout: all cells pass"
+
 test: test-tiles
 
 test-tiles:
 	tclsh tiles/tests/all.tcl
+	tclsh tiles/tests/check.tcl
 	bash tiles/tests/xor_test.sh
+	bash tiles/tests/check_test.sh
 
 # Each sign-off ends on SIGNOFF PASS or OPEN (exit 0) or FAIL (exit 1). They run one after
 # another: each spreads its own runs over the cores.
@@ -53,7 +65,7 @@ signoff-logfilter: | signoff-tiles
 signoff-ldo: | signoff-logfilter
 	signoff run signoff/ldo.toml
 
-check: test xor signoff
+check: test xor check-layout signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -56,11 +56,13 @@ the case stands as a row of the project's own configuration, pending until the p
      - Grouping matched devices by collector net alone merges two groups whose collectors
        share a rail (the filter's positive injectors all sit on vdd), so an AABB drawn for
        ABBA leaves one group and nothing to compare; dummies tied to the same rail join it.
-     - By reading plan §3.3: the checker is not built yet (issue 3).
-     - ``tiles/check/README.md`` (groups by all terminal nets, tied-off dummies left out; the
-       AABB fault planted on a shared-collector pair too); pending under ``layoutcheck:*``
-       and ``faults:*``. Not built yet.
+     - By reading plan §3.3; then the checker built here (issue 3): the fixture test
+       ``centroid-shared-collector`` in ``tiles/tests/check.tcl`` and the planted fault
+       ``aabb_shared_collector`` (hbt_pair with both collectors on vdd, drawn AABB) fail as
+       they should.
+     - Fixed: ``tiles/check`` groups devices by all their terminal nets and leaves tied-off
+       dummies out; the fault is a ``[[fault]]`` of ``signoff/tiles.toml``.
 
-The library's arrays already keep every group's collector, base and emitter on nets of their
-own (``tiles/lib/hbt.tcl``), so the showcase cells do not hit case 5; the filter's arrays
-will.
+The library's arrays keep every group's collector, base and emitter on nets of their own
+(``tiles/lib/hbt.tcl``); the filter's arrays, whose injectors share vdd, are what case 5
+guards.

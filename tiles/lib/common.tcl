@@ -7,7 +7,14 @@ namespace eval rules {
     variable Cnt_a  0.16  ;# Cnt.a   Cont width
     variable Cnt_b  0.18  ;# Cnt.b   Cont space
     variable Cnt_c  0.07  ;# Cnt.c   Activ enclosure of Cont
+    variable Act_a  0.15  ;# Act.a   Activ width
+    variable Gat_a  0.13  ;# Gat.a   GatPoly width
+    variable Gat_c  0.18  ;# Gat.c   GatPoly extension over Activ (endcap)
+    variable Cnt_d  0.07  ;# Cnt.d   GatPoly enclosure of Cont
+    variable Cnt_e  0.14  ;# Cnt.e   Cont on GatPoly space to Activ
+    variable Cnt_f  0.11  ;# Cnt.f   Cont on Activ space to GatPoly
     variable M1_a   0.16  ;# M1.a    Metal1 width
+    variable M1_d   0.09  ;# M1.d    Metal1 area (um2)
     variable M1_b   0.18  ;# M1.b    Metal1 space
     variable V1_a   0.19  ;# V1.a    Via1 width (Vn.a for Via2 to Via4)
     variable V1_c1  0.05  ;# V1.c1   Metal1 endcap enclosure of Via1 (Mn.c1, Vn.c1 likewise)

@@ -4,7 +4,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-foreach f {common gds ring hbt} {source [file join $here .. lib $f.tcl]}
+foreach f {common gds ring hbt mos} {source [file join $here .. lib $f.tcl]}
 
 set pins {A {c cA b bA e eA} B {c cB b bB e eB} sub sub}
 proc arr {args} {

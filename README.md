@@ -14,6 +14,7 @@ dummies and one shared substrate ring, and guard rings.
 | `make check` | the test command: the own tests, the XOR against the kit, and every sign-off |
 | `make layout` | only the layouts (`build/gds/CELL.gds`, `build/mag/CELL.mag`) |
 | `make xor` | the library's npn13G2 unit against the kit's SG13_dev PCell, Nx = 1, 2, 4, 8, 10 |
+| `make check-layout` | the layout checker on every built cell: labels, centroids, dummies, rings |
 | `make signoff-tiles` | `signoff run signoff/tiles.toml` |
 
 `.ci/run` installs what is missing, runs `make check` and prints `signoff/pending`.
@@ -33,19 +34,22 @@ row, cell, view and fault not met or not built yet, each with its reason.
 
 | configuration | deliverable | state |
 |---|---|---|
-| `signoff/tiles.toml` | the library's showcase cells | hbt_unit, hbt_pair, hbt_quad, hbt_ratio8, ring_sub built; mirrors, MIM, rppd pending |
+| `signoff/tiles.toml` | the library's showcase cells | hbt_unit, hbt_pair, hbt_quad, hbt_ratio8, ring_sub built, drc, lvs and pex clean, eight planted faults caught; mirrors, MIM, rppd pending |
 | `signoff/logfilter.toml` | the log-domain filter | not built yet |
 | `signoff/ldo.toml` | the LDO | not built yet |
 
 ## Layout
 
 ```
-tiles/lib/      generators (Magic Tcl): common (rules, helpers), gds (GDSII writer), ring, hbt
+tiles/lib/      generators (Magic Tcl): common (rules, helpers), gds (GDSII writer), ring, hbt, mos
 tiles/cells/    showcase cells: CELL.tcl (a dict and one call) + CELL.spice (schematic)
 tiles/benches/  ngspice decks of the tiles rows (quad, ratio)
+tiles/check/    the layout checker (Magic Tcl): labels, centroids, dummies, rings
 tiles/xor/      KLayout Python: the library's npn13G2 unit against the kit's PCell
-tiles/tests/    tcltest cases of the generators, XOR tests and their planted patch
+tiles/tests/    tcltest cases of the generators and the checker, XOR and checker tests, fixtures
+tests/faults/   planted faults (patches) that signoff plants in a copy
 signoff/        configurations, locked limits, pending
 docs/           review.md (design-review findings and what covers them), ci-budget.md
-doc/            design_review.rst (cases of the second review)
+doc/            design_review.rst (cases of the second review) and cases/ (their runs)
+logfilter/ ldo/ the two blocks: descriptions so far; nothing built yet
 ```

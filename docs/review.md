@@ -12,7 +12,7 @@ in `signoff/pending`. The second review's cases are in `doc/design_review.rst`.
 | DR-4 | mismatch of 64-unit arrays leaves the mask | mask row over 30 samples; DC-gain spread in the sizing study (issue 6) | open |
 | DR-5 | parasitic pole on the level-shift nodes | synth's pole model against ngspice; pre-distortion test across hbt and cap corners (issues 4 and 6) | open |
 | DR-6 | Vce reaches the limit before the tuning current flows | keep-alive bias and the startup bench with itune = 0 (issue 5, step 5); strengthened by the project row vce_startup_rail at 1.575 V (second review, case 4) | open |
-| DR-7 | planted faults that cannot fail the item they name | faults redrawn in the plan §8; each comes with its part (issues 3 to 5, 13) | open |
+| DR-7 | planted faults that cannot fail the item they name | each fault is a `[[fault]]` that signoff plants in a copy and must see fail: the layout checker's seven and the XOR's one in `signoff/tiles.toml`, all caught; the filter's and LDO's come with their parts (issues 4, 5, 13) | covered for the library |
 | DR-8 | LDO reference headroom at dropout; pass device sized cold | LDO schematic and headroom table (step 12) | open |
 | DR-9 | the LDO's 5 mA does not cover the filter | stretch row vout_filter_max at 6.5 mA (step 12) | open |
 | DR-10 | sign-off does not fit CI | `docs/ci-budget.md`: measured seconds per sign-off, kept under 60 min on 2 cores | covered for what is built |

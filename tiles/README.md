@@ -9,6 +9,7 @@ once in `lib/common.tcl` by their rule in the *SG13G2 Layout Rules*.
 | `lib/gds.tcl` | `gds::write` | a minimal GDSII writer (boundaries, texts) |
 | `lib/hbt.tcl` | `hbt::unit_shapes`, `hbt_unit`, `hbt_array` | the npn13G2 unit, one cell per Nx; arrays of it |
 | `lib/ring.tcl` | `ring` | a closed, contacted tap ring with one port |
+| `lib/mos.tcl` | `mos_unit` | one lv NMOS finger (the seed of the mirror generator) |
 | `units.tcl` | | writes `npn13G2_nx1` to `npn13G2_nx10` (plain tclsh) |
 | `build.tcl` | | builds one `cells/CELL.tcl` in Magic into `build/gds` and `build/mag` |
 
@@ -54,13 +55,14 @@ naming the key (`tests/all.tcl`).
 | hbt_pair | A and B, row ABBA | 4 + 2 | 468.0 |
 | hbt_quad | A and B, cross quad AB/BA | 4 + 12 | 764.9 |
 | hbt_ratio8 | A at the centre of eight B (the reference's 1:8) | 9 + 16 | 1134.7 |
-| ring_sub | a ptap ring around 10 x 10 um | 0 | 122.3 |
+| ring_sub | a ptap ring around one lv NMOS (W 1 um, L 0.13 um) | 1 MOS | 25.6 |
 
 ## Figures
 
-Run: `signoff run signoff/tiles.toml` at commit cff3cbb (`make check`), corners tt, ss, ff at
--40, 27 and 85 C. Verdict SIGNOFF OPEN: drc passes on all five cells, lvs on the four HBT cells
-(ring_sub: the tool refuses a cell with no device, a `tool:` row), pex on all five.
+Run: `signoff run signoff/tiles.toml` in `make check` (the commit that adds the layout
+checker; `docs/ci-budget.md`), corners tt, ss, ff at -40, 27 and 85 C. Verdict SIGNOFF OPEN:
+drc, lvs and pex pass on all five cells, the eight planted faults are caught; the mirror, MIM
+and rppd rows are pending (not built). The two rows below are the same at commit cff3cbb.
 
 | row | condition | figure (worst of 9) | limit | note |
 |---|---|---|---|---|

@@ -1,17 +1,41 @@
-# tiles/check: the layout checker (not built yet: issue 3)
+# tiles/check: the layout checker
 
-Runs in Magic on every built cell of every block, reading the layout and Magic's extraction,
-never the generators' own numbers (plan §3.3). What it must check, with the rule added by the
-second review (case 5, `doc/design_review.rst`):
+`make check-layout` runs `check.tcl` in Magic on every built cell (`tiles/cells/*.tcl` now;
+each block's cells as they come). It reads back the built GDS, not the generators' numbers:
+the top cell's labels, the flattened cell's rectangles and Magic's extraction of it. The
+rules are plain Tcl in `lib.tcl`, tested on fixtures by `tiles/tests/check.tcl`; the Magic
+stage's refusals by `tiles/tests/check_test.sh`. Each failure prints
+`check-layout: CELL: INVARIANT: message at (x, y) um`; any failure, or anything unreadable,
+exits 1.
 
-| invariant | how | fails on |
+| invariant | how it is checked | fails on |
 |---|---|---|
-| labels | every port of CELL.spice has a label on metal in the top cell, on a shape of that net | a missing, misspelled or unattached label |
-| centroid | devices grouped by **all** their terminal nets (collector, base and emitter; drain, gate and source), tied-off dummies (every terminal on one net or a rail) left out; the area-weighted centre of each group of one array agrees with the others to 0.005 um | a group off by one grid step; two groups that share a collector rail and differ in base or emitter |
-| dummies | in each row and column of an array, the end devices have every terminal tied off | an end device that carries signal |
-| rings | the ring's tap diffusion is one closed loop around every device, every side contacted to the metal of a labelled supply port | a gap, a missing side, a side without contacts, no ring where the dict asks for one |
+| label | every port of CELL.spice has a label in the top cell, on a metal type, over a shape of that metal (or of a via or contact that carries it) | a missing label, a label on a non-metal, a label beside its metal |
+| centroid | devices grouped by model and **all** their terminal nets (npn: base, emitter, collector; MOS: gate, source, drain), dummies (every terminal on one net) left out; the area-weighted centre of every group agrees with the first group's to half a 0.005 um grid step | a group off by one grid step, in x or y, either group; two groups that share a collector rail but differ in base or emitter (second review, case 5) |
+| dummy | devices of one model clustered into rows (same y to 0.01 um) and, where there is more than one row, columns; the first and last of each have every terminal on one net | an end device that carries signal |
+| ring | the tap diffusion (Activ in pSD, contacts included) encloses every device in a hole of its own plane, found by flooding the free plane from outside; every side of the loop's outer box carries a tap contact inside that side's width, and the net of that contact (Magic's net selection) holds the supply port's label. The dict's `ring` key (read by running the cell file with the generators stubbed out) says whether a ring is asked for | no tap contact where a ring is asked for (no ring), a gap or a device outside the loop (ring open), a side without contact or contacts on another net (ring untapped) |
+| the cell | a schematic with `.subckt CELL`, a GDS holding CELL, at least one device, a readable extraction | anything missing, empty or garbled |
 
-Planted faults (patches under `tests/faults/`, first lines saying they are deliberate test
-bugs): ring removed from hbt_quad; one ring side cut; ring contacts removed; ABBA drawn as
-AABB, once with separate collectors and once on a pair whose collectors share a rail; an end
-dummy wired as a signal device; a pin label dropped.
+Magic's extraction leaves an npn13G2's emitter contact (gemitterc) on a net of its own: the
+kit's tech file does not join it to Metal1. The checker takes the emitter's net from a net
+selection on the conducting type just beside the emitter contact (Metal1 under the Via1
+array reads back as via1).
+
+## Planted faults
+
+Each is a patch under `tests/faults/` (first lines: a deliberate test bug), listed as a
+`[[fault]]` in `signoff/tiles.toml` with `command = "make check-layout"`; `signoff run
+signoff/tiles.toml` plants each in a copy and requires the command to fail with its message.
+
+| patch | what it breaks | message |
+|---|---|---|
+| ring_removed | no ring loop, no tie mesh in any cell | no ring |
+| ring_side_cut | the top side of every ring loop left out (ring_sub's ring opens) | ring open |
+| ring_contacts_removed | ring loops drawn without contacts (the HBT arrays' inner strips keep theirs) | ring untapped |
+| abba_as_aabb | every pattern row drawn sorted, after the dict check | centroid |
+| aabb_shared_collector | the same on hbt_pair with both collectors on one net, vdd | centroid |
+| end_dummy_signal | the first column's dummies wired as group A | dummy |
+| pin_label_dropped | pin eB's metal drawn, its label left out | port eB has no label in the top cell |
+
+Result (`signoff run signoff/tiles.toml` in `make check`, commit named in `docs/ci-budget.md`):
+all eight faults of tiles.toml caught (these seven and the XOR's `unit_layer_shifted`).
