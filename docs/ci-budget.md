@@ -2,7 +2,7 @@
 
 `.ci/run` must finish within 120 minutes on 2 cores (target 60). Measured wall times on this
 machine (8 cores; on 2 cores expect up to four times as long for the parallel parts), from
-`time make check` on an empty `build/`, at the commit that adds the layout checker:
+`time make check` on an empty `build/`, at commit f515ea4 (the one that adds the layout checker):
 
 | step | runs | seconds |
 |---|---|---|

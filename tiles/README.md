@@ -59,8 +59,7 @@ naming the key (`tests/all.tcl`).
 
 ## Figures
 
-Run: `signoff run signoff/tiles.toml` in `make check` (the commit that adds the layout
-checker; `docs/ci-budget.md`), corners tt, ss, ff at -40, 27 and 85 C. Verdict SIGNOFF OPEN:
+Run: `signoff run signoff/tiles.toml` in `make check` at commit f515ea4, corners tt, ss, ff at -40, 27 and 85 C. Verdict SIGNOFF OPEN:
 drc, lvs and pex pass on all five cells, the eight planted faults are caught; the mirror, MIM
 and rppd rows are pending (not built). The two rows below are the same at commit cff3cbb.
 

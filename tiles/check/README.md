@@ -37,5 +37,5 @@ signoff/tiles.toml` plants each in a copy and requires the command to fail with 
 | end_dummy_signal | the first column's dummies wired as group A | dummy |
 | pin_label_dropped | pin eB's metal drawn, its label left out | port eB has no label in the top cell |
 
-Result (`signoff run signoff/tiles.toml` in `make check`, commit named in `docs/ci-budget.md`):
+Result (`signoff run signoff/tiles.toml` in `make check`, commit f515ea4):
 all eight faults of tiles.toml caught (these seven and the XOR's `unit_layer_shifted`).
