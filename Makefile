@@ -13,10 +13,10 @@ TILE_GDS := $(TILE_CELLS:%=$(BUILD)/gds/%.gds)
 UNITS := $(BUILD)/gds/.units
 LIB := $(wildcard tiles/lib/*.tcl) tiles/build.tcl
 
-.PHONY: all layout units xor check-layout test test-tiles check signoff signoff-tiles signoff-logfilter signoff-ldo clean
+.PHONY: all layout units synth xor check-layout test test-tiles test-synth check signoff signoff-tiles signoff-logfilter signoff-ldo clean
 .DELETE_ON_ERROR:
 
-all: layout signoff
+all: layout synth signoff
 
 layout: $(TILE_GDS)
 
@@ -29,6 +29,10 @@ $(UNITS): tiles/units.tcl tiles/lib/gds.tcl tiles/lib/hbt.tcl
 $(BUILD)/gds/%.gds: tiles/cells/%.tcl $(LIB) $(UNITS)
 	$(MAGIC) tiles/build.tcl $< $(BUILD) > $(BUILD)/$*.build.log 2>&1 || { tail -5 $(BUILD)/$*.build.log; exit 1; }
 	@grep '^built ' $(BUILD)/$*.build.log
+
+# The filter's synthesis: writes logfilter/cells/logfilter_core.spice and its layout dict.
+synth:
+	python3 logfilter/synth/synth.py
 
 # The library's npn13G2 unit against the kit's PCell, Nx = 1, 2, 4, 8, 10.
 xor: $(UNITS)
@@ -44,7 +48,10 @@ check-layout: layout
 	done; \
 	if [ $$fail -ne 0 ]; then echo "check-layout: FAIL"; exit 1; fi; echo "check-layout: all cells pass"
 
-test: test-tiles
+test: test-tiles test-synth
+
+test-synth:
+	python3 -m pytest -q logfilter/synth/tests
 
 test-tiles:
 	tclsh tiles/tests/all.tcl

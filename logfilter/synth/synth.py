@@ -1,0 +1,55 @@
+"""Filter synthesis: ladder prototype -> leapfrog state space -> log-domain netlist.
+
+    python3 logfilter/synth/synth.py [design.toml] [--out logfilter/cells]
+
+Writes logfilter_core.spice and logfilter_core.dict.tcl and prints the capacitors.
+"""
+import argparse
+import os
+import sys
+import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import netlist  # noqa: E402
+
+
+def read_design(path):
+    if not os.path.isfile(path):
+        raise ValueError(f"design: {path} is missing")
+    try:
+        with open(path, "rb") as f:
+            cfg = tomllib.load(f)
+    except tomllib.TOMLDecodeError as exc:
+        raise ValueError(f"design: {path} is garbled: {exc}") from None
+    return netlist.load(cfg)
+
+
+def main(argv=None):
+    here = os.path.dirname(os.path.abspath(__file__))
+    root = os.path.dirname(os.path.dirname(here))
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("design", nargs="?", default=os.path.join(here, "design.toml"))
+    ap.add_argument("--out", default=os.path.join(root, "logfilter", "cells"))
+    args = ap.parse_args(argv)
+    try:
+        des = netlist.synthesise(read_design(args.design))
+    except ValueError as exc:
+        print(f"synth: {exc}", file=sys.stderr)
+        return 1
+    rel = os.path.relpath(os.path.abspath(args.design), root)
+    os.makedirs(args.out, exist_ok=True)
+    with open(os.path.join(args.out, "logfilter_core.spice"), "w") as f:
+        f.write(netlist.spice(des, rel))
+    with open(os.path.join(args.out, "logfilter_core.dict.tcl"), "w") as f:
+        f.write(netlist.tcl_dict(des, rel))
+    nom = [g * des.i_t / (2 * 3.141592653589793 * des.f_edge * des.n_ut) for g in des.g]
+    for k, (cn, c, m) in enumerate(zip(nom, des.cap, des.cap_count)):
+        print(f"C{k + 1} = {cn * 1e12:.2f} pF (drawn {m} x {des.mim_unit:g} um cap_cmim = {c * 1e12:.2f} pF)")
+    ratios, units_on = netlist.shift_pole_ratios(des)
+    print("shifted-node poles / edge: " + ", ".join(f"{r:.1f} ({u} units)" for r, u in zip(ratios, units_on)))
+    print(f"npn13G2 units: {sum(d.units for d in des.devices)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,22 @@
+* Ideal stand-ins for the synthesis tests (fixture): the core's netlist takes its devices by
+* name, and these replace them. Global parameters: it (I_t), is_u (saturation current of one
+* npn13G2 unit), nut (n Ut). Not for any signed-off block.
+.subckt npn13G2 c b e bn Nx=1
+* exponential collector current, no base current, nothing else
+B1 c e I = is_u * Nx * exp((v(b) - v(e)) / nut)
+.ends npn13G2
+.subckt cap_cmim plus minus w=20u l=20u
+* the kit's typical area and perimeter capacitance, ideal
+C1 plus minus {1.5e-15 * (w / 1e-6) * (l / 1e-6) + 40e-18 * 2 * ((w + l) / 1e-6)}
+.ends cap_cmim
+.subckt bias_src out vdd vbp r=1
+I1 vdd out {r * it}
+.ends bias_src
+.subckt bias_snk in vss vbn r=1
+I1 in vss {r * it}
+.ends bias_snk
+.subckt neg_mirror in out vdd vss vbp vbn
+* the collector's current, sensed at the rail, sunk twice from the state node
+V1 vdd in 0
+F1 out vss V1 2
+.ends neg_mirror

@@ -1,0 +1,66 @@
+"""Run the written core netlist in ngspice with the ideal stand-ins (ideal.lib): DC point,
+then AC from iin to iout. Returns (frequencies in Hz, complex gain, {node: volts})."""
+import os
+import subprocess
+import tempfile
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+IS_U = 1e-18
+
+
+def run(des, core_text, freqs, extra="", keep=None):
+    import netlist
+    with tempfile.TemporaryDirectory() as tmp:
+        d = keep or tmp
+        os.makedirs(d, exist_ok=True)
+        nodes = netlist.dc_point(des, 0.25, IS_U)
+        ports = netlist.PORTS.split()
+        full = {k: (k if k in ports else f"xdut.{k}") for k in nodes if k != "vref"}
+        nodeset = " ".join(f"v({full[k]})={nodes[k]:.6f}" for k in full)
+        flist = " ".join(f"{f:.6e}" for f in freqs)
+        deck = f"""synth test bench: ideal devices, AC from iin to iout
+.param it={des.i_t} is_u={IS_U} nut={des.n_ut}
+.include {os.path.join(HERE, 'ideal.lib')}
+.include core.spice
+Xdut vdd 0 vref iin iout vbp vbn logfilter_core
+VDD vdd 0 1.5
+VREF vref 0 0.25
+VM vdd iout 0
+IIN 0 iin dc 0 ac 1
+VBP vbp 0 0
+VBN vbn 0 0
+{extra}
+.nodeset {nodeset}
+.control
+set filetype=ascii
+op
+wrdata dc.txt {' '.join(f'v({full[k]})' for k in full)}
+let flist = vector({len(freqs)})
+compose fl values {flist}
+ac list fl
+wrdata ac.txt real(i(vm)) imag(i(vm))
+.endc
+.end
+"""
+        # ngspice's "ac list" needs a frequency list; compose a vector and pass it
+        deck = deck.replace(f"let flist = vector({len(freqs)})\ncompose fl values {flist}\nac list fl",
+                            "\n".join(f"ac lin 1 {f:.6e} {f:.6e}\nwrdata ac_{i}.txt real(i(vm)) imag(i(vm))"
+                                      for i, f in enumerate(freqs)))
+        deck = deck.replace("\nwrdata ac.txt real(i(vm)) imag(i(vm))", "")
+        with open(os.path.join(d, "core.spice"), "w") as f:
+            f.write(core_text)
+        with open(os.path.join(d, "bench.sp"), "w") as f:
+            f.write(deck)
+        res = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=d, capture_output=True, text=True, timeout=600)
+        if res.returncode != 0 or not os.path.exists(os.path.join(d, "dc.txt")):
+            raise RuntimeError(f"ngspice failed:\n{res.stdout[-2000:]}\n{res.stderr[-2000:]}")
+        dc = np.loadtxt(os.path.join(d, "dc.txt"))
+        names = list(full)
+        volts = dict(zip(names, dc[1::2] if dc.ndim == 1 else dc[0, 1::2]))
+        h = []
+        for i in range(len(freqs)):
+            row = np.atleast_2d(np.loadtxt(os.path.join(d, f"ac_{i}.txt")))[0]
+            h.append(row[1] + 1j * row[3])
+        return np.asarray(freqs), np.asarray(h), volts

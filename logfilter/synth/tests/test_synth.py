@@ -1,0 +1,143 @@
+"""The written netlist, with ideal exponential devices, in ngspice (DR-1, DR-5, case 3), and
+the synthesis script's refusals."""
+import math
+import os
+import shutil
+import tomllib
+
+import numpy as np
+import pytest
+
+import ladder
+import netlist
+import spicerun
+import synth
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+DESIGN = os.path.join(os.path.dirname(HERE), "design.toml")
+FREQS = [1e6, 5e6, 10e6, 20e6, 30e6, 40e6, 45e6, 48e6, 50e6, 55e6, 60e6, 70e6, 85e6, 100e6]
+
+
+def design(**changes):
+    with open(DESIGN, "rb") as f:
+        cfg = tomllib.load(f)
+    for key, value in changes.items():
+        sect, name = key.split("__")
+        cfg[sect][name] = value
+    return netlist.synthesise(netlist.load(cfg))
+
+
+def test_netlist_against_ideal_response():
+    # shift sinks and state offsets included: the netlist as written, in ngspice, against the
+    # linear model of the same capacitors to 0.05 dB up to twice the edge
+    des = design()
+    f, h, volts = spicerun.run(des, netlist.spice(des, "test"), FREQS)
+    want = ladder.db(netlist.model(des, f))
+    assert ladder.db(h) == pytest.approx(want, abs=0.05)
+
+
+def test_written_capacitors_keep_the_shape():
+    # whole cap_cmim units move the edge a little; with the edge tuned back the shape is the
+    # exact Chebyshev to 0.05 dB up to twice the edge
+    des = design()
+    s = netlist.written_scale(des)
+    w = np.linspace(0.01, 2.0, 200)
+    exact = ladder.db(ladder.response(des.a, des.b, des.c, w))
+    mean = float(np.mean(s))
+    written = ladder.db(ladder.response(des.a, des.b, des.c, w / mean, cap_scale=s))
+    assert written == pytest.approx(exact, abs=0.05)
+
+
+def test_state_offset_holds_state_two():
+    # second review, case 3: state 2 idles at 1.3 I_ref, states 1 and 3 at I_ref
+    des = design()
+    f, h, volts = spicerun.run(des, netlist.spice(des, "test"), [1e6])
+    iref = des.iref_ratio * des.i_t
+    x = [des.i_t * math.exp((volts[f"n{k}"] - 0.25) / des.n_ut) / iref for k in (1, 2, 3)]
+    assert x == pytest.approx([1.0, 1.3, 1.0], rel=1e-3)
+
+
+def test_without_shift_sinks_peaks_as_dr1_predicts():
+    # DR-1: with quarter-current level shifts and their sinks left out, each state node
+    # takes I_t / 4 as a constant current: poles near -0.060 +- j0.947, peaking of +12.7 dB
+    des = design(bias__shift_ratio=0.25, bias__state_offset=[0.0, 0.0, 0.0])
+    text = netlist.spice(des, "test")
+    cut = "\n".join(l for l in text.splitlines() if "(DR-1)" not in l) + "\n"
+    assert cut.count("bias_snk") == text.count("bias_snk") - 3
+    a = des.a.copy()
+    for k, gk in enumerate(des.g):
+        a[k, k] += 0.25 / gk
+    poles = np.linalg.eigvals(a)
+    assert poles[np.argmax(poles.imag)] == pytest.approx(-0.060 + 0.947j, abs=0.005)
+    w = np.linspace(0.5, 1.3, 401)
+    peak_w = w[np.argmax(np.abs(netlist.model(des, w * des.f_edge, sinks_dr1=False)))]
+    f = [1e6, 20e6, peak_w * des.f_edge]
+    _, h, _ = spicerun.run(des, cut, f)
+    want = ladder.db(netlist.model(des, f, sinks_dr1=False))
+    assert ladder.db(h) == pytest.approx(want, abs=0.1)
+    assert ladder.db(h)[-1] == pytest.approx(12.7, abs=0.2)   # DR-1: peaks +12.7 dB
+    _, h_ok, _ = spicerun.run(des, text, f)
+    assert ladder.db(h_ok) == pytest.approx(ladder.db(netlist.model(des, f)), abs=0.05)
+
+
+def test_pole_model_against_drawn_capacitors():
+    # DR-5: each shifted node given its estimated capacitance as a capacitor in ngspice;
+    # the model's gain at the edge agrees to 0.1 dB
+    des = design()
+    ratios, units = netlist.shift_pole_ratios(des)
+    caps = [des.c_shift_unit * u for u in units]
+    text = netlist.spice(des, "test").replace(".ends logfilter_core",
+                                              "\n".join(f"CP{k + 1} s{k + 1} vss {c:.6e}" for k, c in enumerate(caps))
+                                              + "\n.ends logfilter_core")
+    nom = netlist.nominal_caps(des)
+    cpar = [c / n for c, n in zip(caps, nom)]
+    f = [50e6]
+    _, h, _ = spicerun.run(des, text, f)
+    want = ladder.db(netlist.model(des, f, poles=ratios, cpar=cpar))
+    flat = ladder.db(netlist.model(des, f))
+    assert abs(want[0] - flat[0]) > 0.3          # the pole matters at the edge
+    assert ladder.db(h)[0] == pytest.approx(want[0], abs=0.1)
+
+
+def test_synth_writes_what_is_committed(tmp_path):
+    rc = synth.main([DESIGN, "--out", str(tmp_path)])
+    assert rc == 0
+    root = os.path.dirname(os.path.dirname(os.path.dirname(HERE)))
+    for name in ("logfilter_core.spice", "logfilter_core.dict.tcl"):
+        with open(tmp_path / name) as a, open(os.path.join(root, "logfilter", "cells", name)) as b:
+            assert a.read() == b.read(), f"{name} differs from the committed one: run make synth"
+
+
+@pytest.mark.parametrize("change, message", [
+    ("order = 3", "order"),
+    ("ripple_db = 1.0", "ripple"),
+])
+def test_bad_prototype_fails(tmp_path, capsys, change, message):
+    text = open(DESIGN).read()
+    bad = {"order = 3": "order = 0", "ripple_db = 1.0": "ripple_db = -1.0"}[change]
+    assert change in text
+    p = tmp_path / "design.toml"
+    p.write_text(text.replace(change, bad, 1))
+    assert synth.main([str(p), "--out", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "logfilter_core.spice").exists()
+
+
+def test_missing_design_fails(tmp_path, capsys):
+    assert synth.main([str(tmp_path / "none.toml"), "--out", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_garbled_design_fails(tmp_path, capsys):
+    p = tmp_path / "design.toml"
+    p.write_text("[prototype\norder = = 3\n")
+    assert synth.main([str(p), "--out", str(tmp_path)]) == 1
+    assert "garbled" in capsys.readouterr().err
+
+
+def test_missing_key_fails(tmp_path, capsys):
+    text = open(DESIGN).read()
+    p = tmp_path / "design.toml"
+    p.write_text(text.replace("i_t = 150e-6", "", 1))
+    assert synth.main([str(p), "--out", str(tmp_path)]) == 1
+    assert "i_t" in capsys.readouterr().err
