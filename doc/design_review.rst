@@ -39,9 +39,11 @@ the case stands as a row of the project's own configuration, pending until the p
        of 1.04 Iref on a bias of Iref. The 10 MHz THD row does not see it.
      - ``python3 doc/cases/case3_state_gain.py`` (ideal ladder state space): state 2's
        largest passband gain 2.083 at w = 0.934, swing 1.041 Iref.
-     - ``logfilter/README.md`` (synth raises state 2's bias to at least 1.3 Iref, counted in
-       the supply); project row ``im3_46mhz`` (two tones at 45 and 47 MHz) in
-       ``signoff/logfilter.toml``; pending under ``logfilter:spec:*``. Not built yet.
+     - Fixed in the synthesis: ``logfilter/synth`` holds state 2 at 1.3 Iref with constant
+       terms (``state_offset`` in ``design.toml``), and ``test_state_offset_holds_state_two``
+       (ngspice, ideal devices) shows it with the transfer function unchanged to 0.05 dB. The
+       circuit is not built yet: the project row ``im3_46mhz`` (two tones at 45 and 47 MHz)
+       in ``signoff/logfilter.toml`` stays pending under ``logfilter:spec:*``.
    * - 4
      - The filter's start-up Vce row cannot fail: with the keep-alive dead an injector sees at
        most the bench rail, 1.500 V, which meets the 1.5 V limit; the LDO may give 1.545 V.

@@ -6,13 +6,13 @@ in `signoff/pending`. The second review's cases are in `doc/design_review.rst`.
 
 | id | finding (short) | covered by | state |
 |---|---|---|---|
-| DR-1 | level-shift current flows into the state capacitor | synth's ideal-element netlist test with shift sinks (issue 4, build step 3) | open |
+| DR-1 | level-shift current flows into the state capacitor | `logfilter/synth`: every level shift's bias is sunk from its state node by the same mirror; `test_netlist_against_ideal_response` (ngspice, ideal devices, sinks included: 0.05 dB to 100 MHz) and `test_without_shift_sinks_peaks_as_dr1_predicts` (sinks removed at quarter current: poles -0.060 +- j0.947, +12.7 dB, model and ngspice agree to 0.1 dB) | covered at schematic level (ideal devices) |
 | DR-2 | ratio_offset measured the device's ideality, not the wiring | `tiles/benches/ratio.sp`: the cell against the same nine kit devices wired ideally, at tt, ss, ff and -40, 27, 85 C in `signoff run signoff/tiles.toml`. The ideality cancels (figure 7e-7 uV). signoff's netlist carries no wire resistance for npn13G2 cells, so the wiring part stands on the hand calculation in `tiles/README.md` (`tool:` row tiles:pex:hbt_ratio8) | covered, with a tool gap |
 | DR-3 | sizing and tuning range worked at 27 C typical | sizing study at ff -40 C and ss 85 C; tune bench 5 to 500 MHz (issue 6, steps 4 and 5) | open |
 | DR-4 | mismatch of 64-unit arrays leaves the mask | mask row over 30 samples; DC-gain spread in the sizing study (issue 6) | open |
-| DR-5 | parasitic pole on the level-shift nodes | synth's pole model against ngspice; pre-distortion test across hbt and cap corners (issues 4 and 6) | open |
+| DR-5 | parasitic pole on the level-shift nodes | `logfilter/synth`: the pole model (pole and load of each shifted node) against ngspice with the capacitance drawn (0.1 dB at the edge); pre-distortion mends 15 x to 0.05 dB nominal; across a 25 % pole spread it holds 0.4 dB from 25 x the edge and not at 15 x (tests in `test_ladder.py`). The kit-device pole and the choice wait for the sizing study (issue 6) | model covered; design open |
 | DR-6 | Vce reaches the limit before the tuning current flows | keep-alive bias and the startup bench with itune = 0 (issue 5, step 5); strengthened by the project row vce_startup_rail at 1.575 V (second review, case 4) | open |
-| DR-7 | planted faults that cannot fail the item they name | each fault is a `[[fault]]` that signoff plants in a copy and must see fail: the layout checker's seven and the XOR's one in `signoff/tiles.toml`, all caught; the filter's and LDO's come with their parts (issues 4, 5, 13) | covered for the library |
+| DR-7 | planted faults that cannot fail the item they name | each fault is a `[[fault]]` that signoff plants in a copy and must see fail: the layout checker's seven and the XOR's one in `signoff/tiles.toml`; `leapfrog_sign_flipped` in `signoff/logfilter.toml` (synth's pole test; lvs once the layout exists); all caught. The rest come with their parts (issues 5, 13) | covered for what is built |
 | DR-8 | LDO reference headroom at dropout; pass device sized cold | LDO schematic and headroom table (step 12) | open |
 | DR-9 | the LDO's 5 mA does not cover the filter | stretch row vout_filter_max at 6.5 mA (step 12) | open |
 | DR-10 | sign-off does not fit CI | `docs/ci-budget.md`: measured seconds per sign-off, kept under 60 min on 2 cores | covered for what is built |
