@@ -13,7 +13,7 @@ TILE_GDS := $(TILE_CELLS:%=$(BUILD)/gds/%.gds)
 UNITS := $(BUILD)/gds/.units
 LIB := $(wildcard tiles/lib/*.tcl) tiles/build.tcl
 
-.PHONY: all layout units synth xor check-layout test test-tiles test-synth check signoff signoff-tiles signoff-logfilter signoff-ldo clean
+.PHONY: all layout units synth xor check-layout test test-tiles test-synth test-benches check signoff signoff-tiles signoff-logfilter signoff-ldo clean
 .DELETE_ON_ERROR:
 
 all: layout synth signoff
@@ -48,7 +48,10 @@ check-layout: layout
 	done; \
 	if [ $$fail -ne 0 ]; then echo "check-layout: FAIL"; exit 1; fi; echo "check-layout: all cells pass"
 
-test: test-tiles test-synth
+test: test-tiles test-synth test-benches
+
+test-benches:
+	python3 -m pytest -q logfilter/benches/tests
 
 test-synth:
 	python3 -m pytest -q logfilter/synth/tests

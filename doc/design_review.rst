@@ -42,7 +42,7 @@ the case stands as a row of the project's own configuration, pending until the p
      - Fixed in the synthesis: ``logfilter/synth`` holds state 2 at 1.3 Iref with constant
        terms (``state_offset`` in ``design.toml``), and ``test_state_offset_holds_state_two``
        (ngspice, ideal devices) shows it with the transfer function unchanged to 0.05 dB. The
-       circuit is not built yet: the project row ``im3_46mhz`` (two tones at 45 and 47 MHz)
+       circuit is not built yet: the project row ``im3_46mhz`` (two tones at 44 and 48 MHz)
        in ``signoff/logfilter.toml`` stays pending under ``logfilter:spec:*``.
    * - 4
      - The filter's start-up Vce row cannot fail: with the keep-alive dead an injector sees at

@@ -40,6 +40,8 @@ def main(argv=None):
     os.makedirs(args.out, exist_ok=True)
     with open(os.path.join(args.out, "logfilter_core.spice"), "w") as f:
         f.write(netlist.spice(des, rel))
+    with open(os.path.join(args.out, "logfilter.spice"), "w") as f:
+        f.write(netlist.top(des, rel))
     with open(os.path.join(args.out, "logfilter_core.dict.tcl"), "w") as f:
         f.write(netlist.tcl_dict(des, rel))
     nom = [g * des.i_t / (2 * 3.141592653589793 * des.f_edge * des.n_ut) for g in des.g]

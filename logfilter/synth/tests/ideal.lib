@@ -1,6 +1,6 @@
 * Ideal stand-ins for the synthesis tests (fixture): the core's netlist takes its devices by
-* name, and these replace them. Global parameters: it (I_t), is_u (saturation current of one
-* npn13G2 unit), nut (n Ut). Not for any signed-off block.
+* name, and these replace them. Global parameters: it (I_t), bu (unit bias cells per I_t),
+* is_u (saturation current of one npn13G2 unit), nut (n Ut). Not for any signed-off block.
 .subckt npn13G2 c b e bn Nx=1
 * exponential collector current, no base current, nothing else
 B1 c e I = is_u * Nx * exp((v(b) - v(e)) / nut)
@@ -9,13 +9,13 @@ B1 c e I = is_u * Nx * exp((v(b) - v(e)) / nut)
 * the kit's typical area and perimeter capacitance, ideal
 C1 plus minus {1.5e-15 * (w / 1e-6) * (l / 1e-6) + 40e-18 * 2 * ((w + l) / 1e-6)}
 .ends cap_cmim
-.subckt bias_src out vdd vbp r=1
-I1 vdd out {r * it}
+.subckt bias_src out vdd vbp
+I1 vdd out {it / bu}
 .ends bias_src
-.subckt bias_snk in vss vbn r=1
-I1 in vss {r * it}
+.subckt bias_snk in vss vbn
+I1 in vss {it / bu}
 .ends bias_snk
-.subckt neg_mirror in out vdd vss vbp vbn
+.subckt neg_mirror in out vdd vss vcp
 * the collector's current, sensed at the rail, sunk twice from the state node
 V1 vdd in 0
 F1 out vss V1 2

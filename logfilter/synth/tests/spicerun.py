@@ -21,16 +21,17 @@ def run(des, core_text, freqs, extra="", keep=None):
         nodeset = " ".join(f"v({full[k]})={nodes[k]:.6f}" for k in full)
         flist = " ".join(f"{f:.6e}" for f in freqs)
         deck = f"""synth test bench: ideal devices, AC from iin to iout
-.param it={des.i_t} is_u={IS_U} nut={des.n_ut}
+.param it={des.i_t} bu={des.bias_units} is_u={IS_U} nut={des.n_ut}
 .include {os.path.join(HERE, 'ideal.lib')}
 .include core.spice
-Xdut vdd 0 vref iin iout vbp vbn logfilter_core
+Xdut vdd 0 vref iin iout vbp vbn vcp logfilter_core
 VDD vdd 0 1.5
 VREF vref 0 0.25
 VM vdd iout 0
 IIN 0 iin dc 0 ac 1
 VBP vbp 0 0
 VBN vbn 0 0
+VCP vcp 0 0
 {extra}
 .nodeset {nodeset}
 .control

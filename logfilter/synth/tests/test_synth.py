@@ -103,7 +103,7 @@ def test_synth_writes_what_is_committed(tmp_path):
     rc = synth.main([DESIGN, "--out", str(tmp_path)])
     assert rc == 0
     root = os.path.dirname(os.path.dirname(os.path.dirname(HERE)))
-    for name in ("logfilter_core.spice", "logfilter_core.dict.tcl"):
+    for name in ("logfilter_core.spice", "logfilter.spice", "logfilter_core.dict.tcl"):
         with open(tmp_path / name) as a, open(os.path.join(root, "logfilter", "cells", name)) as b:
             assert a.read() == b.read(), f"{name} differs from the committed one: run make synth"
 

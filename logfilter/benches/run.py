@@ -1,0 +1,300 @@
+"""The filter's benches (plan §4.4), run by signoff for each corner, temperature and sample:
+
+    python3 logfilter/benches/run.py BENCH        BENCH: tune ac ac25 ac100 thd noise supply startup twotone
+
+Each step is a plain ngspice deck (a title line, the DUT by name, a .control block) written
+into $SIGNOFF_DIR with signoff's $SIGNOFF_HEADER (models, corner, temperature) and
+$SIGNOFF_NETLIST (the cells: schematic or extracted). Figures are printed as `name = value`
+with the unit in the name. Every bench also prints vce_max_v and veb_rev_max_v over every
+npn13G2 instance of the netlist (vcescan.py), over time where it is transient.
+"""
+import csv
+import math
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import spice  # noqa: E402
+import vcescan  # noqa: E402
+
+TOP = "Xdut vdd 0 itune iin iout vref logfilter"
+VREF = 0.35            # the reference node, fed in (datasheet)
+X_NOMINAL = 150e-6     # tuning current at a 50 MHz edge, tt 27 C, the synthesis' design point
+RANGE = (0.30, 2.90)   # the datasheet's tuning-current range, in units of X_NOMINAL
+
+
+class Bench:
+    def __init__(self):
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+            if not os.environ.get(key):
+                raise SystemExit(f"run.py: {key} is not set (signoff sets it)")
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.dir = os.environ["SIGNOFF_DIR"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        with open(self.netlist) as f:
+            self.devs = vcescan.instances(f.read(), TOP)
+        self.nets = vcescan.nets(self.devs)
+        self.vce, self.veb = 0.0, -1e9
+        self.vce_at, self.veb_at = "", ""
+        self.steps = 0
+
+    def deck(self, title, body, control):
+        return "\n".join([
+            f"logfilter {title}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            TOP,
+            f"VDD vdd 0 {self.vdd}",
+            body,
+            ".control",
+            "set num_threads=1",
+            "set filetype=ascii",
+            control,
+            ".endc",
+            ".end",
+        ]) + "\n"
+
+    def scan(self, raw):
+        (ce, dce), (eb, deb) = vcescan.worst(self.devs, spice.node_voltages(raw, self.nets))
+        if float(ce) > self.vce:
+            self.vce, self.vce_at = float(ce), dce
+        if float(eb) > self.veb:
+            self.veb, self.veb_at = float(eb), deb
+
+    # --- one AC run at a tuning current: op (scanned) and the gain from iin to iout
+    def ac(self, itune, f_lo=1e5, f_hi=500e6, points=25):
+        self.steps += 1
+        name = f"ac{self.steps}"
+        body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {itune:.6e}",
+                          "VOUT vo 0 {vdd}".replace("{vdd}", str(self.vdd)), "VM vo iout 0",
+                          "IIN 0 iin dc 0 ac 1"])
+        control = "\n".join(["op", f"write {name}_op.raw", f"ac dec {points} {f_lo:g} {f_hi:g}",
+                             f"write {name}_ac.raw i(vm)"])
+        spice.run(self.deck(f"ac step at itune = {itune * 1e6:.3f} uA", body, control), name, self.dir)
+        op = spice.read_raw(os.path.join(self.dir, f"{name}_op.raw"))
+        self.scan(op)
+        ac = spice.read_raw(os.path.join(self.dir, f"{name}_ac.raw"))
+        f = np.real(ac["frequency"])
+        h = ac["i(vm)"]
+        iout_dc = float(np.real(op["i(vm)"])[0]) if "i(vm)" in op else None
+        return f, 20 * np.log10(np.abs(h)), iout_dc
+
+    def edge(self, f, g):
+        """Highest frequency at which the gain falls through -1 dB relative to the DC gain."""
+        ref = g[0] - 1.0
+        below = np.where((g[:-1] >= ref) & (g[1:] < ref))[0]
+        if not len(below):
+            raise spice.SimError("the gain never falls through -1 dB below DC")
+        k = below[-1]
+        x = (ref - g[k]) / (g[k + 1] - g[k])
+        return float(10 ** (math.log10(f[k]) + x * (math.log10(f[k + 1]) - math.log10(f[k]))))
+
+    def start(self, target):
+        """The committed starting tuning current for this corner, temperature and edge."""
+        path = os.path.join(HERE, "start_itune.csv")
+        with open(path) as fh:
+            for row in csv.DictReader(l for l in fh if not l.startswith("#")):
+                if row["corner"] == self.corner and float(row["temp"]) == self.temp and float(row["edge_mhz"]) == target / 1e6:
+                    return float(row["itune_ua"]) * 1e-6
+        return X_NOMINAL * target / 50e6
+
+    def tune(self, target, steps=12, tol=0.002):
+        """Secant search on itune for the edge at target (Hz); at most `steps` AC runs."""
+        x0 = self.start(target)
+        f, g, _ = self.ac(x0)
+        e0 = self.edge(f, g)
+        x1 = x0 * target / e0
+        for _ in range(steps - 1):
+            f, g, idc = self.ac(x1)
+            e1 = self.edge(f, g)
+            if abs(e1 / target - 1) < tol:
+                return x1, f, g, e1, idc
+            if e1 == e0:
+                break
+            x2 = x1 + (target - e1) * (x1 - x0) / (e1 - e0)
+            if not x2 > 0:
+                x2 = x1 * target / e1
+            x0, e0, x1 = x1, e1, x2
+        raise spice.SimError(f"no tuning current gives a {target / 1e6:g} MHz edge in {steps} steps (last {e1 / 1e6:.3f} MHz)")
+
+    def done(self):
+        print(f"vce_max_v = {self.vce:.6g}")
+        print(f"veb_rev_max_v = {self.veb:.6g}")
+        print(f"# worst Vce at {self.vce_at}, worst reverse Veb at {self.veb_at}")
+        print(f"npn13g2_scanned = {len(self.devs)}")
+        print(f"sim_steps = {self.steps}")
+
+
+def mask_dev(f, g, f_edge):
+    """Worst excursion outside the 1 dB ripple band [-1, 0] dB, from the lowest frequency to
+    the edge, the absolute gain (DC error counts)."""
+    sel = f <= f_edge
+    g = g[sel]
+    return float(max(0.0, np.max(g), np.max(-1.0 - g)))
+
+
+def bench_ac(b, target):
+    it, f, g, e, _ = b.tune(target)
+    print(f"mask_dev_db = {mask_dev(f, g, e):.6g}")
+    print(f"fedge_mhz = {e / 1e6:.6g}")
+    print(f"itune_ua = {it * 1e6:.6g}")
+    print(f"dc_gain_db = {g[0]:.6g}")
+
+
+def bench_tune(b):
+    for label, r in (("lo", RANGE[0]), ("hi", RANGE[1])):
+        f, g, _ = b.ac(r * X_NOMINAL, f_lo=1e5, f_hi=5e9)
+        e = b.edge(f, g)
+        if not 5e6 <= e <= 500e6:
+            raise spice.SimError(f"the {label} edge {e / 1e6:.3f} MHz is outside 5 to 500 MHz")
+        print(f"fedge_{label}_mhz = {e / 1e6:.6g}")
+    print(f"itune_lo_ua = {RANGE[0] * X_NOMINAL * 1e6:.6g}")
+    print(f"itune_hi_ua = {RANGE[1] * X_NOMINAL * 1e6:.6g}")
+
+
+def tran(b, name, body, stop, step, save_extra, start=0.0):
+    nets = " ".join(f"v({n})" for n in b.nets)
+    control = "\n".join([f"save {nets} {save_extra}", f"tran {step:g} {stop:g} {start:g}",
+                         f"write {name}.raw"])
+    spice.run(b.deck(f"{name} transient", body, control), name, b.dir)
+    raw = spice.read_raw(os.path.join(b.dir, f"{name}.raw"))
+    b.scan(raw)
+    b.steps += 1
+    return raw
+
+
+def harmonic(t, x, freq):
+    """Complex amplitude of x at freq over the whole record (whole periods), trapezoid."""
+    w = np.exp(-2j * np.pi * freq * t)
+    return 2 * np.trapezoid(x * w, t) / (t[-1] - t[0])
+
+
+def bench_thd(b):
+    it, _, _, _, idc = b.tune(50e6)
+    iref = idc
+    f0, periods, settle = 10e6, 8, 2
+    t_end = (settle + periods) / f0
+    body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}", "VM vo iout 0",
+                      f"IIN 0 iin dc 0 sin(0 {iref / 2:.6e} {f0:g})"])
+    raw = tran(b, "thd", body, t_end, 0.2e-9, "i(vm)")
+    t = np.real(raw["time"])
+    y = np.real(raw["i(vm)"])
+    tu = np.linspace(settle / f0, t_end, periods * 400 + 1)
+    yu = np.interp(tu, t, y)
+    fund = abs(harmonic(tu, yu, f0))
+    harm = [abs(harmonic(tu, yu, k * f0)) for k in range(2, 10)]
+    thd = 20 * math.log10(math.sqrt(sum(h * h for h in harm)) / fund)
+    print(f"thd_db = {thd:.6g}")
+    print(f"iref_ua = {iref * 1e6:.6g}")
+    print(f"fund_ua = {fund * 1e6:.6g}")
+
+
+def bench_twotone(b):
+    it, _, _, _, idc = b.tune(50e6)
+    iref = idc
+    # 44 and 48 MHz: a common period of 250 ns holds whole periods of both tones and of the
+    # third-order products at 40 and 52 MHz
+    f1, f2 = 44e6, 48e6
+    base = 4e6
+    settle, periods = 0.1e-6, 1
+    t_end = settle + periods / base
+    body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}", "VM vo iout 0",
+                      f"IIN 0 iin dc 0 sin(0 {iref / 4:.6e} {f1:g})",
+                      f"IIN2 0 iin dc 0 sin(0 {iref / 4:.6e} {f2:g})"])
+    raw = tran(b, "twotone", body, t_end, 0.1e-9, "i(vm)")
+    t = np.real(raw["time"])
+    y = np.real(raw["i(vm)"])
+    tu = np.linspace(settle, t_end, 5001)
+    yu = np.interp(tu, t, y)
+    tone = min(abs(harmonic(tu, yu, f1)), abs(harmonic(tu, yu, f2)))
+    im3 = max(abs(harmonic(tu, yu, 2 * f1 - f2)), abs(harmonic(tu, yu, 2 * f2 - f1)))
+    print(f"im3_db = {20 * math.log10(im3 / tone):.6g}")
+    print(f"tone_ua = {tone * 1e6:.6g}")
+
+
+def bench_noise(b):
+    it, _, _, _, idc = b.tune(50e6)
+    iref = idc
+    body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}", "VM vo iout 0",
+                      "IIN 0 iin dc 0 ac 1",
+                      "* noiseless transresistance: the output current as a voltage, 1 V per A",
+                      "HOUT nout 0 VM 1"])
+    control = "\n".join(["noise v(nout) IIN dec 20 1e3 100e6", "setplot noise2", "write noise_tot.raw all"])
+    spice.run(b.deck("noise", body, control), "noise", b.dir)
+    b.steps += 1
+    raw = spice.read_raw(os.path.join(b.dir, "noise_tot.raw"))
+    key = [k for k in raw if "onoise_total" in k]
+    if not key:
+        raise spice.SimError("the noise run wrote no onoise_total")
+    n_rms = float(np.real(raw[key[0]])[0])
+    fs = iref / (2 * math.sqrt(2))
+    print(f"dr_db = {20 * math.log10(fs / n_rms):.6g}")
+    print(f"inoise_na = {n_rms * 1e9:.6g}")
+    print(f"iref_ua = {iref * 1e6:.6g}")
+
+
+def bench_supply(b):
+    it, _, _, _, _ = b.tune(50e6)
+    body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}", "VM vo iout 0",
+                      "IIN 0 iin dc 0"])
+    control = "\n".join(["op", "write supply_op.raw"])
+    spice.run(b.deck("supply", body, control), "supply", b.dir)
+    b.steps += 1
+    raw = spice.read_raw(os.path.join(b.dir, "supply_op.raw"))
+    b.scan(raw)
+    i_rail = -float(np.real(raw["i(vdd)"])[0])
+    print(f"idd_ma = {(i_rail + it) * 1e3:.6g}")
+    print(f"irail_ma = {i_rail * 1e3:.6g}")
+    print(f"itune_ua = {it * 1e6:.6g}")
+
+
+def bench_startup(b):
+    it = b.start(50e6)
+    ramp, step_at, t_end = 1e-6, 1.5e-6, 4e-6
+    body = "\n".join([f"VREF vref 0 pwl(0 0 {ramp:g} {VREF})",
+                      f"IT 0 itune pwl(0 0 {step_at:g} 0 {step_at + 10e-9:g} {it:.6e})",
+                      f"VOUT vo 0 pwl(0 0 {ramp:g} {b.vdd})", "VM vo iout 0", "IIN 0 iin dc 0"])
+    body = body.replace(f"VDD vdd 0 {b.vdd}", "")
+    deck_body = body
+    nets = " ".join(f"v({n})" for n in b.nets)
+    control = "\n".join([f"save {nets} i(vm)", f"tran 1n {t_end:g} 0 2n", "write startup.raw"])
+    text = b.deck("startup: rail 0 to vdd in 1 us with itune = 0, then itune stepped", deck_body, control)
+    text = text.replace(f"VDD vdd 0 {b.vdd}", f"VDD vdd 0 pwl(0 0 {ramp:g} {b.vdd})")
+    spice.run(text, "startup", b.dir)
+    b.steps += 1
+    raw = spice.read_raw(os.path.join(b.dir, "startup.raw"))
+    b.scan(raw)
+    t = np.real(raw["time"])
+    y = np.real(raw["i(vm)"])
+    final = y[-1]
+    off = np.where(np.abs(y - final) > 0.01 * abs(final))[0]
+    settle = (t[off[-1]] - step_at) if len(off) else 0.0
+    print(f"settle_after_step_us = {settle * 1e6:.6g}")
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit(__doc__)
+    name = sys.argv[1]
+    b = Bench()
+    try:
+        {"tune": lambda: bench_tune(b), "ac": lambda: bench_ac(b, 50e6), "ac25": lambda: bench_ac(b, 25e6),
+         "ac100": lambda: bench_ac(b, 100e6), "thd": lambda: bench_thd(b), "noise": lambda: bench_noise(b),
+         "supply": lambda: bench_supply(b), "startup": lambda: bench_startup(b),
+         "twotone": lambda: bench_twotone(b)}[name]()
+    except KeyError:
+        raise SystemExit(f"run.py: no bench {name}")
+    except (spice.SimError, vcescan.ScanError) as exc:
+        print(f"run.py {name}: {exc}", file=sys.stderr)
+        sys.exit(1)
+    b.done()
+
+
+if __name__ == "__main__":
+    main()

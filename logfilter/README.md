@@ -12,7 +12,7 @@ Rules that the second review (`doc/design_review.rst`) adds to the design:
   1.04 Iref. Synth sets state 2's quiescent current to 1.3 Iref with constant terms (a
   constant node biased at 0.3 Iref and one injector into states 1 and 3 each, the one into
   state 3 sign-inverted); the supply budget counts them. Row `im3_46mhz` (project row in
-  `signoff/logfilter.toml`): two tones at 45 and 47 MHz, together peaking at Iref/2, edge at
+  `signoff/logfilter.toml`): two tones at 44 and 48 MHz, together peaking at Iref/2, edge at
   50 MHz, IM3 at most -40 dB.
 - **Start-up on the highest rail (case 4).** The startup bench runs on the 1.5 V bench rail
   and on 1.575 V (row `vce_startup_rail`), against the same 1.5 V limit, so a dead or weak
