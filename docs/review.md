@@ -11,8 +11,8 @@ in `signoff/pending`. The second review's cases are in `doc/design_review.rst`.
 | DR-3 | sizing and tuning range worked at 27 C typical | sizing study at ff -40 C and ss 85 C; tune bench 5 to 500 MHz (issue 6, steps 4 and 5) | open |
 | DR-4 | mismatch of 64-unit arrays leaves the mask | mask row over 30 samples; DC-gain spread in the sizing study (issue 6) | open |
 | DR-5 | parasitic pole on the level-shift nodes | `logfilter/synth`: the pole model (pole and load of each shifted node) against ngspice with the capacitance drawn (0.1 dB at the edge); pre-distortion mends 15 x to 0.05 dB nominal; across a 25 % pole spread it holds 0.4 dB from 25 x the edge and not at 15 x (tests in `test_ladder.py`). The kit-device pole and the choice wait for the sizing study (issue 6) | model covered; design open |
-| DR-6 | Vce reaches the limit before the tuning current flows | keep-alive bias and the startup bench with itune = 0 (issue 5, step 5); strengthened by the project row vce_startup_rail at 1.575 V (second review, case 4) | open |
+| DR-6 | Vce reaches the limit before the tuning current flows | keep-alive: an rppd from vdd adds about 5 uA to itune (`logfilter/cells/tune_bias.spice`), so every node is biased with itune = 0; the startup bench (rail 0 to vdd in 1 us, itune stepped after) gives 1.487 V at tt 27 C but 1.500 V at ss -40 C, and the project row vce_startup_rail gives 1.575 V there on a 1.575 V rail: the keep-alive biases the nodes but does not charge the state capacitors during the ramp (`logfilter/README.md`) | open, measured |
 | DR-7 | planted faults that cannot fail the item they name | each fault is a `[[fault]]` that signoff plants in a copy and must see fail: the layout checker's seven and the XOR's one in `signoff/tiles.toml`; `leapfrog_sign_flipped` in `signoff/logfilter.toml` (synth's pole test; lvs once the layout exists); all caught. The rest come with their parts (issues 5, 13) | covered for what is built |
 | DR-8 | LDO reference headroom at dropout; pass device sized cold | LDO schematic and headroom table (step 12) | open |
 | DR-9 | the LDO's 5 mA does not cover the filter | stretch row vout_filter_max at 6.5 mA (step 12) | open |
-| DR-10 | sign-off does not fit CI | `docs/ci-budget.md`: measured seconds per sign-off, kept under 60 min on 2 cores | covered for what is built |
+| DR-10 | sign-off does not fit CI | `docs/ci-budget.md`: measured seconds per sign-off, kept under 60 min on 2 cores; the filter's searches start from committed tuning currents (`logfilter/benches/start_itune.csv`, two or three AC runs each), transients are short by count | covered for what is built |
