@@ -85,6 +85,29 @@ class Bench:
         iout_dc = float(np.real(op["i(vm)"])[0]) if "i(vm)" in op else None
         return f, 20 * np.log10(np.abs(h)), iout_dc
 
+    def iref(self, itune):
+        """The quiescent input bias I_ref, read from DC operating points: the current drawn out
+        of iin at which the compressor's node has fallen by n Ut ln(100), i.e. at which the
+        compressor keeps 1 % of its quiescent current (then I_ref = that current / 0.99)."""
+        self.steps += 1
+        name = f"iref{self.steps}"
+        body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {itune:.6e}",
+                          f"VOUT vo 0 {self.vdd}", "VM vo iout 0", "IIN iin 0 dc 0"])
+        hi = 0.6 * itune
+        control = "\n".join([f"dc IIN 0 {hi:.6e} {hi / 600:.6e}", f"write {name}.raw v(iin)"])
+        spice.run(self.deck(f"input bias at itune = {itune * 1e6:.3f} uA", body, control), name, self.dir)
+        raw = spice.read_raw(os.path.join(self.dir, f"{name}.raw"))
+        i = np.real(raw["v-sweep"] if "v-sweep" in raw else raw[[k for k in raw if k != "v(iin)"][0]])
+        v = np.real(raw["v(iin)"])
+        drop = v[0] - v
+        level = 1.018 * 8.617333e-5 * (self.temp + 273.15) * math.log(100)
+        k = np.where(drop >= level)[0]
+        if not len(k) or k[0] == 0:
+            raise spice.SimError("the input bias could not be read: the compressor node never fell by n Ut ln 100")
+        j = k[0]
+        x = (level - drop[j - 1]) / (drop[j] - drop[j - 1])
+        return float(i[j - 1] + x * (i[j] - i[j - 1])) / 0.99
+
     def edge(self, f, g):
         """Highest frequency at which the gain falls through -1 dB relative to the DC gain."""
         ref = g[0] - 1.0
@@ -176,8 +199,8 @@ def harmonic(t, x, freq):
 
 
 def bench_thd(b):
-    it, _, _, _, idc = b.tune(50e6)
-    iref = idc
+    it, _, _, _, _ = b.tune(50e6)
+    iref = b.iref(it)
     f0, periods, settle = 10e6, 8, 2
     t_end = (settle + periods) / f0
     body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}", "VM vo iout 0",
@@ -196,8 +219,8 @@ def bench_thd(b):
 
 
 def bench_twotone(b):
-    it, _, _, _, idc = b.tune(50e6)
-    iref = idc
+    it, _, _, _, _ = b.tune(50e6)
+    iref = b.iref(it)
     # 44 and 48 MHz: a common period of 250 ns holds whole periods of both tones and of the
     # third-order products at 40 and 52 MHz
     f1, f2 = 44e6, 48e6
@@ -220,7 +243,7 @@ def bench_twotone(b):
 
 def bench_noise(b):
     it, _, _, _, idc = b.tune(50e6)
-    iref = idc
+    iref = b.iref(it)
     body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}", "VM vo iout 0",
                       "IIN 0 iin dc 0 ac 1",
                       "* noiseless transresistance: the output current as a voltage, 1 V per A",
@@ -237,6 +260,7 @@ def bench_noise(b):
     print(f"dr_db = {20 * math.log10(fs / n_rms):.6g}")
     print(f"inoise_na = {n_rms * 1e9:.6g}")
     print(f"iref_ua = {iref * 1e6:.6g}")
+    print(f"iout_dc_ua = {idc * 1e6:.6g}")
 
 
 def bench_supply(b):

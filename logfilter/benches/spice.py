@@ -14,7 +14,8 @@ def run(deck_text, name, workdir, timeout=1800):
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as f:
         f.write(deck_text)
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=os.environ.get("PDK", "ihp-sg13g2"))
+    # the kit of this project, whatever $PDK says (it is sky130A on these machines)
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
     try:
         res = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=workdir, capture_output=True,
                              text=True, timeout=timeout, env=env)

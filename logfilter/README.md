@@ -31,9 +31,9 @@ finds in the netlist it simulates. The searched benches start from `benches/star
 |---|---|
 | tune | AC at both ends of the tuning range: fedge_lo_mhz, fedge_hi_mhz |
 | ac, ac25, ac100 | secant search on itune to a 50, 25 or 100 MHz edge (at most 12 AC runs), then mask_dev_db: the worst excursion outside [-1, 0] dB from 100 kHz to the edge |
-| thd | tuned to 50 MHz; 10 MHz sine of peak I_ref / 2 (I_ref: the output's DC current in the operating point); 2 settling and 8 measured periods, harmonics 2 to 9 |
+| thd | tuned to 50 MHz; 10 MHz sine of peak I_ref / 2; 2 settling and 8 measured periods, harmonics 2 to 9. I_ref, the quiescent input bias, is read from DC operating points: the current drawn out of iin at which the compressor node has fallen by n Ut ln 100 (the compressor keeps 1 % of its current), over 0.99 |
 | twotone | tuned to 50 MHz; 44 and 48 MHz, each of peak I_ref / 4; IM3 at 40 and 52 MHz over one 250 ns common period |
-| noise | tuned to 50 MHz; .noise of the output current through a noiseless 1 V/A CCVS, 1 kHz to 100 MHz: dr_db against I_ref / (2 sqrt 2), inoise_na (the output's integrated noise current) |
+| noise | tuned to 50 MHz; .noise of the output current through a noiseless 1 V/A CCVS, 1 kHz to 100 MHz: dr_db against I_ref / (2 sqrt 2) (I_ref as for thd), inoise_na (the output's integrated noise current) |
 | supply | tuned to 50 MHz, no signal, iout on a source of its own: idd_ma = rail current + itune |
 | startup | itune = 0, vdd and vref ramped from 0 in 1 us, itune stepped at 1.5 us, 4 us in all |
 
