@@ -39,7 +39,7 @@ finds in the netlist it simulates. The searched benches start from `benches/star
 
 ## Figures on the schematic
 
-Run: `signoff run signoff/logfilter.toml` at commit 25bd951 (no layout yet, so every row is
+Run: `signoff run signoff/logfilter.toml` at commit 4ab8209 (no layout yet, so every row is
 judged on the schematic and stays open). Worst is over tt, ss, ff, sf, fs at -40, 27 and 85 C
 (and 30 mismatch samples at tt for the mask); the tt 27 C column is the typical point.
 
@@ -47,12 +47,12 @@ judged on the schematic and stays open). Worst is over tt, ss, ff, sf, fs at -40
 |---|---|---|---|---|---|
 | edge_low | at most 25 MHz | 11.7 | 18.3 | ff -40 C | met |
 | edge_high | at least 100 MHz | 90.5 | 59.2 | ss 85 C | missed |
-| mask | at most 0.5 dB | 0.37 (edge at 204.6 uA) | 2.04 | tt -40 C, sample 22 (13 of 30 samples out at 27 C) | missed |
-| thd | at most -40 dB | -39.5 | -35.6 | ss 85 C | missed |
-| dr | at least 45 dB | 44.4 | 42.6 | ff -40 C | missed |
+| mask | at most 0.5 dB | 0.37 (edge at 204.6 uA) | 2.04 | tt -40 C, sample 22 (45 of 90 samples out; DC gain over the 30 at 27 C: mean +0.41 dB, sigma 0.55 dB) | missed |
+| thd | at most -40 dB | -41.2 | -39.1 | ss 85 C | missed |
+| dr | at least 45 dB | 42.9 | 40.75 | ss -40 C | missed |
 | idd | at most 3 mA | 3.05 | 4.56 | ss 85 C | missed |
 | area | at most 150000 um2 | no layout | | | open |
-| vce_tune, vce_ac, vce_thd, vce_noise, vce_supply | at most 1.5 V | 1.19 to 1.20 | 1.22 | ss 85 C (thd) | met |
+| vce_tune, vce_ac, vce_thd, vce_noise, vce_supply | at most 1.5 V | 1.18 to 1.20 | 1.21 | ff 85 C | met |
 | vce_startup | at most 1.5 V | 1.487 | 1.500 | ss -40 C | met, at the rail itself |
 | vebr_startup | at most 1.0 V | 0.0 | 0.0 | | met |
 | model_edge | at most 2 % | no model | | | open |
@@ -60,22 +60,25 @@ judged on the schematic and stays open). Worst is over tt, ss, ff, sf, fs at -40
 | mask_100 (stretch) | at most 0.5 dB | 2.28 | not measured | the 100 MHz search fails at ff and sf 85 C | missed |
 | mask_rail (stretch) | at most 0.5 dB | 0.45 (1.575 V) | 2.33 | ss -40 C, 1.575 V | missed |
 | vce_rail (stretch) | at most 1.5 V | 1.26 | 1.27 | ff 85 C, 1.575 V | met |
-| im3_46mhz (project) | at most -40 dB | -41.6 | -34.5 | ss -40 C | missed |
+| im3_46mhz (project) | at most -40 dB | -45.2 | -41.6 | ss 85 C | met |
 | vce_startup_rail (project) | at most 1.5 V | 1.514 | 1.575 | ss -40 C, 1.575 V | missed |
 
 What the misses say (for the sizing study, issue 6): the sign inverters (`neg_mirror`) are
 the weakest part: their ratio falls with current and their lag grows at the slow corners,
-which sets the mask, the THD and the top of the tuning range; the supply binds at ss 85 C as
+which sets the mask, the THD and the top of the tuning range; the DC gain spreads with sigma 0.55 dB over mismatch against the 0.17 dB that DR-4 budgets; the supply binds at ss 85 C as
 the plan foresaw: 4.56 mA is 14.5 times that corner's tuning current of 314 uA (at tt 27 C,
 3.05 mA is 14.9 times 204.6 uA), so the multiple m is near the plan's count and the excess
-comes from the tuning current a 50 MHz edge needs, 1.36 times the plan's 150 uA at tt 27 C; DR binds at ff -40 C; and the
+comes from the tuning current a 50 MHz edge needs, 1.36 times the plan's 150 uA at tt 27 C; DR is short at every corner and worst at ss -40 C; and the
 keep-alive does not charge the state capacitors during a 1 us ramp, so at ss -40 C an
 injector sees the whole rail (second review, case 4, confirmed).
 
 A check of one figure by a second route: Vce at the typical operating point, 1.185 V from the
 scan, is the rail (1.5 V) less state node 3 (0.315 V in the same operating point): the
 injector Q32's collector is on vdd and its emitter on that node. THD with a 0.1 ns step and
-3 settling periods gave -39.505 dB, with 0.2 ns and 2 periods -39.506 dB (tt 27 C).
+3 settling periods gave -39.505 dB, with 0.2 ns and 2 periods -39.506 dB (tt 27 C, both at
+the earlier full scale taken from the output's DC). The input bias the benches read, 53.7 uA
+at tt 27 C and itune = 204.4 uA, against I_ref = (itune + keep-alive) / 4 = 52.4 uA from the
+circuit's own ratios (keep-alive about 5 uA).
 
 Rules that the second review (`doc/design_review.rst`) adds to the design:
 
