@@ -41,9 +41,10 @@ the case stands as a row of the project's own configuration, pending until the p
        largest passband gain 2.083 at w = 0.934, swing 1.041 Iref.
      - Fixed in the synthesis: ``logfilter/synth`` holds state 2 at 1.3 Iref with constant
        terms (``state_offset`` in ``design.toml``), and ``test_state_offset_holds_state_two``
-       (ngspice, ideal devices) shows it with the transfer function unchanged to 0.05 dB. The
-       circuit is not built yet: the project row ``im3_46mhz`` (two tones at 44 and 48 MHz)
-       in ``signoff/logfilter.toml`` stays pending under ``logfilter:spec:*``.
+       (ngspice, ideal devices) shows it with the transfer function unchanged to 0.05 dB. On
+       the transistor-level schematic the project row ``im3_46mhz`` (two tones at 44 and 48
+       MHz) is met at every corner and temperature, -41.6 dB worst (``signoff run
+       signoff/logfilter.toml`` at commit 4ab8209); it stays open only for want of a layout.
    * - 4
      - The filter's start-up Vce row cannot fail: with the keep-alive dead an injector sees at
        most the bench rail, 1.500 V, which meets the 1.5 V limit; the LDO may give 1.545 V.
@@ -52,8 +53,10 @@ the case stands as a row of the project's own configuration, pending until the p
        Vce = 1.49999 V on a 1.5 V rail, 1.57499 V on 1.575 V.
      - ``logfilter/README.md`` (start-up also on a 1.575 V rail; a planted fault removes the
        keep-alive); project row ``vce_startup_rail`` at vdd 1.575 V in
-       ``signoff/logfilter.toml``; pending under ``logfilter:spec:*`` and ``faults:*``. Not
-       built yet.
+       ``signoff/logfilter.toml``. Still open: with the keep-alive built (about 5 uA into the
+       tuning input) the row gives 1.575 V at ss -40 C (run at 4ab8209): the keep-alive biases
+       the nodes but does not charge the state capacitors within the 1 us ramp. Pending under
+       ``logfilter:spec:*``; the keep-alive fault under ``faults:*``.
    * - 5
      - Grouping matched devices by collector net alone merges two groups whose collectors
        share a rail (the filter's positive injectors all sit on vdd), so an AABB drawn for

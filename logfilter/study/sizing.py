@@ -80,8 +80,9 @@ def main(names):
                                   "--corner", corner, "--at", f"temp={temp}", "--samples", "0"],
                                  cwd=dst, capture_output=True, text=True)
             lines = [l for l in res.stdout.splitlines() if l.startswith(f"{bench} {corner} temp=")]
-            if res.returncode or not lines:
-                print(f"{name} {bench} {corner} {temp}: FAILED {res.stdout[-300:]} {res.stderr[-300:]}", flush=True)
+            # signoff sim exits 1 when a row is missed; a run counts if it printed its line
+            if not lines:
+                print(f"{name} {bench} {corner} {temp}: no figures ({res.returncode}): {res.stdout[-300:]} {res.stderr[-300:]}", flush=True)
             for l in lines:
                 print(f"{name} {l}", flush=True)
 

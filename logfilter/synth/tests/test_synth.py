@@ -83,7 +83,9 @@ def test_without_shift_sinks_peaks_as_dr1_predicts():
 def test_pole_model_against_drawn_capacitors():
     # DR-5: each shifted node given its estimated capacitance as a capacitor in ngspice;
     # the model's gain at the edge agrees to 0.1 dB
-    des = design()
+    # 20 fF per unit, two and a half times what the sizing study measured, so that the pole
+    # shows at the edge
+    des = design(devices__c_shift_per_unit_f=20e-15)
     ratios, units = netlist.shift_pole_ratios(des)
     caps = [des.c_shift_unit * u for u in units]
     text = netlist.spice(des, "test").replace(".ends logfilter_core",
