@@ -24,8 +24,9 @@ a 50 MHz edge, because its coefficients are not ideal: 204.6 uA at tt 27 C for X
 | m = idd / itune | 14.9 at tt 27 C (3.053 mA / 204.6 uA), 14.5 at ss 85 C (4.559 mA / 314.0 uA) | supply bench, `signoff run` at 4ab8209 |
 
 The HBTs alone would leave the plan's margin (k_n 6.1 against 8.2); the MOS bias and sign
-inverters add twice as much again. Their flicker noise is negligible above 1 kHz here; it is
-their white channel noise, set by their gm at these currents.
+inverters add twice as much again. ngspice reports a flicker share of exactly zero for every
+MOS device, so what it counts is their white channel noise, set by their gm at these
+currents; whether the kit's PSP models carry flicker noise in this set-up was not checked.
 
 ## 2. DR at ff -40 C and supply at ss 85 C against X
 
@@ -74,7 +75,7 @@ current into the node gives 103.7 ohm at low frequency and a -3 dB point at 3.97
 the same header and netlist as the bench). Synth's estimate was 20 fF per unit (pole at 18.9
 x); its design file now holds 8 fF per unit, which puts the poles at 47 to 71 x the edge by
 synth's model (with the tuning current the circuit actually needs, about 64 x), against the
-79 x measured: within 20 %. At that ratio synth's model gives 0.3 to 0.4 dB of peaking
+79 x measured: within 20 %. At 64 to 79 x synth's model gives 0.42 to 0.34 dB of peaking
 without pre-distortion, so pre-distortion stays off; its test across corners (25 % pole
 spread) is in `logfilter/synth/tests/test_ladder.py`. Units per device: 16 keeps the mask
 and the supply best of the three.
@@ -83,9 +84,9 @@ and the supply best of the three.
 
 Over 30 mismatch samples at tt 27 C (ac bench, `signoff run` at 4ab8209): DC gain mean
 +0.41 dB, sigma 0.55 dB, from -0.78 to +1.36 dB; 13 of 30 samples leave the mask. DR-4
-budgets sigma 0.17 dB: three times over. Of the levers, the unit count cannot help much
-here: the spread comes mostly from the MOS sign inverters (L = 0.25 um) and the tuning
-mirrors, not from the npn13G2 units; the DC-gain trim input is the lever left.
+budgets sigma 0.17 dB: three times over. How much of the spread comes from the npn13G2
+units and how much from the MOS devices (the sign inverters are L = 0.25 um) was not
+separated; the DC-gain trim input is the lever that does not depend on it.
 
 npn13G2 emitters: 224 signal units, plus the end dummies of their arrays (about 100 with
 one ring of dummies per array, layout not drawn yet), against npn13G2.bR's 4000 per chip;
