@@ -33,6 +33,7 @@ $(BUILD)/gds/%.gds: tiles/cells/%.tcl $(LIB) $(UNITS)
 # The filter's synthesis: writes logfilter/cells/logfilter_core.spice and its layout dict.
 synth:
 	python3 logfilter/synth/synth.py
+	python3 logfilter/cells/sch.py
 
 # The library's npn13G2 unit against the kit's PCell, Nx = 1, 2, 4, 8, 10.
 xor: $(UNITS)
@@ -51,7 +52,7 @@ check-layout: layout
 test: test-tiles test-synth test-benches
 
 test-benches:
-	python3 -m pytest -q logfilter/benches/tests
+	python3 -m pytest -q logfilter/benches/tests logfilter/cells/tests
 
 test-synth:
 	python3 -m pytest -q logfilter/synth/tests

@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 20 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 40 0 0 {name=p3 lab=itune}
+C {iopin.sym} -400 60 0 0 {name=p4 lab=iin}
+C {iopin.sym} -400 80 0 0 {name=p5 lab=iout}
+C {iopin.sym} -400 100 0 0 {name=p6 lab=vref}
+C {logfilter_core.sym} 0 0 0 0 {name=Xcore m=1}
+C {lab_pin.sym} -80 10 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 30 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 50 0 0 {name=l3 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -80 70 0 0 {name=l4 sig_type=std_logic lab=iin}
+C {lab_pin.sym} -80 90 0 0 {name=l5 sig_type=std_logic lab=iout}
+C {lab_pin.sym} -80 110 0 0 {name=l6 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -80 130 0 0 {name=l7 sig_type=std_logic lab=itune}
+C {lab_pin.sym} -80 150 0 0 {name=l8 sig_type=std_logic lab=vcp}
+C {tune_bias.sym} 250 0 0 0 {name=Xtune m=1}
+C {lab_pin.sym} 170 10 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 170 30 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 170 50 0 0 {name=l11 sig_type=std_logic lab=itune}
+C {lab_pin.sym} 170 70 0 0 {name=l12 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 170 90 0 0 {name=l13 sig_type=std_logic lab=vcp}

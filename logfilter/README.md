@@ -4,8 +4,10 @@ Plan §4. Built: the synthesis (`synth/`, its own README), which writes the core
 `cells/logfilter_core.spice`, the top cell `cells/logfilter.spice` and the layout sizes; the
 hand-written cells `tune_bias` (tuning input, mirror bias lines, keep-alive), `bias_src`,
 `bias_snk` (unit mirror cells, I_t / 40 each) and `neg_mirror` (2:1 sign inverter); the
-benches (`benches/`). Not built yet: xschem views of the cells, the layout, the model
-(build steps 9 to 11).
+benches (`benches/`); xschem views of every cell (`cells/CELL.sch`, and `CELL.sym` for the
+cells others instantiate), generated from the SPICE by `cells/sch.py` and netlisted back to
+the same devices by `cells/tests/test_sch.py`. Not built yet: the layout, the model, the
+block's own symbol (build steps 9 to 11).
 
 ## Ports (datasheet)
 
