@@ -15,7 +15,8 @@ dummies and one shared substrate ring, and guard rings.
 | `make layout` | only the layouts (`build/gds/CELL.gds`, `build/mag/CELL.mag`) |
 | `make xor` | the library's npn13G2 unit against the kit's SG13_dev PCell, Nx = 1, 2, 4, 8, 10 |
 | `make check-layout` | the layout checker on every built cell: labels, centroids, dummies, rings |
-| `make signoff-tiles` | `signoff run signoff/tiles.toml` |
+| `make synth` | the filter's synthesis: its netlists, layout sizes and xschem views |
+| `make signoff-tiles` | `signoff run signoff/tiles.toml` (likewise `signoff-logfilter`, `signoff-ldo`) |
 
 `.ci/run` installs what is missing, runs `make check` and prints `signoff/pending`.
 
@@ -35,7 +36,7 @@ row, cell, view and fault not met or not built yet, each with its reason.
 | configuration | deliverable | state |
 |---|---|---|
 | `signoff/tiles.toml` | the library's showcase cells | hbt_unit, hbt_pair, hbt_quad, hbt_ratio8, ring_sub built, drc, lvs and pex clean, eight planted faults caught; mirrors, MIM, rppd pending |
-| `signoff/logfilter.toml` | the log-domain filter | not built yet |
+| `signoff/logfilter.toml` | the log-domain filter | synthesis, transistor-level schematic with xschem views, nine benches and the Vce scan; every row measured on the schematic over corners (`logfilter/README.md`), several missed; no layout yet |
 | `signoff/ldo.toml` | the LDO | not built yet |
 
 ## Layout
@@ -51,5 +52,6 @@ tests/faults/   planted faults (patches) that signoff plants in a copy
 signoff/        configurations, locked limits, pending
 docs/           review.md (design-review findings and what covers them), ci-budget.md
 doc/            design_review.rst (cases of the second review) and cases/ (their runs)
-logfilter/ ldo/ the two blocks: descriptions so far; nothing built yet
+logfilter/      synth/ (ladder to netlist), cells/ (SPICE and xschem views), benches/, study/
+ldo/            the regulator: its description so far; nothing built yet
 ```
