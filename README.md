@@ -11,7 +11,7 @@ dummies and one shared substrate ring, and guard rings.
 | command | what it does |
 |---|---|
 | `make` | the main job: builds every layout into `build/` and runs every sign-off |
-| `make check` | the test command: the own tests, the XOR against the kit, and every sign-off |
+| `make check` | the test command: the own tests, the XOR against the kit, the layout checker and every sign-off |
 | `make layout` | only the layouts (`build/gds/CELL.gds`, `build/mag/CELL.mag`) |
 | `make xor` | the library's npn13G2 unit against the kit's SG13_dev PCell, Nx = 1, 2, 4, 8, 10 |
 | `make check-layout` | the layout checker on every built cell: labels, centroids, dummies, rings |
