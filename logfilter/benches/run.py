@@ -22,6 +22,8 @@ import vcescan  # noqa: E402
 
 TOP = "Xdut vdd 0 itune iin iout vref logfilter"
 VREF = 0.35            # the reference node, fed in (datasheet)
+N_NPN = 1.018          # npn13G2 forward ideality (the kit's nf)
+K_Q = 8.617333262e-5   # Boltzmann constant over the electron charge, V/K
 X_NOMINAL = 150e-6     # tuning current at a 50 MHz edge, tt 27 C, the synthesis' design point
 RANGE = (0.30, 2.90)   # the datasheet's tuning-current range, in units of X_NOMINAL
 
@@ -72,7 +74,7 @@ class Bench:
         self.steps += 1
         name = f"ac{self.steps}"
         body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {itune:.6e}",
-                          "VOUT vo 0 {vdd}".replace("{vdd}", str(self.vdd)), "VM vo iout 0",
+                          f"VOUT vo 0 {self.vdd}", "VM vo iout 0",
                           "IIN 0 iin dc 0 ac 1"])
         control = "\n".join(["op", f"write {name}_op.raw", f"ac dec {points} {f_lo:g} {f_hi:g}",
                              f"write {name}_ac.raw i(vm)"])
@@ -86,9 +88,7 @@ class Bench:
         return f, 20 * np.log10(np.abs(h)), iout_dc
 
     def iref(self, itune):
-        """The quiescent input bias I_ref, read from DC operating points: the current drawn out
-        of iin at which the compressor's node has fallen by n Ut ln(100), i.e. at which the
-        compressor keeps 1 % of its quiescent current (then I_ref = that current / 0.99)."""
+        """The quiescent input bias I_ref, read from DC operating points (see iref_from_sweep)."""
         self.steps += 1
         name = f"iref{self.steps}"
         body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {itune:.6e}",
@@ -97,26 +97,13 @@ class Bench:
         control = "\n".join([f"dc IIN 0 {hi:.6e} {hi / 600:.6e}", f"write {name}.raw v(iin)"])
         spice.run(self.deck(f"input bias at itune = {itune * 1e6:.3f} uA", body, control), name, self.dir)
         raw = spice.read_raw(os.path.join(self.dir, f"{name}.raw"))
-        i = np.real(raw["v-sweep"] if "v-sweep" in raw else raw[[k for k in raw if k != "v(iin)"][0]])
-        v = np.real(raw["v(iin)"])
-        drop = v[0] - v
-        level = 1.018 * 8.617333e-5 * (self.temp + 273.15) * math.log(100)
-        k = np.where(drop >= level)[0]
-        if not len(k) or k[0] == 0:
-            raise spice.SimError("the input bias could not be read: the compressor node never fell by n Ut ln 100")
-        j = k[0]
-        x = (level - drop[j - 1]) / (drop[j] - drop[j - 1])
-        return float(i[j - 1] + x * (i[j] - i[j - 1])) / 0.99
+        sweep = [k for k in raw if k.startswith("i(")]
+        if not sweep or "v(iin)" not in raw:
+            raise spice.SimError(f"{name}.raw holds no sweep current or no v(iin)")
+        return iref_from_sweep(np.real(raw[sweep[0]]), np.real(raw["v(iin)"]), self.temp)
 
     def edge(self, f, g):
-        """Highest frequency at which the gain falls through -1 dB relative to the DC gain."""
-        ref = g[0] - 1.0
-        below = np.where((g[:-1] >= ref) & (g[1:] < ref))[0]
-        if not len(below):
-            raise spice.SimError("the gain never falls through -1 dB below DC")
-        k = below[-1]
-        x = (ref - g[k]) / (g[k + 1] - g[k])
-        return float(10 ** (math.log10(f[k]) + x * (math.log10(f[k + 1]) - math.log10(f[k]))))
+        return edge(f, g)
 
     def start(self, target):
         """The committed starting tuning current for this corner, temperature and edge."""
@@ -152,6 +139,38 @@ class Bench:
         print(f"# worst Vce at {self.vce_at}, worst reverse Veb at {self.veb_at}")
         print(f"npn13g2_scanned = {len(self.devs)}")
         print(f"sim_steps = {self.steps}")
+
+
+def iref_from_sweep(i, v, temp):
+    """I_ref from a DC sweep of the current drawn out of iin (i, rising from 0) and the
+    compressor node's voltage (v): the current at which the node has fallen by n Ut ln(100),
+    where the compressor keeps 1 % of its quiescent current, over 0.99."""
+    i, v = np.asarray(i, dtype=float), np.asarray(v, dtype=float)
+    if len(i) < 2 or len(i) != len(v) or i[0] != 0:
+        raise spice.SimError("the input-bias sweep is empty, uneven or does not start at 0")
+    drop = v[0] - v
+    level = N_NPN * K_Q * (temp + 273.15) * math.log(100)
+    k = np.where(drop >= level)[0]
+    if not len(k) or k[0] == 0:
+        raise spice.SimError("the input bias could not be read: the compressor node never fell by n Ut ln 100")
+    j = k[0]
+    x = (level - drop[j - 1]) / (drop[j] - drop[j - 1])
+    return float(i[j - 1] + x * (i[j] - i[j - 1])) / 0.99
+
+
+def edge(f, g):
+    """Highest frequency at which the gain g (dB, over rising f) falls through -1 dB relative
+    to its first point (the DC gain), interpolated in log frequency."""
+    f, g = np.asarray(f, dtype=float), np.asarray(g, dtype=float)
+    if len(f) < 2 or len(f) != len(g) or np.any(np.diff(f) <= 0):
+        raise spice.SimError("the AC sweep is empty, uneven or not rising")
+    ref = g[0] - 1.0
+    below = np.where((g[:-1] >= ref) & (g[1:] < ref))[0]
+    if not len(below):
+        raise spice.SimError("the gain never falls through -1 dB below DC")
+    k = below[-1]
+    x = (ref - g[k]) / (g[k + 1] - g[k])
+    return float(10 ** (math.log10(f[k]) + x * (math.log10(f[k + 1]) - math.log10(f[k]))))
 
 
 def mask_dev(f, g, f_edge):
@@ -284,11 +303,9 @@ def bench_startup(b):
     body = "\n".join([f"VREF vref 0 pwl(0 0 {ramp:g} {VREF})",
                       f"IT 0 itune pwl(0 0 {step_at:g} 0 {step_at + 10e-9:g} {it:.6e})",
                       f"VOUT vo 0 pwl(0 0 {ramp:g} {b.vdd})", "VM vo iout 0", "IIN 0 iin dc 0"])
-    body = body.replace(f"VDD vdd 0 {b.vdd}", "")
-    deck_body = body
     nets = " ".join(f"v({n})" for n in b.nets)
     control = "\n".join([f"save {nets} i(vm)", f"tran 1n {t_end:g} 0 2n", "write startup.raw"])
-    text = b.deck("startup: rail 0 to vdd in 1 us with itune = 0, then itune stepped", deck_body, control)
+    text = b.deck("startup: rail 0 to vdd in 1 us with itune = 0, then itune stepped", body, control)
     text = text.replace(f"VDD vdd 0 {b.vdd}", f"VDD vdd 0 pwl(0 0 {ramp:g} {b.vdd})")
     spice.run(text, "startup", b.dir)
     b.steps += 1

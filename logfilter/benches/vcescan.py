@@ -7,7 +7,6 @@ line is expanded through every .subckt of the netlist; a subcircuit the netlist 
 define is a kit device, and those named npn13G2 (any case) are the ones scanned. None found,
 or a line that cannot be read, is an error.
 """
-import re
 
 
 class ScanError(Exception):
@@ -135,5 +134,3 @@ def nets(devs):
     """The distinct nets the scan needs, ground left out."""
     return sorted({n for _, c, b, e in devs for n in (c, b, e) if n != "0"})
 
-
-NAME = re.compile(r"^[a-z0-9_.#\[\]:+-]+$")
