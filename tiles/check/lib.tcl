@@ -90,11 +90,10 @@ proc lc::read_ext {path lambda} {
                 set rest [lrange $rest 1 end]
             }
             if {[lc::numbers [list $w $l]]} {set area [expr {$w * $l * $scale * $scale}]}
-            # substrate, then terminals: a name followed by its attributes
-            set terms {}
-            foreach tok [lrange $rest 1 end] {
-                if {[regexp {^[A-Za-z_]} $tok] || [string match "*#" $tok]} {lappend terms $tok}
-            }
+            # the nets are the quoted names: the substrate, then one per terminal
+            set names {}
+            foreach {- n} [regexp -all -inline {"([^"]*)"} $line] {lappend names $n}
+            set terms [lrange $names 1 end]
             if {[llength $terms] < 2} {error "$path: a device with fewer than two terminals: '$line'"}
             lappend devs [list $model [expr {$x1 * $scale}] [expr {$y1 * $scale}] $area $terms]
         }

@@ -123,6 +123,14 @@ test ext-pair {the hbt_pair extraction: six devices, terminals base, emitter, co
     set d [lc::read_ext [file join $fx pair.ext] 0.01]
     list [llength $d] [lindex $d 1 4] [format %.3f [lindex $d 1 1]] [format %.4f [lindex $d 1 3]]
 } -result {6 {bA a_4633_n90# cA} 22.185 0.0630}
+test ext-digit-net {a net whose name starts with a digit keeps its place among the terminals} -body {
+    set p [file join [::tcltest::temporaryDirectory] digit.ext]
+    set f [open $p w]
+    puts $f "scale 1000 1 0.5"
+    puts $f {device msubckt npn13g2 0 0 1 1 w1=180 l1=14 "sub" "1v5" 0 0 "e#" 0 2520,388 "vdd" 0 0}
+    close $f
+    lindex [lc::read_ext $p 0.01] 0 4
+} -result {1v5 e# vdd}
 test ext-missing {a missing extraction fails} -body {
     lc::read_ext [file join $fx nothing.ext] 0.01
 } -returnCodes error -match glob -result {no extraction:*}
