@@ -13,10 +13,22 @@ TILE_GDS := $(TILE_CELLS:%=$(BUILD)/gds/%.gds)
 UNITS := $(BUILD)/gds/.units
 LIB := $(wildcard tiles/lib/*.tcl) tiles/build.tcl
 
-.PHONY: all layout units synth xor check-layout test test-tiles test-synth test-benches check signoff signoff-tiles signoff-logfilter signoff-ldo clean
+.PHONY: all deps layout units synth xor check-layout test test-tiles test-synth test-benches check signoff signoff-tiles signoff-logfilter signoff-ldo mc clean
 .DELETE_ON_ERROR:
 
 all: layout synth signoff
+
+# Install what the project uses and the machine may lack: Debian's tcl (tcltest), patch and
+# rsync when run as root, and the Python packages that the synthesis, benches and tests import.
+PY_PACKAGES := "numpy>=2" "scipy==1.17.1" "pytest==9.2.0"
+deps:
+	@missing=""; for p in tcl patch rsync; do dpkg -s $$p > /dev/null 2>&1 || missing="$$missing $$p"; done; \
+	if [ -n "$$missing" ]; then \
+	    echo "deps: installing$$missing"; \
+	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+	@python3 -c "import numpy, scipy, pytest" 2> /dev/null || { echo "deps: installing numpy, scipy and pytest"; \
+	    python3 -m pip install -q $(PY_PACKAGES); }
 
 layout: $(TILE_GDS)
 
@@ -31,7 +43,7 @@ $(BUILD)/gds/%.gds: tiles/cells/%.tcl $(LIB) $(UNITS)
 	@grep '^built ' $(BUILD)/$*.build.log
 
 # The filter's synthesis: writes logfilter/cells/logfilter_core.spice and its layout dict.
-synth:
+synth: deps
 	python3 logfilter/synth/synth.py
 	python3 logfilter/cells/sch.py
 
@@ -51,13 +63,13 @@ check-layout: layout
 
 test: test-tiles test-synth test-benches
 
-test-benches:
+test-benches: deps
 	python3 -m pytest -q logfilter/benches/tests logfilter/cells/tests
 
-test-synth:
+test-synth: deps
 	python3 -m pytest -q logfilter/synth/tests
 
-test-tiles:
+test-tiles: deps
 	tclsh tiles/tests/all.tcl
 	tclsh tiles/tests/check.tcl
 	bash tiles/tests/xor_test.sh
@@ -70,13 +82,17 @@ signoff: signoff-tiles signoff-logfilter signoff-ldo
 signoff-tiles: layout
 	signoff run signoff/tiles.toml
 
-signoff-logfilter: | signoff-tiles
+signoff-logfilter: deps | signoff-tiles
 	signoff run signoff/logfilter.toml
 
 signoff-ldo: | signoff-logfilter
 	signoff run signoff/ldo.toml
 
-check: test xor check-layout signoff
+check: deps test xor check-layout signoff
+
+# The DC gain over 200 mismatch samples at tt 27 C, outside CI (about 30 CPU-minutes).
+mc: deps
+	python3 logfilter/benches/mc.py 200
 
 clean:
 	rm -rf $(BUILD)

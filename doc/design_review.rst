@@ -1,73 +1,194 @@
-Second review of the plan: cases and what became of them
-=========================================================
+Design review findings
+======================
 
-Five cases came from a second reading of the plan and the specification. Each was checked by
-the shortest run that could show it; every one of them held for the plan. Where the part is
-built the fix is in it; where it is not, the rule is written into that part's description and
-the case stands as a row of the project's own configuration, pending until the part exists.
+The plan (``../shared/architecture.md``) was reviewed twice. The first round gave DR-1 to
+DR-10, and the review of the sign-inverter section added DR-11 to DR-15
+(``../shared/design-review.md``). A second reading of the plan and the specification gave
+cases 1 to 5. Every finding is listed below with its failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. A finding whose part is not built yet
+stands as rows in ``signoff/pending``, and its fix is written into that part's description.
+
+The block's figures are not repeated here. The filter's are in the figures table of
+``logfilter/README.md``, and the library's in ``tiles/README.md``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 36 30
+   :widths: 6 26 7 30 31
 
-   * - case
-     - what holds
-     - run that shows it
-     - where it went
-   * - 1
-     - One 1:8 cell is too few HBTs for the LDO's reference: the kit's per-instance spread
-       moves dVbe by several mV, which the bandgap's PTAT gain (about 10) and the scaling to
-       1.5 V turn into tens of mV at vout, against a window of +-45 mV. No LDO row looks at
-       mismatch.
+   * - finding
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - DR-1
+     - The level-shift npn's emitter sits on its state node, so I_shift flows into C_j. At
+       quarter-current shifts the poles move to -0.060 +- j0.947 and the response peaks by
+       +12.7 dB.
+     - high
+     - Every level shift's bias is sunk from its state node by the mirror that sources it
+       (``logfilter/synth/netlist.py``).
+     - ``test_netlist_against_ideal_response`` (ngspice, ideal devices, sinks included, 0.05 dB
+       to 100 MHz) and ``test_without_shift_sinks_peaks_as_dr1_predicts`` (sinks removed:
+       the poles and the +12.7 dB peak, model and ngspice within 0.1 dB). Fixed at schematic
+       level.
+   * - DR-2
+     - The tiles row ``ratio_offset`` measured the device's ideality (nf = 1.018, re) instead
+       of the wiring: 0.3 to 1.7 mV against 200 uV.
+     - medium
+     - The locked row compares the cell with the same nine kit devices wired ideally.
+     - ``tiles/benches/ratio.sp`` at tt, ss, ff and -40, 27, 85 C in ``signoff run
+       signoff/tiles.toml``. signoff's netlist has no wire resistance for npn13G2 cells, so
+       the wiring part rests on the hand calculation in ``tiles/README.md`` (``tool:`` row
+       ``tiles:pex:hbt_ratio8``).
+   * - DR-3
+     - Sizing worked at 27 C typical. The rows bind at ff -40 C (DR, low edge) and ss 85 C
+       (supply, high edge), where no tuning current met DR and supply together at k_n = 10.
+     - high
+     - Budget redone at the binding corners, tuning range at most 0.33 X to at least 2.75 X,
+       the tune bench sweeps 5 to 500 MHz, and k_n and m are measured before X is chosen.
+     - ``logfilter/study/sizing.md`` sections 1 and 2 (k_n and m measured, no X meets DR and
+       supply), and the tune, noise and supply rows at every corner (figures table). Rows
+       ``dr`` and ``idd`` open.
+   * - DR-4
+     - With 64-unit arrays the DC gain, a product of about eight coefficient ratios, spreads
+       by about 0.32 dB against the +-0.5 dB the mask leaves.
+     - high
+     - sigma(DC gain) <= 0.17 dB budgeted. Levers in order: fewer independent ratios, more
+       units within npn13G2.bR, a DC-gain trim searched by the bench.
+     - The mask row over 40 samples at each temperature (``signoff run
+       signoff/logfilter.toml``), ``make mc`` over 200 samples, and
+       ``logfilter/study/sizing.md`` section 5. Row ``mask`` open.
+   * - DR-5
+     - Junction and wiring capacitance on the shifted nodes puts a pole at 12 to 18 times the
+       edge, with +1.8 to +2.6 dB of peaking that tuning cannot remove.
+     - high
+     - A shape budget from synth's pole model, optional pre-distortion with a corner test,
+       and no quarter-current shifts.
+     - ``test_ladder.py`` (pole model against ngspice to 0.1 dB, pre-distortion and its corner
+       test) and ``logfilter/study/sizing.md`` section 4 (8.1 fF per unit measured, pole at
+       79 times the edge, so pre-distortion stays off).
+   * - DR-6
+     - With itune = 0 the state nodes sit at 0 V, so an injector sees the whole rail (1.500 V
+       on the bench, 1.545 V from the LDO).
+     - high
+     - A keep-alive from the rail (an rppd into the tuning input,
+       ``logfilter/cells/tune_bias.spice``) biases every node whatever itune does.
+     - The startup bench (rows ``vce_startup`` and ``vce_startup_rail``). The keep-alive
+       biases the nodes but does not charge the state capacitors within the 1 us ramp, so
+       ``vce_startup_rail`` is missed (case 4 below). Open.
+   * - DR-7
+     - Planted faults that cannot fail the item they name: an emitter on vss gives exactly
+       1.500 V, and a sign flip in synth changes only the schematic.
+     - medium
+     - The Vce fault moves to the LDO, the sign flip is caught by synth's own pole test and by
+       lvs, and every fault is a ``[[fault]]`` that signoff plants in a copy.
+     - ``signoff/tiles.toml`` (seven checker faults and the XOR's) and
+       ``signoff/logfilter.toml`` (``leapfrog_sign_flipped``, ``vce_scan_skips_one``), all
+       caught. The rest stand under ``faults:`` in ``signoff/pending``.
+   * - DR-8
+     - At vin = 1.77 V an hv amplifier forcing Vbe-level nodes needs 1.9 V, and the pass
+       device's R_on is 1.6 times higher at 85 C than at -40 C.
+     - high
+     - The bandgap core and its amplifier run from vout on LV devices with a start-up from
+       vin, and the pass device is sized at ss 85 C.
+     - None yet. The LDO is not built (``ldo:spec:dropout`` and its neighbours in
+       ``signoff/pending``).
+   * - DR-9
+     - The filter at a 100 MHz edge, ss 85 C, draws 5 to 6 mA, beyond the LDO's 5 mA rows.
+     - medium
+     - The LDO is sized for 6.5 mA, with the stretch row ``vout_filter_max``.
+     - None yet (``ldo:spec:vout_filter_max``).
+   * - DR-10
+     - About 350 to 450 single-thread minutes of sign-off against a 60-minute CI.
+     - medium
+     - A budget of run counts times measured seconds, searches started from committed
+       tuning currents, short transients, one thread per ngspice run.
+     - ``doc/ci-budget.md`` (the fresh-clone run it names) and
+       ``logfilter/benches/start_itune.csv``.
+   * - DR-11
+     - The specification's fault "one capacitor array cut to 60 %" cannot fail the mask in C1
+       or C3 after the search retunes the edge, and a trim searched on the mask could hide it
+       in C2.
+     - high
+     - Plant the cut in C2, search the trim on DC gain alone, and require the fault to fail
+       ``model_edge`` as well.
+     - None yet. The layout, model and trim are not built (``faults:logfilter:c2_cut``).
+   * - DR-12
+     - Even with a 3:1 inverter ratio, DR stays near 44 dB at equal supply, and raising X for
+       45 dB costs 3.8 mA.
+     - high
+     - The noise count must fall by at least 1 dB at no supply cost, from the MOS devices
+       (sinks in strong inversion with filtered gates, a quieter inverter PMOS half).
+     - None yet. Rows ``dr`` and ``idd`` open.
+   * - DR-13
+     - With the tuning input taken at I_t/10 the keep-alive is multiplied by ten, which puts
+       the edge floor near 23 MHz at ff -40 C and fails ``edge_low``.
+     - medium
+     - Size the keep-alive for the input ratio, and check ``edge_low`` and
+       ``vce_startup_rail`` together.
+     - Not applicable to the committed design, whose tuning input is taken 1:1. It applies
+       once the input ratio changes.
+   * - DR-14
+     - I_ref = I_t raises every state node by n Ut ln 4 (36 mV), leaving the PMOS sources 0.25
+       to 0.30 V at ss -40 C on 1.455 V.
+     - medium
+     - Lower vref by about 36 mV and check the sources' headroom at ss -40 C on 1.455 V.
+     - Not applicable to the committed design (I_ref = I_t / 4). It applies once I_ref
+       changes.
+   * - DR-15
+     - The inverter ratio moves 1.97 to 2.13 with current, so a trim found at 50 MHz leaves
+       about +-0.5 dB at 25 and 100 MHz.
+     - medium
+     - One trim code per die, held in ac25 and ac100, and the inverter held to its 1 % ratio
+       target over the range.
+     - None yet. The trim is not built; rows ``mask_25`` and ``mask_100`` open.
+   * - case 1
+     - One hbt_ratio8 is too few HBTs for the LDO's reference: the kit's per-instance spread
+       moves dVbe by several mV, tens of mV at vout, against +-45 mV.
+     - high
+     - The reference uses many hbt_ratio8 cells in parallel, and the amplifier's offset is
+       budgeted (``ldo/README.md``). Project row ``vout_mismatch`` in ``signoff/ldo.toml``.
      - ``signoff sim signoff/tiles.toml ratio --corner tt --samples 30`` (commit cff3cbb):
-       dVbe of the extracted hbt_ratio8 at 10 uA per group is 55.3 mV, sigma 2.89 mV (5.2 %)
-       over 30 samples; the case estimated 2.7 mV.
-     - ``ldo/README.md`` (reference from many hbt_ratio8 cells in parallel, amplifier offset
-       budgeted); project row ``vout_mismatch`` in ``signoff/ldo.toml`` (30 samples, same
-       window); pending under ``ldo:spec:*``. Not built yet.
-   * - 2
-     - With itune = 0 the filter draws only its keep-alive current, far below the LDO's
-       lightest specified load (0.5 mA); no LDO bench runs there, nor after the load falls to
-       it, where only that small current discharges an overshoot.
-     - By reading: every locked LDO row sits at 0.5 to 5 mA. Nothing is built to simulate.
-     - ``ldo/README.md`` (the keep-alive current is the LDO's minimum load); project rows
-       ``vout_keepalive`` and ``vce_keepalive_step`` in ``signoff/ldo.toml``; pending under
-       ``ldo:spec:*``. Not built yet.
-   * - 3
+       dVbe of the extracted hbt_ratio8 at 10 uA per group is 55.3 mV, sigma 2.89 mV over 30
+       samples. The LDO is not built (``ldo:spec:vout_mismatch``).
+   * - case 2
+     - With itune = 0 the filter draws only its keep-alive current, below the LDO's lightest
+       specified load, and no LDO bench runs there.
+     - medium
+     - The keep-alive current is the LDO's minimum load (``ldo/README.md``). Project rows
+       ``vout_keepalive`` and ``vce_keepalive_step`` in ``signoff/ldo.toml``.
+     - Found by reading the locked LDO rows, which all sit at 0.5 to 5 mA. Not built
+       (``ldo:spec:vout_keepalive``, ``ldo:spec:vce_keepalive_step``).
+   * - case 3
      - A full-scale input high in the passband drives state 2 below zero current: its gain
-       from the input peaks at 2.08 near 0.93 of the edge, so a peak of Iref/2 needs a swing
-       of 1.04 Iref on a bias of Iref. The 10 MHz THD row does not see it.
-     - ``python3 doc/cases/case3_state_gain.py`` (ideal ladder state space): state 2's
-       largest passband gain 2.083 at w = 0.934, swing 1.041 Iref.
-     - Fixed in the synthesis: ``logfilter/synth`` holds state 2 at 1.3 Iref with constant
-       terms (``state_offset`` in ``design.toml``), and ``test_state_offset_holds_state_two``
-       (ngspice, ideal devices) shows it with the transfer function unchanged to 0.05 dB. On
-       the transistor-level schematic the project row ``im3_46mhz`` (two tones at 44 and 48
-       MHz) is met at every corner and temperature, -41.6 dB worst (``signoff run
-       signoff/logfilter.toml`` at commit 4ab8209); it stays open only for want of a layout.
-   * - 4
-     - The filter's start-up Vce row cannot fail: with the keep-alive dead an injector sees at
-       most the bench rail, 1.500 V, which meets the 1.5 V limit; the LDO may give 1.545 V.
-     - ``doc/cases/case4_vce_unbiased.sp`` (ngspice, the kit's npn13G2 with its state and
-       shifted nodes unbiased; run beside the kit's ``.spiceinit`` with ``PDK=ihp-sg13g2``):
-       Vce = 1.49999 V on a 1.5 V rail, 1.57499 V on 1.575 V.
-     - ``logfilter/README.md`` (start-up also on a 1.575 V rail; a planted fault removes the
-       keep-alive); project row ``vce_startup_rail`` at vdd 1.575 V in
-       ``signoff/logfilter.toml``. Still open: with the keep-alive built (about 5 uA into the
-       tuning input) the row gives 1.575 V at ss -40 C (run at 4ab8209): the keep-alive biases
-       the nodes but does not charge the state capacitors within the 1 us ramp. Pending under
-       ``logfilter:spec:*``; the keep-alive fault under ``faults:*``.
-   * - 5
-     - Grouping matched devices by collector net alone merges two groups whose collectors
-       share a rail (the filter's positive injectors all sit on vdd), so an AABB drawn for
-       ABBA leaves one group and nothing to compare; dummies tied to the same rail join it.
-     - By reading plan §3.3; then the checker built here (issue 3): the fixture test
-       ``centroid-shared-collector`` in ``tiles/tests/check.tcl`` and the planted fault
-       ``aabb_shared_collector`` (hbt_pair with both collectors on vdd, drawn AABB) fail as
-       they should.
-     - Fixed: ``tiles/check`` groups devices by all their terminal nets and leaves tied-off
-       dummies out; the fault is a ``[[fault]]`` of ``signoff/tiles.toml``.
+       peaks at 2.08 near 0.93 of the edge, a swing of 1.04 Iref on a bias of Iref. The
+       10 MHz THD row does not see it.
+     - high
+     - Synth holds state 2 at 1.3 Iref with constant terms (``state_offset`` in
+       ``design.toml``). Project row ``im3_46mhz`` (two tones at 44 and 48 MHz).
+     - ``python3 logfilter/study/case3_state_gain.py`` (the synthesis' state space: 2.083 at
+       w = 0.934), ``test_state_offset_holds_state_two`` (ngspice, ideal devices), and row
+       ``im3_46mhz`` on the schematic at every corner (figures table). Open only for want of
+       a layout.
+   * - case 4
+     - The start-up Vce row cannot fail: with the keep-alive dead an injector sees at most the
+       bench rail, 1.500 V, which meets 1.5 V, while the LDO may give 1.545 V.
+     - high
+     - Start-up also on a 1.575 V rail (project row ``vce_startup_rail``), and a planted fault
+       that removes the keep-alive.
+     - ``logfilter/study/case4_vce_unbiased.sp`` (the kit's npn13G2 with its nodes unbiased:
+       1.49999 V on 1.5 V, 1.57499 V on 1.575 V) and row ``vce_startup_rail`` (figures table),
+       which the built keep-alive still misses. The fault waits for the row to pass
+       (``faults:logfilter:keepalive_removed``).
+   * - case 5
+     - Grouping matched devices by collector alone merges groups whose collectors share a rail
+       (the filter's injectors all sit on vdd), so an AABB drawn for ABBA passes.
+     - high
+     - ``tiles/check`` groups devices by all their terminal nets and leaves tied-off dummies
+       out.
+     - The case ``centroid-shared-collector`` in ``tiles/tests/check.tcl`` and the planted
+       fault ``aabb_shared_collector`` in ``signoff/tiles.toml``, caught. Fixed.
 
 The library's arrays keep every group's collector, base and emitter on nets of their own
-(``tiles/lib/hbt.tcl``); the filter's arrays, whose injectors share vdd, are what case 5
+(``tiles/lib/hbt.tcl``). The filter's arrays, whose injectors share vdd, are what case 5
 guards.

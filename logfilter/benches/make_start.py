@@ -1,10 +1,10 @@
-"""Write start_itune.csv, the committed starting tuning currents of the ac searches, from the
-itune_ua each search printed in a signoff run of signoff/logfilter.toml:
+"""Starting tuning currents
 
     python3 logfilter/benches/make_start.py build/signoff/logfilter/spec
 
-One row per corner, temperature and edge (mismatch samples left out). The searches start
-there, so that a run takes two or three AC steps instead of up to twelve (plan §7, DR-10).
+Writes start_itune.csv from the itune_ua that each search printed in a signoff run, one row
+per corner, temperature and edge, mismatch samples left out. The searches start there, so a
+run takes two or three AC steps instead of up to twelve (DR-10).
 """
 import csv
 import os

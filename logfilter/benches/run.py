@@ -1,17 +1,15 @@
-"""The filter's benches (plan §4.4), run by signoff for each corner, temperature and sample:
+"""Filter benches
 
     python3 logfilter/benches/run.py BENCH        BENCH: tune ac ac25 ac100 thd noise supply startup twotone
 
-Each step is a plain ngspice deck (a title line, the DUT by name, a .control block) written
-into $SIGNOFF_DIR with signoff's $SIGNOFF_HEADER (models, corner, temperature) and
-$SIGNOFF_NETLIST (the cells: schematic or extracted). Figures are printed as `name = value`
-with the unit in the name. Every bench also prints vce_max_v and veb_rev_max_v over every
-npn13G2 instance of the netlist (vcescan.py), over time where it is transient.
+Run by signoff once per corner, temperature and sample, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
+$SIGNOFF_DIR and $SIGNOFF_VDD set.
 """
 import csv
 import math
 import os
 import sys
+import tomllib
 
 import numpy as np
 
@@ -20,16 +18,21 @@ sys.path.insert(0, HERE)
 import spice  # noqa: E402
 import vcescan  # noqa: E402
 
+ROOT = os.path.dirname(os.path.dirname(HERE))
+with open(os.path.join(ROOT, "logfilter", "synth", "design.toml"), "rb") as _f:
+    DESIGN = tomllib.load(_f)
+
 TOP = "Xdut vdd 0 itune iin iout vref logfilter"
-VREF = 0.35            # the reference node, fed in (datasheet)
-N_NPN = 1.018          # npn13G2 forward ideality (the kit's nf)
-K_Q = 8.617333262e-5   # Boltzmann constant over the electron charge, V/K
-X_NOMINAL = 150e-6     # tuning current at a 50 MHz edge, tt 27 C, the synthesis' design point
-RANGE = (0.30, 2.90)   # the datasheet's tuning-current range, in units of X_NOMINAL
+VREF = 0.35                          # the reference node, fed in (datasheet)
+N_NPN = DESIGN["tuning"]["n"]
+K_Q = 8.617333262e-5                 # Boltzmann constant over the electron charge, V/K
+X_NOMINAL = DESIGN["tuning"]["i_t"]
+RANGE = (0.30, 2.90)                 # datasheet tuning range, in units of X_NOMINAL
 
 
 class Bench:
-    def __init__(self):
+    def __init__(self, name):
+        self.name = name
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
             if not os.environ.get(key):
                 raise SystemExit(f"run.py: {key} is not set (signoff sets it)")
@@ -119,10 +122,12 @@ class Bench:
         x0 = self.start(target)
         f, g, _ = self.ac(x0)
         e0 = self.edge(f, g)
+        self.progress(x0, e0)
         x1 = x0 * target / e0
         for _ in range(steps - 1):
             f, g, idc = self.ac(x1)
             e1 = self.edge(f, g)
+            self.progress(x1, e1)
             if abs(e1 / target - 1) < tol:
                 return x1, f, g, e1, idc
             if e1 == e0:
@@ -132,6 +137,9 @@ class Bench:
                 x2 = x1 * target / e1
             x0, e0, x1 = x1, e1, x2
         raise spice.SimError(f"no tuning current gives a {target / 1e6:g} MHz edge in {steps} steps (last {e1 / 1e6:.3f} MHz)")
+
+    def progress(self, itune, edge):
+        print(f"{self.name}: itune {itune * 1e6:.1f} uA, edge {edge / 1e6:.2f} MHz", flush=True)
 
     def done(self):
         print(f"vce_max_v = {self.vce:.6g}")
@@ -319,18 +327,29 @@ def bench_startup(b):
     print(f"settle_after_step_us = {settle * 1e6:.6g}")
 
 
-def main():
-    if len(sys.argv) != 2:
+BENCHES = {
+    "tune": bench_tune,
+    "ac": lambda b: bench_ac(b, 50e6),
+    "ac25": lambda b: bench_ac(b, 25e6),
+    "ac100": lambda b: bench_ac(b, 100e6),
+    "thd": bench_thd,
+    "noise": bench_noise,
+    "supply": bench_supply,
+    "startup": bench_startup,
+    "twotone": bench_twotone,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
         raise SystemExit(__doc__)
-    name = sys.argv[1]
-    b = Bench()
-    try:
-        {"tune": lambda: bench_tune(b), "ac": lambda: bench_ac(b, 50e6), "ac25": lambda: bench_ac(b, 25e6),
-         "ac100": lambda: bench_ac(b, 100e6), "thd": lambda: bench_thd(b), "noise": lambda: bench_noise(b),
-         "supply": lambda: bench_supply(b), "startup": lambda: bench_startup(b),
-         "twotone": lambda: bench_twotone(b)}[name]()
-    except KeyError:
+    name = argv[0]
+    if name not in BENCHES:
         raise SystemExit(f"run.py: no bench {name}")
+    b = Bench(name)
+    try:
+        BENCHES[name](b)
     except (spice.SimError, vcescan.ScanError) as exc:
         print(f"run.py {name}: {exc}", file=sys.stderr)
         sys.exit(1)

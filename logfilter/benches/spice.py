@@ -1,4 +1,4 @@
-"""Running ngspice decks from the benches and reading what they write (ASCII raw files)."""
+"""ngspice runs and raw files"""
 import os
 import subprocess
 
@@ -7,6 +7,17 @@ import numpy as np
 
 class SimError(Exception):
     pass
+
+
+class Raw(dict):
+    """Vectors of one raw file; a vector the file lacks is a SimError of its own."""
+
+    def __init__(self, path, vectors):
+        super().__init__(vectors)
+        self.path = path
+
+    def __missing__(self, key):
+        raise SimError(f"{self.path} has no vector {key}")
 
 
 def run(deck_text, name, workdir, timeout=1800):
@@ -74,7 +85,7 @@ def read_raw(path):
                 data[names[j]].append(complex(float(re_), float(im_)))
             else:
                 data[names[j]].append(float(tok))
-    return {n: np.asarray(v) for n, v in data.items()}
+    return Raw(path, {n: np.asarray(v) for n, v in data.items()})
 
 
 def node_voltages(raw, nets):

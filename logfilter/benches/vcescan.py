@@ -1,6 +1,8 @@
-"""Vce scan: every npn13G2 instance of the netlist a bench simulates, with the ngspice names of
-its collector, base and emitter nets, and the worst collector-emitter voltage and reverse
-emitter-base voltage over them (plan §4.2: Vce held at 1.5 V, Veb reverse under 1.0 V).
+"""Vce scan
+
+Every npn13G2 instance of the netlist a bench simulates, with the ngspice names of its
+collector, base and emitter nets, and the worst collector-emitter voltage and reverse
+emitter-base voltage over them.
 
 The instances are found by reading the netlist, not from a list: the bench's top instance
 line is expanded through every .subckt of the netlist; a subcircuit the netlist does not

@@ -1,5 +1,7 @@
-"""The filter's sizing study (plan §4.3; issue 6): runs the project's own benches through
-`signoff sim` on variants of the synthesis' design, one copy of the project per variant.
+"""Filter sizing study
+
+Runs the project's own benches through `signoff sim` on variants of the synthesis' design,
+one copy of the project per variant.
 
     python3 logfilter/study/sizing.py VARIANT [VARIANT ...]      (names from VARIANTS below)
 

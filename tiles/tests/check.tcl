@@ -1,11 +1,10 @@
-# Own tests of the layout checker's rules (tiles/check/lib.tcl), plain tclsh, on fixtures:
-# device lists and rectangles written here, and the files under tiles/tests/fixtures.
+# Layout checker rules: own tests
 #   tclsh tiles/tests/check.tcl      (exit 1 on any failure)
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. check lib.tcl]
-set fx [file join $here fixtures]
+set fx [file join $here .. .. tests cases check]
 
 # a device: {model x y area {terminal nets}}
 proc dev {x y nets {model npn13g2}} {list $model $x $y 1.0 $nets}
@@ -118,7 +117,7 @@ test ring-wrong-net {contacts that reach another label: ring untapped} -body {
     invariants [lc::check_ring [loop] $conts $inside 1 sub vdd_probe]
 } -result ring
 
-# --- readers: fixtures, and inputs that must fail
+# --- readers: own cases, and inputs that must fail
 test ext-pair {the hbt_pair extraction: six devices, terminals base, emitter, collector} -body {
     set d [lc::read_ext [file join $fx pair.ext] 0.01]
     list [llength $d] [lindex $d 1 4] [format %.3f [lindex $d 1 1]] [format %.4f [lindex $d 1 3]]

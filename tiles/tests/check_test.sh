@@ -18,10 +18,10 @@ expect_fail() { # name, pattern, command...
         echo "FAIL $name: no message '$pat'"; grep check-layout "$tmp/out.txt"; fail=$((fail + 1))
     fi
 }
-fx=$root/tiles/tests/fixtures
+fx=$root/tests/cases/check
 tclsh "$root/tiles/units.tcl" "$tmp/build/gds" > /dev/null
 magic_run "$root/tiles/build.tcl" "$fx/ring_only.tcl" "$tmp/build" > "$tmp/build.txt" 2>&1 \
-    || { echo "FAIL the fixture ring_only does not build"; cat "$tmp/build.txt"; exit 1; }
+    || { echo "FAIL the case ring_only does not build"; cat "$tmp/build.txt"; exit 1; }
 expect_fail "a cell with no device fails" "the cell has no device" \
     magic_run "$root/tiles/check/check.tcl" "$fx/ring_only.tcl" "$fx/ring_only.spice" "$tmp/build/gds/ring_only.gds" "$tmp/c1"
 cp "$tmp/build/gds/ring_only.gds" "$tmp/other.gds"

@@ -18,7 +18,7 @@ if xor "$tmp/clean" "1 2" "$root" && grep -q "xor: 2 units, 0 differing layers" 
 else bad "clean units: zero XOR"; cat "$tmp/out.txt"; fi
 
 mkdir -p "$tmp/copy" && cp -r "$root/tiles" "$tmp/copy/"
-if (cd "$tmp/copy" && patch -s -p1 < "$root/tiles/tests/xor_shift.patch"); then
+if (cd "$tmp/copy" && patch -s -p1 < "$root/tests/faults/unit_layer_shifted.patch"); then
     tclsh "$tmp/copy/tiles/units.tcl" "$tmp/shifted" > /dev/null
     if ! xor "$tmp/shifted" "1" "$tmp/copy" && grep -q "layer 51/0: .* DIFF" "$tmp/out.txt"; then
         ok "one layer shifted by one grid step: XOR fails on 51/0"

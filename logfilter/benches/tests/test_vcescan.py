@@ -11,7 +11,7 @@ import vcescan
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(HERE)))
-NESTED = open(os.path.join(HERE, "nested.spice")).read()
+NESTED = open(os.path.join(ROOT, "tests", "cases", "vcescan", "nested.spice")).read()
 
 
 def test_nested_instances_and_net_names():

@@ -7,6 +7,7 @@ import tempfile
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+IDEAL = os.path.join(HERE, "..", "..", "..", "tests", "cases", "synth", "ideal.lib")
 IS_U = 1e-18
 
 
@@ -22,7 +23,7 @@ def run(des, core_text, freqs, extra="", keep=None):
         flist = " ".join(f"{f:.6e}" for f in freqs)
         deck = f"""synth test bench: ideal devices, AC from iin to iout
 .param it={des.i_t} bu={des.bias_units} is_u={IS_U} nut={des.n_ut}
-.include {os.path.join(HERE, 'ideal.lib')}
+.include {os.path.normpath(IDEAL)}
 .include core.spice
 Xdut vdd 0 vref iin iout vbp vbn vcp logfilter_core
 VDD vdd 0 1.5

@@ -1,4 +1,4 @@
-* Fixture for the Vce scan: a top cell with two npn13G2 in a subcell, one at the top, and a
+* Vce scan case: a top cell with two npn13G2 in a subcell, one at the top, and a
 * MOS and a capacitor that the scan must pass over.
 .subckt pair c b e sub
 XQ1 c b e sub npn13G2 Nx=1

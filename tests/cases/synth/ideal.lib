@@ -1,4 +1,4 @@
-* Ideal stand-ins for the synthesis tests (fixture): the core's netlist takes its devices by
+* Ideal stand-ins for the synthesis tests: the core's netlist takes its devices by
 * name, and these replace them. Global parameters: it (I_t), bu (unit bias cells per I_t),
 * is_u (saturation current of one npn13G2 unit), nut (n Ut). Not for any signed-off block.
 .subckt npn13G2 c b e bn Nx=1

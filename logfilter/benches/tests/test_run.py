@@ -1,0 +1,76 @@
+"""Bench dispatch and raw vectors"""
+import os
+
+import pytest
+
+import run
+import spice
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(HERE)))
+
+
+def raw_text(plot, flags, vectors, points):
+    lines = [f"Title: t", f"Plotname: {plot}", f"Flags: {flags}", f"No. Variables: {len(vectors)}",
+             f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{k}\t{v}\tx" for k, v in enumerate(vectors)]
+    lines.append("Values:")
+    for k, row in enumerate(points):
+        lines.append(f" {k}\t{row[0]}")
+        lines += [f"\t{x}" for x in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def bench_env(tmp_path, monkeypatch):
+    # the filter's own cells as signoff's netlist, an empty header
+    cells = os.path.join(ROOT, "logfilter", "cells")
+    text = "".join(open(os.path.join(cells, f)).read() for f in sorted(os.listdir(cells)) if f.endswith(".spice"))
+    (tmp_path / "netlist.spice").write_text(text)
+    (tmp_path / "header.spice").write_text("* empty\n")
+    for key, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "netlist.spice"),
+                       ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.5"), ("SIGNOFF_CORNER", "tt"),
+                       ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(key, str(value))
+    return tmp_path
+
+
+def fake_ngspice(ac_vectors):
+    """A stand-in for spice.run: an operating point with every scanned net at 0.5 V, and an
+    AC sweep with the vectors given (a one-pole roll-off at 50 MHz)."""
+    def write(deck_text, name, workdir):
+        bench = run.Bench("probe")
+        nets = [f"v({n})" for n in bench.nets]
+        with open(os.path.join(workdir, f"{name}_op.raw"), "w") as f:
+            f.write(raw_text("Operating Point", "real", nets, [[0.5] * len(nets)]))
+        freqs = [1e5 * 10 ** (k / 10) for k in range(41)]
+        rows = []
+        for fr in freqs:
+            h = 1 / complex(1, fr / 50e6)
+            rows.append([f"{fr},0"] + [f"{h.real},{h.imag}"] * (len(ac_vectors) - 1))
+        with open(os.path.join(workdir, f"{name}_ac.raw"), "w") as f:
+            f.write(raw_text("AC Analysis", "complex", ac_vectors, rows))
+        return ""
+    return write
+
+
+def test_unknown_bench_is_named():
+    with pytest.raises(SystemExit, match="no bench nobench"):
+        run.main(["nobench"])
+
+
+def test_tune_runs_on_complete_vectors(bench_env, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "run", fake_ngspice(["frequency", "i(vm)"]))
+    run.main(["tune"])
+    out = capsys.readouterr().out
+    assert "fedge_lo_mhz = 25.39" in out and "npn13g2_scanned = 224" in out
+
+
+def test_missing_vector_fails_with_its_own_message(bench_env, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "run", fake_ngspice(["frequency"]))
+    with pytest.raises(SystemExit) as exc:
+        run.main(["tune"])
+    assert exc.value.code == 1
+    err = capsys.readouterr().err
+    assert "has no vector i(vm)" in err
+    assert "no bench" not in err

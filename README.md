@@ -8,15 +8,24 @@ dummies and one shared substrate ring, and guard rings.
 
 ## Commands
 
+On a fresh machine you need only the first two. Each installs what it uses and the machine may
+lack (Debian's tcl, patch and rsync when run as root, and numpy, scipy and pytest from PyPI),
+so no set-up comes before them.
+
 | command | what it does |
 |---|---|
-| `make` | the main job: builds every layout into `build/` and runs every sign-off |
+| `make` | the main job: builds every layout into `build/`, runs the synthesis and every sign-off |
 | `make check` | the test command: the own tests, the XOR against the kit, the layout checker and every sign-off |
+| `make deps` | only the installs above |
 | `make layout` | only the layouts (`build/gds/CELL.gds`, `build/mag/CELL.mag`) |
 | `make xor` | the library's npn13G2 unit against the kit's SG13_dev PCell, Nx = 1, 2, 4, 8, 10 |
 | `make check-layout` | the layout checker on every built cell: labels, centroids, dummies, rings |
 | `make synth` | the filter's synthesis: its netlists, layout sizes and xschem views |
 | `make signoff-tiles` | `signoff run signoff/tiles.toml` (likewise `signoff-logfilter`, `signoff-ldo`) |
+| `make mc` | the filter's ac bench over 200 mismatch samples at tt 27 C, outside CI: the DC gain's mean, sigma, least and greatest value, and the count outside the mask |
+
+Times on this machine kind are in `doc/ci-budget.md`. Nearly all of the time goes into the
+filter's sign-off, so `make` and `make check` take about the same.
 
 `.ci/run` installs what is missing, runs `make check` and prints `signoff/pending`.
 
@@ -31,12 +40,20 @@ Magic (layout, extraction), KLayout (XOR, the kit's DRC deck), ngspice (benches)
 `signoff run signoff/NAME.toml` judges each deliverable against its locked specification
 (`signoff/NAME.limits.toml`). Only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, `signoff/pending`, which names every
-row, cell, view and fault not met or not built yet, each with its reason.
+row, cell, view and fault not met or not built yet, each with its figure or reason and the run
+that gave it.
+
+The specification is kept outside the clone, in `../shared`, beside the plan
+(`architecture.md`), its design review (`design-review.md`) and the references the documents
+cite. `../shared/lock` holds the locked specification, of which `signoff/*.limits.toml` and
+`signoff/pending` are copies. You never edit the locked copies except as the lock allows: the
+pending list may drop or narrow rows and add `tool:` rows. `signoff lock`, and every `signoff
+run`, compares them with `../shared/lock`.
 
 | configuration | deliverable | state |
 |---|---|---|
-| `signoff/tiles.toml` | the library's showcase cells | hbt_unit, hbt_pair, hbt_quad, hbt_ratio8, ring_sub built, drc, lvs and pex clean, eight planted faults caught; mirrors, MIM, rppd pending |
-| `signoff/logfilter.toml` | the log-domain filter | synthesis, transistor-level schematic with xschem views, nine benches and the Vce scan; every row measured on the schematic over corners (`logfilter/README.md`), several missed; no layout yet |
+| `signoff/tiles.toml` | the library's showcase cells | hbt_unit, hbt_pair, hbt_quad, hbt_ratio8 and ring_sub built, drc, lvs and pex clean, eight planted faults caught; mirrors, MIM, rppd and the well ring pending |
+| `signoff/logfilter.toml` | the log-domain filter | synthesis, transistor-level schematic with xschem views, benches and the Vce scan; every row measured on the schematic over corners, several missed (figures table in `logfilter/README.md`); no layout yet |
 | `signoff/ldo.toml` | the LDO | not built yet |
 
 ## Layout
@@ -47,11 +64,11 @@ tiles/cells/    showcase cells: CELL.tcl (a dict and one call) + CELL.spice (sch
 tiles/benches/  ngspice decks of the tiles rows (quad, ratio)
 tiles/check/    the layout checker (Magic Tcl): labels, centroids, dummies, rings
 tiles/xor/      KLayout Python: the library's npn13G2 unit against the kit's PCell
-tiles/tests/    tcltest cases of the generators and the checker, XOR and checker tests, fixtures
-tests/faults/   planted faults (patches) that signoff plants in a copy
+tiles/tests/    tcltest cases of the generators and the checker, XOR and checker tests
+tests/faults/   planted faults (patches) that signoff plants in a copy, the XOR's included
+tests/cases/    test inputs the project writes itself (checker, Vce scan, synthesis)
 signoff/        configurations, locked limits, pending
-docs/           review.md (design-review findings and what covers them), ci-budget.md
-doc/            design_review.rst (cases of the second review) and cases/ (their runs)
+doc/            design_review.rst (every review finding and what covers it), ci-budget.md
 logfilter/      synth/ (ladder to netlist), cells/ (SPICE and xschem views), benches/, study/
 ldo/            the regulator: its description so far; nothing built yet
 ```

@@ -28,8 +28,9 @@ aligns it with the library's unit on the emitter window (33/0) and XORs every la
 draws (1/0, 1/20, 6/0, 7/21, 8/0, 8/2, 10/0, 10/2, 14/0, 19/0, 26/0, 33/0, 51/0, 63/0) and its
 texts. Result (`make xor` at commit cff3cbb): zero XOR on every layer for all five Nx, texts
 equal; left out: the PCell's rotated area note "Ae=...". Its own tests
-(`tests/xor_test.sh`): a planted patch that moves one layer (51/0) by one 5 nm grid step makes
-it fail, as do a missing and a garbled unit.
+(`tests/xor_test.sh`): the planted patch `tests/faults/unit_layer_shifted.patch` (at the
+project's root) moves one layer (51/0) by one 5 nm grid step and makes it fail, as do a
+missing and a garbled unit.
 
 ## Arrays
 

@@ -1,10 +1,11 @@
-# Sizing study of the filter (plan §4.3; design review DR-3, DR-4, DR-5)
+# Sizing study of the filter (design review DR-3, DR-4, DR-5)
 
 What was run: the project's own benches on the transistor-level schematic, through
 `signoff sim`, on variants of the synthesis' design (`python3 logfilter/study/sizing.py
 VARIANT ...`, one copy of the project per variant in `build/study/`), and the full
-`signoff run signoff/logfilter.toml` at commit 4ab8209 for the chosen design. Every figure
-below names its run. What was not run: the extracted netlist (no layout yet), mismatch on
+`signoff run signoff/logfilter.toml` for the chosen design, whose figures are in the figures
+table of `logfilter/README.md` and are not repeated here. Every other figure below names its
+run. What was not run: the extracted netlist (no layout yet), mismatch on
 variants other than the chosen one, the LDO as supply.
 
 "X" is the synthesis' design tuning current (`tuning.i_t` in `logfilter/synth/design.toml`),
@@ -15,13 +16,12 @@ a 50 MHz edge, because its coefficients are not ideal: 204.6 uA at tt 27 C for X
 
 | figure | value | run |
 |---|---|---|
-| DR | 42.90 dB (full scale I_ref / (2 sqrt 2), I_ref = 53.7 uA, noise 135.9 nA rms) | noise bench, `signoff run` at 4ab8209 |
-| k_n = C2 n Ut / (8 q SNR), C2 = 18.10 pF | 19.1 (the plan allows 8.2 at X = 150 uA) | from the line above |
+| k_n = C2 n Ut / (8 q SNR), C2 = 18.10 pF | 19.1 (the plan allows 8.2 at X = 150 uA) | from the dr row at tt 27 C in the figures table |
 | noise power from the npn13G2 units | 31.8 % (76.3 nA of 135.3 nA) | `logfilter/study/noise_split.py` on the integrated noise plot of the noise bench's deck at tt 27 C, itune 204.4 uA |
 | noise power from the MOS devices | 68.2 % (what the npn13G2 share leaves) | same |
 | k_n of the npn13G2 units alone | about 6.1 | 19.1 x 31.8 % |
 | MOS parts, ranked by their reported totals | sign inverters, tuning sources, tune_bias, sinks | same (their reported totals overlap; see the script) |
-| m = idd / itune | 14.9 at tt 27 C (3.053 mA / 204.6 uA), 14.5 at ss 85 C (4.559 mA / 314.0 uA) | supply bench, `signoff run` at 4ab8209 |
+| m = idd / itune | 14.9 at tt 27 C, 14.5 at ss 85 C | the idd row of the figures table over the tuning currents the supply bench prints (204.6 and 314.0 uA) |
 
 The HBTs alone would leave the plan's margin (k_n 6.1 against 8.2); the MOS bias and sign
 inverters add twice as much again. ngspice reports a flicker share of exactly zero for every
@@ -50,7 +50,7 @@ No X meets DR, supply and the mask together in this circuit.
 
 | lever | variant | idd | other effect | run |
 |---|---|---|---|---|
-| the design point | x150 | 3.053 mA | mask 0.37 dB, IM3 -45.2 dB | `signoff run` at 4ab8209 |
+| the design point | x150 | tt 27 C column of the figures table | | `signoff run` |
 | no state offset (drops the constant node and its three injectors) | no_offset | 2.889 mA (-5.4 %) | IM3 -38.5 dB: fails, as the second review's case 3 predicted; mask 0.76 dB | `sizing.py no_offset` |
 | I_ref = I_t / 8, no offset | iref_eighth | 2.865 mA (-6.2 %) | DR 42.1 dB (-0.8 dB only: the noise falls with I_ref, 74 nA), mask 1.25 dB | `sizing.py iref_eighth` |
 | open-collector output | (already so) | the output's DC is not counted | | |
@@ -66,7 +66,7 @@ resists), and the excess tuning current the non-ideal coefficients ask for (1.36
 | units per device | npn13G2 units | mask dev | DC gain | idd | run |
 |---|---|---|---|---|---|
 | 8 | 112 | 0.41 dB | +0.41 dB | 3.137 mA | `sizing.py units8` |
-| 16 | 224 | 0.37 dB | +0.37 dB | 3.053 mA | `signoff run` at 4ab8209 |
+| 16 | 224 | tt 27 C column of the figures table | | | `signoff run` |
 | 32 | 448 | 0.48 dB | +0.37 dB (peaking 0.1 dB above it) | 3.046 mA | `sizing.py units32` |
 
 Shifted node s2 (48 units: the level shift, two injectors, at tt 27 C, itune 204.4 uA): an AC
@@ -82,9 +82,9 @@ and the supply best of the three.
 
 ## 5. DC-gain spread and the emitter count
 
-Over 30 mismatch samples at tt 27 C (ac bench, `signoff run` at 4ab8209): DC gain mean
-+0.41 dB, sigma 0.55 dB, from -0.78 to +1.36 dB; 13 of 30 samples leave the mask. DR-4
-budgets sigma 0.17 dB: three times over. How much of the spread comes from the npn13G2
+The DC gain's spread over mismatch (the mask row over 40 samples, and `make mc` over 200)
+is in the figures table. DR-4 budgets sigma 0.17 dB, and the measured sigma is about three
+times that. How much of the spread comes from the npn13G2
 units and how much from the MOS devices (the sign inverters are L = 0.25 um) was not
 separated; the DC-gain trim input is the lever that does not depend on it.
 
@@ -110,8 +110,7 @@ An estimate from counts, not a layout.
 X = 150 uA, 16 units per device, I_ref / I_t = 1/4, state 2 held at 1.3 I_ref: the
 committed `design.toml`, unchanged but for the measured shifted-node capacitance (which does
 not change the netlist; `make synth` leaves `git diff` empty). It is the only point of the
-X sweep that holds the mask at tt and keeps IM3 (case 3); it does not meet DR (42.5 dB at
-ff -40 C, 40.75 dB at ss -40 C against 45) nor the supply (4.56 mA at ss 85 C against 3).
-Those rows stay pending with these figures. What is left to try, in order of what it buys:
+X sweep that holds the mask at tt and keeps IM3 (case 3). It meets neither DR nor the supply
+(figures table), and those rows stay pending. What is left to try, in order of what it buys:
 faster and more exact sign inverters (mask, THD, tuning range, required tuning current, so
 supply), lower-noise MOS bias (DR), and a DC-gain trim input (mismatch).

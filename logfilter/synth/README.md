@@ -10,7 +10,7 @@ committed; `test_synth_writes_what_is_committed` fails if they differ from what 
 | `ladder.py` | Chebyshev g-values (closed form), the leapfrog state space of *Low-Voltage Wide-Dynamic Range CMOS Log Domain Filter Using Companding Technique* App. A.1 scaled to 0 dB DC gain, the response with each shifted node's pole and load (DR-5), capacitor pre-distortion |
 | `netlist.py` | the exponential state-space mapping of plan §4.1 (*Exact Design of All-MOS Log Filters*, "Integrators"): level shift per state with its sink from the same mirror (DR-1), injectors, 2:1 sign inverters, diagonal sinks, compressor and expander against `vref`, constant terms for state offsets (second review, case 3); the SPICE and Tcl writers |
 | `synth.py` | the command |
-| `tests/` | pytest cases; `ideal.lib` holds the ideal stand-ins (exponential npn, ideal sources) that the ngspice tests swap in for the kit's and the project's cells |
+| `tests/` | pytest cases; `tests/cases/synth/ideal.lib` (at the project's root) holds the ideal stand-ins (exponential npn, ideal sources) that the ngspice tests swap in for the kit's and the project's cells |
 
 The netlist takes every device by name: `npn13G2` and `cap_cmim` from the kit, `bias_src`,
 `bias_snk` and `neg_mirror` (the tuning-current mirrors and sign inverters, issue 5) from the

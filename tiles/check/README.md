@@ -3,8 +3,8 @@
 `make check-layout` runs `check.tcl` in Magic on every built cell (`tiles/cells/*.tcl` now;
 each block's cells as they come). It reads back the built GDS, not the generators' numbers:
 the top cell's labels, the flattened cell's rectangles and Magic's extraction of it. The
-rules are plain Tcl in `lib.tcl`, tested on fixtures by `tiles/tests/check.tcl`; the Magic
-stage's refusals by `tiles/tests/check_test.sh`. Each failure prints
+rules are plain Tcl in `lib.tcl`, tested on the cases in `tests/cases/check` by
+`tiles/tests/check.tcl`, and the Magic stage's refusals by `tiles/tests/check_test.sh`. Each failure prints
 `check-layout: CELL: INVARIANT: message at (x, y) um`; any failure, or anything unreadable,
 exits 1.
 
