@@ -24,8 +24,10 @@ so no set-up comes before them.
 | `make signoff-tiles` | `signoff run signoff/tiles.toml` (likewise `signoff-logfilter`, `signoff-ldo`) |
 | `make mc` | the filter's ac bench over 200 mismatch samples at tt 27 C, outside CI: the DC gain's mean, sigma, least and greatest value, and the count outside the mask |
 
-Times on this machine kind are in `doc/ci-budget.md`. Nearly all of the time goes into the
-filter's sign-off, so `make` and `make check` take about the same.
+On this machine kind with 8 cores, `make check` on a fresh clone takes about 11 minutes and 75
+CPU-minutes, so expect about 40 minutes on 2 cores. Nearly all of it is the filter's
+sign-off, which `make` runs too, so `make` takes about as long. `make mc` takes about 4 minutes
+on 8 cores (28 CPU-minutes). The step-by-step times are in `doc/ci-budget.md`.
 
 `.ci/run` installs what is missing, runs `make check` and prints `signoff/pending`.
 

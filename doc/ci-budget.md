@@ -1,23 +1,30 @@
 # CI budget
 
-`.ci/run` must finish within 120 minutes on 2 cores (target 60). Measured wall times on this
-machine (8 cores; on 2 cores expect up to four times as long for the parallel parts), from
-`time make check` on an empty `build/`, at commit f515ea4 (the one that adds the layout checker), and the filter's sign-off at 25bd951:
+`.ci/run` must end within 60 minutes, the specification's limit, also on a 2-core machine.
+To leave room for extraction and the LDO, the whole run is kept under about 100 CPU-minutes.
+Each issue that adds runs adds its row here.
 
-| step | runs | seconds |
-|---|---|---|
-| layouts (5 cells, Magic) and units (tclsh) | 5 Magic runs | 3 |
-| own tests: `tiles/tests/all.tcl` (26), `check.tcl` (35), `xor_test.sh` (4), `check_test.sh` (4) | 4 KLayout, 5 Magic runs | 8 |
-| synthesis tests: `logfilter/synth/tests` (30 pytest cases) | 7 ngspice runs, ideal devices | 5 |
-| `make xor` (Nx = 1, 2, 4, 8, 10) | 1 KLayout run | 2 |
-| `make check-layout` (5 cells) | 5 Magic runs | 3 |
-| `signoff run signoff/tiles.toml` | drc 5, lvs 5, pex 5; spec: 2 benches x 3 corners x 3 temperatures = 18 ngspice runs; faults: 8 plants, each a copy and one `make` | 25 (faults 11) |
-| `signoff run signoff/logfilter.toml` (commit 25bd951, schematic) | 9 benches over 5 corners x 3 temperatures, the mask over 30 mismatch samples at tt, rail rows at 1.425 and 1.575 V: about 200 runs of 1 to 6 ngspice decks each; faults: 2 plants | 419 wall, 3175 CPU |
-| `signoff run signoff/ldo.toml` | nothing built: no run | 1 |
-| whole `make check` | | about 480 |
+The last fresh-clone run was `.ci/run` on commit 8f37293 with an empty HOME, on this machine
+kind with 8 cores. It took 660 s of wall time and 4506 CPU-seconds (75 CPU-minutes, user and
+system time of the whole run), which is about 38 minutes on 2 cores. It includes the mask over
+40 mismatch samples at each temperature.
 
-The filter's sign-off dominates: 3175 CPU seconds, so about 27 minutes on 2 cores; the rest
-adds about 3 minutes there. Wall time of `signoff sim signoff/logfilter.toml BENCH --schematic
---corner tt --at temp=27 --samples 0` (224 npn13G2 units; each ngspice run one thread; a
-bench with rail rows runs its rails side by side): ac 11 s, supply 4 s, noise 6 s, thd 17 s,
-twotone 12 s, startup 9 s. Each issue that adds runs adds its row here.
+| step | runs | wall time on 8 cores | measured at |
+|---|---|---|---|
+| layouts (5 cells, Magic) and units (tclsh) | 5 Magic runs | 3 s | f515ea4 |
+| own tests: `tiles/tests/all.tcl` (26), `check.tcl` (36), `xor_test.sh` (4), `check_test.sh` (4) | 4 KLayout, 5 Magic runs | 8 s | f515ea4 |
+| synthesis tests (30 pytest cases) | 7 ngspice runs, ideal devices | 4 s | 8f37293 |
+| bench and view tests (39 pytest cases) | xschem netlists | 1 s | 8f37293 |
+| `make xor` (Nx = 1, 2, 4, 8, 10) | 1 KLayout run | 2 s | f515ea4 |
+| `make check-layout` (5 cells) | 5 Magic runs | 3 s | f515ea4 |
+| `signoff run signoff/tiles.toml` | drc, lvs and pex of 5 cells, 18 ngspice runs, 8 planted faults | 25 s | 8f37293 |
+| `signoff run signoff/logfilter.toml` | 9 benches over 5 corners and 3 temperatures, the mask over 40 samples at each temperature, the rail rows at 1.425 and 1.575 V: about 260 bench runs of 1 to 6 ngspice decks each, 2 planted faults | 610 s | 8f37293 |
+| `signoff run signoff/ldo.toml` | nothing built, no run | 1 s | 8f37293 |
+
+The filter's sign-off takes nearly all of the time. Single-thread wall times of one run of
+each bench at tt 27 C on the schematic (224 npn13G2 units, `signoff sim` at commit 25bd951):
+ac 11 s, supply 4 s, noise 6 s, thd 17 s, twotone 12 s, startup 9 s. The ac bench runs 165 times (120 of them for the mask's
+samples), so the mask's samples alone cost about 22 CPU-minutes.
+
+`make mc` (the ac bench over 200 samples at tt 27 C) is kept out of CI. At commit 8f37293 it
+took 3.7 minutes on 8 cores and 28 CPU-minutes.

@@ -1,6 +1,6 @@
 # logfilter: the class-A log-domain Chebyshev low-pass
 
-Plan §4. Built: the synthesis (`synth/`, its own README), which writes the core's netlist
+Built: the synthesis (`synth/`, its own README), which writes the core's netlist
 `cells/logfilter_core.spice`, the top cell `cells/logfilter.spice` and the layout sizes; the
 hand-written cells `tune_bias` (tuning input, mirror bias lines, keep-alive), `bias_src`,
 `bias_snk` (unit mirror cells, I_t / 40 each) and `neg_mirror` (2:1 sign inverter); the
@@ -43,38 +43,49 @@ on synthetic data with known answers (`benches/tests/test_measures.py`).
 
 ## Figures on the schematic
 
-Run: `signoff run signoff/logfilter.toml` at commit 4ab8209 (no layout yet, so every row is
-judged on the schematic and stays open). Worst is over tt, ss, ff, sf, fs at -40, 27 and 85 C
-(and 30 mismatch samples at tt for the mask); the tt 27 C column is the typical point.
+This table is the filter's datasheet until `datasheet.md` exists, and other documents point
+here. Run: `signoff run signoff/logfilter.toml` in `.ci/run` on a fresh clone of commit
+8f37293 (no layout yet, so every row is judged on the schematic and stays open). Worst is over
+tt, ss, ff, sf and fs at -40, 27 and 85 C, and the mask also over 40 mismatch samples at tt at
+each temperature. The tt 27 C column is the typical point without mismatch.
 
 | row | limit | tt 27 C | worst | where | state |
 |---|---|---|---|---|---|
 | edge_low | at most 25 MHz | 11.7 | 18.3 | ff -40 C | met |
 | edge_high | at least 100 MHz | 90.5 | 59.2 | ss 85 C | missed |
-| mask | at most 0.5 dB | 0.37 (edge at 204.6 uA) | 2.04 | tt -40 C, sample 22 (45 of 90 samples out; DC gain over the 30 at 27 C: mean +0.41 dB, sigma 0.55 dB) | missed |
+| mask | at most 0.5 dB | 0.37 (edge at 204.6 uA) | 2.04 | tt -40 C, sample 22 (58 of 120 samples out) | missed |
+| mask_25 | at most 0.5 dB | 0.34 | 2.12 | ff 85 C | missed |
+| mask_100 | at most 0.5 dB | 2.28 | 22.0 where measured | ss 85 C; no 100 MHz edge at ff 85 C | missed |
 | thd | at most -40 dB | -41.2 | -39.1 | ss 85 C | missed |
+| thd_25, thd_100 | at most -40 dB | no bench yet | | | open |
 | dr | at least 45 dB | 42.9 | 40.75 | ss -40 C | missed |
+| dr_25, dr_100 | at least 45 dB | no bench yet | | | open |
 | idd | at most 3 mA | 3.05 | 4.56 | ss 85 C | missed |
 | area | at most 150000 um2 | no layout | | | open |
-| vce_tune, vce_ac, vce_thd, vce_noise, vce_supply | at most 1.5 V | 1.18 to 1.20 | 1.21 | ff 85 C | met |
+| vce_tune, vce_ac, vce_ac25, vce_thd, vce_noise, vce_supply | at most 1.5 V | 1.18 to 1.20 | 1.21 | ff 85 C | met |
+| vce_ac100 | at most 1.5 V | 1.18 | no value at ff 85 C | | open |
+| vce_thd25, vce_thd100, vce_noise25, vce_noise100 | at most 1.5 V | no bench yet | | | open |
 | vce_startup | at most 1.5 V | 1.487 | 1.500 | ss -40 C | met, at the rail itself |
 | vebr_startup | at most 1.0 V | 0.0 | 0.0 | | met |
 | model_edge | at most 2 % | no model | | | open |
-| mask_25 (stretch) | at most 0.5 dB | 0.34 | 2.12 | ff 85 C | missed |
-| mask_100 (stretch) | at most 0.5 dB | 2.28 | not measured | the 100 MHz search fails at ff and sf 85 C | missed |
 | mask_rail (stretch) | at most 0.5 dB | 0.45 (1.575 V) | 2.33 | ss -40 C, 1.575 V | missed |
 | vce_rail (stretch) | at most 1.5 V | 1.26 | 1.27 | ff 85 C, 1.575 V | met |
 | im3_46mhz (project) | at most -40 dB | -45.2 | -41.6 | ss 85 C | met |
 | vce_startup_rail (project) | at most 1.5 V | 1.514 | 1.575 | ss -40 C, 1.575 V | missed |
 
-What the misses say (for the sizing study, issue 6): the sign inverters (`neg_mirror`) are
-the weakest part: their ratio falls with current and their lag grows at the slow corners,
-which sets the mask, the THD and the top of the tuning range; the DC gain spreads with sigma 0.55 dB over mismatch against the 0.17 dB that DR-4 budgets; the supply binds at ss 85 C as
-the plan foresaw: 4.56 mA is 14.5 times that corner's tuning current of 314 uA (at tt 27 C,
-3.05 mA is 14.9 times 204.6 uA), so the multiple m is near the plan's count and the excess
-comes from the tuning current a 50 MHz edge needs, 1.36 times the plan's 150 uA at tt 27 C; DR is short at every corner and worst at ss -40 C; and the
-keep-alive does not charge the state capacitors during a 1 us ramp, so at ss -40 C an
-injector sees the whole rail (second review, case 4, confirmed).
+The DC gain over 200 mismatch samples at tt 27 C (`make mc` at commit 8f37293, signoff's
+fixed seeds, so samples 1 to 40 are the mask row's own and equal to them) has a mean of
++0.31 dB and a sigma of 0.61 dB, from -1.53 to +1.69 dB, and 91 of the 200 samples leave the
+mask.
+
+The sign inverters (`neg_mirror`) are the weakest part. Their ratio falls with current and
+their lag grows at the slow corners, which sets the mask, the THD and the top of the tuning
+range. The DC gain spreads three times as far as the 0.17 dB sigma that DR-4 budgets. The
+supply binds at ss 85 C as the plan foresaw: 4.56 mA is 14.5 times that corner's tuning
+current of 314 uA, and the excess over the budget comes from the tuning current that a 50 MHz
+edge needs, 1.36 times the design's 150 uA at tt 27 C. DR is short at every corner and worst
+at ss -40 C. The keep-alive does not charge the state capacitors during a 1 us ramp, so at
+ss -40 C an injector sees the whole rail (second review, case 4).
 
 A check of one figure by a second route: Vce at the typical operating point, 1.185 V from the
 scan, is the rail (1.5 V) less state node 3 (0.315 V in the same operating point): the
