@@ -109,13 +109,7 @@ class Bench:
         return edge(f, g)
 
     def start(self, target):
-        """The committed starting tuning current for this corner, temperature and edge."""
-        path = os.path.join(HERE, "start_itune.csv")
-        with open(path) as fh:
-            for row in csv.DictReader(l for l in fh if not l.startswith("#")):
-                if row["corner"] == self.corner and float(row["temp"]) == self.temp and float(row["edge_mhz"]) == target / 1e6:
-                    return float(row["itune_ua"]) * 1e-6
-        return X_NOMINAL * target / 50e6
+        return start_current(self.corner, self.temp, target)
 
     def tune(self, target, steps=12, tol=0.002):
         """Secant search on itune for the edge at target (Hz); at most `steps` AC runs."""
@@ -147,6 +141,16 @@ class Bench:
         print(f"# worst Vce at {self.vce_at}, worst reverse Veb at {self.veb_at}")
         print(f"npn13g2_scanned = {len(self.devs)}")
         print(f"sim_steps = {self.steps}")
+
+
+def start_current(corner, temp, target):
+    """The committed starting tuning current for a corner, temperature and edge (Hz), or the
+    design point scaled to the edge where start_itune.csv has no row."""
+    with open(os.path.join(HERE, "start_itune.csv")) as fh:
+        for row in csv.DictReader(l for l in fh if not l.startswith("#")):
+            if row["corner"] == corner and float(row["temp"]) == temp and float(row["edge_mhz"]) == target / 1e6:
+                return float(row["itune_ua"]) * 1e-6
+    return X_NOMINAL * target / 50e6
 
 
 def iref_from_sweep(i, v, temp):

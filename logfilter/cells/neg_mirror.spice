@@ -1,17 +1,17 @@
-* neg_mirror: the sign inverter of a negative coefficient. The injector's collector current X
-* (into in) comes from vdd through a PMOS diode (XP1), is mirrored by XP2 into an NMOS diode
-* (XN1) and out of the state node (out) by XN2: the node loses about twice what the injector
-* gave it, net -1. L = 0.25 um keeps the path's lag at about 4 degrees at 50 MHz and 150 uA.
-* XPC2 cascodes XP2 with a gate (vcp) that tune_bias holds two PMOS Vsg below vdd, so XP2's
-* drain sits near XP1's. XN2 (8 x 5.15 um) against XN1 (4 x 5 um): the output NMOS works at
-* the state node's 0.31 V against the diode's 0.35 to 0.48 V, and this ratio puts the filter's
-* DC gain within 0.4 dB of 0 dB at tt 27 C (ac bench). Its ratio still falls with the current
-* (2.2 at 50 uA, 1.95 at 300 uA), so its small-signal gain is below its DC ratio: the sizing
-* study (issue 6) owns this.
-.subckt neg_mirror in out vdd vss vcp
-XP1 in in vdd vdd sg13_lv_pmos w=5u l=0.25u ng=1 m=4
-XP2 d2 in vdd vdd sg13_lv_pmos w=5u l=0.25u ng=1 m=4
-XPC2 nd vcp d2 vdd sg13_lv_pmos w=5u l=0.25u ng=1 m=4
-XN1 nd nd vss vss sg13_lv_nmos w=5u l=0.25u ng=1 m=4
-XN2 out nd vss vss sg13_lv_nmos w=5.15u l=0.25u ng=1 m=8
+* neg_mirror: sign inverter, 3:1
+* The injector's collector (in) is fed by a cascoded PMOS diode (XP1, XPC1) and copied 1:1 by
+* XP2, XPC2 into a cascoded NMOS diode (XN1, XNC). XN2 sinks three times that current from the
+* state node (out), so the node loses twice what the injector gave it.
+* Both PMOS drains sit at vcp plus one Vsg, and XN1's drain sits at vcn less one Vgs, which
+* tune_bias puts at the state nodes' own voltage: every mirror pair works at equal Vds, so the
+* ratio holds over the tuning range. The PMOS cascodes are 0.5 um long because their own output
+* conductance sets the residual Vds error of XP1 against XP2.
+.subckt neg_mirror in out vdd vss vcp vcn
+XP1 dp1 in vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=4
+XPC1 in vcp dp1 vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=4
+XP2 dp2 in vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=4
+XPC2 d3 vcp dp2 vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=4
+XNC d3 vcn dn vss sg13_lv_nmos w=5u l=0.25u ng=1 m=8
+XN1 dn d3 vss vss sg13_lv_nmos w=5u l=0.25u ng=1 m=1
+XN2 out d3 vss vss sg13_lv_nmos w=4.9u l=0.25u ng=1 m=3
 .ends neg_mirror

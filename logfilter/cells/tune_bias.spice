@@ -1,22 +1,39 @@
-* tune_bias: the tuning-current input and the bias lines of every mirror of the filter.
-*   vbn (= itune): itune flows into an NMOS diode of 40 unit cells (4/2 um), the sinks' gate.
-*   vbp: 40 NMOS units pull the same current from a PMOS diode of 40 units. The puller is
-*     cascoded (XNC) with its gate at vcn, one NMOS unit's Vgs above the itune diode (XNCD,
-*     fed one PMOS unit), so that its drain sits at the diode's own voltage, as the sinks'
-*     drains do at the state nodes: without the cascode its current is 24 % high.
-*   vcp: one unit of I_t / 40 through scaled copies of neg_mirror's XP1 and XPC2 in series,
-*     two Vsg below vdd: the cascode gate of the sign inverters' PMOS side.
-* Keep-alive (design review DR-6): an rppd resistor from vdd adds about 5 uA to itune, so
-* every mirror, state and shifted node stays biased when itune = 0.
-.subckt tune_bias vdd vss itune vbp vcp
-XN1 itune itune vss vss sg13_lv_nmos w=4u l=2u ng=1 m=40
-XN2 x itune vss vss sg13_lv_nmos w=4u l=2u ng=1 m=40
-XNC vbp vcn x vss sg13_lv_nmos w=4u l=2u ng=1 m=40
-XNCD vcn vcn itune vss sg13_lv_nmos w=4u l=2u ng=1 m=1
-XPD vcn vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
-XP1 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=40
-XNB vcp itune vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1
-XPD1 p1 p1 vdd vdd sg13_lv_pmos w=0.5u l=0.25u ng=1 m=1
-XPD2 vcp vcp p1 vdd sg13_lv_pmos w=0.5u l=0.25u ng=1 m=1
+* tune_bias: tuning input and bias lines
+* itune flows into a cascoded NMOS diode of 40 unit cells (8/4 um), the sinks' reference. XN2
+* pulls the same current from a PMOS diode of 40 units, the sources' reference. Both NMOS
+* drains are held at the state nodes' voltage by cascodes on vcn, so the references work at the
+* Vds of the sinks they feed.
+* vbn and vbp reach the core through rppd resistors that, with the lines' gate capacitance, cut
+* the references' own noise above about 150 kHz. The filter slows the bias lines' response to a
+* step of itune to a few microseconds.
+* est copies a state node: vref plus one npn13G2 Vbe at I_t / 40 less one at I_t / 10, the
+* ratio I_ref / I_t of the core. vcn is one NMOS Vgs above est at the sign inverters' current
+* density, vcp one PMOS Vsg below vdd at five times that of their cascodes, which puts their
+* PMOS drains about 0.2 V below vdd.
+* Keep-alive: an rppd resistor from vdd adds about 5 uA to itune, so every mirror, state and
+* shifted node stays biased when itune = 0.
+.subckt tune_bias vdd vss itune vref vbp vbn vcp vcn
+* references
+XNI dni itune vss vss sg13_lv_nmos w=8u l=4u ng=1 m=40
+XNCI itune vcn dni vss sg13_lv_nmos w=5u l=0.25u ng=1 m=16
+XN2 dn2 vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=40
+XNC2 vbpr vcn dn2 vss sg13_lv_nmos w=5u l=0.25u ng=1 m=16
+XP1 vbpr vbpr vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=40
+* gate line filters
+XRN itune vbn vss rppd w=0.5u l=38u b=0 m=1
+XRP vbpr vbp vdd rppd w=0.5u l=38u b=0 m=1
+* state node replica
+XPA r1 vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=1
+XQR1 r1 r1 vref vss npn13G2 Nx=1
+XQR2 vdd r1 est vss npn13G2 Nx=1
+XNE est vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=5
+* cascode gates
+XPB vcn vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=1
+XNCR vcn vcn est vss sg13_lv_nmos w=2u l=0.25u ng=1 m=1
+XNB vcp vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=2
+XPCR vcp vcp vdd vdd sg13_lv_pmos w=0.4u l=0.5u ng=1 m=1
+* start-up
+XPSU vcn vss vdd vdd sg13_lv_pmos w=0.15u l=80u ng=1 m=1
+* keep-alive
 XRKA vdd itune vss rppd w=0.5u l=480u b=0 m=1
 .ends tune_bias
