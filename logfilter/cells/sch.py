@@ -116,8 +116,10 @@ def main(out=HERE):
         with open(os.path.join(out, n + ".sym"), "w") as f:
             f.write(symbol(n, cells[n]))
     for f, (n, ports, devs) in parsed.items():
+        # build the view before opening its file, so a refused cell keeps its last good one
+        text = schematic(n, ports, devs, cells)
         with open(os.path.join(out, n + ".sch"), "w") as fh:
-            fh.write(schematic(n, ports, devs, cells))
+            fh.write(text)
     print(f"sch: {len(parsed)} schematics, {len(used)} symbols in {out}")
 
 
