@@ -53,28 +53,59 @@ def state_space(g, g_load, ripple_db):
     return a, b, c
 
 
-def response(a, b, c, w, cap_scale=None, poles=None, pin=None, cpar=None):
+def response(a, b, c, w, cap_scale=None, poles=None, pin=None, cpar=None, lead=None, a_of_s=None):
     """Complex gain y/u at angular frequencies w (array), with optional parasitics:
     cap_scale[k] multiplies state k's capacitor (row k of A and B divide by it);
     poles[j]: the pole (rad/s) of state j's shifted node, through which every other state and
     the output see state j; cpar[j]: that node's capacitance over C_j, which loads state j;
-    pin: the pole of the input node."""
+    pin: the pole of the input node; lead[k]: the time constant of a resistor in series with
+    C_k, so that state k's node leads its capacitor by 1 + s lead[k]; a_of_s: a function of s
+    that gives A at that frequency in place of a (a lagging coupling)."""
     n = len(b)
     s_all = 1j * np.asarray(w, dtype=float)
     cs = np.ones(n) if cap_scale is None else np.asarray(cap_scale, dtype=float)
+    tau = np.zeros(n) if lead is None else np.asarray(lead, dtype=float)
     out = np.empty(len(s_all), dtype=complex)
     for i, s in enumerate(s_all):
         p = np.ones(n, dtype=complex) if poles is None else 1.0 / (1.0 + s / np.asarray(poles))
         load = np.zeros(n, dtype=complex) if cpar is None else np.asarray(cpar) * p
-        m = np.diag(s * (cs + load)) - a * np.where(np.eye(n, dtype=bool), 1.0, p[np.newaxis, :])
+        a_s = a if a_of_s is None else a_of_s(s)
+        m = np.diag(s * cs / (1.0 + s * tau) + s * load) - a_s * np.where(np.eye(n, dtype=bool), 1.0, p[np.newaxis, :])
         u = 1.0 if pin is None else 1.0 / (1.0 + s / pin)
         x = np.linalg.solve(m, b * u)
         out[i] = (c * p) @ x if poles is not None else c @ x
     return out
 
 
+def negative_paths(a, transfer):
+    """A function of s for response's a_of_s: every negative coupling between two states
+    passes through transfer(s), the diagonal and the positive couplings do not."""
+    neg = (a < 0) & ~np.eye(len(a), dtype=bool)
+
+    def a_of_s(s):
+        return np.where(neg, a * transfer(s), a)
+    return a_of_s
+
+
 def db(h):
     return 20 * np.log10(np.abs(h))
+
+
+def shape_error(w, got_db, want_db, edge=1.0):
+    """Worst |got - want| in dB from DC to the edge. The frequencies must reach the edge and
+    every value must be finite: a sweep that stops short would hide the peak near it."""
+    try:
+        w, got, want = (np.asarray(x, dtype=float) for x in (w, got_db, want_db))
+    except (TypeError, ValueError):
+        raise ValueError("shape_error: frequencies and responses must be numbers") from None
+    if w.ndim != 1 or got.shape != w.shape or want.shape != w.shape or len(w) == 0:
+        raise ValueError("shape_error: frequencies and both responses must be lists of one length")
+    if not (np.all(np.isfinite(w)) and np.all(np.isfinite(got)) and np.all(np.isfinite(want))):
+        raise ValueError("shape_error: a frequency or a gain is not a finite number")
+    if w.max() < edge * (1 - 1e-9):
+        raise ValueError(f"shape_error: the frequencies stop at {w.max():g}, short of the edge {edge:g}")
+    inside = w <= edge * (1 + 1e-9)
+    return float(np.max(np.abs(got[inside] - want[inside])))
 
 
 def predistort(a, b, c, poles, cpar, w_max=1.0, points=201):
