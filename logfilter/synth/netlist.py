@@ -6,10 +6,13 @@ X_k = I_t exp((V_k - V_ref) / n Ut). A coefficient a_kj becomes a current
 "Integrators"): an injector npn with its emitter on node k and its base on state j's shifted
 node, which a level-shift npn holds one Vbe above V_j. The level shift's bias flows into C_j,
 so node j sinks the same current from the same mirror (design review DR-1). A negative
-coefficient's injector collector is mirrored back twice as a sink (net -1); a diagonal
-coefficient is a constant sink. The input compressor and the output expander sit against
+coefficient's injector collector is mirrored back k times as a sink (net 1 - k, sign
+inverter neg_mirror of ratio k); a diagonal coefficient is a constant sink. A resistor in
+series with each even state's capacitor makes that node lead its capacitor, against the
+sign inverters' delay. The input compressor and the output expander sit against
 the reference node vref; constant terms from a constant node hold the state offsets.
 """
+import copy
 import math
 from dataclasses import dataclass, field
 
@@ -31,6 +34,16 @@ class Device:
 
 
 @dataclass
+class Resistor:
+    state: int         # 0-based
+    target: float      # ohm
+    w: float           # um
+    l: float           # um
+    m: int
+    ohm: float         # as drawn, typical
+
+
+@dataclass
 class Design:
     order: int
     ripple_db: float
@@ -46,6 +59,12 @@ class Design:
     c_shift_unit: float
     offsets: list
     predistort: bool
+    inverter_ratio: float
+    inverter_delay: float      # s
+    rppd_sheet: float          # ohm per square
+    rppd_end: float            # ohm um, each end
+    rppd_dw: float             # um
+    rppd_w: float              # um
     shift_ratio: float = 1.0   # I_shift / I_t; injectors grow by its inverse
     bias_units: int = 40       # unit bias cells (bias_src, bias_snk) per I_t
     g: list = field(default_factory=list)
@@ -60,6 +79,7 @@ class Design:
     sinks: list = field(default_factory=list)      # (node, ratio of I_t, why)
     sources: list = field(default_factory=list)
     negs: list = field(default_factory=list)       # (collector node, output node)
+    leads: list = field(default_factory=list)      # Resistor per lead
     k_current: float = 0.0                          # constant node's bias, ratio of I_t
 
     @property
@@ -67,8 +87,29 @@ class Design:
         return self.n * K_OVER_Q * (self.temp_c + 273.15)
 
 
+RPPD_MIN_UM = 0.5      # rules Rppd.a and Rppd.e (GatPoly width, SalBlock length)
+GRID_UM = 0.005
+
+
+def number(cfg, section, key):
+    """A number from the design, refused with its key's name if it is missing or no number."""
+    try:
+        value = cfg[section][key]
+    except (KeyError, TypeError):
+        raise ValueError(f"design: missing key '{section}.{key}'") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"design: {section}.{key} must be a number, got {value!r}")
+    return float(value)
+
+
 def load(cfg):
     """Design from the parsed design.toml; a missing or wrong key fails with its name."""
+    keyed = dict(inverter_ratio=number(cfg, "inverter", "ratio"),
+                 inverter_delay=number(cfg, "lead", "inverter_delay_ps") * 1e-12,
+                 rppd_sheet=number(cfg, "devices", "rppd_sheet_ohm"),
+                 rppd_end=number(cfg, "devices", "rppd_end_ohm_um"),
+                 rppd_dw=number(cfg, "devices", "rppd_dw_um"),
+                 rppd_w=number(cfg, "devices", "rppd_w_um"))
     try:
         p, t, d = cfg["prototype"], cfg["tuning"], cfg["devices"]
         des = Design(order=p["order"], ripple_db=float(p["ripple_db"]),
@@ -80,7 +121,7 @@ def load(cfg):
                      offsets=list(cfg["bias"]["state_offset"]),
                      predistort=bool(cfg["predistortion"]["enabled"]),
                      shift_ratio=float(cfg["bias"].get("shift_ratio", 1.0)),
-                     bias_units=cfg["bias"].get("bias_units", 40))
+                     bias_units=cfg["bias"].get("bias_units", 40), **keyed)
     except KeyError as exc:
         raise ValueError(f"design: missing key {exc}") from None
     except (TypeError, ValueError) as exc:
@@ -93,6 +134,18 @@ def load(cfg):
         raise ValueError("design: units must be a whole number of at least 1")
     if len(des.offsets) != des.order or min(des.offsets) < 0:
         raise ValueError(f"design: state_offset needs {des.order} values of at least 0")
+    if not des.inverter_ratio > 1:
+        raise ValueError(f"design: inverter.ratio must be above 1 (the net coefficient is ratio - 1), "
+                         f"got {des.inverter_ratio:g}")
+    if des.inverter_delay < 0:
+        raise ValueError(f"design: lead.inverter_delay_ps must be at least 0, got {des.inverter_delay * 1e12:g}")
+    for key, value in (("rppd_sheet_ohm", des.rppd_sheet), ("rppd_end_ohm_um", des.rppd_end)):
+        if not value > 0:
+            raise ValueError(f"design: devices.{key} must be positive")
+    if des.rppd_w < RPPD_MIN_UM:
+        raise ValueError(f"design: devices.rppd_w_um must be at least {RPPD_MIN_UM} (rule Rppd.a)")
+    if des.rppd_dw < 0:
+        raise ValueError("design: devices.rppd_dw_um must be at least 0")
     return des
 
 
@@ -121,16 +174,18 @@ def synthesise(des):
     u = des.units
     N = des.order
     devs, sinks, sources, negs = [], [], [], []
+    net = des.inverter_ratio - 1
+    ratio = f"{des.inverter_ratio:g}:1"
 
     def coef_current(k, value):
         # |value| (per second, edge-normalised) on row k as a current: |a| w_e C_k n Ut
         return abs(value) * w_e * nom[k] * n_ut
 
-    def units_for(current, per_unit_current):
+    def units_for(current, per_unit_current, name, keys="devices.units"):
         x = current / per_unit_current * u
         r = round(x)
         if r < 1 or abs(r - x) > 1e-6 * max(1.0, x):
-            raise ValueError(f"synth: a device of {x:.4f} units is no whole number; choose units or currents so it is")
+            raise ValueError(f"{name} would be {x:.4f} units, no whole number; choose {keys} so that it is")
         return int(r)
 
     for k in range(N):
@@ -145,20 +200,22 @@ def synthesise(des):
         for j in range(N):
             if j == k or des.a[k, j] == 0:
                 continue
-            units_kj = units_for(coef_current(k, des.a[k, j]), des.shift_ratio * des.i_t)
             name = f"Q{k + 1}{j + 1}"
             if des.a[k, j] > 0:
+                units_kj = units_for(coef_current(k, des.a[k, j]), des.shift_ratio * des.i_t, name)
                 devs.append(Device(name, "vdd", f"s{j + 1}", nk, units_kj, f"a{k + 1}{j + 1} > 0"))
             else:
+                units_kj = units_for(coef_current(k, des.a[k, j]) / net, des.shift_ratio * des.i_t, name,
+                                     "devices.units or inverter.ratio")
                 col = f"m{k + 1}{j + 1}"
-                devs.append(Device(name, col, f"s{j + 1}", nk, units_kj, f"a{k + 1}{j + 1} < 0, mirrored back twice"))
+                devs.append(Device(name, col, f"s{j + 1}", nk, units_kj, f"a{k + 1}{j + 1} < 0, inverted {ratio}"))
                 negs.append((col, nk))
     # input: compressor against vref, injector into state 1 (b_1 w_e C_1 n Ut / I_t units)
     devs.append(Device("QC", "iin", "iin", "vref", u, "input compressor"))
     sources.append(("iin", des.iref_ratio, "input bias I_ref"))
-    devs.append(Device("QIN", "vdd", "iin", "n1", units_for(coef_current(0, des.b[0]), des.i_t), "input to state 1"))
+    devs.append(Device("QIN", "vdd", "iin", "n1", units_for(coef_current(0, des.b[0]), des.i_t, "QIN"), "input to state 1"))
     # output: expander on the last state's shifted node, against vref
-    devs.append(Device("QE", "iout", f"s{N}", "vref", units_for(des.c[N - 1] * des.i_t, des.shift_ratio * des.i_t), "output expander"))
+    devs.append(Device("QE", "iout", f"s{N}", "vref", units_for(des.c[N - 1] * des.i_t, des.shift_ratio * des.i_t, "QE"), "output expander"))
     # constant terms that hold the state offsets: -A o on each row
     o = np.array(des.offsets) * des.iref_ratio * des.i_t
     const = -des.a @ o
@@ -169,13 +226,14 @@ def synthesise(des):
         devs.append(Device("QK", "kc", "kc", "vref", u, "constant node of the state offsets"))
         sources.append(("kc", des.k_current, "constant node bias"))
         for k in ks:
-            units_k = units_for(cur[k], des.k_current * des.i_t)
             name = f"QK{k + 1}"
             if const[k] > 0:
+                units_k = units_for(cur[k], des.k_current * des.i_t, name)
                 devs.append(Device(name, "vdd", "kc", f"n{k + 1}", units_k, f"constant term of state {k + 1}"))
             else:
+                units_k = units_for(cur[k] / net, des.k_current * des.i_t, name, "devices.units or inverter.ratio")
                 col = f"mk{k + 1}"
-                devs.append(Device(name, col, "kc", f"n{k + 1}", units_k, f"constant term of state {k + 1}, mirrored back twice"))
+                devs.append(Device(name, col, "kc", f"n{k + 1}", units_k, f"constant term of state {k + 1}, inverted {ratio}"))
                 negs.append((col, f"n{k + 1}"))
     des.devices, des.sinks, des.sources, des.negs = devs, sinks, sources, negs
     # capacitors: pre-distorted for the shifted-node poles if asked, then whole cap_cmim units
@@ -189,7 +247,48 @@ def synthesise(des):
     cu = unit_cap(des)
     des.cap_count = [max(1, round(c * s / cu)) for c, s in zip(nom, des.cap_scale)]
     des.cap = [m * cu for m in des.cap_count]
+
+    # place a lead on every even state, which each leapfrog loop holds once
+    des.leads = []
+    if des.inverter_delay > 0 and negs:
+        for k in range(1, N, 2):
+            des.leads.append(lead_resistor(des, k, path_delay(des) / des.cap[k]))
     return des
+
+
+def path_delay(des):
+    """Delay of a negative coefficient's net current. The injector's own current reaches the
+    node at once and the inverter's k times it arrives late, so for a small delay T the net
+    (1 - k) lags by k T / (k - 1)."""
+    return des.inverter_delay * des.inverter_ratio / (des.inverter_ratio - 1)
+
+
+def rppd_ohm(des, w, l, m):
+    """Resistance of m parallel rppd segments of w x l um (b = 0) at the typical corner, the
+    kit model's sheet over its widened line plus two ends."""
+    if isinstance(m, bool) or not isinstance(m, int) or m < 1:
+        raise ValueError(f"rppd: m must be a whole number of at least 1, got {m!r}")
+    if not (isinstance(w, (int, float)) and isinstance(l, (int, float)) and math.isfinite(w) and math.isfinite(l)):
+        raise ValueError(f"rppd: width and length must be numbers, got {w!r} and {l!r}")
+    if w < RPPD_MIN_UM - 1e-9 or l < RPPD_MIN_UM - 1e-9:
+        raise ValueError(f"rppd: {w:g} x {l:g} um is below the {RPPD_MIN_UM} um minimum width and length")
+    return (des.rppd_sheet * l / (w + des.rppd_dw) + 2 * des.rppd_end / w) / m
+
+
+def lead_resistor(des, state, target):
+    """The fewest rppd segments of the design's width whose length, on the grid, gives the
+    target within 2 %."""
+    if isinstance(target, bool) or not isinstance(target, (int, float)) or not math.isfinite(target) or target <= 0:
+        raise ValueError(f"lead resistor: the target must be a positive number of ohm, got {target!r}")
+    w = des.rppd_w
+    ends = 2 * des.rppd_end / w
+    m = max(1, math.ceil(rppd_ohm(des, w, RPPD_MIN_UM, 1) / target - 1e-9))
+    length = (target * m - ends) * (w + des.rppd_dw) / des.rppd_sheet
+    length = round(max(RPPD_MIN_UM, round(length / GRID_UM) * GRID_UM), 6)
+    ohm = rppd_ohm(des, w, length, m)
+    if abs(ohm / target - 1) > 0.02:
+        raise ValueError(f"lead resistor: rppd {m} x {w:g} x {length:g} um gives {ohm:.2f} ohm against {target:.2f} ohm")
+    return Resistor(state, target, w, length, m, ohm)
 
 
 def nominal_caps(des):
@@ -202,18 +301,84 @@ def written_scale(des):
     return [c / n for c, n in zip(des.cap, nominal_caps(des))]
 
 
-def model(des, freqs, poles=None, cpar=None, sinks_dr1=True):
-    """Gain of the netlist as written (its capacitors, its bias), edge-normalised model;
-    poles and cpar as ladder.response takes them. sinks_dr1=False drops the level shifts'
-    sinks: each state node then takes its level shift's bias as a constant current, a
-    positive diagonal term shift_ratio / g_k (DR-1)."""
+def lead_taus(des):
+    """Each state's lead time constant (R C_k as drawn), normalised to the edge."""
+    tau = [0.0] * des.order
+    for r in des.leads:
+        tau[r.state] = r.ohm * des.cap[r.state] * 2 * math.pi * des.f_edge
+    return tau
+
+
+def inverter_couplings(des, a, transfer):
+    """A function of s (edge-normalised) for ladder.response's a_of_s: A with sign inverters
+    whose current gain, over its DC ratio, is transfer(s) at s in rad/s. Each inverted
+    injector's current depends on its base's state and on its own emitter's, so a late
+    inverter changes the diagonal as well as its coupling; a mirrored constant term changes
+    the diagonal only."""
+    k_inv = des.inverter_ratio
+    x0 = 1.0 + np.asarray(des.offsets, dtype=float)
+    const = -des.a @ np.asarray(des.offsets, dtype=float)
+    w_e = 2 * math.pi * des.f_edge
+    n = des.order
+
+    def a_of_s(s):
+        late = (k_inv * transfer(s * w_e) - 1) / (k_inv - 1) - 1
+        out = np.array(a, dtype=complex)
+        for k in range(n):
+            for j in range(n):
+                if j != k and des.a[k, j] < 0:
+                    out[k, j] += des.a[k, j] * late
+                    out[k, k] -= des.a[k, j] * late * x0[j] / x0[k]
+            if const[k] < -1e-12:
+                out[k, k] -= const[k] * late / x0[k]
+        return out
+    return a_of_s
+
+
+def model(des, freqs, poles=None, cpar=None, sinks_dr1=True, lead=True, inverter=None):
+    """Gain of the netlist as written (its capacitors, its bias, its leads), edge-normalised
+    model; poles and cpar as ladder.response takes them. sinks_dr1=False drops the level
+    shifts' sinks: each state node then takes its level shift's bias as a constant current,
+    a positive diagonal term shift_ratio / g_k (DR-1). lead=False leaves the resistors out;
+    inverter: the sign inverters' current gain over their DC ratio, a function of s in rad/s
+    (ideal if None)."""
     from ladder import response
     a = des.a.copy()
     if not sinks_dr1:
         for k, gk in enumerate(des.g):
             a[k, k] += des.shift_ratio / gk
+    a_of_s = None if inverter is None else inverter_couplings(des, a, inverter)
     w = np.asarray(freqs, dtype=float) / des.f_edge
-    return response(a, des.b, des.c, w, cap_scale=written_scale(des), poles=poles, cpar=cpar)
+    return response(a, des.b, des.c, w, cap_scale=written_scale(des), poles=poles, cpar=cpar,
+                    lead=lead_taus(des) if lead else None, a_of_s=a_of_s)
+
+
+def tuned(des, factor):
+    """The design with I_t, and so its edge, scaled by factor; the capacitors, the resistors
+    and every delay in seconds stay as they are."""
+    out = copy.copy(des)
+    out.i_t = des.i_t * factor
+    out.f_edge = des.f_edge * factor
+    return out
+
+
+def edge_tuning(des, lead=True, inverter=None, span=(0.7, 1.5)):
+    """The factor on I_t that brings the model's -ripple crossing back to the design edge, as
+    the tuning loop does; refused outside span. The factor scales the edge everywhere but
+    the inverters' delay, which stays in seconds."""
+    from ladder import db
+
+    def excess(factor):
+        gain = db(model(tuned(des, factor), [des.f_edge], lead=lead, inverter=inverter))[0]
+        if not math.isfinite(gain):
+            raise ValueError(f"edge_tuning: the gain at {factor:g} I_t is {gain}")
+        return gain + des.ripple_db
+
+    lo, hi = span
+    if excess(lo) * excess(hi) > 0:
+        raise ValueError(f"edge_tuning: no edge at {des.f_edge / 1e6:g} MHz for I_t from {lo:g} to {hi:g} times")
+    from scipy.optimize import brentq
+    return brentq(excess, lo, hi, xtol=1e-9)
 
 
 def dc_point(des, vref=0.25, i_s_unit=None):
@@ -225,6 +390,8 @@ def dc_point(des, vref=0.25, i_s_unit=None):
     v = {"vref": vref}
     for k, xk in enumerate(x):
         v[f"n{k + 1}"] = vref + n_ut * math.log(xk / des.i_t)
+    for r in des.leads:
+        v[f"p{r.state + 1}"] = v[f"n{r.state + 1}"]
     if i_s_unit:
         for k in range(des.order):
             v[f"s{k + 1}"] = v[f"n{k + 1}"] + n_ut * math.log(des.shift_ratio * des.i_t / (des.units * i_s_unit))
@@ -234,14 +401,14 @@ def dc_point(des, vref=0.25, i_s_unit=None):
     return v
 
 
-PORTS = "vdd vss vref iin iout vbp vbn vcp"
+PORTS = "vdd vss vref iin iout vbp vbn vcp vcn"
 TOP_PORTS = "vdd vss itune iin iout vref"
 
 
 def bias_m(des, r):
     m = r * des.bias_units
     if abs(m - round(m)) > 1e-6 or round(m) < 1:
-        raise ValueError(f"synth: a bias of {r:g} I_t is {m:g} unit cells, no whole number")
+        raise ValueError(f"a bias of {r:g} I_t is {m:g} unit cells, no whole number")
     return int(round(m))
 
 
@@ -254,16 +421,16 @@ def top(des, inputs):
         "* iout (open collector: its DC, I_ref plus the offset of the last state, comes from the load);",
         "* vref (the reference node of the compressor and expander, fed in).",
         f".subckt logfilter {TOP_PORTS}",
-        "* the tuning input's NMOS diode is the sinks' bias line vbn",
-        f"Xcore vdd vss vref iin iout vbp itune vcp logfilter_core",
-        f"Xtune vdd vss itune vbp vcp tune_bias",
+        "* tune_bias makes every bias line from itune (vbn a filtered copy of its diode's gate)",
+        "Xcore vdd vss vref iin iout vbp vbn vcp vcn logfilter_core",
+        "Xtune vdd vss itune vref vbp vbn vcp vcn tune_bias",
         ".ends logfilter",
     ]) + "\n"
 
 
 def spice(des, inputs):
-    """The core's netlist: kit devices by name (npn13G2, cap_cmim) and the project's bias
-    cells (bias_src, bias_snk, neg_mirror), so that a test can swap in ideal ones."""
+    """The core's netlist: kit devices by name (npn13G2, cap_cmim, rppd) and the project's
+    bias cells (bias_src, bias_snk, neg_mirror), so that a test can swap in ideal ones."""
     out = [f"* logfilter_core: {des.order}-order {des.ripple_db:g} dB Chebyshev low-pass, log-domain, class A.",
            "* Generated by logfilter/synth/synth.py from " + inputs + "; do not edit, run `make synth`.",
            f"* Edge {des.f_edge / 1e6:g} MHz at I_t = {des.i_t * 1e6:g} uA, {des.temp_c:g} C, n = {des.n}; "
@@ -271,16 +438,25 @@ def spice(des, inputs):
            f"* g = {', '.join(f'{x:.6f}' for x in des.g)}; C = {', '.join(f'{c * 1e12:.3f} pF' for c in des.cap)}.",
            "* Ports: vdd vss, vref (the compressor and expander's emitter node), iin (the compressor's",
            "* collector-base node: signal current in), iout (the expander's open collector, DC included), vbp and vbn",
-           "* (the bias lines of the tuning-current mirrors that bias_src and bias_snk take), vcp (the",
-           "* sign inverters' cascode gate).",
+           "* (the bias lines of the tuning-current mirrors that bias_src and bias_snk take), vcp and vcn",
+           "* (the sign inverters' PMOS and NMOS cascode gates).",
            f".subckt logfilter_core {PORTS}",
            ]
     out.append("* state capacitors (cap_cmim units)")
     for i, (node, r, why) in enumerate(des.sources + des.sinks):
         bias_m(des, r)
+    plate = {r.state: f"p{r.state + 1}" for r in des.leads}
     for k, (m, c) in enumerate(zip(des.cap_count, des.cap)):
         w = f"{des.mim_unit:g}u"
-        out.append(f"XC{k + 1} n{k + 1} vss cap_cmim w={w} l={w} m={m}")
+        out.append(f"XC{k + 1} {plate.get(k, f'n{k + 1}')} vss cap_cmim w={w} l={w} m={m}")
+    if des.leads:
+        out.append(f"* phase leads for sign inverters of {des.inverter_delay * 1e12:g} ps at {des.inverter_ratio:g}:1, "
+                   f"whose net negative path lags {path_delay(des) * 1e12:g} ps")
+    for r in des.leads:
+        k = r.state + 1
+        out.append(f"* R{k} in series with C{k}, {r.m} x rppd {r.w:g} x {r.l:g} um of {r.ohm:.2f} ohm typical "
+                   f"({path_delay(des) * 1e12:g} ps / {des.cap[r.state] * 1e12:.3f} pF = {r.target:.2f} ohm)")
+        out.append(f"XR{k} n{k} p{k} vss rppd w={r.w:g}u l={r.l:g}u b=0 m={r.m}")
     out.append("* npn13G2 devices, one instance per unit (separate instances: mismatch averages)")
     for dev in des.devices:
         out.append(f"* {dev.name}: {dev.role}, {dev.units} units")
@@ -291,9 +467,9 @@ def spice(des, inputs):
         out.append(f"XB{i + 1} {node} vdd vbp bias_src m={bias_m(des, r)}   $ {r:g} I_t: {why}")
     for i, (node, r, why) in enumerate(des.sinks):
         out.append(f"XK{i + 1} {node} vss vbn bias_snk m={bias_m(des, r)}   $ {r:g} I_t: {why}")
-    out.append("* sign inverters: the collector current mirrored back twice into the state node")
+    out.append(f"* sign inverters: {des.inverter_ratio:g} times the collector current sunk from the state node")
     for i, (col, node) in enumerate(des.negs):
-        out.append(f"XN{i + 1} {col} {node} vdd vss vcp neg_mirror")
+        out.append(f"XN{i + 1} {col} {node} vdd vss vcp vcn neg_mirror")
     out.append(".ends logfilter_core")
     return "\n".join(out) + "\n"
 
@@ -305,5 +481,7 @@ def tcl_dict(des, inputs):
     lines.append(f"    mim_unit_um {des.mim_unit:g}")
     lines.append("    caps {" + " ".join(f"C{k + 1} {m}" for k, m in enumerate(des.cap_count)) + "}")
     lines.append("    arrays {" + " ".join(f"{d.name} {{units {d.units} c {d.c} b {d.b} e {d.e}}}" for d in des.devices) + "}")
+    lines.append("    resistors {" + " ".join(f"R{r.state + 1} {{w {r.w:g} l {r.l:g} m {r.m} plus n{r.state + 1} minus p{r.state + 1}}}"
+                                            for r in des.leads) + "}")
     lines.append("}")
     return "\n".join(lines) + "\n"

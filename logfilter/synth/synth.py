@@ -2,7 +2,8 @@
 
     python3 logfilter/synth/synth.py [design.toml] [--out logfilter/cells]
 
-Writes logfilter_core.spice and logfilter_core.dict.tcl and prints the capacitors.
+Writes logfilter_core.spice, logfilter.spice and logfilter_core.dict.tcl and prints the
+capacitors and the lead resistors.
 """
 import argparse
 import os
@@ -50,6 +51,10 @@ def main(argv=None):
     ratios, units_on = netlist.shift_pole_ratios(des)
     print("shifted-node poles / edge: " + ", ".join(f"{r:.1f} ({u} units)" for r, u in zip(ratios, units_on)))
     print(f"npn13G2 units: {sum(d.units for d in des.devices)}")
+    print(f"sign inverters {des.inverter_ratio:g}:1, {des.inverter_delay * 1e12:g} ps each, "
+          f"negative paths late by {netlist.path_delay(des) * 1e12:g} ps")
+    for r in des.leads:
+        print(f"R{r.state + 1} = {r.target:.2f} ohm (drawn {r.m} x rppd {r.w:g} x {r.l:g} um = {r.ohm:.2f} ohm)")
     return 0
 
 

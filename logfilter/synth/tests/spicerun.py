@@ -1,5 +1,6 @@
 """Run the written core netlist in ngspice with the ideal stand-ins (ideal.lib): DC point,
-then AC from iin to iout. Returns (frequencies in Hz, complex gain, {node: volts})."""
+then AC from iin to iout, the sign inverters lagging by a pole of time constant lag (s).
+Returns (frequencies in Hz, complex gain, {node: volts})."""
 import os
 import subprocess
 import tempfile
@@ -11,7 +12,7 @@ IDEAL = os.path.join(HERE, "..", "..", "..", "tests", "cases", "synth", "ideal.l
 IS_U = 1e-18
 
 
-def run(des, core_text, freqs, extra="", keep=None):
+def run(des, core_text, freqs, extra="", keep=None, lag=0.0):
     import netlist
     with tempfile.TemporaryDirectory() as tmp:
         d = keep or tmp
@@ -22,10 +23,10 @@ def run(des, core_text, freqs, extra="", keep=None):
         nodeset = " ".join(f"v({full[k]})={nodes[k]:.6f}" for k in full)
         flist = " ".join(f"{f:.6e}" for f in freqs)
         deck = f"""synth test bench: ideal devices, AC from iin to iout
-.param it={des.i_t} bu={des.bias_units} is_u={IS_U} nut={des.n_ut}
+.param it={des.i_t} bu={des.bias_units} is_u={IS_U} nut={des.n_ut} ratio={des.inverter_ratio} lag={lag}
 .include {os.path.normpath(IDEAL)}
 .include core.spice
-Xdut vdd 0 vref iin iout vbp vbn vcp logfilter_core
+Xdut vdd 0 vref iin iout vbp vbn vcp vcn logfilter_core
 VDD vdd 0 1.5
 VREF vref 0 0.25
 VM vdd iout 0
@@ -33,6 +34,7 @@ IIN 0 iin dc 0 ac 1
 VBP vbp 0 0
 VBN vbn 0 0
 VCP vcp 0 0
+VCN vcn 0 0
 {extra}
 .nodeset {nodeset}
 .control

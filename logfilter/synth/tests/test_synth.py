@@ -60,7 +60,8 @@ def test_state_offset_holds_state_two():
 def test_without_shift_sinks_peaks_as_dr1_predicts():
     # DR-1: with quarter-current level shifts and their sinks left out, each state node
     # takes I_t / 4 as a constant current: poles near -0.060 +- j0.947, peaking of +12.7 dB
-    des = design(bias__shift_ratio=0.25, bias__state_offset=[0.0, 0.0, 0.0])
+    # (the leapfrog without its lead, whose inverters do not lag here)
+    des = design(bias__shift_ratio=0.25, bias__state_offset=[0.0, 0.0, 0.0], lead__inverter_delay_ps=0.0)
     text = netlist.spice(des, "test")
     cut = "\n".join(l for l in text.splitlines() if "(DR-1)" not in l) + "\n"
     assert cut.count("bias_snk") == text.count("bias_snk") - 3

@@ -1,6 +1,8 @@
 * Ideal stand-ins for the synthesis tests: the core's netlist takes its devices by
 * name, and these replace them. Global parameters: it (I_t), bu (unit bias cells per I_t),
-* is_u (saturation current of one npn13G2 unit), nut (n Ut). Not for any signed-off block.
+* is_u (saturation current of one npn13G2 unit), nut (n Ut), ratio (the sign inverter's
+* current ratio), lag (the sign inverter's time constant, 0 for none). Not for any
+* signed-off block.
 .subckt npn13G2 c b e bn Nx=1
 * exponential collector current, no base current, nothing else
 B1 c e I = is_u * Nx * exp((v(b) - v(e)) / nut)
@@ -15,8 +17,16 @@ I1 vdd out {it / bu}
 .subckt bias_snk in vss vbn
 I1 in vss {it / bu}
 .ends bias_snk
-.subckt neg_mirror in out vdd vss vcp
-* the collector's current, sensed at the rail, sunk twice from the state node
+.subckt neg_mirror in out vdd vss vcp vcn
+* the collector's current, sensed at the rail, sunk ratio times from the state node after
+* a pole of time constant lag (1 ohm and lag farad)
 V1 vdd in 0
-F1 out vss V1 2
+F1 vss x V1 1
+R1 x vss 1
+C1 x vss {lag}
+G1 out vss x vss {ratio}
 .ends neg_mirror
+.subckt rppd 1 2 bn w=2u l=2u b=0
+* the kit model's typical value: 260 ohm per square over a line 12 nm wider, 35 ohm um per end
+R1 1 2 {260 * l / (w + 0.012e-6) + 2 * 35e-6 / w}
+.ends rppd
