@@ -73,7 +73,7 @@ def test_instance_count_of_the_filter():
     devs = vcescan.instances(text, "Xdut vdd 0 itune iin iout vref logfilter")
     core = open(os.path.join(cells, "logfilter_core.spice")).read()
     units = sum(int(l.split(",")[-1].split()[0]) for l in core.splitlines() if l.startswith("* Q") and "units" in l)
-    assert len(devs) == units == 224
+    assert len(devs) == units == 200
     assert len({d[0] for d in devs}) == len(devs)
 
 
