@@ -13,7 +13,7 @@ TILE_GDS := $(TILE_CELLS:%=$(BUILD)/gds/%.gds)
 UNITS := $(BUILD)/gds/.units
 LIB := $(wildcard tiles/lib/*.tcl) tiles/build.tcl
 
-.PHONY: all deps layout units synth xor check-layout test test-tiles test-synth test-benches check signoff signoff-tiles signoff-logfilter signoff-ldo mc clean
+.PHONY: all deps layout units synth xor check-layout test test-tiles test-synth test-benches check signoff signoff-tiles signoff-logfilter signoff-ldo mc inverter clean
 .DELETE_ON_ERROR:
 
 all: layout synth signoff
@@ -93,6 +93,10 @@ check: deps test xor check-layout signoff
 # The DC gain over 200 mismatch samples at tt 27 C, outside CI (about 30 CPU-minutes).
 mc: deps
 	python3 logfilter/benches/mc.py 200
+
+# The sign inverter alone at tt, ss and ff and -40, 27 and 85 C, outside CI (about 2 CPU-minutes).
+inverter: deps
+	signoff sim signoff/logfilter.toml inverter --schematic --corner tt,ss,ff --at temp=-40,27,85 --out build/inverter
 
 clean:
 	rm -rf $(BUILD)

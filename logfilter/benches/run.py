@@ -27,7 +27,7 @@ VREF = 0.35                          # the reference node, fed in (datasheet)
 N_NPN = DESIGN["tuning"]["n"]
 K_Q = 8.617333262e-5                 # Boltzmann constant over the electron charge, V/K
 X_NOMINAL = DESIGN["tuning"]["i_t"]
-RANGE = (0.30, 2.90)                 # datasheet tuning range, in units of X_NOMINAL
+RANGE = (0.28, 3.50)                 # datasheet tuning range, in units of X_NOMINAL
 
 
 class Bench:
@@ -112,12 +112,14 @@ class Bench:
         return start_current(self.corner, self.temp, target)
 
     def tune(self, target, steps=12, tol=0.002):
-        """Secant search on itune for the edge at target (Hz); at most `steps` AC runs."""
-        x0 = self.start(target)
+        """Secant search on itune for the edge at target (Hz); at most `steps` AC runs, every
+        one inside the datasheet's tuning range."""
+        lo, hi = RANGE[0] * X_NOMINAL, RANGE[1] * X_NOMINAL
+        x0 = clamp(self.start(target), lo, hi)
         f, g, _ = self.ac(x0)
         e0 = self.edge(f, g)
         self.progress(x0, e0)
-        x1 = x0 * target / e0
+        x1 = clamp(x0 * target / e0, lo, hi)
         for _ in range(steps - 1):
             f, g, idc = self.ac(x1)
             e1 = self.edge(f, g)
@@ -129,6 +131,11 @@ class Bench:
             x2 = x1 + (target - e1) * (x1 - x0) / (e1 - e0)
             if not x2 > 0:
                 x2 = x1 * target / e1
+            x2 = clamp(x2, lo, hi)
+            # stop at a bound that the edge asks to pass: the range cannot reach it
+            if x2 == x1 and x1 in (lo, hi):
+                raise spice.SimError(f"no tuning current in the datasheet range ({lo * 1e6:g} to {hi * 1e6:g} uA) "
+                                     f"gives a {target / 1e6:g} MHz edge ({e1 / 1e6:.3f} MHz at {x1 * 1e6:g} uA)")
             x0, e0, x1 = x1, e1, x2
         raise spice.SimError(f"no tuning current gives a {target / 1e6:g} MHz edge in {steps} steps (last {e1 / 1e6:.3f} MHz)")
 
@@ -141,6 +148,10 @@ class Bench:
         print(f"# worst Vce at {self.vce_at}, worst reverse Veb at {self.veb_at}")
         print(f"npn13g2_scanned = {len(self.devs)}")
         print(f"sim_steps = {self.steps}")
+
+
+def clamp(x, lo, hi):
+    return min(max(x, lo), hi)
 
 
 def start_current(corner, temp, target):

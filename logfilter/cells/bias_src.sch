@@ -7,7 +7,7 @@ E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=out}
 C {iopin.sym} -400 20 0 0 {name=p2 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p3 lab=vbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=8u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 60 -10 60 110 {}
-L 4 60 110 -60 110 {}
-L 4 -60 110 -60 -10 {}
+L 4 60 -10 60 130 {}
+L 4 60 130 -60 130 {}
+L 4 -60 130 -60 -10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=in dir=inout}
 L 4 -80 10 -60 10 {}
 T {in} -55 4 0 0 0.15 0.15 {}
@@ -26,5 +26,8 @@ T {vss} -55 64 0 0 0.15 0.15 {}
 B 5 -82.5 87.5 -77.5 92.5 {name=vcp dir=inout}
 L 4 -80 90 -60 90 {}
 T {vcp} -55 84 0 0 0.15 0.15 {}
-T {@symname} -50 115 0 0 0.2 0.2 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=vcn dir=inout}
+L 4 -80 110 -60 110 {}
+T {vcn} -55 104 0 0 0.15 0.15 {}
+T {@symname} -50 135 0 0 0.2 0.2 {}
 T {@name} -50 -25 0 0 0.2 0.2 {}

@@ -4,8 +4,10 @@
 * drains are held at the state nodes' voltage by cascodes on vcn, so the references work at the
 * Vds of the sinks they feed.
 * vbn and vbp reach the core through rppd resistors that, with the lines' gate capacitance, cut
-* the references' own noise above about 150 kHz. The filter slows the bias lines' response to a
-* step of itune to a few microseconds.
+* the references' own noise above about 150 kHz. Above that corner the lines are no longer
+* held, and the states' signal reaches them through the sinks' and sources' Cgd: the passband
+* between 100 kHz and 1 MHz bends by a few tenths of a dB (logfilter/study/core.md). Without the
+* resistors, ngspice's operating point fails at -40 C.
 * est copies a state node: vref plus one npn13G2 Vbe at I_t / 40 less one at I_t / 10, the
 * ratio I_ref / I_t of the core. vcn is one NMOS Vgs above est at the sign inverters' current
 * density, vcp one PMOS Vsg below vdd at five times that of their cascodes, which puts their

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 60 -10 60 110 {}
-L 4 60 110 -60 110 {}
-L 4 -60 110 -60 -10 {}
+L 4 60 -10 60 170 {}
+L 4 60 170 -60 170 {}
+L 4 -60 170 -60 -10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
 L 4 -80 10 -60 10 {}
 T {vdd} -55 4 0 0 0.15 0.15 {}
@@ -20,11 +20,20 @@ T {vss} -55 24 0 0 0.15 0.15 {}
 B 5 -82.5 47.5 -77.5 52.5 {name=itune dir=inout}
 L 4 -80 50 -60 50 {}
 T {itune} -55 44 0 0 0.15 0.15 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=vbp dir=inout}
+B 5 -82.5 67.5 -77.5 72.5 {name=vref dir=inout}
 L 4 -80 70 -60 70 {}
-T {vbp} -55 64 0 0 0.15 0.15 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=vcp dir=inout}
+T {vref} -55 64 0 0 0.15 0.15 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=vbp dir=inout}
 L 4 -80 90 -60 90 {}
-T {vcp} -55 84 0 0 0.15 0.15 {}
-T {@symname} -50 115 0 0 0.2 0.2 {}
+T {vbp} -55 84 0 0 0.15 0.15 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=vbn dir=inout}
+L 4 -80 110 -60 110 {}
+T {vbn} -55 104 0 0 0.15 0.15 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=vcp dir=inout}
+L 4 -80 130 -60 130 {}
+T {vcp} -55 124 0 0 0.15 0.15 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=vcn dir=inout}
+L 4 -80 150 -60 150 {}
+T {vcn} -55 144 0 0 0.15 0.15 {}
+T {@symname} -50 175 0 0 0.2 0.2 {}
 T {@name} -50 -25 0 0 0.2 0.2 {}

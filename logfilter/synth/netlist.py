@@ -78,7 +78,7 @@ class Design:
     devices: list = field(default_factory=list)
     sinks: list = field(default_factory=list)      # (node, ratio of I_t, why)
     sources: list = field(default_factory=list)
-    negs: list = field(default_factory=list)       # (collector node, output node)
+    negs: list = field(default_factory=list)       # (collector node, output node, cell)
     leads: list = field(default_factory=list)      # Resistor per lead
     k_current: float = 0.0                          # constant node's bias, ratio of I_t
 
@@ -209,7 +209,7 @@ def synthesise(des):
                                      "devices.units or inverter.ratio")
                 col = f"m{k + 1}{j + 1}"
                 devs.append(Device(name, col, f"s{j + 1}", nk, units_kj, f"a{k + 1}{j + 1} < 0, inverted {ratio}"))
-                negs.append((col, nk))
+                negs.append((col, nk, "neg_mirror"))
     # input: compressor against vref, injector into state 1 (b_1 w_e C_1 n Ut / I_t units)
     devs.append(Device("QC", "iin", "iin", "vref", u, "input compressor"))
     sources.append(("iin", des.iref_ratio, "input bias I_ref"))
@@ -234,7 +234,7 @@ def synthesise(des):
                 units_k = units_for(cur[k] / net, des.k_current * des.i_t, name, "devices.units or inverter.ratio")
                 col = f"mk{k + 1}"
                 devs.append(Device(name, col, "kc", f"n{k + 1}", units_k, f"constant term of state {k + 1}, inverted {ratio}"))
-                negs.append((col, f"n{k + 1}"))
+                negs.append((col, f"n{k + 1}", "neg_mirror_k"))
     des.devices, des.sinks, des.sources, des.negs = devs, sinks, sources, negs
     # capacitors: pre-distorted for the shifted-node poles if asked, then whole cap_cmim units
     des.cap_scale = [1.0] * N
@@ -468,8 +468,8 @@ def spice(des, inputs):
     for i, (node, r, why) in enumerate(des.sinks):
         out.append(f"XK{i + 1} {node} vss vbn bias_snk m={bias_m(des, r)}   $ {r:g} I_t: {why}")
     out.append(f"* sign inverters: {des.inverter_ratio:g} times the collector current sunk from the state node")
-    for i, (col, node) in enumerate(des.negs):
-        out.append(f"XN{i + 1} {col} {node} vdd vss vcp vcn neg_mirror")
+    for i, (col, node, cell) in enumerate(des.negs):
+        out.append(f"XN{i + 1} {col} {node} vdd vss vcp vcn {cell}")
     out.append(".ends logfilter_core")
     return "\n".join(out) + "\n"
 

@@ -1,6 +1,7 @@
 """Bench dispatch and raw vectors"""
 import os
 
+import numpy as np
 import pytest
 
 import run
@@ -63,7 +64,7 @@ def test_tune_runs_on_complete_vectors(bench_env, monkeypatch, capsys):
     monkeypatch.setattr(spice, "run", fake_ngspice(["frequency", "i(vm)"]))
     run.main(["tune"])
     out = capsys.readouterr().out
-    assert "fedge_lo_mhz = 25.39" in out and "npn13g2_scanned = 200" in out
+    assert "fedge_lo_mhz = 25.39" in out and "npn13g2_scanned = 202" in out
 
 
 def test_missing_vector_fails_with_its_own_message(bench_env, monkeypatch, capsys):
@@ -74,3 +75,38 @@ def test_missing_vector_fails_with_its_own_message(bench_env, monkeypatch, capsy
     err = capsys.readouterr().err
     assert "has no vector i(vm)" in err
     assert "no bench" not in err
+
+
+class FakeSearch(run.Bench):
+    """A bench whose edge grows in proportion to its tuning current, without ngspice."""
+
+    def __init__(self, mhz_per_ua):
+        self.name, self.corner, self.temp, self.steps = "ac", "tt", 27.0, 0
+        self.rate = mhz_per_ua
+        self.currents = []
+
+    def ac(self, itune, **_):
+        self.currents.append(itune)
+        f = np.logspace(5, 9, 401)
+        fe = self.rate * itune * 1e6 * 1e6
+        return f, np.where(f > fe, -20 * np.log10(f / fe) - 1.0, -f / fe), None
+
+    def edge(self, f, g):
+        return self.rate * self.currents[-1] * 1e12
+
+    def progress(self, itune, edge):
+        pass
+
+
+def test_search_finds_an_edge_inside_the_range():
+    b = FakeSearch(50 / 150)
+    it, _, _, e, _ = b.tune(100e6)
+    assert it == pytest.approx(300e-6, rel=0.003) and e == pytest.approx(100e6, rel=0.003)
+
+
+def test_search_stops_at_the_range_instead_of_leaving_it():
+    # an edge that needs 600 uA, past the range's top: the search fails at the bound
+    b = FakeSearch(50 / 300)
+    with pytest.raises(spice.SimError, match="datasheet range"):
+        b.tune(100e6)
+    assert max(b.currents) <= run.RANGE[1] * run.X_NOMINAL * (1 + 1e-12)

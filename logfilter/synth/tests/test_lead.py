@@ -87,9 +87,10 @@ def test_lagging_inverter_in_ngspice_against_the_model():
 
 
 def test_lagging_inverter_in_ngspice_lead_restores_the_shape():
-    # retune I_t to a 50 MHz edge with 3:1 ideal inverters behind a 250 ps pole. Without R2
-    # the shape is more than 0.5 dB off the lag-free one, with R2 less than 0.1 dB.
-    lag = 250e-12
+    # retune I_t to a 50 MHz edge with 3:1 ideal inverters behind a pole of the design's
+    # inverter delay. Without R2 the shape is more than 0.5 dB off the lag-free one, with R2
+    # less than 0.1 dB.
+    lag = design().inverter_delay
     ref = design(lead__inverter_delay_ps=0.0)
     ideal = ladder.db(netlist.model(netlist.tuned(ref, netlist.edge_tuning(ref, lead=False)), PASSBAND, lead=False))
     errors = {}
@@ -97,6 +98,21 @@ def test_lagging_inverter_in_ngspice_lead_restores_the_shape():
         factor = netlist.edge_tuning(des, inverter=pole(lag))
         f, h, _ = spicerun.run(netlist.tuned(des, factor), netlist.spice(des, "test"), PASSBAND, lag=lag)
         assert ladder.db(h)[-1] == pytest.approx(-des.ripple_db, abs=0.02)
+        errors[name] = ladder.shape_error(f, ladder.db(h), ideal, des.f_edge)
+        print(f"{name}: I_t x {factor:.4f}, {errors[name]:.3f} dB off up to the edge")
+    assert errors["bare"] > 0.5
+    assert errors["lead"] < 0.1
+
+
+def test_lead_at_250_ps_in_ngspice_restores_the_shape():
+    # the same at 250 ps, where the bare shape is further off
+    lag = 250e-12
+    ref = design(lead__inverter_delay_ps=0.0)
+    ideal = ladder.db(netlist.model(netlist.tuned(ref, netlist.edge_tuning(ref, lead=False)), PASSBAND, lead=False))
+    errors = {}
+    for name, des in (("bare", ref), ("lead", design(lead__inverter_delay_ps=250.0))):
+        factor = netlist.edge_tuning(des, inverter=pole(lag))
+        f, h, _ = spicerun.run(netlist.tuned(des, factor), netlist.spice(des, "test"), PASSBAND, lag=lag)
         errors[name] = ladder.shape_error(f, ladder.db(h), ideal, des.f_edge)
         print(f"{name}: I_t x {factor:.4f}, {errors[name]:.3f} dB off up to the edge")
     assert errors["bare"] > 0.5
@@ -176,11 +192,15 @@ def test_lead_resistor_refuses_past_two_percent(monkeypatch):
 def test_design_lead_in_the_netlist_and_layout():
     des = design()
     r, = des.leads
-    assert (r.state, r.m, r.w, r.l) == (1, 5, 2.0, 0.53)
-    assert r.target == pytest.approx(375e-12 / des.cap[1])
+    assert (r.state, r.w) == (1, 2.0)
+    assert r.target == pytest.approx(1.5 * des.inverter_delay / des.cap[1])
+    assert r.ohm == pytest.approx(r.target, rel=0.02)
     text = netlist.spice(des, "test")
-    assert "XR2 n2 p2 vss rppd w=2u l=0.53u b=0 m=5" in text and "XC2 p2 vss cap_cmim" in text
-    assert "R2 {w 2 l 0.53 m 5 plus n2 minus p2}" in netlist.tcl_dict(des, "test")
+    assert f"XR2 n2 p2 vss rppd w=2u l={r.l:g}u b=0 m={r.m}" in text and "XC2 p2 vss cap_cmim" in text
+    assert f"R2 {{w 2 l {r.l:g} m {r.m} plus n2 minus p2}}" in netlist.tcl_dict(des, "test")
+    # 250 ps: five segments of 2 x 0.53 um
+    r250, = design(lead__inverter_delay_ps=250.0).leads
+    assert (r250.m, r250.w, r250.l) == (5, 2.0, 0.53)
     bare = design(lead__inverter_delay_ps=0.0)
     assert not bare.leads and "rppd" not in netlist.spice(bare, "test")
 
@@ -244,9 +264,9 @@ def test_edge_tuning_limits():
     ("ratio = 3 ", 'ratio = "three" ', "inverter.ratio"),
     ("ratio = 3 ", "ratio = true ", "inverter.ratio"),
     ("ratio = 3 ", "ratio = 2.5 ", "no whole number; choose devices.units or inverter.ratio"),
-    ("inverter_delay_ps = 250.0", "inverter_delay_ps = -250.0", "lead.inverter_delay_ps"),
-    ("inverter_delay_ps = 250.0", 'inverter_delay_ps = "250 ps"', "lead.inverter_delay_ps"),
-    ("inverter_delay_ps = 250.0", "delay = 250.0", "lead.inverter_delay_ps"),
+    ("inverter_delay_ps = ", "inverter_delay_ps = -", "lead.inverter_delay_ps"),
+    ("inverter_delay_ps = ", 'inverter_delay_ps = "250 ps"\nunused = ', "lead.inverter_delay_ps"),
+    ("inverter_delay_ps = ", "delay = ", "lead.inverter_delay_ps"),
     ("rppd_w_um = 2.0", "rppd_w_um = 0.4", "rppd_w_um"),
 ])
 def test_bad_inverter_or_lead_fails(tmp_path, capsys, old, new, key):

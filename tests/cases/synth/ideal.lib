@@ -26,6 +26,15 @@ R1 x vss 1
 C1 x vss {lag}
 G1 out vss x vss {ratio}
 .ends neg_mirror
+.subckt neg_mirror_k in out vdd vss vcp vcn
+* the collector's current, sensed at the rail, sunk ratio times from the state node after
+* a pole of time constant lag (1 ohm and lag farad)
+V1 vdd in 0
+F1 vss x V1 1
+R1 x vss 1
+C1 x vss {lag}
+G1 out vss x vss {ratio}
+.ends neg_mirror_k
 .subckt rppd 1 2 bn w=2u l=2u b=0
 * the kit model's typical value: 260 ohm per square over a line 12 nm wider, 35 ohm um per end
 R1 1 2 {260 * l / (w + 0.012e-6) + 2 * 35e-6 / w}

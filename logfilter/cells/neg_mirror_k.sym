@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname m=@m"
+template="name=x1 m=1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 60 -10 60 130 {}
+L 4 60 130 -60 130 {}
+L 4 -60 130 -60 -10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=in dir=inout}
+L 4 -80 10 -60 10 {}
+T {in} -55 4 0 0 0.15 0.15 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=out dir=inout}
+L 4 -80 30 -60 30 {}
+T {out} -55 24 0 0 0.15 0.15 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=vdd dir=inout}
+L 4 -80 50 -60 50 {}
+T {vdd} -55 44 0 0 0.15 0.15 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=vss dir=inout}
+L 4 -80 70 -60 70 {}
+T {vss} -55 64 0 0 0.15 0.15 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=vcp dir=inout}
+L 4 -80 90 -60 90 {}
+T {vcp} -55 84 0 0 0.15 0.15 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=vcn dir=inout}
+L 4 -80 110 -60 110 {}
+T {vcn} -55 104 0 0 0.15 0.15 {}
+T {@symname} -50 135 0 0 0.2 0.2 {}
+T {@name} -50 -25 0 0 0.2 0.2 {}
