@@ -46,9 +46,9 @@ The block's figures are not repeated here. The filter's are in the figures table
      - high
      - Budget redone at the binding corners, tuning range at most 0.33 X to at least 2.75 X,
        the tune bench sweeps 5 to 500 MHz, and k_n and m are measured before X is chosen.
-     - ``logfilter/study/sizing.md`` sections 1 and 2 (k_n and m measured, no X meets DR and
-       supply), and the tune, noise and supply rows at every corner (figures table). Rows
-       ``dr`` and ``idd`` open.
+     - ``logfilter/study/sizing.md`` sections 1 and 2 (k_n and m measured), then
+       ``logfilter/study/core.md``: with the 3:1 inverter the supply and both ends of the
+       tuning range are met at every corner (figures table). Row ``dr`` open.
    * - DR-4
      - With 64-unit arrays the DC gain, a product of about eight coefficient ratios, spreads
        by about 0.32 dB against the +-0.5 dB the mask leaves.
@@ -119,15 +119,18 @@ The block's figures are not repeated here. The filter's are in the figures table
      - high
      - The noise count must fall by at least 1 dB at no supply cost, from the MOS devices
        (sinks in strong inversion with filtered gates, a quieter inverter PMOS half).
-     - None yet. Rows ``dr`` and ``idd`` open.
+     - Partly built: L = 4 um references with filtered gate lines (``tune_bias``). The
+       inverter bench (``make inverter``) shows the inverter at about 2.3 times the mirrored
+       shot noise, most of it from its PMOS pair (``logfilter/study/core.md``). Row ``dr``
+       open.
    * - DR-13
      - With the tuning input taken at I_t/10 the keep-alive is multiplied by ten, which puts
        the edge floor near 23 MHz at ff -40 C and fails ``edge_low``.
      - medium
      - Size the keep-alive for the input ratio, and check ``edge_low`` and
        ``vce_startup_rail`` together.
-     - Not applicable to the committed design, whose tuning input is taken 1:1. It applies
-       once the input ratio changes.
+     - Not applicable to the committed design, whose tuning input is still taken 1:1. It
+       applies once the input ratio changes.
    * - DR-14
      - I_ref = I_t raises every state node by n Ut ln 4 (36 mV), leaving the PMOS sources 0.25
        to 0.30 V at ss -40 C on 1.455 V.
@@ -141,7 +144,10 @@ The block's figures are not repeated here. The filter's are in the figures table
      - medium
      - One trim code per die, held in ac25 and ac100, and the inverter held to its 1 % ratio
        target over the range.
-     - None yet. The trim is not built; rows ``mask_25`` and ``mask_100`` open.
+     - The inverter is built to the target: ``make inverter`` at 49779a4 gives a small-signal
+       ratio within 0.72 % of 3 over 42 to 525 uA at tt 27 C and 0.66 % at ff -40 C, 1.59 % at
+       ss 85 C (``logfilter/study/core.md``). The trim is not built; rows ``mask_25`` and
+       ``mask_100`` open.
    * - case 1
      - One hbt_ratio8 is too few HBTs for the LDO's reference: the kit's per-instance spread
        moves dVbe by several mV, tens of mV at vout, against +-45 mV.
@@ -168,8 +174,9 @@ The block's figures are not repeated here. The filter's are in the figures table
        ``design.toml``). Project row ``im3_46mhz`` (two tones at 44 and 48 MHz).
      - ``python3 logfilter/study/case3_state_gain.py`` (the synthesis' state space: 2.083 at
        w = 0.934), ``test_state_offset_holds_state_two`` (ngspice, ideal devices), and row
-       ``im3_46mhz`` on the schematic at every corner (figures table). Open only for want of
-       a layout.
+       ``im3_46mhz``, met on the schematic at every corner before the sign inverter's
+       redesign (-41.6 dB worst, run 8f37293) and missed at every corner after it (figures
+       table, ``logfilter/study/core.md``). Open.
    * - case 4
      - The start-up Vce row cannot fail: with the keep-alive dead an injector sees at most the
        bench rail, 1.500 V, which meets 1.5 V, while the LDO may give 1.545 V.

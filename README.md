@@ -23,6 +23,7 @@ so no set-up comes before them.
 | `make synth` | the filter's synthesis: its netlists, layout sizes and xschem views |
 | `make signoff-tiles` | `signoff run signoff/tiles.toml` (likewise `signoff-logfilter`, `signoff-ldo`) |
 | `make mc` | the filter's ac bench over 200 mismatch samples at tt 27 C, outside CI: the DC gain's mean, sigma, least and greatest value, and the count outside the mask |
+| `make inverter` | the filter's sign inverter alone, at tt, ss and ff and -40, 27 and 85 C, outside CI: ratio over the tuning range, lag at the edge, noise |
 
 On this machine kind with 8 cores, `make check` on a fresh clone takes about 11 minutes and 75
 CPU-minutes, so expect about 40 minutes on 2 cores. Nearly all of it is the filter's
@@ -55,7 +56,7 @@ run`, compares them with `../shared/lock`.
 | configuration | deliverable | state |
 |---|---|---|
 | `signoff/tiles.toml` | the library's showcase cells | hbt_unit, hbt_pair, hbt_quad, hbt_ratio8 and ring_sub built, drc, lvs and pex clean, eight planted faults caught; mirrors, MIM, rppd and the well ring pending |
-| `signoff/logfilter.toml` | the log-domain filter | synthesis, transistor-level schematic with xschem views, benches and the Vce scan; every row measured on the schematic over corners, several missed (figures table in `logfilter/README.md`); no layout yet |
+| `signoff/logfilter.toml` | the log-domain filter | synthesis, transistor-level schematic with 3:1 sign inverters and xschem views, benches and the Vce scan; every row measured on the schematic over corners, supply and tuning range met, DR, mask, THD and IM3 missed (figures table in `logfilter/README.md`); no layout yet |
 | `signoff/ldo.toml` | the LDO | not built yet |
 
 ## Layout

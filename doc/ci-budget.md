@@ -26,5 +26,12 @@ each bench at tt 27 C on the schematic (224 npn13G2 units, `signoff sim` at comm
 ac 11 s, supply 4 s, noise 6 s, thd 17 s, twotone 12 s, startup 9 s. The ac bench runs 165 times (120 of them for the mask's
 samples), so the mask's samples alone cost about 22 CPU-minutes.
 
+The sign inverter's redesign (commit 49779a4) adds no run to CI, but its searches take more
+steps until `start_itune.csv` is regenerated, and its cells are larger: `signoff run
+signoff/logfilter.toml` at 49779a4 took 486 s on 8 cores and 63 CPU-minutes (the mask's
+samples included) with the old starting currents. Whole-run CPU time stays near the 75
+CPU-minutes above, well under the 100 allowed.
+
 `make mc` (the ac bench over 200 samples at tt 27 C) is kept out of CI. At commit 8f37293 it
-took 3.7 minutes on 8 cores and 28 CPU-minutes.
+took 3.7 minutes on 8 cores and 28 CPU-minutes. `make inverter` (9 runs of the inverter bench)
+is also kept out of CI: 31 s on 8 cores, 2 CPU-minutes.

@@ -2,12 +2,14 @@
 
 Built: the synthesis (`synth/`, its own README), which writes the core's netlist
 `cells/logfilter_core.spice`, the top cell `cells/logfilter.spice` and the layout sizes; the
-hand-written cells `tune_bias` (tuning input, mirror bias lines, keep-alive), `bias_src`,
-`bias_snk` (unit mirror cells, I_t / 40 each) and `neg_mirror` (2:1 sign inverter); the
+hand-written cells `tune_bias` (tuning input, bias lines, the inverters' cascode gates, a
+state node replica, keep-alive), `bias_src`, `bias_snk` (unit mirror cells, I_t / 40 each),
+`neg_mirror` (3:1 sign inverter) and `neg_mirror_k` (the same for the constant term); the
 benches (`benches/`); xschem views of every cell (`cells/CELL.sch`, and `CELL.sym` for the
 cells others instantiate), generated from the SPICE by `cells/sch.py` and netlisted back to
 the same devices by `cells/tests/test_sch.py`. Not built yet: the layout, the model, the
-block's own symbol (build steps 9 to 11).
+block's own symbol. `study/core.md` records the inverter, the phase lead and the bias
+references against the landed design, variant by variant.
 
 ## Ports (datasheet)
 
@@ -19,7 +21,8 @@ block's own symbol (build steps 9 to 11).
 | iout | open collector: signal plus DC (about I_ref), its voltage from the load (benches: vdd) |
 | vref | the compressor's and expander's emitter node, fed in at 0.35 V; it sinks about 2.5 I_ref |
 
-Datasheet tuning range (the tune bench's ends): 45 to 435 uA (0.30 to 2.90 x 150 uA).
+Datasheet tuning range (the tune bench's ends, and the bounds of every search): 42 to 525 uA
+(0.28 to 3.50 x 150 uA).
 
 ## Benches (`benches/run.py`, run by signoff)
 
@@ -34,61 +37,59 @@ on synthetic data with known answers (`benches/tests/test_measures.py`).
 | bench | what it does |
 |---|---|
 | tune | AC at both ends of the tuning range: fedge_lo_mhz, fedge_hi_mhz |
-| ac, ac25, ac100 | secant search on itune to a 50, 25 or 100 MHz edge (at most 12 AC runs), then mask_dev_db: the worst excursion outside [-1, 0] dB from 100 kHz to the edge |
+| ac, ac25, ac100 | secant search on itune to a 50, 25 or 100 MHz edge (at most 12 AC runs, all inside the datasheet range), then mask_dev_db: the worst excursion outside [-1, 0] dB from 100 kHz to the edge |
 | thd | tuned to 50 MHz; 10 MHz sine of peak I_ref / 2; 2 settling and 8 measured periods, harmonics 2 to 9. I_ref, the quiescent input bias, is read from DC operating points: the current drawn out of iin at which the compressor node has fallen by n Ut ln 100 (the compressor keeps 1 % of its current), over 0.99 |
 | twotone | tuned to 50 MHz; 44 and 48 MHz, each of peak I_ref / 4; IM3 at 40 and 52 MHz over one 250 ns common period |
 | noise | tuned to 50 MHz; .noise of the output current through a noiseless 1 V/A CCVS, 1 kHz to 100 MHz: dr_db against I_ref / (2 sqrt 2) (I_ref as for thd), inoise_na (the output's integrated noise current) |
 | supply | tuned to 50 MHz, no signal, iout on a source of its own: idd_ma = rail current + itune |
 | startup | itune = 0, vdd and vref ramped from 0 in 1 us, itune stepped at 1.5 us, 4 us in all |
+| inverter (`benches/inverter.py`, `make inverter`, no row) | the sign inverter with tune_bias's lines and the core's injector and level shift: static and 1 MHz ratio at eight currents over the range, lag at the 25, 50 and 100 MHz edges and what the lead leaves of it, output noise at 10 MHz over the mirrored shot noise |
 
 ## Figures on the schematic
 
 This table is the filter's datasheet until `datasheet.md` exists, and other documents point
-here. Run: `signoff run signoff/logfilter.toml` in `.ci/run` on a fresh clone of commit
-8f37293 (no layout yet, so every row is judged on the schematic and stays open). Worst is over
-tt, ss, ff, sf and fs at -40, 27 and 85 C, and the mask also over 40 mismatch samples at tt at
-each temperature. The tt 27 C column is the typical point without mismatch.
+here. Run: `signoff run signoff/logfilter.toml` at commit 49779a4 (no layout yet, so every row
+is judged on the schematic and stays open). Worst is over tt, ss, ff, sf and fs at -40, 27
+and 85 C, and the mask also over 40 mismatch samples at tt at each temperature. The tt 27 C
+column is the typical point without mismatch. The design before the sign inverter's redesign
+is compared with this one in `study/core.md`.
 
 | row | limit | tt 27 C | worst | where | state |
 |---|---|---|---|---|---|
-| edge_low | at most 25 MHz | 11.7 | 18.3 | ff -40 C | met |
-| edge_high | at least 100 MHz | 90.5 | 59.2 | ss 85 C | missed |
-| mask | at most 0.5 dB | 0.37 (edge at 204.6 uA) | 2.04 | tt -40 C, sample 22 (58 of 120 samples out) | missed |
-| mask_25 | at most 0.5 dB | 0.34 | 2.12 | ff 85 C | missed |
-| mask_100 | at most 0.5 dB | 2.28 | 22.0 where measured | ss 85 C; no 100 MHz edge at ff 85 C | missed |
-| thd | at most -40 dB | -41.2 | -39.1 | ss 85 C | missed |
+| edge_low | at most 25 MHz | 16.4 | 24.1 | ff -40 C | met |
+| edge_high | at least 100 MHz | 139.4 | 101.2 | ss 85 C | met |
+| mask | at most 0.5 dB | 0.48 (edge at 153.4 uA) | 3.62 | tt -40 C, sample 40 (102 of 120 samples out) | missed |
+| mask_25 | at most 0.5 dB | 0.74 | 1.14 | ff -40 C | missed |
+| mask_100 | at most 0.5 dB | 0.15 | 0.68 | ff 27 C | missed |
+| thd | at most -40 dB | -40.4 | -39.1 | ff 85 C | missed |
 | thd_25, thd_100 | at most -40 dB | no bench yet | | | open |
-| dr | at least 45 dB | 42.9 | 40.75 | ss -40 C | missed |
+| dr | at least 45 dB | 42.5 | 41.0 | ff -40 C | missed |
 | dr_25, dr_100 | at least 45 dB | no bench yet | | | open |
-| idd | at most 3 mA | 3.05 | 4.56 | ss 85 C | missed |
+| idd | at most 3 mA | 1.98 | 2.69 | ss 85 C | met |
 | area | at most 150000 um2 | no layout | | | open |
-| vce_tune, vce_ac, vce_ac25, vce_thd, vce_noise, vce_supply | at most 1.5 V | 1.18 to 1.20 | 1.21 | ff 85 C | met |
-| vce_ac100 | at most 1.5 V | 1.18 | no value at ff 85 C | | open |
+| vce_tune, vce_ac, vce_ac25, vce_ac100, vce_thd, vce_noise, vce_supply | at most 1.5 V | 1.19 to 1.20 | 1.21 | ss 85 C | met |
 | vce_thd25, vce_thd100, vce_noise25, vce_noise100 | at most 1.5 V | no bench yet | | | open |
-| vce_startup | at most 1.5 V | 1.487 | 1.500 | ss -40 C | met, at the rail itself |
+| vce_startup | at most 1.5 V | 1.499 | 1.4997 | ff -40 C | met, at the rail itself |
 | vebr_startup | at most 1.0 V | 0.0 | 0.0 | | met |
 | model_edge | at most 2 % | no model | | | open |
-| mask_rail (stretch) | at most 0.5 dB | 0.45 (1.575 V) | 2.33 | ss -40 C, 1.575 V | missed |
-| vce_rail (stretch) | at most 1.5 V | 1.26 | 1.27 | ff 85 C, 1.575 V | met |
-| im3_46mhz (project) | at most -40 dB | -45.2 | -41.6 | ss 85 C | met |
-| vce_startup_rail (project) | at most 1.5 V | 1.514 | 1.575 | ss -40 C, 1.575 V | missed |
+| mask_rail (stretch) | at most 0.5 dB | 0.64 (1.575 V) | 1.20 | ff -40 C, 1.575 V | missed |
+| vce_rail (stretch) | at most 1.5 V | 1.26 | 1.27 | ss 85 C, 1.575 V | met |
+| im3_46mhz (project) | at most -40 dB | -30.9 | -27.7 | ff 85 C | missed |
+| vce_startup_rail (project) | at most 1.5 V | 1.573 | 1.5747 | ff -40 C, 1.575 V | missed |
 
-The DC gain over 200 mismatch samples at tt 27 C (`make mc` at commit 8f37293, signoff's
-fixed seeds, so samples 1 to 40 are the mask row's own and equal to them) has a mean of
-+0.31 dB and a sigma of 0.61 dB, from -1.53 to +1.69 dB, and 91 of the 200 samples leave the
-mask.
+The DC gain over the 40 mismatch samples at tt 27 C has a sigma of 0.71 dB (the same run).
+`make mc` over 200 samples was last run before the redesign, at commit 8f37293: mean
++0.31 dB, sigma 0.61 dB, -1.53 to +1.69 dB, 91 of 200 samples outside the mask.
 
-The sign inverters (`neg_mirror`) are the weakest part. Their ratio falls with current and
-their lag grows at the slow corners, which sets the mask, the THD and the top of the tuning
-range. The DC gain spreads three times as far as the 0.17 dB sigma that DR-4 budgets. The
-supply binds at ss 85 C as the plan foresaw: 4.56 mA is 14.5 times that corner's tuning
-current of 314 uA, and the excess over the budget comes from the tuning current that a 50 MHz
-edge needs, 1.36 times the design's 150 uA at tt 27 C. DR is short at every corner and worst
-at ss -40 C. The keep-alive does not charge the state capacitors during a 1 us ramp, so at
-ss -40 C an injector sees the whole rail (second review, case 4).
+The supply and both ends of the tuning range are met. DR is short at every corner, the
+inverters' noise being the largest single part. The nominal mask is met at tt 27 and ss -40 C
+but not at ff, and the mask over mismatch is far off. THD misses by 0.9 dB at ff 85 C only.
+IM3 at 46 MHz, met before the redesign, now fails everywhere. The keep-alive does not charge
+the state capacitors during a 1 us ramp, so on a 1.575 V rail an injector sees the whole rail
+(second review, case 4). `study/core.md` lists what is left.
 
-A check of one figure by a second route: Vce at the typical operating point, 1.185 V from the
-scan, is the rail (1.5 V) less state node 3 (0.315 V in the same operating point): the
+Checks by a second route, made on the design before the redesign (run 4ab8209): Vce at the
+typical operating point, 1.185 V from the scan, is the rail (1.5 V) less state node 3 (0.315 V in the same operating point): the
 injector Q32's collector is on vdd and its emitter on that node. THD with a 0.1 ns step and
 3 settling periods gave -39.505 dB, with 0.2 ns and 2 periods -39.506 dB (tt 27 C, both at
 the earlier full scale taken from the output's DC). The input bias the benches read, 53.7 uA
