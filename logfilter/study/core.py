@@ -7,7 +7,6 @@ hand-written cells, in its own copy under build/study/VARIANT. Its benches run t
 `signoff sim` at the corners where each row binds, and each run prints signoff's own line.
 """
 import os
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -48,18 +47,7 @@ def main(names):
         dst, _ = sizing.make_copy(name, changes)
         edit_cells(dst, edits)
         print(f"{name}: copy in {dst}", flush=True)
-        for bench, corner, temp in POINTS:
-            res = subprocess.run(["signoff", "sim", "signoff/logfilter.toml", bench, "--schematic",
-                                  "--corner", corner, "--at", f"temp={temp}", "--samples", "0",
-                                  "--out", f"build/sim_{bench}_{corner}_{temp}"],
-                                 cwd=dst, capture_output=True, text=True)
-            # signoff sim exits 1 when a row is missed; a run counts if it printed its line
-            lines = [l for l in res.stdout.splitlines() if l.startswith(f"{bench} {corner} temp=")]
-            if not lines:
-                print(f"{name} {bench} {corner} {temp}: no figures ({res.returncode}): {res.stdout[-300:]} {res.stderr[-300:]}", flush=True)
-            for l in lines:
-                print(f"{name} {l}", flush=True)
-
+        sizing.run_points(name, dst, POINTS)
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:

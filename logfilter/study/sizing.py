@@ -68,6 +68,22 @@ def make_copy(name, changes):
     return dst, res.stdout
 
 
+def run_points(name, dst, points):
+    """Run each (bench, corner, temp) through `signoff sim` in the copy dst and print signoff's
+    own line for it."""
+    for bench, corner, temp in points:
+        res = subprocess.run(["signoff", "sim", "signoff/logfilter.toml", bench, "--schematic",
+                              "--corner", corner, "--at", f"temp={temp}", "--samples", "0",
+                              "--out", f"build/sim_{bench}_{corner}_{temp}"],
+                             cwd=dst, capture_output=True, text=True)
+        lines = [l for l in res.stdout.splitlines() if l.startswith(f"{bench} {corner} temp=")]
+        # signoff sim exits 1 when a row is missed; a run counts if it printed its line
+        if not lines:
+            print(f"{name} {bench} {corner} {temp}: no figures ({res.returncode}): {res.stdout[-300:]} {res.stderr[-300:]}", flush=True)
+        for l in lines:
+            print(f"{name} {l}", flush=True)
+
+
 def main(names):
     for name in names:
         if name not in VARIANTS:
@@ -77,17 +93,7 @@ def main(names):
         caps = ", ".join(re.findall(r"drawn (\d+ x [\d.]+ um cap_cmim = [\d.]+ pF)", synth_out))
         units = re.findall(r"npn13G2 units: (\d+)", synth_out)
         print(f"{name} synth: {caps}; npn13G2 units {units[0] if units else '?'}", flush=True)
-        for bench, corner, temp in points:
-            res = subprocess.run(["signoff", "sim", "signoff/logfilter.toml", bench, "--schematic",
-                                  "--corner", corner, "--at", f"temp={temp}", "--samples", "0"],
-                                 cwd=dst, capture_output=True, text=True)
-            lines = [l for l in res.stdout.splitlines() if l.startswith(f"{bench} {corner} temp=")]
-            # signoff sim exits 1 when a row is missed; a run counts if it printed its line
-            if not lines:
-                print(f"{name} {bench} {corner} {temp}: no figures ({res.returncode}): {res.stdout[-300:]} {res.stderr[-300:]}", flush=True)
-            for l in lines:
-                print(f"{name} {l}", flush=True)
-
+        run_points(name, dst, points)
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:

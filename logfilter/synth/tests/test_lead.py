@@ -4,7 +4,6 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 
 import numpy as np
 import pytest
@@ -13,20 +12,12 @@ import ladder
 import netlist
 import spicerun
 import synth
+from designs import design
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 DESIGN = os.path.join(os.path.dirname(HERE), "design.toml")
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 PASSBAND = [1e6] + list(np.linspace(5e6, 50e6, 19))
-
-
-def design(**changes):
-    with open(DESIGN, "rb") as f:
-        cfg = tomllib.load(f)
-    for key, value in changes.items():
-        sect, name = key.split("__")
-        cfg[sect][name] = value
-    return netlist.synthesise(netlist.load(cfg))
 
 
 def pole(tau):

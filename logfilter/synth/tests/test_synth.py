@@ -3,7 +3,6 @@ the synthesis script's refusals."""
 import math
 import os
 import shutil
-import tomllib
 
 import numpy as np
 import pytest
@@ -12,19 +11,11 @@ import ladder
 import netlist
 import spicerun
 import synth
+from designs import design
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 DESIGN = os.path.join(os.path.dirname(HERE), "design.toml")
 FREQS = [1e6, 5e6, 10e6, 20e6, 30e6, 40e6, 45e6, 48e6, 50e6, 55e6, 60e6, 70e6, 85e6, 100e6]
-
-
-def design(**changes):
-    with open(DESIGN, "rb") as f:
-        cfg = tomllib.load(f)
-    for key, value in changes.items():
-        sect, name = key.split("__")
-        cfg[sect][name] = value
-    return netlist.synthesise(netlist.load(cfg))
 
 
 def test_netlist_against_ideal_response():
