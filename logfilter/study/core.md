@@ -100,3 +100,7 @@ directly, because the operating point then fails at -40 C.
   (L = 0.13 and 0.25 um), and how much of the spread is theirs has not been separated.
 - The passband bend of the filtered lines (a few tenths of a dB below 1 MHz).
 - The static ratio of the inverter sits 2 to 3 % below its small-signal ratio.
+- The operating point converges only with simulator aids (a 10 Gohm shunt on every node and
+  gmin 1e-11), and even then one mismatch sample of the mask row (tt 85 C, sample 22) failed
+  in the CI run of 9be148d. The bias loop of tune_bias (est, vcn and the cascoded itune
+  diode) is the likely cause, and a start-up that does not depend on vcn would remove it.
