@@ -24,7 +24,7 @@ UNITS = run.DESIGN["devices"]["units"]
 IREF_RATIO = run.DESIGN["tuning"]["iref_ratio"]
 CURRENTS = np.geomspace(run.RANGE[0], run.RANGE[1], 8) * run.X_NOMINAL
 EDGES = (25e6, 50e6, 100e6)
-FREQS = [1e6] + list(EDGES)
+LOW_F = 1e6
 CAP_SCALE = {"ss": 1.1, "ff": 0.9}      # cap_cmim 1.35 to 1.65 fF/um2 about 1.5
 
 
@@ -93,9 +93,8 @@ class InverterBench:
     def ratios(self, itune):
         self.steps += 1
         name = f"ratio{self.steps}"
-        flist = " ".join(f"{f:g}" for f in FREQS)
         control = "\n".join(["op", f"write {name}_op.raw i(vout) i(vc)",
-                             f"ac lin 1 {FREQS[0]:g} {FREQS[0]:g}", f"write {name}_lo.raw i(vout) i(vc)",
+                             f"ac lin 1 {LOW_F:g} {LOW_F:g}", f"write {name}_lo.raw i(vout) i(vc)",
                              "ac dec 20 1e7 2e8", f"write {name}_ac.raw i(vout) i(vc)"])
         spice.run(self.deck(f"ratio at itune = {itune * 1e6:.2f} uA", itune, self.injector(itune), control),
                   name, self.dir)
