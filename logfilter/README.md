@@ -48,8 +48,8 @@ on synthetic data with known answers (`benches/tests/test_measures.py`).
 ## Figures on the schematic
 
 This table is the filter's datasheet until `datasheet.md` exists, and other documents point
-here. Run: `signoff run signoff/logfilter.toml` at commit 49779a4 (no layout yet, so every row
-is judged on the schematic and stays open). Worst is over tt, ss, ff, sf and fs at -40, 27
+here. Run: `signoff run signoff/logfilter.toml` in `.ci/run` on a fresh clone of commit
+ef36b3f (no layout yet, so every row is judged on the schematic and stays open). Worst is over tt, ss, ff, sf and fs at -40, 27
 and 85 C, and the mask also over 40 mismatch samples at tt at each temperature. The tt 27 C
 column is the typical point without mismatch. The design before the sign inverter's redesign
 is compared with this one in `study/core.md`.
@@ -58,7 +58,7 @@ is compared with this one in `study/core.md`.
 |---|---|---|---|---|---|
 | edge_low | at most 25 MHz | 16.4 | 24.1 | ff -40 C | met |
 | edge_high | at least 100 MHz | 139.4 | 101.2 | ss 85 C | met |
-| mask | at most 0.5 dB | 0.48 (edge at 153.4 uA) | 3.62 | tt -40 C, sample 40 (102 of 120 samples out) | missed |
+| mask | at most 0.5 dB | 0.48 (edge at 152.6 uA) | 3.64 | tt -40 C, sample 40 (101 of 119 samples out; tt 85 C sample 22 gives no value, its operating point does not converge) | missed |
 | mask_25 | at most 0.5 dB | 0.74 | 1.14 | ff -40 C | missed |
 | mask_100 | at most 0.5 dB | 0.15 | 0.68 | ff 27 C | missed |
 | thd | at most -40 dB | -40.4 | -39.1 | ff 85 C | missed |
@@ -69,13 +69,13 @@ is compared with this one in `study/core.md`.
 | area | at most 150000 um2 | no layout | | | open |
 | vce_tune, vce_ac, vce_ac25, vce_ac100, vce_thd, vce_noise, vce_supply | at most 1.5 V | 1.19 to 1.20 | 1.21 | ss 85 C | met |
 | vce_thd25, vce_thd100, vce_noise25, vce_noise100 | at most 1.5 V | no bench yet | | | open |
-| vce_startup | at most 1.5 V | 1.499 | 1.4997 | ff -40 C | met, at the rail itself |
+| vce_startup | at most 1.5 V | 1.499 | 1.4998 | ff -40 C | met, at the rail itself |
 | vebr_startup | at most 1.0 V | 0.0 | 0.0 | | met |
 | model_edge | at most 2 % | no model | | | open |
 | mask_rail (stretch) | at most 0.5 dB | 0.64 (1.575 V) | 1.20 | ff -40 C, 1.575 V | missed |
 | vce_rail (stretch) | at most 1.5 V | 1.26 | 1.27 | ss 85 C, 1.575 V | met |
 | im3_46mhz (project) | at most -40 dB | -30.9 | -27.7 | ff 85 C | missed |
-| vce_startup_rail (project) | at most 1.5 V | 1.573 | 1.5747 | ff -40 C, 1.575 V | missed |
+| vce_startup_rail (project) | at most 1.5 V | 1.574 | 1.5748 | ff -40 C, 1.575 V | missed |
 
 The DC gain over the 40 mismatch samples at tt 27 C has a sigma of 0.71 dB (the same run).
 `make mc` over 200 samples was last run before the redesign, at commit 8f37293: mean
