@@ -8,11 +8,11 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
 
 # What the dicts ask for: the generators' calls are replaced by stubs that only record them.
-# Returns {asks supply}: whether a ring is asked for, and its supply port.
+# Returns a dict kind -> supply port of every ring asked for (kind sub or well).
 proc lc::dict_of {cellfile} {
     if {![file exists $cellfile]} {error "no cell file $cellfile"}
     set i [interp create -safe]
-    foreach p {hbt_unit hbt_array ring mos_unit} {
+    foreach p {hbt_unit hbt_array ring mos_unit mirror} {
         interp alias $i $p {} lc::record $p
     }
     interp alias $i load {} lc::ignore
@@ -21,15 +21,19 @@ proc lc::dict_of {cellfile} {
     $i eval $txt
     interp delete $i
     if {![llength $::lc::recorded]} {error "$cellfile calls no generator"}
-    set asks 0; set supply sub
+    set rings [dict create]
     foreach call $::lc::recorded {
         lassign $call p d
-        if {$p eq "ring" || ([dict exists $d ring] && [dict get $d ring] ne "none")} {
-            set asks 1
-            if {[dict exists $d pins sub]} {set supply [dict get $d pins sub]}
+        if {$p eq "mirror"} {
+            if {[dict get $d ring] ne "none"} {dict set rings [dict get $d ring] [dict get $d pins s]}
+        } elseif {$p eq "ring"} {
+            set k [expr {[dict get $d kind] eq "sub" ? "sub" : "well"}]
+            dict set rings $k [dict get $d pins sub]
+        } elseif {[dict exists $d ring] && [dict get $d ring] ne "none"} {
+            dict set rings sub [expr {[dict exists $d pins sub] ? [dict get $d pins sub] : "sub"}]
         }
     }
-    return [list $asks $supply]
+    return $rings
 }
 proc lc::record {p d} {lappend ::lc::recorded [list $p $d]}
 proc lc::ignore {args} {}
@@ -43,7 +47,7 @@ proc lc::probe {x y} {
     set here [lindex [what -list] 0]
     select clear
     set pick ""
-    foreach t {metal1 via1 psubdiffcont ptapdiffcont ndiffc pdiffc metal2 via2 metal3 via3 metal4} {
+    foreach t {metal1 via1 psubdiffcont ptapdiffcont nsubdiffcont ntapdiffcont hvptapdiffcont hvntapdiffcont ndiffc pdiffc hvpdiffc metal2 via2 metal3 via3 metal4} {
         if {$t in $here} {set pick $t; break}
     }
     if {$pick eq ""} {return [list "nothing conducting at ($x, $y)"]}
@@ -89,7 +93,7 @@ if {[catch {
     set cell [file rootname [file tail $cellfile]]
     foreach f [list $spice $gds] {if {![file exists $f]} {error "$f is missing"}}
     set gds [file normalize $gds]
-    lassign [lc::dict_of $cellfile] asks supply
+    set rings [lc::dict_of $cellfile]
     set ports [lc::read_ports $spice $cell]
 
     file mkdir $work
@@ -130,15 +134,21 @@ if {[catch {
     set devs $fixed
     if {![llength $devs]} {error "the cell has no device"}
 
-    set taps {}; set conts {}
-    foreach t $lc::tap_types {if {[dict exists $rects $t]} {lappend taps {*}[dict get $rects $t]}}
-    foreach t $lc::tapc_types {if {[dict exists $rects $t]} {lappend conts {*}[dict get $rects $t]}}
-
     set fails {}
     lappend fails {*}[lc::check_labels $ports [dict get $top labels] $rects]
     lappend fails {*}[lc::check_centroid $devs]
     lappend fails {*}[lc::check_dummies $devs]
-    lappend fails {*}[lc::check_ring $taps $conts $devs $asks $supply lc::probe]
+    # each ring kind on its own taps: the substrate ring encloses every device, a well ring
+    # every PMOS
+    foreach kind {sub well} {
+        set taps {}; set conts {}
+        foreach t [dict get $lc::tap_types $kind] {if {[dict exists $rects $t]} {lappend taps {*}[dict get $rects $t]}}
+        foreach t [dict get $lc::tapc_types $kind] {if {[dict exists $rects $t]} {lappend conts {*}[dict get $rects $t]}}
+        set asks [dict exists $rings $kind]
+        set supply [expr {$asks ? [dict get $rings $kind] : "sub"}]
+        set inside [expr {$kind eq "sub" ? $devs : [lsearch -all -inline -index 0 -glob $devs *pmos*]}]
+        lappend fails {*}[lc::check_ring $taps $conts $inside $asks $supply lc::probe $kind]
+    }
     foreach fl $fails {
         lassign $fl inv msg x y
         set at [expr {$x eq "" ? "" : [format " at (%.3f, %.3f) um" $x $y]}]

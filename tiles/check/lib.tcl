@@ -6,11 +6,19 @@
 namespace eval lc {
     variable half_grid 0.0025   ;# centroids agree to the 0.005 um grid: off by half a step fails
     variable row_tol 0.01       ;# devices within 0.01 um in y share a row (x: a column)
-    variable tap_types  {ptapdiff ptapdiffcont psubdiff psubdiffcont ntapdiff ntapdiffcont nsubdiff nsubdiffcont}
-    variable tapc_types {ptapdiffcont psubdiffcont ntapdiffcont nsubdiffcont}
+    # tap diffusion (contacts included) and tap contacts of each ring kind: sub (p+ taps in
+    # the substrate) and well (n+ taps in an n-well), thin and thick oxide
+    variable tap_types {
+        sub  {ptapdiff ptapdiffcont psubdiff psubdiffcont hvptapdiff hvptapdiffcont hvpsubdiff hvpsubdiffcont}
+        well {ntapdiff ntapdiffcont nsubdiff nsubdiffcont hvntapdiff hvntapdiffcont hvnsubdiff hvnsubdiffcont}
+    }
+    variable tapc_types {
+        sub  {ptapdiffcont psubdiffcont hvptapdiffcont hvpsubdiffcont}
+        well {ntapdiffcont nsubdiffcont hvntapdiffcont hvnsubdiffcont}
+    }
     # metal of a label: the types that carry it
     variable carries {
-        metal1 {metal1 via1 ptapdiffcont psubdiffcont ntapdiffcont nsubdiffcont ndiffc pdiffc pbasec polycont gemitterc}
+        metal1 {metal1 via1 ptapdiffcont psubdiffcont ntapdiffcont nsubdiffcont hvptapdiffcont hvntapdiffcont ndiffc pdiffc hvpdiffc hvndiffc pbasec polycont gemitterc}
         metal2 {metal2 via1 via2} metal3 {metal3 via2 via3} metal4 {metal4 via3 via4}
         metal5 {metal5 via4 via5} metal6 {metal6 via5 via6} metal7 {metal7 via6}
     }
@@ -166,12 +174,16 @@ proc lc::is_dummy {dev} {
     expr {[llength [lsort -unique [lindex $dev 4]]] == 1}
 }
 
-# Matched groups: signal devices of one model grouped by all their terminal nets.
+# Matched groups: signal devices of one model grouped by all their terminal nets. A MOS's
+# source and drain are one kind of terminal (the extraction names them in either order, as
+# fingers face left or right), so they are sorted; an npn13G2's three terminals are not.
 proc lc::groups {devs} {
     set g [dict create]
     foreach d $devs {
         if {[lc::is_dummy $d]} continue
-        dict lappend g [list [lindex $d 0] [lindex $d 4]] $d
+        set t [lindex $d 4]
+        if {[string match *mos* [lindex $d 0]]} {set t [concat [lindex $t 0] [lsort [lrange $t 1 end]]]}
+        dict lappend g [list [lindex $d 0] $t] $d
     }
     return $g
 }
@@ -221,8 +233,10 @@ proc lc::clusters {vals tol} {
     return $out
 }
 
-# Dummies: in each row of an array (and each column where there is more than one row), the
-# first and last device of each model have every terminal on one net.
+# Dummies: in each row of an array, the first and last device of each model have every
+# terminal on one net; for npn13G2 arrays, which are ringed by dummies, in each column too
+# where there is more than one row (a MOS array's rows end in dummy fingers; its columns
+# end on its buses).
 proc lc::check_dummies {devs} {
     set out {}
     set byModel [dict create]
@@ -235,7 +249,7 @@ proc lc::check_dummies {devs} {
         set cols [lc::clusters $xs $lc::row_tol]
         set lines {}
         foreach r $rows {lappend lines [list row $r $xs]}
-        if {[llength $rows] > 1} {foreach c $cols {lappend lines [list column $c $ys]}}
+        if {[llength $rows] > 1 && [string match npn* $model]} {foreach c $cols {lappend lines [list column $c $ys]}}
         foreach ln $lines {
             lassign $ln what idx along
             set sorted [lsort -real -indices [lmap i $idx {lindex $along $i}]]
@@ -252,13 +266,15 @@ proc lc::check_dummies {devs} {
     return $out
 }
 
-# Rings. taps: tap diffusion rectangles (contacts included); conts: tap contact rectangles;
-# devs: devices; asks: the dict asks for a ring; probe: a command that takes a point and
-# returns the labels on the net there (the Magic side: select net).
-proc lc::check_ring {taps conts devs asks supply probe} {
+# Rings. taps: tap diffusion rectangles (contacts included) of one kind; conts: its tap
+# contact rectangles; devs: the devices it must enclose; asks: the dict asks for a ring of
+# that kind; probe: a command that takes a point and returns the labels on the net there (the
+# Magic side: select net). kind: sub, or well, whose messages read "well ring ...".
+proc lc::check_ring {taps conts devs asks supply probe {kind sub}} {
     set out {}
+    set r [expr {$kind eq "sub" ? "ring" : "$kind ring"}]
     if {![llength $conts]} {
-        if {$asks} {lappend out [list ring "no ring: no tap contact in the cell" "" ""]}
+        if {$asks} {lappend out [list ring "no $r: no $kind tap contact in the cell" "" ""]}
         return $out
     }
     # one loop enclosing every device: flood the plane outside the taps on a grid made of the
@@ -268,14 +284,14 @@ proc lc::check_ring {taps conts devs asks supply probe} {
     set holes 0
     foreach k [dict keys $inside] {if {[dict get $inside $k] eq "hole"} {incr holes}}
     if {!$holes} {
-        lappend out [list ring "ring open: the tap diffusion encloses nothing" "" ""]
+        lappend out [list ring "$r open: the tap diffusion encloses nothing" "" ""]
         return $out
     }
     foreach d $devs {
         lassign $d - x y
         set ci [lc::cell_of $xs $x]; set cj [lc::cell_of $ys $y]
         if {$ci < 0 || $cj < 0 || [dict get $inside "$ci,$cj"] ne "hole"} {
-            lappend out [list ring "ring open: device [lindex $d 0] lies outside the ring" $x $y]
+            lappend out [list ring "$r open: device [lindex $d 0] lies outside the ring" $x $y]
         }
     }
     # every side of the loop's outer box carries a contact on the side itself: the side is
@@ -292,13 +308,13 @@ proc lc::check_ring {taps conts devs asks supply probe} {
         foreach c $conts {if {[lc::inside $c $box]} {set hit $c; break}}
         lassign [lc::centre $box] bx by
         if {$hit eq ""} {
-            lappend out [list ring "ring untapped: the $side side has no contact" $bx $by]
+            lappend out [list ring "$r untapped: the $side side has no contact" $bx $by]
             continue
         }
         lassign [lc::centre $hit] cx cy
         set labs [{*}$probe $cx $cy]
         if {$supply ni $labs} {
-            lappend out [list ring "ring untapped: the $side side's contacts reach no label $supply (net labels: $labs)" $cx $cy]
+            lappend out [list ring "$r untapped: the $side side's contacts reach no label $supply (net labels: $labs)" $cx $cy]
         }
     }
     return $out

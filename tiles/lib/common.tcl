@@ -10,12 +10,15 @@ namespace eval rules {
     variable Act_a  0.15  ;# Act.a   Activ width
     variable Gat_a  0.13  ;# Gat.a   GatPoly width
     variable Gat_c  0.18  ;# Gat.c   GatPoly extension over Activ (endcap)
+    variable Gat_b  0.18  ;# Gat.b   GatPoly space
+    variable Gat_a4 0.40  ;# Gat.a4  GatPoly width for channel length of 3.3 V PFET
     variable Cnt_d  0.07  ;# Cnt.d   GatPoly enclosure of Cont
     variable Cnt_e  0.14  ;# Cnt.e   Cont on GatPoly space to Activ
     variable Cnt_f  0.11  ;# Cnt.f   Cont on Activ space to GatPoly
     variable M1_a   0.16  ;# M1.a    Metal1 width
     variable M1_d   0.09  ;# M1.d    Metal1 area (um2)
     variable M1_b   0.18  ;# M1.b    Metal1 space
+    variable M1_e   0.22  ;# M1.e    Metal1 space beside a line wider than 0.3 um
     variable V1_a   0.19  ;# V1.a    Via1 width (Vn.a for Via2 to Via4)
     variable V1_c1  0.05  ;# V1.c1   Metal1 endcap enclosure of Via1 (Mn.c1, Vn.c1 likewise)
     variable V1_c   0.01  ;# V1.c    Metal1 enclosure of Via1
@@ -26,6 +29,8 @@ namespace eval rules {
     variable npnG2_c 0.20 ;# npnG2.c pSD enclosure of Activ in the NPN substrate tie
     variable npnG2_e 0.27 ;# npnG2.e unrelated Cont space to TRANS
     variable pSD_c1 0.03  ;# pSD.c1  pSD enclosure of P+Activ in PWell
+    variable NW_e   0.24  ;# NW.e    NWell enclosure of an NWell tie (thin oxide)
+    variable NW_e1  0.62  ;# NW.e1   NWell enclosure of an NWell tie inside ThickGateOx
 }
 
 namespace eval tiles {

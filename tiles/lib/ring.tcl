@@ -1,15 +1,19 @@
 # Guard ring: a closed, contacted tap ring around an inner box, one labelled supply port.
 #   ring {name R kind sub width 0.5 enclose {x1 y1 x2 y2} pins {sub VSS}}
-# kind sub: ptap (Activ in pSD) in the substrate. enclose is the box the ring's inner edge
-# draws around. Every side carries one column of contacts under Metal1 of the ring's width.
+# kind sub: ptap (Activ in pSD) in the substrate. kind well: ntap in an n-well that covers the
+# box and the ring, NW.e beyond the ring (hvwell: thick-oxide ntap, NW.e1), the well's supply.
+# enclose is the box the ring's inner edge draws around. Every side carries one column of
+# contacts under Metal1 of the ring's width. pins names the ring's port under the key sub.
 
 proc ring {d} {
     tiles::need $d ring {name kind width enclose pins}
     tiles::only $d ring {name kind width enclose pins ring dummies}
     set kind [dict get $d kind]
     switch -- $kind {
-        sub     {set tap ptap; set tapc ptapc}
-        default {error "ring: key 'kind' must be sub, got '$kind'"}
+        sub     {set tap ptap; set tapc ptapc; set wenc ""}
+        well    {set tap ntap; set tapc ntapc; set wenc $rules::NW_e}
+        hvwell  {set tap hvntap; set tapc hvntapc; set wenc $rules::NW_e1}
+        default {error "ring: key 'kind' must be sub, well or hvwell, got '$kind'"}
     }
     set w [dict get $d width]
     set minw [expr {$rules::Cnt_a + 2 * $rules::Cnt_c}]
@@ -22,6 +26,10 @@ proc ring {d} {
     if {$x2 <= $x1 || $y2 <= $y1} {error "ring: key 'enclose' is empty: '$e'"}
     set port [dict get [dict get $d pins] sub]
     ring::loop $tap $tapc $x1 $y1 $x2 $y2 $w
+    if {$wenc ne ""} {
+        set g [expr {$w + $wenc}]
+        tiles::rect nwell [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
+    }
     set X1 [expr {$x1 - $w}]
     tiles::pin $port m1 $X1 $y1 $x1 $y2
     return [list $X1 [expr {$y1 - $w}] [expr {$x2 + $w}] [expr {$y2 + $w}]]

@@ -61,7 +61,7 @@ test ring-narrow {a ring narrower than Cnt.a + 2 Cnt.c is refused} -body {
 } -returnCodes error -match glob -result {ring: key 'width' must be at least 0.3*}
 test ring-kind {an unknown ring kind is refused} -body {
     ring {name r kind deep width 0.5 enclose {0 0 1 1} pins {sub s}}
-} -returnCodes error -result {ring: key 'kind' must be sub, got 'deep'}
+} -returnCodes error -result {ring: key 'kind' must be sub, well or hvwell, got 'deep'}
 test ring-empty {an empty enclosed box is refused} -body {
     ring {name r kind sub width 0.5 enclose {1 0 1 1} pins {sub s}}
 } -returnCodes error -match glob -result {ring: key 'enclose' is empty*}
@@ -97,6 +97,77 @@ test unit-text {the recognition text lies inside TRANS} -body {
     lassign [lrange $t 4 5] x y
     expr {$x > -2.45 && $x < 2.45 && $y > -2.43 && $y < 2.88}
 } -result 1
+
+# --- the mirror generator: dict checks, each stops with a message naming the key or value
+proc mir {args} {
+    set d [dict create name m device sg13_lv_nmos w 2.0 l 1.0 fingers 2 rows 1 dummies 1 ring sub \
+        groups {A 2 B 2} diode A pins {A din B dout s vss}]
+    foreach {k v} $args {if {$v eq "-"} {dict unset d $k} else {dict set d $k $v}}
+    return $d
+}
+test mirror-missing-key {a dict without groups names the key} -body {
+    mirror [mir groups -]
+} -returnCodes error -result {mirror: dict has no key 'groups'}
+test mirror-unknown-key {an unknown key is named} -body {
+    mirror [mir colour red]
+} -returnCodes error -match glob -result {mirror: unknown key 'colour'*}
+test mirror-zero-units {a group of zero units is refused} -body {
+    mirror [mir groups {A 2 B 0}]
+} -returnCodes error -result {mirror: key 'groups' gives group 'B' 0 units; it must be an integer from 1 to 80}
+test mirror-unknown-device {a device the kit does not have is refused} -body {
+    mirror [mir device nokit_nmos]
+} -returnCodes error -result {mirror: key 'device' must be one of sg13_lv_nmos, sg13_lv_pmos, sg13_hv_pmos, got 'nokit_nmos'}
+test mirror-short-hv {an hv PMOS shorter than Gat.a4 (0.40 um) is refused} -body {
+    mirror [mir device sg13_hv_pmos ring well l 0.395]
+} -returnCodes error -result {mirror: key 'l' must be a length in um of at least 0.40 for sg13_hv_pmos, got '0.395'}
+test mirror-lv-at-least {an lv NMOS at Gat.a itself passes the check of l} -body {
+    mirror [mir l 0.13 ring well]
+} -returnCodes error -match glob -result {mirror: key 'ring' must be sub or none*}
+test mirror-narrow {a finger narrower than one contact (0.30 um) is refused} -body {
+    mirror [mir w 0.295]
+} -returnCodes error -match glob -result {mirror: key 'w' must be a width in um of at least 0.3*}
+test mirror-odd-fingers {an odd finger count is refused} -body {
+    mirror [mir fingers 3]
+} -returnCodes error -match glob -result {mirror: key 'fingers' must be even*}
+test mirror-pmos-ring {a PMOS without its well ring is refused} -body {
+    mirror [mir device sg13_lv_pmos ring none]
+} -returnCodes error -match glob -result {mirror: key 'ring' must be well for sg13_lv_pmos*}
+test mirror-one-group {one group is no mirror} -body {
+    mirror [mir groups {A 2}]
+} -returnCodes error -match glob -result {mirror: key 'groups' must name a diode and at least one output*}
+test mirror-diode {a diode that is no group is refused} -body {
+    mirror [mir diode C]
+} -returnCodes error -result {mirror: key 'diode' must be a group or none, got 'C'}
+test mirror-gate-pin {without a diode, pins must name the gate} -body {
+    mirror [mir diode none]
+} -returnCodes error -result {mirror: key 'pins' has no 'g'}
+test mirror-two-odd {two odd groups cannot share the centre of one row} -body {
+    mirror [mir groups {A 1 B 3}]
+} -returnCodes error -match glob -result {*more than one odd count (A, B)*}
+test mirror-two-rows-odd {two rows need even counts} -body {
+    mirror [mir rows 2 groups {A 1 B 2}]
+} -returnCodes error -match glob -result {*even count for rows 2*}
+test mirror-letter {groups are single capitals} -body {
+    mirror [mir groups {A 2 bb 2}]
+} -returnCodes error -match glob -result {*group 'bb'; groups are single capitals}
+
+# --- the mirror generator's patterns: each group's centroid on the row's (or array's) centre
+test pattern-abba {1:1 of two units each: ABBA} -body {mos::pattern t {A 2 B 2} 1} -result ABBA
+test pattern-spread {1:1 of four units each: spread over the half row, mirrored} -body {
+    mos::pattern t {A 4 B 4} 1
+} -result ABABBABA
+test pattern-1-40 {1:40: the one unit at the centre} -body {
+    set r [mos::pattern t {A 1 B 40} 1]
+    list [string length $r] [string first A $r]
+} -result {41 20}
+test pattern-order {the groups given in the other order place the odd group alike} -body {
+    set r [mos::pattern t {B 40 A 1} 1]
+    list [string length $r] [string first A $r]
+} -result {41 20}
+test pattern-two-rows {1:3 in two rows: the second row is the first reversed} -body {
+    set p [mos::pattern t {A 2 B 6} 2]
+    list $p [hbt::check_pattern t $p {A x B y}]
+} -result {{BABB BBAB} {4 2}}
 
 # --- the GDS writer: GDSII reals (excess-64, base 16) for the two UNITS values
 proc hex {b} {binary scan $b H* h; return $h}

@@ -117,6 +117,47 @@ test ring-wrong-net {contacts that reach another label: ring untapped} -body {
     invariants [lc::check_ring [loop] $conts $inside 1 sub vdd_probe]
 } -result ring
 
+# --- MOS fingers: source and drain come in either order; rows end in dummies, columns need not
+set nA {din vss din}; set nB {din vss dout}; set nD {vss vss vss}
+proc mdev {x y nets} {list sg13_lv_nmos $x $y 2.0 $nets}
+test mos-sd-order {fingers facing either way form one group: ABBA passes} -body {
+    lc::check_centroid [list [mdev 0 0 {din vss din}] [mdev 1 0 {din din vss}] [mdev 2 0 {din vss dout}] \
+        [mdev 3 0 {din dout vss}] [mdev 4 0 {din vss dout}] [mdev 5 0 {din dout vss}] [mdev 6 0 {din vss din}] [mdev 7 0 {din din vss}]]
+} -result {}
+test mos-aabb {fingers of AABB, either way round, fail} -body {
+    invariants [lc::check_centroid [list [mdev 0 0 {din vss din}] [mdev 1 0 {din din vss}] [mdev 2 0 {din vss dout}] [mdev 3 0 {din dout vss}]]]
+} -result centroid
+test mos-bbaa {the other order, BBAA, fails the same way} -body {
+    invariants [lc::check_centroid [list [mdev 0 0 {din vss dout}] [mdev 1 0 {din dout vss}] [mdev 2 0 {din vss din}] [mdev 3 0 {din din vss}]]]
+} -result centroid
+test mos-npn-terminals-kept {an npn13G2's terminals are not sorted: base and collector swapped is another group} -body {
+    dict size [lc::groups [list [dev 0 0 {bA eA cA}] [dev 1 0 {cA eA bA}]]]
+} -result 2
+test mos-two-rows {two MOS rows ending in dummies pass: their columns end on buses, not dummies} -body {
+    lc::check_dummies [list [mdev 0 0 $nD] [mdev 1 0 $nA] [mdev 2 0 $nB] [mdev 3 0 $nD] \
+        [mdev 0 5 $nD] [mdev 1 5 $nB] [mdev 2 5 $nA] [mdev 3 5 $nD]]
+} -result {}
+test mos-row-end {a MOS row whose right end carries signal fails} -body {
+    invariants [lc::check_dummies [list [mdev 0 0 $nD] [mdev 1 0 $nA] [mdev 2 0 $nB] [mdev 3 0 $nA]]]
+} -result dummy
+test mos-row-end-left {the same at the left end fails} -body {
+    invariants [lc::check_dummies [list [mdev 0 0 $nA] [mdev 1 0 $nB] [mdev 2 0 $nA] [mdev 3 0 $nD]]]
+} -result dummy
+
+# --- well rings: the same loop rules, their messages named
+test well-ring-ok {a closed, tapped well loop passes} -body {
+    lc::check_ring [loop] $conts $inside 1 vdd vdd_probe well
+} -result {}
+test well-ring-gap {a gap in one side: well ring open} -body {
+    lindex [lc::check_ring [loop 0.16] [lrange $conts 0 2] $inside 1 vdd vdd_probe well] 0 1
+} -match glob -result {well ring open*}
+test well-ring-none {no ntap contact where a well ring is asked for} -body {
+    lindex [lc::check_ring [loop] {} $inside 1 vdd vdd_probe well] 0 1
+} -match glob -result {no well ring*}
+test well-ring-net {a well ring whose contacts reach the substrate's label: untapped} -body {
+    lindex [lc::check_ring [loop] $conts $inside 1 vdd sub_probe well] 0 1
+} -match glob -result {well ring untapped: the left side's contacts reach no label vdd*}
+
 # --- readers: own cases, and inputs that must fail
 test ext-pair {the hbt_pair extraction: six devices, terminals base, emitter, collector} -body {
     set d [lc::read_ext [file join $fx pair.ext] 0.01]
