@@ -4,7 +4,8 @@ A layout-primitive library for IHP SG13G2, written in Magic Tcl, and two blocks 
 that prove it: a class-A log-domain Chebyshev low-pass on npn13G2 (`logfilter/`) and the
 capless LDO that feeds it (`ldo/`). The library (`tiles/`) draws the npn13G2 unit from its own
 description (proved equal to the kit's PCell by XOR), common-centroid arrays of it with end
-dummies and one shared substrate ring, and guard rings.
+dummies and one shared substrate ring, MOS mirrors (lv NMOS, lv PMOS, hv PMOS) in common
+centroid with end dummies, and substrate and n-well guard rings.
 
 ## Commands
 
@@ -19,7 +20,7 @@ so no set-up comes before them.
 | `make deps` | only the installs above |
 | `make layout` | only the layouts (`build/gds/CELL.gds`, `build/mag/CELL.mag`) |
 | `make xor` | the library's npn13G2 unit against the kit's SG13_dev PCell, Nx = 1, 2, 4, 8, 10 |
-| `make check-layout` | the layout checker on every built cell: labels, centroids, dummies, rings |
+| `make check-layout` | the layout checker on every built cell: labels, centroids, dummies, substrate and well rings |
 | `make synth` | the filter's synthesis: its netlists, layout sizes and xschem views |
 | `make signoff-tiles` | `signoff run signoff/tiles.toml` (likewise `signoff-logfilter`, `signoff-ldo`) |
 | `make mc` | the filter's ac bench over 200 mismatch samples at tt 27 C, outside CI: the DC gain's mean, sigma, least and greatest value, and the count outside the mask |
@@ -55,7 +56,7 @@ run`, compares them with `../shared/lock`.
 
 | configuration | deliverable | state |
 |---|---|---|
-| `signoff/tiles.toml` | the library's showcase cells | hbt_unit, hbt_pair, hbt_quad, hbt_ratio8 and ring_sub built, drc, lvs and pex clean, eight planted faults caught; mirrors, MIM, rppd and the well ring pending |
+| `signoff/tiles.toml` | the library's showcase cells | HBT unit, pair, quad and 1:8, both rings, the lv NMOS, lv PMOS and hv PMOS mirrors and the inverter's NMOS pair built, drc, lvs and pex clean, mirror rows met, nine planted faults caught; MIM and rppd pending |
 | `signoff/logfilter.toml` | the log-domain filter | synthesis, transistor-level schematic with 3:1 sign inverters and xschem views, benches and the Vce scan; every row measured on the schematic over corners, supply and tuning range met, DR, mask, THD and IM3 missed (figures table in `logfilter/README.md`); no layout yet |
 | `signoff/ldo.toml` | the LDO | not built yet |
 

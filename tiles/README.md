@@ -8,8 +8,8 @@ once in `lib/common.tcl` by their rule in the *SG13G2 Layout Rules*.
 | `lib/common.tcl` | `tiles::rect`, `tiles::via`, `tiles::pin`, dict checks | rules and helpers |
 | `lib/gds.tcl` | `gds::write` | a minimal GDSII writer (boundaries, texts) |
 | `lib/hbt.tcl` | `hbt::unit_shapes`, `hbt_unit`, `hbt_array` | the npn13G2 unit, one cell per Nx; arrays of it |
-| `lib/ring.tcl` | `ring` | a closed, contacted tap ring with one port |
-| `lib/mos.tcl` | `mos_unit` | one lv NMOS finger (the seed of the mirror generator) |
+| `lib/ring.tcl` | `ring` | a closed, contacted tap ring with one port: ptap in the substrate, or ntap in an n-well (thin or thick oxide) |
+| `lib/mos.tcl` | `mos_unit`, `mirror` | one lv MOS finger; MOS mirrors in common centroid with end dummies |
 | `units.tcl` | | writes `npn13G2_nx1` to `npn13G2_nx10` (plain tclsh) |
 | `build.tcl` | | builds one `cells/CELL.tcl` in Magic into `build/gds` and `build/mag` |
 
@@ -48,6 +48,37 @@ lines and carry its pin. A dict that misses a key, names an unknown key or lette
 unequal length, or a pattern whose groups cannot share one centroid stops with a message
 naming the key (`tests/all.tcl`).
 
+## MOS mirrors
+
+`mirror` takes a dict such as
+
+    mirror {name mirror_lvp device sg13_lv_pmos w 4.0 l 4.0 fingers 2 rows 1 dummies 1 ring well
+            groups {A 2 B 2} diode A pins {A din B dout s vdd}}
+
+for `sg13_lv_nmos`, `sg13_lv_pmos` and `sg13_hv_pmos`. A unit is `fingers` gates (even) of
+W x L that share their drain, S g D g S, so neighbouring units share a source; `groups` gives
+each group's unit count. The generator lays the units out itself: in one row the row is a
+palindrome, each group's units spread evenly over half of it and at most one group of odd
+count at the centre (1:1 of two units each gives ABBA, 1:40 gives 20 B, A, 20 B); in two rows
+the second row is the first reversed (every count even; 1:1 gives the cross quad AB/BA, 1:3 of
+2 and 6 units gives BABB/BBAB). Every group's centroid is then checked on the array's centre
+before anything is drawn. Each row ends in `dummies` dummy fingers whose gate sits on the
+source bus through its own contact, so gate, source and drain are on the source net.
+
+Per row: the sources run down to a Metal1 bus (0.5 um, M1.e from the drains) that joins the
+ring on both sides; the gates join on a poly bar above the diffusion (Gat.b above the dummies'
+endcaps) with a contact beyond each end; every drain column rises on Metal1 to a Via1 and on a
+Metal2 strap to its group's Metal3 bus. With `diode A` the gate lands on A's bus; with `diode
+none` it has a bus and port of its own (`g`). A second row is the first mirrored about a line
+above its buses, with buses of its own, joined to the first row's at both ends by Metal4 links.
+NMOS takes `ring sub` (or none); a PMOS needs `ring well`, an ntap ring in an n-well that is
+also its bulk and its source (for `sg13_hv_pmos` the thick-oxide ntap, the well NW.e1 beyond
+it; Magic adds ThickGateOx around the hv diffusion). Rule values come from `lib/common.tcl`
+(Gat.a4 is the hv PMOS's least L). A dict with a missing or unknown key, zero units, an unknown
+device, an odd finger count, a finger narrower than one contact (0.30 um), an L below the
+device's least, a PMOS without its well ring, or counts that cannot share a centroid stops
+with a message naming it (`tests/all.tcl`, 20 cases).
+
 ## Showcase cells (signed off in `signoff/tiles.toml`)
 
 | cell | what | units (signal + dummy) | area (um2) |
@@ -57,17 +88,42 @@ naming the key (`tests/all.tcl`).
 | hbt_quad | A and B, cross quad AB/BA | 4 + 12 | 764.9 |
 | hbt_ratio8 | A at the centre of eight B (the reference's 1:8) | 9 + 16 | 1134.7 |
 | ring_sub | a ptap ring around one lv NMOS (W 1 um, L 0.13 um) | 1 MOS | 25.6 |
+| ring_well | an ntap ring in an n-well around one lv PMOS (W 1 um, L 0.13 um) | 1 MOS | 30.0 |
+| mirror_lvn | lv NMOS 1:1, A (diode) and B of 2 units x 2 fingers, W 4 um, L 4 um, cross quad AB/BA, ptap ring | 16 + 4 fingers | 576.7 |
+| mirror_lvp | lv PMOS 1:1, the same units, row ABBA, ntap well ring | 8 + 2 fingers | 533.3 |
+| mirror_hvp | hv PMOS 1:1 on 3.3 V, the same units, row ABBA, thick-oxide ntap well ring | 8 + 2 fingers | 579.0 |
+| mirror_inv | the NMOS half of the filter's 3:1 sign inverter: A 2 and B 6 units x 2 fingers, W 1.25 um, L 0.25 um, rows BABB/BBAB, gate port of its own, ptap ring | 16 + 4 fingers | 159.4 |
+
+Areas from `signoff run signoff/tiles.toml` at commit e72f432.
 
 ## Figures
 
-Run: `signoff run signoff/tiles.toml` in `make check` at commit f515ea4, corners tt, ss, ff at -40, 27 and 85 C. Verdict SIGNOFF OPEN:
-drc, lvs and pex pass on all five cells, the eight planted faults are caught; the mirror, MIM
-and rppd rows are pending (not built). The two rows below are the same at commit cff3cbb.
+Run: `signoff run signoff/tiles.toml` at commit e72f432, corners tt, ss, ff (27 C; the HBT rows
+also at -40 and 85 C, the hv mirror at 3.3 V). Verdict SIGNOFF OPEN: drc, lvs and pex pass on
+all ten cells, the nine planted faults are caught; the MIM and rppd rows are pending (not
+built). The two HBT rows are the same as at commit cff3cbb.
 
-| row | condition | figure (worst of 9) | limit | note |
+| row | condition | figure (worst) | limit | note |
 |---|---|---|---|---|
 | quad_offset | \|Vbe(A) - Vbe(B)\| at 10 uA per unit | 3.9e-8 uV | 100 uV | on a netlist without wire resistance |
 | ratio_offset | \|dVbe(cell) - dVbe(ideal wiring)\| at 10 uA per group | 7.1e-7 uV | 200 uV | on a netlist without wire resistance |
+| nmirror_ratio | mirror_lvn, \|Iout/Iin - 1\| at 50 uA, equal drain voltages | 0.0011 % (ff) | 1 % | schematic at tt: 0.0004 % |
+| pmirror_ratio | mirror_lvp, the same | 0.036 % (ff) | 1 % | schematic at tt: 0.003 % |
+| hvpmirror_ratio | mirror_hvp, the same on 3.3 V | 0.022 % (ff) | 1 % | schematic at tt: 1e-10 % |
+
+The mirror rows are met on the extracted netlists with wire resistance. What the layout adds
+over the schematic (`signoff sim ... --schematic` at e72f432, column "note") is the source
+path: in one row the source bus carries the units' currents to the ring at both ends, so it
+sits highest at the centre, where ABBA puts B; B's sources sit higher, and B carries less
+(Iout is 49.98 uA in mirror_lvp). The cross quad of mirror_lvn puts both groups at the same
+distance from the bus ends and cancels it to 0.001 %.
+
+Mismatch, not a row of the specification (`signoff sim signoff/tiles.toml BENCH --corner tt
+--samples 30` at e72f432, extracted): sigma of Iout 0.215 uA (0.43 %) for mirror_lvn at
+Vgs 0.47 V, 0.084 uA (0.17 %) for mirror_lvp at Vsg 0.90 V and 0.098 uA (0.20 %) for
+mirror_hvp at Vsg 1.62 V; the largest of 30 samples are 0.81 %, 0.35 % and 0.49 %. W = L =
+4 um was chosen for this: a first layout at W 2 um, L 1 um (never committed) gave sigma of Iout
+0.97, 0.32 and 0.42 uA (1.9 %, 0.6 % and 0.8 %) over the same 30 samples, extracted.
 
 Both figures are numerical zeros: signoff's extraction gives npn13G2 cells wiring capacitance
 but no wire resistance, so the wiring that these rows are about is not in the netlist they

@@ -11,9 +11,9 @@ exits 1.
 | invariant | how it is checked | fails on |
 |---|---|---|
 | label | every port of CELL.spice has a label in the top cell, on a metal type, over a shape of that metal (or of a via or contact that carries it) | a missing label, a label on a non-metal, a label beside its metal |
-| centroid | devices grouped by model and **all** their terminal nets (npn: base, emitter, collector; MOS: gate, source, drain), dummies (every terminal on one net) left out; the area-weighted centre of every group agrees with the first group's to half a 0.005 um grid step | a group off by one grid step, in x or y, either group; two groups that share a collector rail but differ in base or emitter (second review, case 5) |
-| dummy | devices of one model clustered into rows (same y to 0.01 um) and, where there is more than one row, columns; the first and last of each have every terminal on one net | an end device that carries signal |
-| ring | the tap diffusion (Activ in pSD, contacts included) encloses every device in a hole of its own plane, found by flooding the free plane from outside; every side of the loop's outer box carries a tap contact inside that side's width, and the net of that contact (Magic's net selection) holds the supply port's label. The dict's `ring` key (read by running the cell file with the generators stubbed out) says whether a ring is asked for | no tap contact where a ring is asked for (no ring), a gap or a device outside the loop (ring open), a side without contact or contacts on another net (ring untapped) |
+| centroid | devices grouped by model and **all** their terminal nets (npn: base, emitter, collector; MOS: gate, and source and drain as one unordered pair, since fingers face either way), dummies (every terminal on one net) left out; the area-weighted centre of every group agrees with the first group's to half a 0.005 um grid step | a group off by one grid step, in x or y, either group; two groups that share a collector rail but differ in base or emitter (second review, case 5) |
+| dummy | devices of one model clustered into rows (same y to 0.01 um) and, for npn13G2 arrays of more than one row, columns (a MOS array's columns end on its buses); the first and last of each have every terminal on one net | an end device that carries signal |
+| ring | for each kind of ring on its own taps, sub (p+ taps) and well (n+ taps, thin or thick oxide): the tap diffusion (contacts included) encloses every device (a well ring: every PMOS) in a hole of its own plane, found by flooding the free plane from outside; every side of the loop's outer box carries a tap contact inside that side's width, and the net of that contact (Magic's net selection) holds the supply port's label. The dicts (read by running the cell file with the generators stubbed out) say which kinds are asked for and their supply ports | no tap contact where a ring is asked for (no ring), a gap or a device outside the loop (ring open), a side without contact or contacts on another net (ring untapped); a well ring's messages read "well ring ..." |
 | the cell | a schematic with `.subckt CELL`, a GDS holding CELL, at least one device, a readable extraction | anything missing, empty or garbled |
 
 Magic's extraction leaves an npn13G2's emitter contact (gemitterc) on a net of its own: the
@@ -36,6 +36,7 @@ signoff/tiles.toml` plants each in a copy and requires the command to fail with 
 | aabb_shared_collector | the same on hbt_pair with both collectors on one net, vdd | centroid |
 | end_dummy_signal | the first column's dummies wired as group A | dummy |
 | pin_label_dropped | pin eB's metal drawn, its label left out | port eB has no label in the top cell |
+| well_ring_side_open | the right side of every well ring erased (ring_well, mirror_lvp, mirror_hvp) | well ring open |
 
-Result (`signoff run signoff/tiles.toml` in `make check`, commit f515ea4):
-all eight faults of tiles.toml caught (these seven and the XOR's `unit_layer_shifted`).
+Result (`signoff run signoff/tiles.toml`, commit e72f432): all nine faults of tiles.toml caught
+(these eight and the XOR's `unit_layer_shifted`).
