@@ -12,7 +12,7 @@ source [file join $here lib.tcl]
 proc lc::dict_of {cellfile} {
     if {![file exists $cellfile]} {error "no cell file $cellfile"}
     set i [interp create -safe]
-    foreach p {hbt_unit hbt_array ring mos_unit mirror} {
+    foreach p {hbt_unit hbt_array ring mos_unit mirror mim_array rppd_string} {
         interp alias $i $p {} lc::record $p
     }
     interp alias $i load {} lc::ignore
@@ -100,6 +100,9 @@ if {[catch {
     cd $work
     set lambda [expr {[cif scale out] * [lindex [tech lambda] 1] / [lindex [tech lambda] 0]}]
     gds readonly false
+    # the rppd generators' EXTBlock cells join their parent on reading, where Magic makes rppd of
+    # poly, salicide block, pSD and EXTBlock together
+    gds flatglob *_extblock
     gds read $gds
     if {$cell ni [cellname list allcells]} {error "$gds holds no cell $cell"}
     load $cell

@@ -102,6 +102,9 @@ proc lc::read_ext {path lambda} {
             set names {}
             foreach {- n} [regexp -all -inline {"([^"]*)"} $line] {lappend names $n}
             set terms [lrange $names 1 end]
+            # a resistor's first terminal is its body (Magic's node of the resistive layer),
+            # which no other device shares: its terminals are its two ends
+            if {$kind eq "rsubckt"} {set terms [lrange $terms 1 end]}
             if {[llength $terms] < 2} {error "$path: a device with fewer than two terminals: '$line'"}
             lappend devs [list $model [expr {$x1 * $scale}] [expr {$y1 * $scale}] $area $terms]
         }
@@ -177,15 +180,53 @@ proc lc::is_dummy {dev} {
 # Matched groups: signal devices of one model grouped by all their terminal nets. A MOS's
 # source and drain are one kind of terminal (the extraction names them in either order, as
 # fingers face left or right), so they are sorted; an npn13G2's three terminals are not.
+# Resistor segments (rppd, rhigh, rsil) in series form one group: segments that share a net
+# Magic named itself (an unlabelled net, whose name ends in '#') are one string, keyed by the
+# labelled nets at its ends.
 proc lc::groups {devs} {
     set g [dict create]
+    set res {}
     foreach d $devs {
         if {[lc::is_dummy $d]} continue
         set t [lindex $d 4]
+        if {[lc::is_res [lindex $d 0]]} {lappend res $d; continue}
         if {[string match *mos* [lindex $d 0]]} {set t [concat [lindex $t 0] [lsort [lrange $t 1 end]]]}
         dict lappend g [list [lindex $d 0] $t] $d
     }
+    # strings: join segments through unlabelled nets (union by the lowest index)
+    set n [llength $res]
+    for {set i 0} {$i < $n} {incr i} {set up($i) $i}
+    set byNet [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        foreach net [lindex $res $i 4] {
+            if {[string match *# $net]} {dict lappend byNet $net $i}
+        }
+    }
+    dict for {net members} $byNet {
+        set r [lc::root up [lindex $members 0]]
+        foreach m [lrange $members 1 end] {
+            set q [lc::root up $m]
+            if {$q != $r} {set up([expr {max($q, $r)}]) [expr {min($q, $r)}]; set r [expr {min($q, $r)}]}
+        }
+    }
+    set strings [dict create]
+    for {set i 0} {$i < $n} {incr i} {dict lappend strings [lc::root up $i] [lindex $res $i]}
+    dict for {r members} $strings {
+        set ends {}
+        foreach d $members {foreach net [lindex $d 4] {if {![string match *# $net]} {lappend ends $net}}}
+        dict set g [list [lindex $members 0 0] [lsort $ends]] $members
+    }
     return $g
+}
+
+proc lc::root {arr i} {
+    upvar $arr up
+    while {$up($i) != $i} {set i $up($i)}
+    return $i
+}
+
+proc lc::is_res {model} {
+    expr {$model in {rppd rhigh rsil}}
 }
 
 proc lc::centroid {devs} {
@@ -234,7 +275,7 @@ proc lc::clusters {vals tol} {
 }
 
 # Dummies: in each row of an array, the first and last device of each model have every
-# terminal on one net; for npn13G2 arrays, which are ringed by dummies, in each column too
+# terminal on one net; for arrays ringed by dummies (npn13G2, cap_cmim) in each column too
 # where there is more than one row (a MOS array's rows end in dummy fingers; its columns
 # end on its buses).
 proc lc::check_dummies {devs} {
@@ -249,7 +290,7 @@ proc lc::check_dummies {devs} {
         set cols [lc::clusters $xs $lc::row_tol]
         set lines {}
         foreach r $rows {lappend lines [list row $r $xs]}
-        if {[llength $rows] > 1 && [string match npn* $model]} {foreach c $cols {lappend lines [list column $c $ys]}}
+        if {[llength $rows] > 1 && ![string match *mos* $model]} {foreach c $cols {lappend lines [list column $c $ys]}}
         foreach ln $lines {
             lassign $ln what idx along
             set sorted [lsort -real -indices [lmap i $idx {lindex $along $i}]]
@@ -278,8 +319,10 @@ proc lc::check_ring {taps conts devs asks supply probe {kind sub}} {
         return $out
     }
     # one loop enclosing every device: flood the plane outside the taps on a grid made of the
-    # taps' own edges; a device (or, with none, every free cell) reached from outside is open
-    lassign [lc::flood $taps] xs ys inside
+    # taps' own edges; a device (or, with none, every free cell) reached from outside is open.
+    # The taps come back from the GDS cut by every contact, so they are merged first: the grid
+    # then has a few cells per strip, not a few per contact.
+    lassign [lc::flood [lc::merge $taps]] xs ys inside
     set nx [expr {[llength $xs] - 1}]
     set holes 0
     foreach k [dict keys $inside] {if {[dict get $inside $k] eq "hole"} {incr holes}}
@@ -318,6 +361,46 @@ proc lc::check_ring {taps conts devs asks supply probe {kind sub}} {
         }
     }
     return $out
+}
+
+# Rectangles merged where two share a whole side: rows of touching rectangles of equal height,
+# then columns of equal width, until nothing changes. Covers the same area.
+proc lc::merge {rects} {
+    set cur [lsort -unique $rects]
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set n0 [llength $cur]
+        foreach axis {x y} {
+            # key: the two coordinates that must agree; run: the two that may touch
+            set by [dict create]
+            foreach r $cur {
+                lassign $r x1 y1 x2 y2
+                if {$axis eq "x"} {dict lappend by [list $y1 $y2] [list $x1 $x2]} else {dict lappend by [list $x1 $x2] [list $y1 $y2]}
+            }
+            set out {}
+            dict for {k runs} $by {
+                set a ""; set b ""
+                foreach run [lsort -real -index 0 $runs] {
+                    lassign $run r1 r2
+                    if {$a ne "" && $r1 <= $b + 1e-6} {
+                        if {$r2 > $b} {set b $r2}
+                        continue
+                    }
+                    if {$a ne ""} {lappend out [lc::rect_of $axis $k $a $b]}
+                    set a $r1; set b $r2
+                }
+                lappend out [lc::rect_of $axis $k $a $b]
+            }
+            set cur $out
+        }
+        if {[llength $cur] == $n0} break
+    }
+    return $cur
+}
+
+proc lc::rect_of {axis k a b} {
+    lassign $k c1 c2
+    if {$axis eq "x"} {return [list $a $c1 $b $c2]}
+    return [list $c1 $a $c2 $b]
 }
 
 # Narrowest run of tap cells from one edge of the grid inwards: step {di dj} is {1 0} from
@@ -376,7 +459,8 @@ proc lc::flood {taps} {
     for {set i 0} {$i < $nx} {incr i} {lappend todo "$i,0" "$i,[expr {$ny - 1}]"}
     for {set j 0} {$j < $ny} {incr j} {lappend todo "0,$j" "[expr {$nx - 1}],$j"}
     while {[llength $todo]} {
-        set k [lindex $todo end]; set todo [lreplace $todo end end]
+        # pop in place (the list unshared), so that a flood over a large plane stays linear
+        set k [lindex $todo end]; set todo [lreplace $todo[set todo {}] end end]
         if {![dict exists $cells $k] || [dict get $cells $k] ne "free"} continue
         dict set cells $k outside
         lassign [split $k ,] i j

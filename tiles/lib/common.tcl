@@ -31,6 +31,15 @@ namespace eval rules {
     variable pSD_c1 0.03  ;# pSD.c1  pSD enclosure of P+Activ in PWell
     variable NW_e   0.24  ;# NW.e    NWell enclosure of an NWell tie (thin oxide)
     variable NW_e1  0.62  ;# NW.e1   NWell enclosure of an NWell tie inside ThickGateOx
+    variable MIM_a  1.14  ;# MIM.a   MIM width
+    variable MIM_c  0.60  ;# MIM.c   Metal5 enclosure of MIM
+    variable MIM_f  1.30  ;# MIM.f   MIM area per device, least (um2)
+    variable MIM_g  5625  ;# MIM.g   MIM area per device, greatest (um2)
+    variable TM1_b  1.64  ;# TM1.b   TopMetal1 space
+    variable Rppd_a 0.50  ;# Rppd.a  rppd GatPoly width
+    variable Rppd_c 0.20  ;# Rppd.c  SalBlock space to Cont (least and greatest)
+    variable Rppd_d 0.18  ;# Rppd.d  EXTBlock enclosure of GatPoly
+    variable Rppd_e 0.50  ;# Rppd.e  SalBlock length
 }
 
 namespace eval tiles {
@@ -65,6 +74,12 @@ proc tiles::pin {name type x1 y1 x2 y2} {
     box [tiles::snap $x1]um [tiles::snap $y1]um [tiles::snap $x2]um [tiles::snap $y2]um
     label $name c $type
     port make
+}
+
+# Whether every item of a list is a number.
+proc tiles::numbers {l} {
+    foreach v $l {if {![string is double -strict $v]} {return 0}}
+    return 1
 }
 
 # Dict checks: stop with a message that names the key.

@@ -4,7 +4,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-foreach f {common gds ring hbt mos} {source [file join $here .. lib $f.tcl]}
+foreach f {common gds ring hbt mos mim rppd} {source [file join $here .. lib $f.tcl]}
 
 set pins {A {c cA b bA e eA} B {c cB b bB e eB} sub sub}
 proc arr {args} {
@@ -168,6 +168,83 @@ test pattern-two-rows {1:3 in two rows: the second row is the first reversed} -b
     set p [mos::pattern t {A 2 B 6} 2]
     list $p [hbt::check_pattern t $p {A x B y}]
 } -result {{BABB BBAB} {4 2}}
+
+# --- the MIM array generator: dict checks
+proc mimd {args} {
+    set d [dict create name c unit {10 10} groups {A 4 B 4} dummies 1 ring sub pins {A ta B tb bot bot sub vss}]
+    foreach {k v} $args {if {$v eq "-"} {dict unset d $k} else {dict set d $k $v}}
+    return $d
+}
+test mim-missing-key {a dict without unit names the key} -body {
+    mim_array [mimd unit -]
+} -returnCodes error -result {mim_array: dict has no key 'unit'}
+test mim-zero-units {a group of zero units is refused} -body {
+    mim_array [mimd groups {A 4 B 0}]
+} -returnCodes error -result {mim_array: key 'groups' gives group 'B' 0 units; it must be an integer from 1 to 400}
+test mim-small-unit {a unit below MIM.a (1.14 um) is refused} -body {
+    mim_array [mimd unit {1.13 10}]
+} -returnCodes error -match glob -result {mim_array: key 'unit' must be at least 1.14 um a side*}
+test mim-four-groups {more than three groups are refused} -body {
+    mim_array [mimd groups {A 2 B 2 C 2 D 2}]
+} -returnCodes error -match glob -result {mim_array: key 'groups' must name one to three groups*}
+test mim-two-odd {two odd groups cannot share the centre} -body {
+    mim_array [mimd groups {A 3 B 5}]
+} -returnCodes error -match glob -result {*more than one odd count (A, B)*}
+test mim-short-for-lines {three groups need a unit long enough for three TopMetal2 lines} -body {
+    mim_array [mimd groups {A 2 B 2 C 2} unit {10 10} pins {A a B b C c bot bot sub vss}]
+} -returnCodes error -match glob -result {*too short for 3 TopMetal2 lines*}
+test mim-no-dummies {an array without a dummy ring is refused} -body {
+    mim_array [mimd dummies 0]
+} -returnCodes error -result {mim_array: key 'dummies' must be an integer from 1 to 3, got '0'}
+test mim-garbled-unit {a unit that is no pair of numbers is refused} -body {
+    mim_array [mimd unit {ten 10}]
+} -returnCodes error -match glob -result {mim_array: key 'unit' must be {w l}*}
+
+# --- the MIM array's fill: point-symmetric, spare cells at the core's bottom and top rows
+test mim-fill-checker {4 + 4: a 4 x 2 checkerboard} -body {mim::pattern t {A 4 B 4}} -result {ABAB BABA}
+test mim-fill-61 {61 units of one group: 9 x 7 with two spare cells at opposite corners} -body {
+    set p [mim::pattern t {A 61}]
+    list [llength $p] [string length [lindex $p 0]] [string index [lindex $p 0] 0] [string index [lindex $p end] end]
+} -result {7 9 . .}
+test mim-fill-37 {60 % of 61 (37 units) fits, its spare cells on the core's edge rows} -body {
+    set p [mim::pattern t {A 37}]
+    list [llength $p] [regexp {^[.A]*$} [join $p ""]] [string first . [join [lrange $p 1 end-1] ""]]
+} -result {5 1 -1}
+test mim-fill-centroid {an odd group at the centre: 1 + 8} -body {
+    set p [mim::pattern t {A 1 B 8}]
+    list $p [hbt::check_pattern t $p {A x B y}]
+} -result {{BBB BAB BBB} {3 3}}
+test mim-fill-order {the groups given in the other order fill alike} -body {
+    string map {A B B A} [mim::pattern t {B 4 A 4}]
+} -result {ABAB BABA}
+
+# --- the rppd string generator: dict checks
+proc rpd {args} {
+    set d [dict create name r seg {1.0 10.0} groups {A 4 B 4} dummies 1 ring sub pins {A {a1 a2} B {b1 b2} sub vss}]
+    foreach {k v} $args {if {$v eq "-"} {dict unset d $k} else {dict set d $k $v}}
+    return $d
+}
+test rppd-missing-key {a dict without seg names the key} -body {
+    rppd_string [rpd seg -]
+} -returnCodes error -result {rppd_string: dict has no key 'seg'}
+test rppd-zero-units {a group of zero segments is refused} -body {
+    rppd_string [rpd groups {A 0 B 4}]
+} -returnCodes error -result {rppd_string: key 'groups' gives group 'A' 0 segments; it must be an integer from 1 to 100}
+test rppd-narrow {a segment below Rppd.a (0.5 um) is refused} -body {
+    rppd_string [rpd seg {0.495 10}]
+} -returnCodes error -result {rppd_string: key 'seg' has w 0.495, below Rppd.a (0.50 um)}
+test rppd-short {a segment below Rppd.e (0.5 um) is refused} -body {
+    rppd_string [rpd seg {1.0 0.45}]
+} -returnCodes error -result {rppd_string: key 'seg' has l 0.45, below Rppd.e (0.50 um)}
+test rppd-one-port {a group with one port is refused} -body {
+    rppd_string [rpd pins {A a1 B {b1 b2} sub vss}]
+} -returnCodes error -result {rppd_string: key 'pins' must give group 'A' two ports}
+test rppd-ring {the dummies need the ring} -body {
+    rppd_string [rpd ring none]
+} -returnCodes error -match glob -result {rppd_string: key 'ring' must be sub*}
+test rppd-two-odd {two odd groups cannot share one row's centre} -body {
+    rppd_string [rpd groups {A 3 B 5}]
+} -returnCodes error -match glob -result {*more than one odd count (A, B)*}
 
 # --- the GDS writer: GDSII reals (excess-64, base 16) for the two UNITS values
 proc hex {b} {binary scan $b H* h; return $h}

@@ -5,6 +5,10 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. check lib.tcl]
 set fx [file join $here .. .. tests cases check]
+# files the tests write go to a folder of their own, not the working directory
+set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] tiles-check-tests-[pid]]
+file mkdir $tmp
+::tcltest::configure -tmpdir $tmp
 
 # a device: {model x y area {terminal nets}}
 proc dev {x y nets {model npn13g2}} {list $model $x $y 1.0 $nets}
@@ -158,6 +162,48 @@ test well-ring-net {a well ring whose contacts reach the substrate's label: unta
     lindex [lc::check_ring [loop] $conts $inside 1 vdd sub_probe well] 0 1
 } -match glob -result {well ring untapped: the left side's contacts reach no label vdd*}
 
+# --- resistor strings: segments in series through unlabelled nets are one group
+proc rdev {x nets} {list rppd $x 0 1.0 $nets}
+test res-strings-abba {two strings A (a1-a2) and B (b1-b2), row ABBA: two groups, centroids equal} -body {
+    set d [list [rdev 0 {vss vss}] [rdev 1 {a1 n1#}] [rdev 2 {b1 m1#}] [rdev 3 {m1# b2}] [rdev 4 {n1# a2}] [rdev 5 {vss vss}]]
+    list [dict size [lc::groups $d]] [lc::check_centroid $d] [lc::check_dummies $d]
+} -result {2 {} {}}
+test res-strings-aabb {strings AABB: the centroids differ} -body {
+    set d [list [rdev 1 {a1 n1#}] [rdev 2 {n1# a2}] [rdev 3 {b1 m1#}] [rdev 4 {m1# b2}]]
+    invariants [lc::check_centroid $d]
+} -result centroid
+test res-strings-bbaa {the other order, BBAA, fails the same way} -body {
+    set d [list [rdev 1 {b1 m1#}] [rdev 2 {m1# b2}] [rdev 3 {a1 n1#}] [rdev 4 {n1# a2}]]
+    invariants [lc::check_centroid $d]
+} -result centroid
+test res-strings-labelled {a labelled middle node splits a string: segments joined only through ports are apart} -body {
+    dict size [lc::groups [list [rdev 1 {a1 mid}] [rdev 2 {mid a2}]]]
+} -result 2
+
+# --- merging the taps, which come back from the GDS cut by every contact
+test merge-strip {a strip cut into pieces around its contacts merges into one rectangle} -body {
+    lc::merge {{0 0 0.5 1} {0 1 0.1 1.2} {0.1 1 0.4 1.2} {0.4 1 0.5 1.2} {0 1.2 0.5 3}}
+} -result {{0 0 0.5 3}}
+test merge-apart {rectangles that do not touch stay apart} -body {
+    lsort [lc::merge {{0 0 1 1} {2 0 3 1}}]
+} -result {{0 0 1 1} {2 0 3 1}}
+test merge-ring {a loop cut into many pieces still floods as a closed ring} -body {
+    set taps {}
+    for {set y -0.5} {$y < 10.5} {set y [expr {$y + 0.25}]} {
+        lappend taps [list -0.5 $y 0 [expr {$y + 0.25}]] [list 10 $y 10.5 [expr {$y + 0.25}]]
+    }
+    lappend taps {-0.5 -0.5 10.5 0} {-0.5 10 10.5 10.5}
+    list [llength [lc::merge $taps]] [lc::check_ring $taps $conts $inside 1 sub sub_probe]
+} -result {4 {}}
+test merge-ring-gap {the same with a gap in the top side: ring open} -body {
+    set taps {}
+    for {set y -0.5} {$y < 10.5} {set y [expr {$y + 0.25}]} {
+        lappend taps [list -0.5 $y 0 [expr {$y + 0.25}]] [list 10 $y 10.5 [expr {$y + 0.25}]]
+    }
+    lappend taps {-0.5 -0.5 10.5 0} {-0.5 10 4 10.5} {4.16 10 10.5 10.5}
+    lindex [lc::check_ring $taps [lrange $conts 0 2] $inside 1 sub sub_probe] 0 1
+} -match glob -result {ring open*}
+
 # --- readers: own cases, and inputs that must fail
 test ext-pair {the hbt_pair extraction: six devices, terminals base, emitter, collector} -body {
     set d [lc::read_ext [file join $fx pair.ext] 0.01]
@@ -170,7 +216,15 @@ test ext-digit-net {a net whose name starts with a digit keeps its place among t
     puts $f {device msubckt npn13g2 0 0 1 1 w1=180 l1=14 "sub" "1v5" 0 0 "e#" 0 2520,388 "vdd" 0 0}
     close $f
     lindex [lc::read_ext $p 0.01] 0 4
-} -result {1v5 e# vdd}
+} -cleanup {file delete $p} -result {1v5 e# vdd}
+test ext-resistor {an rppd's body node is dropped: its terminals are its two ends} -body {
+    set p [file join [::tcltest::temporaryDirectory] res.ext]
+    set f [open $p w]
+    puts $f "scale 1000 1 0.5"
+    puts $f {device rsubckt rppd 0 0 1 1 w=200 l=2000 "vss" "a_0_0#" 0 0 "a1" 200 17200,572 "n1#" 200 17200,572}
+    close $f
+    lindex [lc::read_ext $p 0.01] 0 4
+} -cleanup {file delete $p} -result {a1 n1#}
 test ext-missing {a missing extraction fails} -body {
     lc::read_ext [file join $fx nothing.ext] 0.01
 } -returnCodes error -match glob -result {no extraction:*}
@@ -200,5 +254,6 @@ test ports-unknown {an unknown cell fails} -body {
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests
+file delete -force $tmp
 puts "check tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
