@@ -5,7 +5,8 @@ that prove it: a class-A log-domain Chebyshev low-pass on npn13G2 (`logfilter/`)
 capless LDO that feeds it (`ldo/`). The library (`tiles/`) draws the npn13G2 unit from its own
 description (proved equal to the kit's PCell by XOR), common-centroid arrays of it with end
 dummies and one shared substrate ring, MOS mirrors (lv NMOS, lv PMOS, hv PMOS) in common
-centroid with end dummies, and substrate and n-well guard rings.
+centroid with end dummies, cap_cmim unit arrays, interdigitated rppd strings, and substrate
+and n-well guard rings.
 
 ## Commands
 
@@ -56,14 +57,14 @@ run`, compares them with `../shared/lock`.
 
 | configuration | deliverable | state |
 |---|---|---|
-| `signoff/tiles.toml` | the library's showcase cells | HBT unit, pair, quad and 1:8, both rings, the lv NMOS, lv PMOS and hv PMOS mirrors and the inverter's NMOS pair built, drc, lvs and pex clean, mirror rows met, nine planted faults caught; MIM and rppd pending |
+| `signoff/tiles.toml` | the library's showcase cells | HBT unit, pair, quad and 1:8, both rings, the lv NMOS, lv PMOS and hv PMOS mirrors, the inverter's NMOS pair, a cap_cmim array and an rppd string built, drc, lvs and pex clean, every row met, ten planted faults caught: SIGNOFF PASS (figures in `tiles/README.md`) |
 | `signoff/logfilter.toml` | the log-domain filter | synthesis, transistor-level schematic with 3:1 sign inverters and xschem views, benches and the Vce scan; every row measured on the schematic over corners, supply and tuning range met, DR, mask, THD and IM3 missed (figures table in `logfilter/README.md`); no layout yet |
 | `signoff/ldo.toml` | the LDO | not built yet |
 
 ## Layout
 
 ```
-tiles/lib/      generators (Magic Tcl): common (rules, helpers), gds (GDSII writer), ring, hbt, mos
+tiles/lib/      generators (Magic Tcl): common (rules, helpers), gds (GDSII writer), ring, hbt, mos, mim, rppd
 tiles/cells/    showcase cells: CELL.tcl (a dict and one call) + CELL.spice (schematic)
 tiles/benches/  ngspice decks of the tiles rows (quad, ratio)
 tiles/check/    the layout checker (Magic Tcl): labels, centroids, dummies, rings

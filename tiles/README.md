@@ -10,6 +10,8 @@ once in `lib/common.tcl` by their rule in the *SG13G2 Layout Rules*.
 | `lib/hbt.tcl` | `hbt::unit_shapes`, `hbt_unit`, `hbt_array` | the npn13G2 unit, one cell per Nx; arrays of it |
 | `lib/ring.tcl` | `ring` | a closed, contacted tap ring with one port: ptap in the substrate, or ntap in an n-well (thin or thick oxide) |
 | `lib/mos.tcl` | `mos_unit`, `mirror` | one lv MOS finger; MOS mirrors in common centroid with end dummies |
+| `lib/mim.tcl` | `mim_array` | cap_cmim unit arrays: one to three groups in common centroid, rings of dummy units, one bottom plate |
+| `lib/rppd.tcl` | `rppd_string` | rppd segments of two or more groups interdigitated in one row, each group in series, end dummies |
 | `units.tcl` | | writes `npn13G2_nx1` to `npn13G2_nx10` (plain tclsh) |
 | `build.tcl` | | builds one `cells/CELL.tcl` in Magic into `build/gds` and `build/mag` |
 
@@ -79,6 +81,46 @@ device, an odd finger count, a finger narrower than one contact (0.30 um), an L 
 device's least, a PMOS without its well ring, or counts that cannot share a centroid stops
 with a message naming it (`tests/all.tcl`, 20 cases).
 
+## cap_cmim arrays
+
+`mim_array {name C unit {10 10} groups {A 4 B 4} dummies 1 ring sub pins {A topA B topB bot
+bot sub vss}}` places `unit` (w x l um) MIMs on one Metal5 bottom plate (MIM.c beyond the
+MIMs). The core grid is the most nearly square one whose cell count has the parity of the
+unit count, with spare cells only where they save a row; spare cells are dummies at the start
+of the bottom core row and the end of the top one. The cells are filled point-symmetrically,
+the first half in raster order with each group's units spread evenly, so every group's
+centroid is the centre (checked before drawing); a group of odd count takes the centre cell.
+4 + 4 gives the checkerboard ABAB/BABA, 61 units 9 x 7 with two spare corners, 37 units (60 %
+of 61) 9 x 5. `dummies` rings of dummy units surround the core.
+
+A unit is its MIM, Vmim contacts inset 0.2 um (the cuts MIM.d further in) and a TopMetal1
+plate inset 0.14 um (TV1.d beyond the cuts); units stand 1.6 um apart, so neighbouring plates
+keep TM1.b. Dummy plates join their dummy neighbours on TopMetal1, and the top and bottom rows
+of dummies tie them through TopVia1 to the bottom plate. In every core row each group has a
+TopMetal2 line (2 um, 4 um pitch) over the units; each unit lands on its own group's line
+through one TopVia2 at its centre. The lines run to TopMetal1 buses beside the array, one per
+group on each side, the right side in the reverse order, so each group has one inner and one
+outer bus and every line is equally long. The ports are the left buses (TopMetal1) and the
+bottom plate (Metal5). A missing key, zero units, a unit below MIM.a or MIM.f, more than three
+groups, two odd groups or a unit too short for its lines stops with a message naming it.
+
+## rppd strings
+
+`rppd_string {name R seg {2.0 20.0} groups {A 4 B 4} dummies 1 ring sub pins {A {a1 a2} B
+{b1 b2} sub vss}}` draws one row of rppd segments (w x l body, Rppd.a and Rppd.e at least) in
+the same palindrome as a one-row mirror (4 + 4 gives ABABBABA) with `dummies` segments at each
+end. A group's segments, left to right, are joined top, bottom, top, ... into one string; the
+first segment's bottom is its first port, the last free head its second. Each head is p+ poly
+with one row of contacts Rppd.c from the salicide block and a Metal1 pad with one Via1; a
+Metal2 strap runs from it away from the row to a Metal3 track: on each side one track per group
+carries the joins, and beyond them one Metal3 bus per port that ends there carries the label.
+The dummies' heads join the ptap ring on Metal1 (the resistors' substrate is the ring's net).
+Magic writes rppd without EXTBlock (111/0), so the generator writes one EXTBlock rectangle
+(Rppd.d beyond the row's poly) as a cell of its own with `gds::write` and places it read-only,
+as the npn13G2 units are; the layout checker joins that cell to its parent on reading
+(`gds flatglob`). A missing key, zero segments, a segment below Rppd.a or Rppd.e, a group
+without two ports or two odd groups stops with a message naming it.
+
 ## Showcase cells (signed off in `signoff/tiles.toml`)
 
 | cell | what | units (signal + dummy) | area (um2) |
@@ -93,15 +135,17 @@ with a message naming it (`tests/all.tcl`, 20 cases).
 | mirror_lvp | lv PMOS 1:1, the same units, row ABBA, ntap well ring | 8 + 2 fingers | 533.3 |
 | mirror_hvp | hv PMOS 1:1 on 3.3 V, the same units, row ABBA, thick-oxide ntap well ring | 8 + 2 fingers | 579.0 |
 | mirror_inv | the NMOS half of the filter's 3:1 sign inverter: A 2 and B 6 units x 2 fingers, W 1.25 um, L 0.25 um, rows BABB/BBAB, gate port of its own, ptap ring | 16 + 4 fingers | 159.4 |
+| mim_array | cap_cmim A and B of four 10 x 10 um units each, ABAB/BABA, one ring of dummy units, ptap ring | 8 + 16 | 4504.5 |
+| rppd_string | rppd A and B of four segments each (W 2 um, L 20 um) in series, ABABBABA, a dummy at each end, ptap ring | 8 + 2 | 877.7 |
 
-Areas from `signoff run signoff/tiles.toml` at commit e72f432.
+Areas from `signoff run signoff/tiles.toml` at commit 7b1caa2.
 
 ## Figures
 
-Run: `signoff run signoff/tiles.toml` at commit e72f432, corners tt, ss, ff (27 C; the HBT rows
-also at -40 and 85 C, the hv mirror at 3.3 V). Verdict SIGNOFF OPEN: drc, lvs and pex pass on
-all ten cells, the nine planted faults are caught; the MIM and rppd rows are pending (not
-built). The two HBT rows are the same as at commit cff3cbb.
+Run: `signoff run signoff/tiles.toml` at commit 7b1caa2, corners tt, ss, ff (27 C; the HBT rows
+also at -40 and 85 C, the hv mirror at 3.3 V). Verdict SIGNOFF PASS: drc, lvs and pex pass on
+all twelve cells, every row is met and the ten planted faults are caught. The two HBT rows are
+the same as at commit cff3cbb, the mirror rows the same as at e72f432.
 
 | row | condition | figure (worst) | limit | note |
 |---|---|---|---|---|
@@ -110,6 +154,18 @@ built). The two HBT rows are the same as at commit cff3cbb.
 | nmirror_ratio | mirror_lvn, \|Iout/Iin - 1\| at 50 uA, equal drain voltages | 0.0011 % (ff) | 1 % | schematic at tt: 0.0004 % |
 | pmirror_ratio | mirror_lvp, the same | 0.036 % (ff) | 1 % | schematic at tt: 0.003 % |
 | hvpmirror_ratio | mirror_hvp, the same on 3.3 V | 0.022 % (ff) | 1 % | schematic at tt: 1e-10 % |
+| mim_ratio | mim_array, \|C(A)/C(B) - 1\| at 10 MHz | 3.9e-9 % (ss) | 0.5 % | C(A) = C(B) = 0.653 pF at tt (0.713 ss, 0.593 ff); schematic 0.606 pF |
+| rppd_ratio | rppd_string, \|R(A)/R(B) - 1\| at 10 uA | 0.0094 % (ff) | 0.5 % | R(A) 10.634 kohm at tt (11.668 ss, 9.600 ff); schematic 10.478 kohm |
+
+Hand checks of the two passives at tt. A 10 x 10 um cap_cmim unit of the schematic is
+0.1516 pF (0.606 pF for four): 100 um2 at 1.5 fF/um2 is 0.150 pF, the rest its edge. The
+extracted groups are 47 fF larger each, the routing (two 83 um TopMetal2 lines, two TopMetal1
+buses) and the plates as Magic extracts them; the two groups' routing is drawn alike, so the
+ratio keeps it out to 4e-9 %. A 2 x 20 um rppd segment is 10 squares at 260 ohm/sq (RSRPPD,
+*SG13G2 Process Specification*), 2.60 kohm, so four make 10.40 kohm; the schematic's 10.478
+kohm adds the model's heads (about 20 ohm a segment) and the extracted 10.634 kohm adds about
+20 ohm more a head (contacts and head poly). The strings differ only in their Metal3 joins
+(A's span seven segment pitches, B's five): 0.9 ohm of 10.6 kohm, the 0.008 % of the row.
 
 The mirror rows are met on the extracted netlists with wire resistance. What the layout adds
 over the schematic (`signoff sim ... --schematic` at e72f432, column "note") is the source
@@ -118,7 +174,10 @@ sits highest at the centre, where ABBA puts B; B's sources sit higher, and B car
 (Iout is 49.98 uA in mirror_lvp). The cross quad of mirror_lvn puts both groups at the same
 distance from the bus ends and cancels it to 0.001 %.
 
-Mismatch, not a row of the specification (`signoff sim signoff/tiles.toml BENCH --corner tt
+Mismatch, not a row of the specification (passives: `signoff sim signoff/tiles.toml mim|rppd
+--corner tt --samples 30` at 7b1caa2, extracted): sigma of the ratio error 0.047 % for
+mim_array (largest of 30: 0.21 %) and 0.087 % for rppd_string (largest 0.29 %; at W 1 um, L 10
+um, the first layout at a7d3b17, it was 0.28 % and 1.1 %). Mirrors (`signoff sim signoff/tiles.toml BENCH --corner tt
 --samples 30` at e72f432, extracted): sigma of Iout 0.215 uA (0.43 %) for mirror_lvn at
 Vgs 0.47 V, 0.084 uA (0.17 %) for mirror_lvp at Vsg 0.90 V and 0.098 uA (0.20 %) for
 mirror_hvp at Vsg 1.62 V; the largest of 30 samples are 0.81 %, 0.35 % and 0.49 %. W = L =
