@@ -95,6 +95,33 @@ proc tiles::only {d proc keys} {
     }
 }
 
+# A dict that holds exactly these keys.
+proc tiles::keys {d proc keys} {
+    tiles::need $d $proc $keys
+    tiles::only $d $proc $keys
+}
+
+# A key that holds two numbers, {w l} in um; returns them.
+proc tiles::dims {d proc key} {
+    set v [dict get $d $key]
+    if {[llength $v] != 2 || ![tiles::numbers $v]} {error "$proc: key '$key' must be {w l} in um, got '$v'"}
+    return $v
+}
+
+# The groups of a dict, {name count}: names single capitals, counts integers from 1 to max
+# (noun: what is counted). Returns the groups.
+proc tiles::groups {d proc max noun} {
+    set groups [dict get $d groups]
+    if {[catch {dict size $groups}]} {error "$proc: key 'groups' must be {name count ...}, got '$groups'"}
+    dict for {g n} $groups {
+        if {![regexp {^[A-Z]$} $g]} {error "$proc: key 'groups' has group '$g'; groups are single capitals"}
+        if {![string is integer -strict $n] || $n < 1 || $n > $max} {
+            error "$proc: key 'groups' gives group '$g' $n $noun; it must be an integer from 1 to $max"
+        }
+    }
+    return $groups
+}
+
 proc tiles::count {d proc key min max} {
     set v [dict get $d $key]
     if {![string is integer -strict $v] || $v < $min || $v > $max} {

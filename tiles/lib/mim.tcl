@@ -67,25 +67,16 @@ proc mim::pattern {proc groups} {
 }
 
 proc mim_array {d} {
-    set keys {name unit groups dummies ring pins}
-    tiles::need $d mim_array $keys
-    tiles::only $d mim_array $keys
-    set u [dict get $d unit]
-    if {[llength $u] != 2 || ![tiles::numbers $u]} {error "mim_array: key 'unit' must be {w l} in um, got '$u'"}
-    lassign $u w l
+    tiles::keys $d mim_array {name unit groups dummies ring pins}
+    lassign [set u [tiles::dims $d mim_array unit]] w l
     if {$w < $rules::MIM_a || $l < $rules::MIM_a || $w * $l < $rules::MIM_f} {
         error "mim_array: key 'unit' must be at least $rules::MIM_a um a side and $rules::MIM_f um2 (MIM.a, MIM.f), got '$u'"
     }
     if {$w * $l > $rules::MIM_g} {error "mim_array: key 'unit' is over $rules::MIM_g um2 (MIM.g), got '$u'"}
-    set groups [dict get $d groups]
-    if {[catch {dict size $groups} G] || $G < 1 || $G > 3} {
+    set groups [tiles::groups $d mim_array 400 units]
+    set G [dict size $groups]
+    if {$G < 1 || $G > 3} {
         error "mim_array: key 'groups' must name one to three groups, got '$groups'"
-    }
-    dict for {g n} $groups {
-        if {![regexp {^[A-Z]$} $g]} {error "mim_array: key 'groups' has group '$g'; groups are single capitals"}
-        if {![string is integer -strict $n] || $n < 1 || $n > 400} {
-            error "mim_array: key 'groups' gives group '$g' $n units; it must be an integer from 1 to 400"
-        }
     }
     set nd [tiles::count $d mim_array dummies 1 3]
     if {[dict get $d ring] ni {sub none}} {error "mim_array: key 'ring' must be sub or none, got '[dict get $d ring]'"}

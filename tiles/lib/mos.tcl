@@ -101,9 +101,7 @@ proc mos::pattern {proc groups rows} {
 }
 
 proc mirror {d} {
-    set keys {name device w l fingers rows dummies ring groups diode pins}
-    tiles::need $d mirror $keys
-    tiles::only $d mirror $keys
+    tiles::keys $d mirror {name device w l fingers rows dummies ring groups diode pins}
     set dev [dict get $d device]
     if {![dict exists $mos::devices $dev]} {
         error "mirror: key 'device' must be one of [join [dict keys $mos::devices] {, }], got '$dev'"
@@ -128,15 +126,9 @@ proc mirror {d} {
     if {$kind ne "sub" && $ring ne "well"} {
         error "mirror: key 'ring' must be well for $dev: its n-well needs its tap, got '$ring'"
     }
-    set groups [dict get $d groups]
-    if {[catch {dict size $groups} ng] || $ng < 2} {
+    set groups [tiles::groups $d mirror 80 units]
+    if {[dict size $groups] < 2} {
         error "mirror: key 'groups' must name a diode and at least one output, got '$groups'"
-    }
-    dict for {g n} $groups {
-        if {![regexp {^[A-Z]$} $g]} {error "mirror: key 'groups' has group '$g'; groups are single capitals"}
-        if {![string is integer -strict $n] || $n < 1 || $n > 80} {
-            error "mirror: key 'groups' gives group '$g' $n units; it must be an integer from 1 to 80"
-        }
     }
     set diode [dict get $d diode]
     if {$diode ne "none" && ![dict exists $groups $diode]} {

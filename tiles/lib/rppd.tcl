@@ -23,26 +23,16 @@ namespace eval rppd {
 }
 
 proc rppd_string {d} {
-    set keys {name seg groups dummies ring pins}
-    tiles::need $d rppd_string $keys
-    tiles::only $d rppd_string $keys
-    set sg [dict get $d seg]
-    if {[llength $sg] != 2 || ![tiles::numbers $sg]} {error "rppd_string: key 'seg' must be {w l} in um, got '$sg'"}
-    lassign $sg w l
+    tiles::keys $d rppd_string {name seg groups dummies ring pins}
+    lassign [tiles::dims $d rppd_string seg] w l
     if {$w < $rules::Rppd_a - 1e-9} {
         error "rppd_string: key 'seg' has w $w, below Rppd.a ($rules::Rppd_a um)"
     }
     if {$l < $rules::Rppd_e - 1e-9} {
         error "rppd_string: key 'seg' has l $l, below Rppd.e ($rules::Rppd_e um)"
     }
-    set groups [dict get $d groups]
-    if {[catch {dict size $groups} G] || $G < 1} {error "rppd_string: key 'groups' names no group: '$groups'"}
-    dict for {g n} $groups {
-        if {![regexp {^[A-Z]$} $g]} {error "rppd_string: key 'groups' has group '$g'; groups are single capitals"}
-        if {![string is integer -strict $n] || $n < 1 || $n > 100} {
-            error "rppd_string: key 'groups' gives group '$g' $n segments; it must be an integer from 1 to 100"
-        }
-    }
+    set groups [tiles::groups $d rppd_string 100 segments]
+    if {![dict size $groups]} {error "rppd_string: key 'groups' names no group: '$groups'"}
     set nd [tiles::count $d rppd_string dummies 1 4]
     if {[dict get $d ring] ne "sub"} {
         error "rppd_string: key 'ring' must be sub: the dummies and the substrate are tied to it"

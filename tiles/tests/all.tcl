@@ -7,10 +7,13 @@ set here [file dirname [file normalize [info script]]]
 foreach f {common gds ring hbt mos mim rppd} {source [file join $here .. lib $f.tcl]}
 
 set pins {A {c cA b bA e eA} B {c cB b bB e eB} sub sub}
-proc arr {args} {
-    set d [dict create name t nx 1 ring sub dummies 1 pattern {ABBA} pins $::pins]
+# A good dict with keys changed ("-" removes one).
+proc with {d args} {
     foreach {k v} $args {if {$v eq "-"} {dict unset d $k} else {dict set d $k $v}}
     return $d
+}
+proc arr {args} {
+    with [dict create name t nx 1 ring sub dummies 1 pattern {ABBA} pins $::pins] {*}$args
 }
 
 # --- dict checks: each stops with a message naming the key
@@ -100,10 +103,8 @@ test unit-text {the recognition text lies inside TRANS} -body {
 
 # --- the mirror generator: dict checks, each stops with a message naming the key or value
 proc mir {args} {
-    set d [dict create name m device sg13_lv_nmos w 2.0 l 1.0 fingers 2 rows 1 dummies 1 ring sub \
-        groups {A 2 B 2} diode A pins {A din B dout s vss}]
-    foreach {k v} $args {if {$v eq "-"} {dict unset d $k} else {dict set d $k $v}}
-    return $d
+    with {name m device sg13_lv_nmos w 2.0 l 1.0 fingers 2 rows 1 dummies 1 ring sub
+        groups {A 2 B 2} diode A pins {A din B dout s vss}} {*}$args
 }
 test mirror-missing-key {a dict without groups names the key} -body {
     mirror [mir groups -]
@@ -171,9 +172,7 @@ test pattern-two-rows {1:3 in two rows: the second row is the first reversed} -b
 
 # --- the MIM array generator: dict checks
 proc mimd {args} {
-    set d [dict create name c unit {10 10} groups {A 4 B 4} dummies 1 ring sub pins {A ta B tb bot bot sub vss}]
-    foreach {k v} $args {if {$v eq "-"} {dict unset d $k} else {dict set d $k $v}}
-    return $d
+    with {name c unit {10 10} groups {A 4 B 4} dummies 1 ring sub pins {A ta B tb bot bot sub vss}} {*}$args
 }
 test mim-missing-key {a dict without unit names the key} -body {
     mim_array [mimd unit -]
@@ -220,9 +219,7 @@ test mim-fill-order {the groups given in the other order fill alike} -body {
 
 # --- the rppd string generator: dict checks
 proc rpd {args} {
-    set d [dict create name r seg {1.0 10.0} groups {A 4 B 4} dummies 1 ring sub pins {A {a1 a2} B {b1 b2} sub vss}]
-    foreach {k v} $args {if {$v eq "-"} {dict unset d $k} else {dict set d $k $v}}
-    return $d
+    with {name r seg {1.0 10.0} groups {A 4 B 4} dummies 1 ring sub pins {A {a1 a2} B {b1 b2} sub vss}} {*}$args
 }
 test rppd-missing-key {a dict without seg names the key} -body {
     rppd_string [rpd seg -]
