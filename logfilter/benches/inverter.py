@@ -22,7 +22,7 @@ RATIO = run.DESIGN["inverter"]["ratio"]
 LEAD_S = run.DESIGN["lead"]["inverter_delay_ps"] * 1e-12
 UNITS = run.DESIGN["devices"]["units"]
 IREF_RATIO = run.DESIGN["tuning"]["iref_ratio"]
-CURRENTS = np.geomspace(run.RANGE[0], run.RANGE[1], 8) * run.X_NOMINAL
+CURRENTS = np.geomspace(run.RANGE[0], run.RANGE[1], 8) * run.I_T
 EDGES = (25e6, 50e6, 100e6)
 LOW_F = 1e6
 CAP_SCALE = {"ss": 1.1, "ff": 0.9}      # cap_cmim 1.35 to 1.65 fF/um2 about 1.5
@@ -122,7 +122,7 @@ class InverterBench:
 def edge_current(corner, temp, edge):
     """The tuning current that puts the ideal filter's edge at `edge` (Hz): the design point
     scaled by the edge, the corner's MIM capacitance and the absolute temperature."""
-    return run.X_NOMINAL * edge / 50e6 * CAP_SCALE.get(corner, 1.0) * (temp + 273.15) / (27 + 273.15)
+    return run.I_T * edge / 50e6 * CAP_SCALE.get(corner, 1.0) * (temp + 273.15) / (27 + 273.15)
 
 
 def phase_at(freqs, h, f):

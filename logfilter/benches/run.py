@@ -1,6 +1,8 @@
 """Filter benches
 
-    python3 logfilter/benches/run.py BENCH        BENCH: tune ac ac25 ac100 thd noise supply startup twotone
+    python3 logfilter/benches/run.py BENCH
+
+BENCH: tune ac ac25 ac100 thd thd25 thd100 noise noise25 noise100 supply startup twotone
 
 Run by signoff once per corner, temperature and sample, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
 $SIGNOFF_DIR and $SIGNOFF_VDD set.
@@ -23,10 +25,13 @@ with open(os.path.join(ROOT, "logfilter", "synth", "design.toml"), "rb") as _f:
     DESIGN = tomllib.load(_f)
 
 TOP = "Xdut vdd 0 itune iin iout vref logfilter"
-VREF = 0.35                          # the reference node, fed in (datasheet)
+VREF = DESIGN["tuning"]["vref_v"]    # the reference node, fed in (datasheet)
 N_NPN = DESIGN["tuning"]["n"]
 K_Q = 8.617333262e-5                 # Boltzmann constant over the electron charge, V/K
-X_NOMINAL = DESIGN["tuning"]["i_t"]
+I_T = DESIGN["tuning"]["i_t"]        # the core's tuning current at the design point
+INPUT_RATIO = DESIGN["tuning"]["input_ratio"]   # the tuning input's current over I_t
+IREF_RATIO = DESIGN["tuning"]["iref_ratio"]     # I_ref over I_t
+X_NOMINAL = I_T * INPUT_RATIO        # the tuning input's current at the design point
 RANGE = (0.28, 3.50)                 # datasheet tuning range, in units of X_NOMINAL
 
 
@@ -96,7 +101,8 @@ class Bench:
         name = f"iref{self.steps}"
         body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {itune:.6e}",
                           f"VOUT vo 0 {self.vdd}", "VM vo iout 0", "IIN iin 0 dc 0"])
-        hi = 0.6 * itune
+        # the sweep reaches 2.4 I_ref (0.6 itune at I_ref = I_t / 4, itune = I_t)
+        hi = 2.4 * IREF_RATIO * itune / INPUT_RATIO
         control = "\n".join([f"dc IIN 0 {hi:.6e} {hi / 600:.6e}", f"write {name}.raw v(iin)"])
         spice.run(self.deck(f"input bias at itune = {itune * 1e6:.3f} uA", body, control), name, self.dir)
         raw = spice.read_raw(os.path.join(self.dir, f"{name}.raw"))
@@ -240,14 +246,16 @@ def harmonic(t, x, freq):
     return 2 * np.trapezoid(x * w, t) / (t[-1] - t[0])
 
 
-def bench_thd(b):
-    it, _, _, _, _ = b.tune(50e6)
+def bench_thd(b, target=50e6):
+    """THD at a fifth of the edge (10 MHz at the 50 MHz edge), input peak I_ref / 2, 500 time
+    steps a period."""
+    it, _, _, _, _ = b.tune(target)
     iref = b.iref(it)
-    f0, periods, settle = 10e6, 8, 2
+    f0, periods, settle = target / 5, 8, 2
     t_end = (settle + periods) / f0
     body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}", "VM vo iout 0",
                       f"IIN 0 iin dc 0 sin(0 {iref / 2:.6e} {f0:g})"])
-    raw = tran(b, "thd", body, t_end, 0.2e-9, "i(vm)")
+    raw = tran(b, "thd", body, t_end, 1 / (500 * f0), "i(vm)")
     t = np.real(raw["time"])
     y = np.real(raw["i(vm)"])
     tu = np.linspace(settle / f0, t_end, periods * 400 + 1)
@@ -283,14 +291,16 @@ def bench_twotone(b):
     print(f"tone_ua = {tone * 1e6:.6g}")
 
 
-def bench_noise(b):
-    it, _, _, _, idc = b.tune(50e6)
+def bench_noise(b, target=50e6):
+    """Output noise integrated from 1 kHz to twice the edge, against the full scale I_ref / (2
+    sqrt 2) rms."""
+    it, _, _, _, idc = b.tune(target)
     iref = b.iref(it)
     body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}", "VM vo iout 0",
                       "IIN 0 iin dc 0 ac 1",
                       "* noiseless transresistance: the output current as a voltage, 1 V per A",
                       "HOUT nout 0 VM 1"])
-    control = "\n".join(["noise v(nout) IIN dec 20 1e3 100e6", "setplot noise2", "write noise_tot.raw all"])
+    control = "\n".join([f"noise v(nout) IIN dec 20 1e3 {2 * target:g}", "setplot noise2", "write noise_tot.raw all"])
     spice.run(b.deck("noise", body, control), "noise", b.dir)
     b.steps += 1
     raw = spice.read_raw(os.path.join(b.dir, "noise_tot.raw"))
@@ -348,7 +358,11 @@ BENCHES = {
     "ac25": lambda b: bench_ac(b, 25e6),
     "ac100": lambda b: bench_ac(b, 100e6),
     "thd": bench_thd,
+    "thd25": lambda b: bench_thd(b, 25e6),
+    "thd100": lambda b: bench_thd(b, 100e6),
     "noise": bench_noise,
+    "noise25": lambda b: bench_noise(b, 25e6),
+    "noise100": lambda b: bench_noise(b, 100e6),
     "supply": bench_supply,
     "startup": bench_startup,
     "twotone": bench_twotone,

@@ -66,9 +66,9 @@ def test_noise_ratio_refuses_missing_input():
 
 def test_edge_current_scales_as_the_plan_counts():
     # ss 85 C: MIM 1.1 x and Ut 1.193 x, so 1.31 x the design point for a 50 MHz edge
-    assert inverter.edge_current("tt", 27.0, 50e6) == pytest.approx(run.X_NOMINAL)
-    assert inverter.edge_current("ss", 85.0, 50e6) / run.X_NOMINAL == pytest.approx(1.3126, abs=1e-3)
-    assert inverter.edge_current("ff", -40.0, 100e6) / run.X_NOMINAL == pytest.approx(2 * 0.9 * 233.15 / 300.15)
+    assert inverter.edge_current("tt", 27.0, 50e6) == pytest.approx(run.I_T)
+    assert inverter.edge_current("ss", 85.0, 50e6) / run.I_T == pytest.approx(1.3126, abs=1e-3)
+    assert inverter.edge_current("ff", -40.0, 100e6) / run.I_T == pytest.approx(2 * 0.9 * 233.15 / 300.15)
 
 
 def test_phase_interpolated_in_log_frequency():

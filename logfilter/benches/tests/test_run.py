@@ -110,3 +110,34 @@ def test_search_stops_at_the_range_instead_of_leaving_it():
     with pytest.raises(spice.SimError, match="datasheet range"):
         b.tune(100e6)
     assert max(b.currents) <= run.RANGE[1] * run.X_NOMINAL * (1 + 1e-12)
+
+
+def deck_of(bench_name, bench_env, monkeypatch):
+    """The transient or noise deck that a bench writes, with the search and the input-bias
+    read stubbed out (itune 150 uA, I_ref 40 uA)."""
+    decks = []
+
+    def capture(deck_text, name, workdir):
+        decks.append(deck_text)
+        raise spice.SimError("stop after the deck")
+
+    monkeypatch.setattr(run.Bench, "tune", lambda self, target: (150e-6, None, None, target, 40e-6))
+    monkeypatch.setattr(run.Bench, "iref", lambda self, it: 40e-6)
+    monkeypatch.setattr(spice, "run", capture)
+    with pytest.raises(SystemExit):
+        run.main([bench_name])
+    assert len(decks) == 1
+    return decks[0]
+
+
+@pytest.mark.parametrize("bench, f0", [("thd", 10e6), ("thd25", 5e6), ("thd100", 20e6)])
+def test_thd_at_a_fifth_of_the_edge(bench, f0, bench_env, monkeypatch):
+    deck = deck_of(bench, bench_env, monkeypatch)
+    assert f"sin(0 2.000000e-05 {f0:g})" in deck
+    assert f"tran {1 / (500 * f0):g} {10 / f0:g} 0" in deck
+
+
+@pytest.mark.parametrize("bench, top", [("noise", 100e6), ("noise25", 50e6), ("noise100", 200e6)])
+def test_noise_integrated_to_twice_the_edge(bench, top, bench_env, monkeypatch):
+    deck = deck_of(bench, bench_env, monkeypatch)
+    assert f"noise v(nout) IIN dec 20 1e3 {top:g}" in deck
