@@ -12,27 +12,27 @@ C {iopin.sym} -400 80 0 0 {name=p5 lab=vbp}
 C {iopin.sym} -400 100 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -400 120 0 0 {name=p7 lab=vcp}
 C {iopin.sym} -400 140 0 0 {name=p8 lab=vcn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=NI w=8u l=4u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=NI w=8u l=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=dni}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=itune}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=NCI w=5u l=0.25u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=NCI w=5u l=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 0 {name=l5 sig_type=std_logic lab=itune}
 C {lab_pin.sym} 230 0 0 0 {name=l6 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 270 30 0 0 {name=l7 sig_type=std_logic lab=dni}
 C {lab_pin.sym} 270 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=N2 w=8u l=4u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=N2 w=8u l=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l9 sig_type=std_logic lab=dn2}
 C {lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 520 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=NC2 w=5u l=0.25u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=NC2 w=5u l=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -30 0 0 {name=l13 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 730 0 0 0 {name=l14 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 770 30 0 0 {name=l15 sig_type=std_logic lab=dn2}
 C {lab_pin.sym} 770 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=P1 w=8u l=4u ng=1 m=40 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=P1 w=8u l=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l17 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 980 0 0 0 {name=l18 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 1020 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
@@ -88,6 +88,6 @@ C {lab_pin.sym} 3770 30 0 0 {name=l57 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 3730 0 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3770 -30 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3770 0 0 0 {name=l60 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=RKA w=0.5u l=480u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=RKA w=0.5u l=4800u b=0 m=1 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 0 220 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 280 0 0 {name=l62 sig_type=std_logic lab=itune}

@@ -1,8 +1,10 @@
 * tune_bias: tuning input and bias lines
-* itune flows into a cascoded NMOS diode of 40 unit cells (8/4 um), the sinks' reference. XN2
-* pulls the same current from a PMOS diode of 40 units, the sources' reference. Both NMOS
-* drains are held at the state nodes' voltage by cascodes on vcn, so the references work at the
-* Vds of the sinks they feed.
+* itune, a tenth of I_t (design.toml: tuning.input_ratio), flows into a cascoded NMOS diode of
+* 4 unit cells (8/4 um), the sinks' reference: the core's sinks and sources have 40 unit cells
+* per I_t, so they carry ten times the tuning input, and the supply carries no second I_t for
+* the references. XN2 pulls the same current from a PMOS diode of 4 units, the sources'
+* reference. Both NMOS drains are held at the state nodes' voltage by cascodes on vcn, so the
+* references work at the Vds of the sinks they feed.
 * vbn and vbp reach the core through rppd resistors that, with the lines' gate capacitance, cut
 * the references' own noise above about 150 kHz. Above that corner the lines are no longer
 * held, and the states' signal reaches them through the sinks' and sources' Cgd: the passband
@@ -12,15 +14,16 @@
 * ratio I_ref / I_t of the core. vcn is one NMOS Vgs above est at the sign inverters' current
 * density, vcp one PMOS Vsg below vdd at five times that of their cascodes, which puts their
 * PMOS drains about 0.2 V below vdd.
-* Keep-alive: an rppd resistor from vdd adds about 5 uA to itune, so every mirror, state and
-* shifted node stays biased when itune = 0.
+* Keep-alive: an rppd resistor from vdd adds about 0.3 uA to itune (about 3 uA of I_t), so every
+* mirror, state and shifted node stays biased when itune = 0; it is a tenth of what it was when
+* itune was I_t itself, so that the edge at the bottom of the tuning range stays below 25 MHz.
 .subckt tune_bias vdd vss itune vref vbp vbn vcp vcn
 * references
-XNI dni itune vss vss sg13_lv_nmos w=8u l=4u ng=1 m=40
-XNCI itune vcn dni vss sg13_lv_nmos w=5u l=0.25u ng=1 m=16
-XN2 dn2 vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=40
-XNC2 vbpr vcn dn2 vss sg13_lv_nmos w=5u l=0.25u ng=1 m=16
-XP1 vbpr vbpr vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=40
+XNI dni itune vss vss sg13_lv_nmos w=8u l=4u ng=1 m=4
+XNCI itune vcn dni vss sg13_lv_nmos w=5u l=0.25u ng=1 m=2
+XN2 dn2 vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=4
+XNC2 vbpr vcn dn2 vss sg13_lv_nmos w=5u l=0.25u ng=1 m=2
+XP1 vbpr vbpr vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=4
 * gate line filters
 XRN itune vbn vss rppd w=0.5u l=38u b=0 m=1
 XRP vbpr vbp vdd rppd w=0.5u l=38u b=0 m=1
@@ -37,5 +40,5 @@ XPCR vcp vcp vdd vdd sg13_lv_pmos w=0.4u l=0.5u ng=1 m=1
 * start-up
 XPSU vcn vss vdd vdd sg13_lv_pmos w=0.15u l=80u ng=1 m=1
 * keep-alive
-XRKA vdd itune vss rppd w=0.5u l=480u b=0 m=1
+XRKA vdd itune vss rppd w=0.5u l=4800u b=0 m=1
 .ends tune_bias

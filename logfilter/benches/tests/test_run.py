@@ -98,15 +98,20 @@ class FakeSearch(run.Bench):
         pass
 
 
+X_UA = run.X_NOMINAL * 1e6
+
+
 def test_search_finds_an_edge_inside_the_range():
-    b = FakeSearch(50 / 150)
+    # 50 MHz at the design point's input: 100 MHz at twice it
+    b = FakeSearch(50 / X_UA)
     it, _, _, e, _ = b.tune(100e6)
-    assert it == pytest.approx(300e-6, rel=0.003) and e == pytest.approx(100e6, rel=0.003)
+    assert it == pytest.approx(2 * run.X_NOMINAL, rel=0.003) and e == pytest.approx(100e6, rel=0.003)
 
 
 def test_search_stops_at_the_range_instead_of_leaving_it():
-    # an edge that needs 600 uA, past the range's top: the search fails at the bound
-    b = FakeSearch(50 / 300)
+    # an edge that needs four times the design point's input, past the range's top (3.5 times):
+    # the search fails at the bound
+    b = FakeSearch(50 / (2 * X_UA))
     with pytest.raises(spice.SimError, match="datasheet range"):
         b.tune(100e6)
     assert max(b.currents) <= run.RANGE[1] * run.X_NOMINAL * (1 + 1e-12)

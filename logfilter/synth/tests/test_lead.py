@@ -189,8 +189,8 @@ def test_design_lead_in_the_netlist_and_layout():
     text = netlist.spice(des, "test")
     assert f"XR2 n2 p2 vss rppd w=2u l={r.l:g}u b=0 m={r.m}" in text and "XC2 p2 vss cap_cmim" in text
     assert f"R2 {{w 2 l {r.l:g} m {r.m} plus n2 minus p2}}" in netlist.tcl_dict(des, "test")
-    # 250 ps: five segments of 2 x 0.53 um
-    r250, = design(lead__inverter_delay_ps=250.0).leads
+    # 250 ps at I_t = 150 uA (C2 = 18.1 pF): five segments of 2 x 0.53 um
+    r250, = design(lead__inverter_delay_ps=250.0, tuning__i_t=150e-6).leads
     assert (r250.m, r250.w, r250.l) == (5, 2.0, 0.53)
     bare = design(lead__inverter_delay_ps=0.0)
     assert not bare.leads and "rppd" not in netlist.spice(bare, "test")

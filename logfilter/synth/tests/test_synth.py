@@ -2,6 +2,7 @@
 the synthesis script's refusals."""
 import math
 import os
+import re
 import shutil
 
 import numpy as np
@@ -132,6 +133,6 @@ def test_garbled_design_fails(tmp_path, capsys):
 def test_missing_key_fails(tmp_path, capsys):
     text = open(DESIGN).read()
     p = tmp_path / "design.toml"
-    p.write_text(text.replace("i_t = 150e-6", "", 1))
+    p.write_text(re.sub(r"^i_t = .*$", "", text, count=1, flags=re.M))
     assert synth.main([str(p), "--out", str(tmp_path)]) == 1
     assert "i_t" in capsys.readouterr().err
