@@ -121,23 +121,33 @@ The block's figures are not repeated here. The filter's are in the figures table
        (sinks in strong inversion with filtered gates, a quieter inverter PMOS half).
      - Partly built: L = 4 um references with filtered gate lines (``tune_bias``). The
        inverter bench (``make inverter``) shows the inverter at about 2.3 times the mirrored
-       shot noise, most of it from its PMOS pair (``logfilter/study/core.md``). Row ``dr``
-       open.
+       shot noise, most of it from its PMOS pair. Tried after it (``logfilter/study/core.md``,
+       variants A, D, E, G, K): a quieter inverter PMOS gains 0.1 dB at the worst point, the
+       supply that the I_t / 10 input saves bought 0.9 dB but cost the top of the tuning range.
+       The MOS devices hold 66 % of the noise power (``logfilter/study/noise.py``). Rows
+       ``dr``, ``dr_25``, ``dr_100`` missed (40.8 dB at ff -40 C, run b56f38c), out of reach
+       within the supply.
    * - DR-13
      - With the tuning input taken at I_t/10 the keep-alive is multiplied by ten, which puts
        the edge floor near 23 MHz at ff -40 C and fails ``edge_low``.
      - medium
      - Size the keep-alive for the input ratio, and check ``edge_low`` and
        ``vce_startup_rail`` together.
-     - Not applicable to the committed design, whose tuning input is still taken 1:1. It
-       applies once the input ratio changes.
+     - Fixed at b56f38c: the tuning input is I_t / 10 and the keep-alive a tenth (rppd 0.5 x
+       4800 um, about 0.3 uA). ``edge_low`` met at 24.17 MHz (ff -40 C, run b56f38c);
+       ``vce_startup_rail`` still missed at 1.5749 V, as it was before the change (the
+       start-up on the high rail is still open). Test:
+       ``logfilter/cells/tests/test_tune_bias.py`` ties tune_bias's references to the input
+       ratio.
    * - DR-14
      - I_ref = I_t raises every state node by n Ut ln 4 (36 mV), leaving the PMOS sources 0.25
        to 0.30 V at ss -40 C on 1.455 V.
      - medium
      - Lower vref by about 36 mV and check the sources' headroom at ss -40 C on 1.455 V.
-     - Not applicable to the committed design (I_ref = I_t / 4). It applies once I_ref
-       changes.
+     - Tried (``logfilter/study/core.md``, variant A: I_ref = I_t, vref 0.314 V): the supply
+       rose to 3.14 mA at ss 85 C and DR fell 3 to 5 dB, since in a log-domain filter the
+       output noise grows with I_ref as the signal does. Not adopted; the committed design
+       keeps I_ref = I_t / 4, to which this finding does not apply.
    * - DR-15
      - The inverter ratio moves 1.97 to 2.13 with current, so a trim found at 50 MHz leaves
        about +-0.5 dB at 25 and 100 MHz.

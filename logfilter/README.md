@@ -16,13 +16,13 @@ references against the landed design, variant by variant.
 | port | what |
 |---|---|
 | vdd, vss | 1.5 V rail |
-| itune | tuning current in; about 5 uA of keep-alive from the rail adds to it (DR-6) |
+| itune | tuning current in, I_t / 10 (design.toml: tuning.input_ratio); about 0.3 uA of keep-alive from the rail adds to it (DR-6) |
 | iin | signal current in, at the compressor; its DC bias I_ref = I_t / 4 is internal |
 | iout | open collector: signal plus DC (about I_ref), its voltage from the load (benches: vdd) |
-| vref | the compressor's and expander's emitter node, fed in at 0.35 V; it sinks about 2.5 I_ref |
+| vref | the compressor's and expander's emitter node, fed in at 0.35 V (design.toml: tuning.vref_v); it sinks about 2.5 I_ref |
 
-Datasheet tuning range (the tune bench's ends, and the bounds of every search): 42 to 525 uA
-(0.28 to 3.50 x 150 uA).
+Datasheet tuning range (the tune bench's ends, and the bounds of every search): 4.2 to 52.5 uA
+(0.28 to 3.50 x 15 uA, I_t from 42 to 525 uA).
 
 ## Benches (`benches/run.py`, run by signoff)
 
@@ -40,7 +40,9 @@ on synthetic data with known answers (`benches/tests/test_measures.py`).
 | ac, ac25, ac100 | secant search on itune to a 50, 25 or 100 MHz edge (at most 12 AC runs, all inside the datasheet range), then mask_dev_db: the worst excursion outside [-1, 0] dB from 100 kHz to the edge |
 | thd | tuned to 50 MHz; 10 MHz sine of peak I_ref / 2; 2 settling and 8 measured periods, harmonics 2 to 9. I_ref, the quiescent input bias, is read from DC operating points: the current drawn out of iin at which the compressor node has fallen by n Ut ln 100 (the compressor keeps 1 % of its current), over 0.99 |
 | twotone | tuned to 50 MHz; 44 and 48 MHz, each of peak I_ref / 4; IM3 at 40 and 52 MHz over one 250 ns common period |
-| noise | tuned to 50 MHz; .noise of the output current through a noiseless 1 V/A CCVS, 1 kHz to 100 MHz: dr_db against I_ref / (2 sqrt 2) (I_ref as for thd), inoise_na (the output's integrated noise current) |
+| thd25, thd100 | as thd with the edge tuned to 25 and 100 MHz: a 5 and a 20 MHz sine (a fifth of the edge), 500 time steps a period |
+| noise | tuned to 50 MHz; .noise of the output current through a noiseless 1 V/A CCVS, 1 kHz to 100 MHz (twice the edge): dr_db against I_ref / (2 sqrt 2) (I_ref as for thd), inoise_na (the output's integrated noise current) |
+| noise25, noise100 | as noise with the edge tuned to 25 and 100 MHz, the noise integrated to 50 and 200 MHz |
 | supply | tuned to 50 MHz, no signal, iout on a source of its own: idd_ma = rail current + itune |
 | startup | itune = 0, vdd and vref ramped from 0 in 1 us, itune stepped at 1.5 us, 4 us in all |
 | inverter (`benches/inverter.py`, `make inverter`, no row) | the sign inverter with tune_bias's lines and the core's injector and level shift: static and 1 MHz ratio at eight currents over the range, lag at the 25, 50 and 100 MHz edges and what the lead leaves of it, output noise at 10 MHz over the mirrored shot noise |
@@ -48,45 +50,48 @@ on synthetic data with known answers (`benches/tests/test_measures.py`).
 ## Figures on the schematic
 
 This table is the filter's datasheet until `datasheet.md` exists, and other documents point
-here. Run: `signoff run signoff/logfilter.toml` in `.ci/run` on a fresh clone of commit
-ef36b3f (no layout yet, so every row is judged on the schematic and stays open). Worst is over tt, ss, ff, sf and fs at -40, 27
-and 85 C, and the mask also over 40 mismatch samples at tt at each temperature. The tt 27 C
-column is the typical point without mismatch. The design before the sign inverter's redesign
-is compared with this one in `study/core.md`.
+here. Run: `signoff run signoff/logfilter.toml` at commit b56f38c (no layout yet, so every row
+is judged on the schematic and stays open). Worst is over tt, ss, ff, sf and fs at -40, 27 and
+85 C, and the mask also over 40 mismatch samples at tt at each temperature. The tt 27 C column
+is the typical point without mismatch. `study/core.md` compares this design with the ones
+before it.
 
 | row | limit | tt 27 C | worst | where | state |
 |---|---|---|---|---|---|
-| edge_low | at most 25 MHz | 16.4 | 24.1 | ff -40 C | met |
-| edge_high | at least 100 MHz | 139.4 | 101.2 | ss 85 C | met |
-| mask | at most 0.5 dB | 0.48 (edge at 152.6 uA) | 3.64 | tt -40 C, sample 40 (101 of 119 samples out; tt 85 C sample 22 gives no value, its operating point does not converge) | missed |
-| mask_25 | at most 0.5 dB | 0.74 | 1.14 | ff -40 C | missed |
-| mask_100 | at most 0.5 dB | 0.15 | 0.68 | ff 27 C | missed |
-| thd | at most -40 dB | -40.4 | -39.1 | ff 85 C | missed |
-| thd_25, thd_100 | at most -40 dB | no bench yet | | | open |
-| dr | at least 45 dB | 42.5 | 41.0 | ff -40 C | missed |
-| dr_25, dr_100 | at least 45 dB | no bench yet | | | open |
-| idd | at most 3 mA | 1.98 | 2.69 | ss 85 C | met |
+| edge_low | at most 25 MHz | 16.5 | 24.2 | ff -40 C | met |
+| edge_high | at least 100 MHz | 139.9 | 102.5 | ss 85 C | met |
+| mask | at most 0.5 dB | 0.60 (edge at itune 15.2 uA) | 4.01 | tt -40 C, sample 40 (111 of 120 samples out) | missed |
+| mask_25 | at most 0.5 dB | 0.87 | 1.25 | ff -40 C | missed |
+| mask_100 | at most 0.5 dB | 0.23 | 0.80 | ff 27 C | missed |
+| thd | at most -40 dB | -40.1 | -38.9 | ff 85 C | missed (out of reach on this core, `study/core.md`) |
+| thd_25 | at most -40 dB | -38.6 | -37.6 | ff 85 C | missed (the same) |
+| thd_100 | at most -40 dB | -41.2 | -39.7 | ff 85 C | missed (the same) |
+| dr | at least 45 dB | 42.3 | 40.8 | ff -40 C | missed (out of reach within the supply, `study/core.md`) |
+| dr_25 | at least 45 dB | 41.3 | 40.0 | ff -40 C | missed (the same) |
+| dr_100 | at least 45 dB | 43.4 | 41.8 | ff -40 C | missed (the same) |
+| idd | at most 3 mA | 1.68 | 2.29 | ss 85 C | met |
 | area | at most 150000 um2 | no layout | | | open |
-| vce_tune, vce_ac, vce_ac25, vce_ac100, vce_thd, vce_noise, vce_supply | at most 1.5 V | 1.19 to 1.20 | 1.21 | ss 85 C | met |
-| vce_thd25, vce_thd100, vce_noise25, vce_noise100 | at most 1.5 V | no bench yet | | | open |
-| vce_startup | at most 1.5 V | 1.499 | 1.4998 | ff -40 C | met, at the rail itself |
-| vebr_startup | at most 1.0 V | 0.0 | 0.0 | | met |
+| vce_tune, vce_ac, vce_ac25, vce_ac100, vce_thd, vce_thd25, vce_thd100, vce_noise, vce_noise25, vce_noise100, vce_supply | at most 1.5 V | 1.19 to 1.20 | 1.21 | ss and ff 85 C | met |
+| vce_startup | at most 1.5 V | 1.4997 | 1.4999 | ss -40 C | met, at the rail itself |
+| vebr_startup | at most 1.0 V | 0.0 | 0.001 | ss 85 C | met |
 | model_edge | at most 2 % | no model | | | open |
-| mask_rail (stretch) | at most 0.5 dB | 0.64 (1.575 V) | 1.20 | ff -40 C, 1.575 V | missed |
+| mask_rail (stretch) | at most 0.5 dB | 0.77 (1.575 V) | 1.32 | ff -40 C, 1.575 V | missed |
 | vce_rail (stretch) | at most 1.5 V | 1.26 | 1.27 | ss 85 C, 1.575 V | met |
-| im3_46mhz (project) | at most -40 dB | -30.9 | -27.7 | ff 85 C | missed |
-| vce_startup_rail (project) | at most 1.5 V | 1.574 | 1.5748 | ff -40 C, 1.575 V | missed |
+| im3_46mhz (project) | at most -40 dB | -30.2 | -27.1 | ff 85 C | missed |
+| vce_startup_rail (project) | at most 1.5 V | 1.575 | 1.5749 | ss -40 C, 1.575 V | missed |
 
-The DC gain over the 40 mismatch samples at tt 27 C has a sigma of 0.71 dB (the same run).
-`make mc` over 200 samples was last run before the redesign, at commit 8f37293: mean
-+0.31 dB, sigma 0.61 dB, -1.53 to +1.69 dB, 91 of 200 samples outside the mask.
+The DC gain over the 40 mismatch samples at tt 27 C had a sigma of 0.71 dB in the run of
+ef36b3f (the design before the tuning input's change). `make mc` over 200 samples was last
+run before the inverter's redesign, at commit 8f37293: mean +0.31 dB, sigma 0.61 dB, -1.53 to
++1.69 dB, 91 of 200 samples outside the mask.
 
-The supply and both ends of the tuning range are met. DR is short at every corner, the
-inverters' noise being the largest single part. The nominal mask is met at tt 27 and ss -40 C
-but not at ff, and the mask over mismatch is far off. THD misses by 0.9 dB at ff 85 C only.
-IM3 at 46 MHz, met before the redesign, now fails everywhere. The keep-alive does not charge
-the state capacitors during a 1 us ramp, so on a 1.575 V rail an injector sees the whole rail
-(second review, case 4). `study/core.md` lists what is left.
+The supply (now with the tuning input at I_t / 10) and both ends of the tuning range are met.
+DR is short at every corner and THD at ff 85 C; both are out of reach on this core after the
+attempts that `study/core.md` records. The nominal mask misses at tt 27 C by 0.1 dB, and the
+mask over mismatch is far off. IM3 at 46 MHz, met before the inverter's redesign, fails
+everywhere. The keep-alive does not charge the state capacitors during a 1 us ramp, so on a
+1.575 V rail an injector sees the whole rail (second review, case 4). `study/core.md` lists
+what is left.
 
 Checks by a second route, made on the design before the redesign (run 4ab8209): Vce at the
 typical operating point, 1.185 V from the scan, is the rail (1.5 V) less state node 3 (0.315 V in the same operating point): the

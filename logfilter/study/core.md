@@ -86,21 +86,84 @@ to 0.5 um (about 260 ohm) it is flat at -0.09 dB up to 1 MHz (AC runs of the ac 
 on the working tree after fd76013, itune 153.4 uA). The lines cannot simply be driven
 directly, because the operating point then fails at -40 C.
 
+## Noise, supply and the ends of the range
+
+The second half of the redesign (the issue on the noise count, the supply and the ends of the
+tuning range; design review DR-12 to DR-14). Every run is `signoff sim signoff/logfilter.toml
+BENCH --schematic` on a copy of the design named, at tt, ss and ff and -40, 27 and 85 C unless
+the table says otherwise; the copies lived in /work/runs and are not committed, the committed
+one is b56f38c. "DR" is the worst of the nine points and, after the slash, the best.
+
+| variant | change, from the design of 43cec06 | idd, ss 85 C | DR | THD, ff 85 C | edges at the range's ends | other |
+|---|---|---|---|---|---|---|
+| before | | 2.69 mA | 40.98 (ff -40 C) / 43.66 dB | -39.15 dB | 24.11 / 101.2 MHz | dr_25 40.20 dB, thd_25 -37.93 dB (benches of c456712 on this design) |
+| A | I_ref = I_t, vref 0.314 V, est replica for it, constant-term inverter at full width | 3.136 mA | 35.77 / 40.86 dB | -39.92 dB (one point) | | output noise at 1 kHz 4.4 nA/sqrt(Hz) against 0.53 before (tt 27 C) |
+| C, committed | tuning input at I_t / 10: tune_bias's references 4 cells, keep-alive a tenth | 2.286 mA | 40.83 / 43.49 dB | -38.95 dB | 24.17 / 102.5 MHz | |
+| D | C with I_t 180 uA | 2.766 mA | 41.73 / 44.32 dB | | edge at the top 94.3 MHz at ss 85 C (99.1 at 4.2 X, 99.98 at 5 X) | |
+| E | C with the inverters' PMOS pair at 6/0.25 um (from 3/0.13) | | 40.94 / 44.11 dB | | | |
+| G | D and E | | 41.94 / 45.05 dB | | | |
+| K | D with 80 bias cells per I_t (from 40) | 2.648 mA | 41.72 dB (ff and ss at -40 C only) | | 107.3 MHz at ss 85 C, but 25.05 MHz at ff -40 C, and the operating point fails at ss -40 C at the range's bottom | |
+| F | C with 32 npn13G2 units per coefficient device (from 16) | | | -37.65 dB (tt, ff at 27, 85 C) | | |
+| H | C with 8 units | | | -39.64 dB (tt, ff at 27, 85 C) | | |
+| I | G with 8 units | 2.788 mA | 41.89 / 44.93 dB | -39.89 dB | top 94.6 MHz at ss 85 C | thd_25 -38.61 dB, IM3 -22.1 dB, mask over 40 samples 4.99 dB (ff -40 C) |
+
+The committed design is C: the tuning input carries I_t / 10, which saves the second I_t that
+the references drew from the rail (2.69 to 2.29 mA at ss 85 C) and keeps both ends of the
+range; the datasheet range stays 0.28 to 3.5 X, X now 15 uA (tune bench at every corner,
+signoff run at b56f38c: 24.17 MHz at the bottom at ff -40 C, 102.5 MHz at the top at ss 85 C).
+Its figures over all corners are in the table of `logfilter/README.md`.
+
+Where the noise is (noise.py predict at tt 27 C on the committed design, 1 kHz to 100 MHz,
+110.6 nA): npn13G2 33.5 % of the noise power, the bias mirrors 32.4 %, the sign inverters
+25.6 %, tune_bias's MOS 0.8 % and its rppd line filters 7.8 %. Below about 3 MHz the output
+noise is flicker noise of the sign inverters' short devices: at 1 kHz the four PMOS of the two
+signal inverters give about 220 pA/sqrt(Hz) each and their NMOS diodes about 130, of 533 in all
+(43cec06's design); integrated, flicker is about 28 % of the noise power.
+
+### DR: out of reach within the supply (three attempts: A, D and G, K)
+
+In a log-domain filter the expander turns the state voltage into the output current with a
+gain proportional to I_ref, so the output noise grows with I_ref as the signal does: raising
+I_ref fourfold (A) gives no DR and adds the flicker noise of the larger constant-term and
+bias devices, 3 to 5 dB worse. DR follows I_t, with C growing with it at a fixed edge: D
+gains 0.9 dB for 1.2 I_t, as 10 log 1.2 = 0.8 dB predicts, but the edge at the top of the
+range then saturates below 100 MHz at ss 85 C, and more bias cells per I_t (K), which mend
+that, cost the bottom of the range and the operating point at ss -40 C. Quieter inverter PMOS
+(E) gain 0.1 dB at the worst point. 45 dB at ff -40 C needs about 4.2 dB more: 2.6 times I_t at
+the same make-up of the noise (about 6 mA of supply against 3 mA), and even with no MOS noise at
+all DR would rise by at most 4.7 dB (the npn13G2 units' 33.5 % left). The best measured is 41.94 dB (G), the
+committed design's 40.83 dB; dr, dr_25 and dr_100 stay pending as out of reach.
+
+### THD: out of reach on this core (three attempts: F, H, I, and A)
+
+More units per device make THD worse (F: 32 units, -37.65 dB at ff 85 C) and fewer better
+(H: 8 units, -39.64 dB), so the distortion grows with the capacitance that the coefficient
+devices put on the state and shifted nodes, not with their current density; but 8 units cost
+the top of the tuning range and the mismatch (I: 4.99 dB of mask over 40 samples). I_ref = I_t
+(A) gives -39.92 dB at its one measured point. The committed design misses thd by 1.0 dB at ff
+85 C (5 of 15 points), thd_100 at one point by 0.3 dB and thd_25 at all 15 points (-37.6 dB at
+ff 85 C, worse at the lower edge, where the same capacitance weighs more against the smaller
+currents). They stay pending as out of reach on this core.
+
 ## What is left
 
-- DR is 3 to 4 dB short at every corner. The inverters add about twice the mirrored shot
-  noise; their PMOS pair (80 % of it at 10 MHz, a quarter of that flicker noise) is the first
-  lever, and then the sinks and their reference.
-- IM3 at 46 MHz fails by 12 to 14 dB at every corner, where the landed design passed. Its
-  cause has not been analysed. At tt 27 C the nominal response (the variant with the
-  constant-term inverter at full width) spans 1.54 dB from its dip at 20 MHz to its peak at
-  44 MHz, where a 1 dB ripple was designed, so state 2 may swing further than its 1.3 I_ref
-  offset allows. That is the first thing to check.
-- The DC gain spreads with a sigma of 0.71 dB over mismatch. The inverters' devices are small
-  (L = 0.13 and 0.25 um), and how much of the spread is theirs has not been separated.
+- DR is 4 dB short at ff -40 C and short at every point (out of reach within 3 mA, above).
+  The MOS share (66 % of the noise power) is the only lever that costs no supply: the bias
+  mirrors in stronger inversion where the headroom allows, the rppd line filters (7.8 %) with
+  more gate capacitance for the same corner, and the inverters' flicker noise.
+- THD misses by 1 dB at ff 85 C and thd_25 at every point (above).
+- IM3 at 46 MHz fails by 7 to 13 dB at every corner (-27.1 dB at ff 85 C, run b56f38c), where
+  the landed design passed. Its cause has not been analysed. At tt 27 C the nominal response
+  (the variant with the constant-term inverter at full width) spans 1.54 dB from its dip at
+  20 MHz to its peak at 44 MHz, where a 1 dB ripple was designed, so state 2 may swing further
+  than its 1.3 I_ref offset allows. That is the first thing to check.
+- The DC gain spreads over mismatch: sigma 0.71 dB over the 40 samples at tt 27 C (run
+  ef36b3f); the mask over the 40 samples at each temperature is 4.01 dB worst in run b56f38c.
+  The inverters' devices are small (L = 0.13 and 0.25 um), and how much of the spread is
+  theirs has not been separated.
 - The passband bend of the filtered lines (a few tenths of a dB below 1 MHz).
 - The static ratio of the inverter sits 2 to 3 % below its small-signal ratio.
 - The operating point converges only with simulator aids (a 10 Gohm shunt on every node and
-  gmin 1e-11), and even then one mismatch sample of the mask row (tt 85 C, sample 22) failed
-  in the CI run of 9be148d. The bias loop of tune_bias (est, vcn and the cascoded itune
-  diode) is the likely cause, and a start-up that does not depend on vcn would remove it.
+  gmin 1e-11); at 80 bias cells per I_t (variant K) it fails at ss -40 C. The bias loop of
+  tune_bias (est, vcn and the cascoded itune diode) is the likely cause, and a start-up that
+  does not depend on vcn would remove it.
