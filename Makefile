@@ -13,7 +13,7 @@ TILE_GDS := $(TILE_CELLS:%=$(BUILD)/gds/%.gds)
 UNITS := $(BUILD)/gds/.units
 LIB := $(wildcard tiles/lib/*.tcl) tiles/build.tcl
 
-.PHONY: all deps layout units synth xor check-layout test test-tiles test-synth test-benches check signoff signoff-tiles signoff-logfilter signoff-ldo mc inverter clean
+.PHONY: all deps layout units synth xor check-layout test test-tiles test-synth test-benches test-study check signoff signoff-tiles signoff-logfilter signoff-ldo noise-study mc inverter clean
 .DELETE_ON_ERROR:
 
 all: layout synth signoff
@@ -61,7 +61,10 @@ check-layout: layout
 	done; \
 	if [ $$fail -ne 0 ]; then echo "check-layout: FAIL"; exit 1; fi; echo "check-layout: all cells pass"
 
-test: test-tiles test-synth test-benches
+test: test-tiles test-synth test-benches test-study
+
+test-study: deps
+	python3 -m pytest -q logfilter/study/tests
 
 test-benches: deps
 	python3 -m pytest -q logfilter/benches/tests logfilter/cells/tests
@@ -88,7 +91,16 @@ signoff-logfilter: deps | signoff-tiles
 signoff-ldo: | signoff-logfilter
 	signoff run signoff/ldo.toml
 
-check: deps test xor check-layout signoff
+check: deps test xor check-layout signoff noise-study
+
+# The specification's study (logfilter/study/noise.md): noise and DR predicted from .noise at
+# every corner and temperature, and the transient with explicit noise sources at tt 27 C
+# against it; then the table. A run that fails stops it.
+noise-study: deps
+	signoff sim signoff/logfilter.toml noisepred --schematic --at temp=-40,27,85 --out $(BUILD)/noise-study/pred > $(BUILD)/noise-study-pred.log 2>&1 || { tail -5 $(BUILD)/noise-study-pred.log; exit 1; }
+	signoff sim signoff/logfilter.toml noisetran --schematic --corner tt --at temp=27 --out $(BUILD)/noise-study/tran > $(BUILD)/noise-study-tran.log 2>&1 || { tail -5 $(BUILD)/noise-study-tran.log; exit 1; }
+	@grep '^noisetran tt.*tran_minus_pred_db=' $(BUILD)/noise-study-tran.log || { echo "noise-study: the transient gave no comparison"; tail -3 $(BUILD)/noise-study-tran.log; exit 1; }
+	python3 logfilter/study/noise.py table $(BUILD)/noise-study/pred
 
 # The DC gain over 200 mismatch samples at tt 27 C, outside CI (about 30 CPU-minutes).
 mc: deps

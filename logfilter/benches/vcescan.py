@@ -65,8 +65,9 @@ def parse(text):
     return subs
 
 
-def instances(text, top_line):
-    """Every npn13G2 under the bench's top instance: [(path, c, b, e)] with ngspice net names."""
+def kit_devices(text, top_line):
+    """Every kit device under the bench's top instance (an instance of a subcircuit that the
+    netlist does not define): [(path, nets, subcircuit)] with ngspice net names."""
     subs = parse(text)
     tok = _positional(top_line.lower().split())
     if len(tok) < 3 or not tok[0].startswith("x"):
@@ -74,13 +75,9 @@ def instances(text, top_line):
     found = []
 
     def walk(name, nets, ref, prefix):
-        if ref == "npn13g2":
-            if len(nets) < 3:
-                raise ScanError(f"npn13G2 instance {prefix}{name} has {len(nets)} nets")
-            found.append((prefix + name, nets[0], nets[1], nets[2]))
-            return
         if ref not in subs:
-            return                  # a kit device other than npn13G2
+            found.append((prefix + name, list(nets), ref))
+            return
         ports, body = subs[ref]
         if len(ports) != len(nets):
             raise ScanError(f"{prefix}{name} gives {ref} {len(nets)} nets for {len(ports)} ports")
@@ -91,6 +88,18 @@ def instances(text, top_line):
             walk(inst, mapped, iref, path)
 
     walk(tok[0], tok[1:-1], tok[-1], "")
+    return found
+
+
+def instances(text, top_line):
+    """Every npn13G2 under the bench's top instance: [(path, c, b, e)] with ngspice net names."""
+    found = []
+    for path, nets, ref in kit_devices(text, top_line):
+        if ref != "npn13g2":
+            continue
+        if len(nets) < 3:
+            raise ScanError(f"npn13G2 instance {path} has {len(nets)} nets")
+        found.append((path, nets[0], nets[1], nets[2]))
     if not found:
         raise ScanError("no npn13G2 instance in the netlist the bench simulates")
     return found

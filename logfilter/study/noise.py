@@ -18,8 +18,8 @@ runs only: the noise as above and the harmonics of a sine through the DC transfe
 sweep of the input about its bias), which holds where the filter's distortion is static.
 
 tran: the same netlist with a noise current source across each npn13G2 junction (2 q Ic from
-collector to emitter, 2 q Ib from base to emitter) and across each MOS channel (4 k T 2/3 gm),
-from the operating point, drawn by ngspice's trrandom (fixed seed, a new value every
+collector to emitter, 2 q Ib from base to emitter) and across each MOS channel (the PSP
+model's thermal channel noise sid), from the operating point, drawn by ngspice's trrandom (fixed seed, a new value every
 1 / (32 edge), white to beyond four times the edge), and no signal. The output spectrum is
 averaged over 16 Hann windows of 1 us with half overlap and integrated from 1 to 100 MHz; the
 same band of the .noise prediction must agree within 1.5 dB. A second transient adds a
@@ -74,6 +74,17 @@ def integrate(f, amp, f_lo, f_hi):
     return float(math.sqrt(np.trapezoid(pg, grid)))
 
 
+def spectrum(raw):
+    """(f, amplitude) of the output noise spectrum in a noise1 plot; a missing or garbled one
+    fails."""
+    if "frequency" not in raw or "onoise_spectrum" not in raw:
+        raise StudyError("the noise run wrote no frequency or no onoise_spectrum")
+    f, amp = np.real(raw["frequency"]), np.abs(raw["onoise_spectrum"])
+    if len(f) < 2 or len(f) != len(amp):
+        raise StudyError("the noise spectrum is empty or garbled")
+    return f, amp
+
+
 def dr_db(iref, noise_rms):
     if not (iref > 0 and noise_rms > 0):
         raise StudyError(f"I_ref {iref!r} and the noise {noise_rms!r} must be positive")
@@ -89,7 +100,11 @@ def worst(results):
 
 GROUP_OF = (("xq", "npn13G2"), ("xk", "bias mirrors"), ("xb", "bias mirrors"),
             ("xn", "sign inverters"))
-DEVICE = re.compile(r"^v\(onoise_total_(?:n\.)?(xdut\.[\w.]+?)\.(qnpn13g2|nsg13_lv_[pn]mos|rt|rsub)\)$")
+# a device's own total in ngspice's noise2 plot: v(onoise_total_K.PATH.NAME), NAME the kit
+# subcircuit's element: the npn13G2 (qnpn13g2, with its resistors rt and rsub), a MOS
+# (nsg13_lv_nmos, nsg13_lv_pmos) or an rppd body (nr1)
+DEVICE = re.compile(r"^v\(onoise_total_[nqr]\.(xdut\.[\w.]+)\.(qnpn13g2|rt|rsub|nsg13_lv_[pn]mos|nr1)\)$")
+KIND = {"qnpn13g2": "npn", "rt": "npn", "rsub": "npn", "nsg13_lv_nmos": "mos", "nsg13_lv_pmos": "mos", "nr1": "res"}
 
 
 def group(path):
@@ -106,22 +121,24 @@ def group(path):
 
 def split(totals, whole):
     """Noise power shares (fractions of whole**2) by group, from per-device totals {path:
-    (kind, rms)} with kind 'npn' or 'mos': the npn13G2 share is their sum, the MOS share is the
-    rest, divided in proportion to the MOS groups' reported power."""
+    (kind, rms)} with kind 'npn', 'res' or 'mos': the npn13G2 share is their sum, the rppd
+    resistors' theirs, the MOS share the rest, divided in proportion to the MOS groups'
+    reported power."""
     if not whole > 0:
         raise StudyError("the whole noise must be positive")
     npn = sum(r * r for k, r in totals.values() if k == "npn")
+    res = sum(r * r for k, r in totals.values() if k == "res")
     if npn == 0:
         raise StudyError("no npn13G2 noise among the device totals")
-    if npn > whole * whole * 1.001:
-        raise StudyError("the npn13G2 noise alone exceeds the whole")
+    if npn + res > whole * whole * 1.001:
+        raise StudyError("the npn13G2 and resistor noise alone exceed the whole")
     mos = {}
     for path, (k, r) in totals.items():
         if k == "mos":
             g = group(path)
             mos[g] = mos.get(g, 0.0) + r * r
-    share = {"npn13G2": npn / whole ** 2}
-    rest = max(0.0, 1.0 - share["npn13G2"])
+    share = {"npn13G2": npn / whole ** 2, "rppd": res / whole ** 2}
+    rest = max(0.0, 1.0 - share["npn13G2"] - share["rppd"])
     reported = sum(mos.values())
     for g, p in mos.items():
         share[g] = rest * p / reported if reported else 0.0
@@ -129,19 +146,19 @@ def split(totals, whole):
 
 
 def device_totals(raw):
-    """{path: (kind, rms)} from a noise2 plot written with `write FILE all`."""
+    """{device: (kind, rms)} from a noise2 plot written with `write FILE all`; an npn13G2's
+    element and its resistors are one device."""
     out = {}
     for key, val in raw.items():
         m = DEVICE.match(key)
         if not m:
             continue
-        path, dev = m.groups()
-        kind = "npn" if dev in ("qnpn13g2", "rt", "rsub") else "mos"
+        path, name = m.groups()
+        kind = KIND[name]
         r = float(abs(np.asarray(val).ravel()[0]))
-        if dev in ("rt", "rsub"):
-            path = path.rsplit(".", 0)[0]
-        prev = out.get(path + ("" if kind == "mos" else ":" + dev))
-        out[path + ("" if kind == "mos" else ":" + dev)] = (kind, r if prev is None else math.hypot(prev[1], r))
+        if path in out:
+            r = math.hypot(out[path][1], r)
+        out[path] = (kind, r)
     return out
 
 
@@ -183,7 +200,9 @@ def predict(b):
     b.steps += 1
     spec = spice.read_raw(os.path.join(b.dir, "noisepred_spec.raw"))
     tot = spice.read_raw(os.path.join(b.dir, "noisepred_tot.raw"))
-    n = integrate(np.real(spec["frequency"]), np.abs(spec["onoise_spectrum"]), f_lo, f_hi)
+    n = integrate(*spectrum(spec), f_lo, f_hi)
+    if "v(onoise_total)" not in tot:
+        raise StudyError("the noise run wrote no onoise_total")
     whole = float(abs(tot["v(onoise_total)"][0]))
     share = split(device_totals(tot), whole)
     print(f"dr_pred_db = {dr_db(iref, n):.6g}")
@@ -191,7 +210,7 @@ def predict(b):
     print(f"inoise_ngspice_na = {whole * 1e9:.6g}")
     print(f"iref_ua = {iref * 1e6:.6g}")
     for g, key in (("npn13G2", "npn"), ("bias mirrors", "bias"), ("sign inverters", "inverters"),
-                   ("tune_bias", "tune"), ("other", "other")):
+                   ("tune_bias", "tune"), ("rppd", "rppd"), ("other", "other")):
         print(f"share_{key}_pct = {100 * share.get(g, 0.0):.4g}")
     # SNDR against amplitude: the DC transfer about the input bias
     fs = iref / 2
@@ -201,7 +220,7 @@ def predict(b):
     spice.run(b.deck("DC transfer", body, control), "noisepred_dc", b.dir)
     b.steps += 1
     dc = spice.read_raw(os.path.join(b.dir, "noisepred_dc.raw"))
-    sweep = [k for k in dc if k.startswith("i(iin") or k == "v-sweep" or k.startswith("i-sweep")]
+    sweep = [k for k in dc if "sweep" in k]
     x = np.real(dc[sweep[0]]) if sweep else None
     if x is None or "i(vm)" not in dc:
         raise StudyError("the DC transfer run wrote no sweep or no output current")
@@ -213,6 +232,173 @@ def predict(b):
         print(f"sndr_{int(round(frac * 100)):03d}_db = {s:.6g}")
         best = s if best is None or s > best else best
     print(f"sndr_peak_db = {best:.6g}")
+
+
+# --- the transient with explicit noise sources (tt 27 C) ------------------------------------
+
+def noise_sources(devices, op, temp_c, ts):
+    """Noise current sources for the deck: one trrandom source across each npn13G2 junction
+    and each MOS channel, with the white one-sided PSD of the operating point (A^2/Hz): 2 q Ic
+    collector to emitter, 2 q Ib base to emitter, and the MOS model's own channel thermal
+    noise sid (PSP's operating-point output) drain to source. A value held for ts has a
+    one-sided PSD of 2 sigma^2 ts at low frequency, so sigma = sqrt(S / (2 ts)).
+    devices: [(path, nets, subcircuit)]; op: {name: value} of the @ parameters."""
+    lines, count = [], {"npn": 0, "mos": 0}
+    for k, (path, nets, ref) in enumerate(devices):
+        if ref == "npn13g2":
+            c, bnet, e = nets[0], nets[1], nets[2]
+            ic, ib = op[f"@q.{path}.qnpn13g2[ic]"], op[f"@q.{path}.qnpn13g2[ib]"]
+            for tag, a, z, cur in (("c", c, e, ic), ("b", bnet, e, ib)):
+                sigma = math.sqrt(2 * Q * abs(cur) / (2 * ts))
+                lines.append(f"INS{tag}{k} {a} {z} dc 0 trrandom(2 {ts:.6g} 0 {sigma:.6g} 0)")
+            count["npn"] += 1
+        elif ref in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            d, s_ = nets[0], nets[2]
+            sid = op[f"@n.{path}.n{ref}[sid]"]
+            sigma = math.sqrt(abs(sid) / (2 * ts))
+            lines.append(f"INSm{k} {d} {s_} dc 0 trrandom(2 {ts:.6g} 0 {sigma:.6g} 0)")
+            count["mos"] += 1
+    return lines, count
+
+
+def op_names(devices):
+    names = []
+    for path, nets, ref in devices:
+        if ref == "npn13g2":
+            names += [f"@q.{path}.qnpn13g2[ic]", f"@q.{path}.qnpn13g2[ib]"]
+        elif ref in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            names.append(f"@n.{path}.n{ref}[sid]")
+    return names
+
+
+def welch_rms(t, y, start, f_lo, f_hi, ts, exclude=()):
+    """rms of y over the bins of [f_lo, f_hi] of a Welch spectrum (Hann windows of WINDOW,
+    half overlap, WINDOWS of them) from time start on, resampled at ts; bins within one bin
+    of a frequency in exclude are left out and their share of the band filled in from the
+    rest. Returns (rms, windows used)."""
+    from scipy.signal import welch
+    n = int(round(WINDOW / ts))
+    span = (WINDOWS + 1) * n // 2
+    tu = start + ts * np.arange(span)
+    if tu[-1] > t[-1] + ts / 2:
+        raise StudyError(f"the transient ends at {t[-1]:g} s, before the {WINDOWS} windows do ({tu[-1]:g} s)")
+    yu = np.interp(tu, t, y)
+    f, p = welch(yu, fs=1 / ts, window="hann", nperseg=n, noverlap=n // 2, detrend="constant")
+    sel = (f >= f_lo * (1 - 1e-9)) & (f <= f_hi * (1 + 1e-9))
+    keep = sel.copy()
+    df = f[1] - f[0]
+    for x in exclude:
+        keep &= np.abs(f - x) > 1.5 * df
+    if not keep.any():
+        raise StudyError("no bin left in the band")
+    power = p[keep].sum() * df * sel.sum() / keep.sum()
+    return float(math.sqrt(power)), (len(yu) - n) // (n // 2) + 1
+
+
+def tran(b):
+    if b.corner != "tt" or b.temp != 27.0:
+        raise StudyError(f"the transient comparison runs at tt 27 C only, not {b.corner} {b.temp:g} C")
+    it, _, _, e, _ = b.tune(EDGE)
+    iref = b.iref(it)
+    with open(b.netlist) as fh:
+        devices = vcescan.kit_devices(fh.read(), run.TOP)
+    names = op_names(devices)
+    base = [f"VREF vref 0 {run.VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}", "VM vo iout 0"]
+    # the operating point's parameters
+    control = "\n".join(["op"] + [f"let p{k} = {n}" for k, n in enumerate(names)] +
+                         [f"write noisetran_op.raw {' '.join(f'p{k}' for k in range(len(names)))}"])
+    spice.run(b.deck("noise sources' operating point", "\n".join(base + ["IIN 0 iin dc 0"]), control), "noisetran_op", b.dir)
+    b.steps += 1
+    raw = spice.read_raw(os.path.join(b.dir, "noisetran_op.raw"))
+    op = {n: float(np.real(raw[f"p{k}"])[0]) for k, n in enumerate(names)}
+    ts = 1 / (32 * EDGE)
+    src, count = noise_sources(devices, op, b.temp, ts)
+    settle = 0.5e-6
+    t_end = settle + (WINDOWS + 1) * WINDOW / 2 + ts
+    rms = {}
+    fs_amp, f0 = iref / 2, 10e6
+    harmonics = [k * f0 for k in range(1, 10)]
+    for case, sig in (("quiet", "IIN 0 iin dc 0"), ("full", f"IIN 0 iin dc 0 sin(0 {fs_amp:.6e} {f0:g})")):
+        control = "\n".join(["save i(vm)", f"tran {ts:.6g} {t_end:.6g} 0 {ts:.6g}", f"write noisetran_{case}.raw i(vm)"])
+        spice.run(b.deck(f"transient noise, {case}", "\n".join(base + [sig] + src), control), f"noisetran_{case}", b.dir, timeout=3600)
+        b.steps += 1
+        tr = spice.read_raw(os.path.join(b.dir, f"noisetran_{case}.raw"))
+        t, y = np.real(tr["time"]), np.real(tr["i(vm)"])
+        rms[case], used = welch_rms(t, y, settle, *TRAN_BAND, ts, exclude=harmonics)
+        if case == "quiet":
+            rms["quiet_all"], _ = welch_rms(t, y, settle, *TRAN_BAND, ts)
+    # the prediction over the same band, same operating point
+    spice.run(noise_deck(b, it, TRAN_BAND[1]), "noisepred", b.dir)
+    b.steps += 1
+    spec = spice.read_raw(os.path.join(b.dir, "noisepred_spec.raw"))
+    pred = integrate(*spectrum(spec), *TRAN_BAND)
+    diff = 20 * math.log10(rms["quiet_all"] / pred)
+    print(f"noise_tran_na = {rms['quiet_all'] * 1e9:.6g}")
+    print(f"noise_pred_band_na = {pred * 1e9:.6g}")
+    print(f"tran_minus_pred_db = {diff:.6g}")
+    print(f"agree = {int(abs(diff) <= AGREE_DB)}")
+    print(f"noise_rise_db = {20 * math.log10(rms['full'] / rms['quiet']):.6g}")
+    print(f"windows = {used}")
+    print(f"sources_npn = {count['npn']}")
+    print(f"sources_mos = {count['mos']}")
+    print(f"iref_ua = {iref * 1e6:.6g}")
+
+
+# --- the table of a run -----------------------------------------------------------------
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+def figures(path):
+    """{name: value} printed in a run's command.log; a missing log or one without dr figures
+    fails."""
+    if not os.path.isfile(path):
+        raise StudyError(f"{path} is missing")
+    out = {}
+    for k, v in FIGURE.findall(open(path).read()):
+        try:
+            out[k] = float(v)
+        except ValueError:
+            raise StudyError(f"{path}: figure {k} = {v} is no number") from None
+    return out
+
+
+def table(sim_dir, noise_dir=None):
+    """A markdown table of the prediction at every corner and temperature of a `signoff sim`
+    folder of noisepred (SIM/spec/noisepred/CORNER_temp_T/command.log), beside the noise
+    bench's dr_db from a sign-off folder (build/signoff/logfilter/spec/noise) where it has the
+    same point, and the worst predicted DR."""
+    d = os.path.join(sim_dir, "spec", "noisepred")
+    if not os.path.isdir(d):
+        raise SystemExit(f"noise.py table: {d} is missing")
+    noise_dir = noise_dir or os.path.join(ROOT, "build", "signoff", "logfilter", "spec", "noise")
+    rows, drs = [], {}
+    for run_name in sorted(os.listdir(d)):
+        m = re.fullmatch(r"(\w+?)_temp_(-?[\d.]+)", run_name)
+        if not m:
+            continue
+        fig = figures(os.path.join(d, run_name, "command.log"))
+        if "dr_pred_db" not in fig:
+            raise SystemExit(f"noise.py table: {run_name} printed no dr_pred_db (its run failed)")
+        point = f"{m.group(1)} {float(m.group(2)):g} C"
+        drs[point] = fig["dr_pred_db"]
+        dr_bench = None
+        for other in (os.listdir(noise_dir) if os.path.isdir(noise_dir) else []):
+            o = re.fullmatch(r"(\w+?)_temp_(-?[\d.]+)", other)
+            if o and o.group(1) == m.group(1) and float(o.group(2)) == float(m.group(2)):
+                log = os.path.join(noise_dir, other, "command.log")
+                dr_bench = figures(log).get("dr_db") if os.path.isfile(log) else None
+        rows.append("| {} | {:.2f} | {:.1f} | {} | {:.0f} / {:.0f} / {:.0f} / {:.0f} | {:.2f} |".format(
+            point, fig["dr_pred_db"], fig["inoise_pred_na"], f"{dr_bench:.2f}" if dr_bench is not None else "no run",
+            fig["share_npn_pct"], fig["share_bias_pct"], fig["share_inverters_pct"],
+            fig["share_tune_pct"] + fig["share_rppd_pct"], fig["sndr_peak_db"]))
+    if not rows:
+        raise SystemExit(f"noise.py table: no run in {d}")
+    print("| corner | DR predicted (dB) | noise (nA rms) | noise bench dr_db | share of the noise power: npn13G2 / bias mirrors / sign inverters / tune_bias and rppd (%) | peak SNDR (dB) |")
+    print("|---|---|---|---|---|---|")
+    print("\n".join(rows))
+    point, value = worst(drs)
+    print(f"\nworst predicted DR: {value:.2f} dB at {point}")
 
 
 def main(argv=None):

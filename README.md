@@ -17,7 +17,7 @@ so no set-up comes before them.
 | command | what it does |
 |---|---|
 | `make` | the main job: builds every layout into `build/`, runs the synthesis and every sign-off |
-| `make check` | the test command: the own tests, the XOR against the kit, the layout checker and every sign-off |
+| `make check` | the test command: the own tests, the XOR against the kit, the layout checker, every sign-off and the noise study |
 | `make deps` | only the installs above |
 | `make layout` | only the layouts (`build/gds/CELL.gds`, `build/mag/CELL.mag`) |
 | `make xor` | the library's npn13G2 unit against the kit's SG13_dev PCell, Nx = 1, 2, 4, 8, 10 |
@@ -25,6 +25,7 @@ so no set-up comes before them.
 | `make synth` | the filter's synthesis: its netlists, layout sizes and xschem views |
 | `make signoff-tiles` | `signoff run signoff/tiles.toml` (likewise `signoff-logfilter`, `signoff-ldo`) |
 | `make mc` | the filter's ac bench over 200 mismatch samples at tt 27 C, outside CI: the DC gain's mean, sigma, least and greatest value, and the count outside the mask |
+| `make noise-study` | the filter's noise and DR prediction from .noise at every corner and temperature, and the transient at tt 27 C that checks it (`logfilter/study/noise.md`); part of `make check` |
 | `make inverter` | the filter's sign inverter alone, at tt, ss and ff and -40, 27 and 85 C, outside CI: ratio over the tuning range, lag at the edge, noise |
 
 On this machine kind with 8 cores, `make check` on a fresh clone takes about 11 minutes and 75

@@ -8,8 +8,9 @@ state node replica, keep-alive), `bias_src`, `bias_snk` (unit mirror cells, I_t 
 benches (`benches/`); xschem views of every cell (`cells/CELL.sch`, and `CELL.sym` for the
 cells others instantiate), generated from the SPICE by `cells/sch.py` and netlisted back to
 the same devices by `cells/tests/test_sch.py`. Not built yet: the layout, the model, the
-block's own symbol. `study/core.md` records the inverter, the phase lead and the bias
-references against the landed design, variant by variant.
+block's own symbol. `study/core.md` records the inverter, the phase lead, the bias
+references, the tuning input and the noise and supply variants, variant by variant;
+`study/noise.md` is the specification's noise and DR study.
 
 ## Ports (datasheet)
 
@@ -45,6 +46,7 @@ on synthetic data with known answers (`benches/tests/test_measures.py`).
 | noise25, noise100 | as noise with the edge tuned to 25 and 100 MHz, the noise integrated to 50 and 200 MHz |
 | supply | tuned to 50 MHz, no signal, iout on a source of its own: idd_ma = rail current + itune |
 | startup | itune = 0, vdd and vref ramped from 0 in 1 us, itune stepped at 1.5 us, 4 us in all |
+| noisepred, noisetran (`study/noise.py`, `make noise-study`, no row) | the specification's study: the noise and DR predicted from .noise at every corner and temperature, split by device group, and the SNDR against amplitude; a transient with explicit noise sources at tt 27 C against the prediction, and the noise rise at full scale (`study/noise.md`) |
 | inverter (`benches/inverter.py`, `make inverter`, no row) | the sign inverter with tune_bias's lines and the core's injector and level shift: static and 1 MHz ratio at eight currents over the range, lag at the 25, 50 and 100 MHz edges and what the lead leaves of it, output noise at 10 MHz over the mirrored shot noise |
 
 ## Figures on the schematic

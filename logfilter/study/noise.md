@@ -1,0 +1,104 @@
+# The filter's noise and dynamic range: prediction and check
+
+The specification's own study (plan §4.5). Its method follows the dissertation on
+low-voltage wide-dynamic-range log-domain filters in `../shared/references/`, §5.2 and §5.3:
+the output noise and the dynamic range come from small-signal analysis, without transients,
+and one transient with explicit noise sources checks them. `noise.py` does both; `make
+noise-study` runs it through `signoff sim` on the schematic netlist that signoff hands it, with
+the edge tuned to 50 MHz as in the noise bench. Its tests are `tests/test_noise.py`.
+
+## Method
+
+- **Prediction** (bench `noisepred`, every corner and temperature): .noise of the output
+  current from 1 kHz to twice the edge, its spectrum integrated by the script (trapezoid in
+  power), against the full scale I_ref / (2 sqrt 2) rms, I_ref read from the operating point
+  as in the noise bench. The split by device group comes from ngspice's per-device totals:
+  the npn13G2 units' (each the root sum of its own sources, so they add up) and the rppd
+  resistors' are taken as they are; the MOS devices' totals do not add up (summed they come to
+  about twice the whole), so the MOS share is what the others leave, divided among the bias
+  mirrors, the sign inverters and tune_bias in proportion to their reported totals. The SNDR
+  against input amplitude uses DC and AC runs only: the noise above, and the harmonics of a
+  sine through the DC transfer curve from iin to iout (a DC sweep about the input bias).
+- **Check** (bench `noisetran`, tt 27 C only): the same netlist, no signal, with a noise
+  current source across each npn13G2 junction (2 q Ic collector to emitter, 2 q Ib base to
+  emitter) and across each MOS channel (PSP's own thermal channel noise `sid` at the operating
+  point), 447 sources drawn by ngspice's `trrandom` (the header's fixed seed), each value held
+  0.625 ns (a sixteenth of the edge's period: white within 5 % to four times the edge). The
+  output current is averaged over 16 Hann windows of 1 us with half overlap (9 us of
+  transient) and integrated over the bins from 1 to 100 MHz; .noise is integrated over the same
+  band at the same operating point. A second transient adds a full-scale 10 MHz sine (peak
+  I_ref / 2); the noise of both, away from the tone and its harmonics (their bins and one on
+  each side left out, the rest scaled to the band), gives the noise rise of class-A modulation.
+
+The script's own checks (17 tests): the .noise of one RC pole integrates to kT/C within
+0.2 dB; the band is twice the edge, and integrating to the edge instead gives a different
+answer (the planted fault `noise_band` in `signoff/logfilter.toml` makes that test fail);
+two unequal corner results give the same worst in either order; missing or garbled spectra,
+a band beyond the spectrum, a record too short for 16 windows and a run without figures fail;
+the noise sources' sigma against a hand calculation; held white noise through the Welch
+estimate within 0.3 dB of its sinc-shaped PSD; the static harmonics of y = x + 0.1 x^2.
+
+## Prediction per corner and temperature
+
+`make noise-study` at commit b56f38c's design (the working tree of the study's commit), the
+noise bench's `dr_db` from `signoff run signoff/logfilter.toml` at b56f38c at the same points.
+Every point's figures are in `build/noise-study/pred` after the run.
+
+| corner | DR predicted (dB) | noise (nA rms) | noise bench dr_db | share of the noise power: npn13G2 / bias mirrors / sign inverters / tune_bias and rppd (%) | peak SNDR (dB) |
+|---|---|---|---|---|---|
+| ff -40 C | 40.79 | 88.8 | 40.83 | 36 / 34 / 22 / 8 | 38.93 |
+| ff 27 C | 41.74 | 103.5 | 41.78 | 34 / 34 / 24 / 8 | 39.04 |
+| ff 85 C | 42.48 | 115.1 | 42.52 | 33 / 34 / 26 / 7 | 38.70 |
+| fs -40 C | 41.34 | 94.8 | 41.38 | 35 / 32 / 24 / 9 | 39.54 |
+| fs 27 C | 42.25 | 110.7 | 42.29 | 33 / 32 / 26 / 9 | 39.67 |
+| fs 85 C | 42.91 | 123.1 | 42.94 | 32 / 33 / 27 / 8 | 39.52 |
+| sf -40 C | 41.33 | 94.6 | 41.36 | 36 / 32 / 23 / 9 | 39.51 |
+| sf 27 C | 42.25 | 110.3 | 42.29 | 34 / 32 / 25 / 9 | 39.63 |
+| sf 85 C | 42.94 | 122.6 | 42.97 | 33 / 33 / 26 / 8 | 39.37 |
+| ss -40 C | 41.85 | 101.2 | 41.88 | 35 / 30 / 25 / 10 | 40.07 |
+| ss 27 C | 42.79 | 117.8 | 42.82 | 33 / 30 / 27 / 9 | 40.20 |
+| ss 85 C | 43.45 | 130.8 | 43.49 | 32 / 31 / 28 / 9 | 40.09 |
+| tt -40 C | 41.34 | 94.7 | 41.37 | 35 / 32 / 23 / 9 | 39.53 |
+| tt 27 C | 42.25 | 110.5 | 42.29 | 34 / 32 / 26 / 9 | 39.65 |
+| tt 85 C | 42.91 | 122.9 | 42.95 | 32 / 33 / 27 / 8 | 39.45 |
+
+The worst predicted DR is 40.79 dB at ff -40 C, against the row's 45 dB. The prediction and
+the noise bench agree to 0.04 dB or better at every point: they integrate the same .noise, the script by
+the trapezoid over the log-spaced points, ngspice by its own rule. The MOS devices hold about
+two thirds of the noise power at every point; the npn13G2 units' shot noise, the floor of a
+log-domain filter at this current, about one third.
+
+SNDR against the input's peak amplitude at tt 27 C (the fraction of the full scale I_ref / 2):
+2.2 dB at 1 %, 22.2 dB at 10 %, 31.8 dB at 30 %, 36.0 dB at 50 %, 38.4 dB at 70 % and 39.6 dB
+at full scale, where it peaks: the static distortion of the DC transfer curve (about -43.1 dB
+of harmonics at full scale) takes 2.6 dB off the DR there. It is a static estimate: the thd
+bench, a 10 MHz sine through the whole filter, gives -40.1 dB at tt 27 C (run b56f38c), so the
+SNDR at full scale and 10 MHz is nearer 38 dB.
+
+## The transient against the prediction (tt 27 C)
+
+| figure | value | run |
+|---|---|---|
+| output noise, 1 to 100 MHz, transient with explicit sources | 85.0 nA rms | `make noise-study`, TRAN_RUN |
+| the same band of .noise, same operating point | 98.4 nA rms | the same |
+| transient over prediction | -1.27 dB (limit +-1.5 dB) | the same |
+| noise rise at full scale (10 MHz, peak I_ref / 2) | 0.27 dB | the same |
+
+They agree within the 1.5 dB that the study allows. The transient is the lower, and what it
+lacks is known: .noise's components over the same band at tt 27 C (an ngspice run of the
+prediction's deck with one summary over 1 to 100 MHz) put 39 % of the power in the npn13G2
+collector shot noise and 34 % in the MOS channels' thermal noise, the two that the transient
+draws, and 8.5 % in the MOS gate-induced noise, 2.6 % in the npn13G2 base, emitter and
+collector resistances, and the rest in flicker noise above 1 MHz and the rppd resistors, which
+it does not. Drawn with 4 k T 2/3 gm in place of PSP's `sid`, the transient came out 2.4 dB
+below the prediction (74.4 against 98.5 nA, a first run of the study, not committed); for the
+one device checked by hand, an 8/4 um PMOS at 41 uA, PSP's `sid` is 2.3 times 4 k T 2/3 gm.
+
+Class-A modulation raises the noise by 0.27 dB at full scale: the states' currents, and with
+them their shot noise, swing with the signal but average to their quiescent values.
+
+## What is not met
+
+The study's check is met. Its figures show what the DR rows miss: 40.79 dB at ff -40 C,
+4.2 dB short, with the MOS share of the noise the only lever left that costs no supply
+(`core.md`, "DR: out of reach within the supply").
