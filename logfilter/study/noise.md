@@ -40,7 +40,7 @@ estimate within 0.3 dB of its sinc-shaped PSD; the static harmonics of y = x + 0
 
 ## Prediction per corner and temperature
 
-`make noise-study` at commit b56f38c's design (the working tree of the study's commit), the
+`make noise-study` on the tree of commit 05f048f (the design of b56f38c), the
 noise bench's `dr_db` from `signoff run signoff/logfilter.toml` at b56f38c at the same points.
 Every point's figures are in `build/noise-study/pred` after the run.
 
@@ -79,7 +79,7 @@ SNDR at full scale and 10 MHz is nearer 38 dB.
 
 | figure | value | run |
 |---|---|---|
-| output noise, 1 to 100 MHz, transient with explicit sources | 85.0 nA rms | `make noise-study`, TRAN_RUN |
+| output noise, 1 to 100 MHz, transient with explicit sources | 85.0 nA rms | `make noise-study` on the tree of commit 05f048f |
 | the same band of .noise, same operating point | 98.4 nA rms | the same |
 | transient over prediction | -1.27 dB (limit +-1.5 dB) | the same |
 | noise rise at full scale (10 MHz, peak I_ref / 2) | 0.27 dB | the same |
