@@ -1,30 +1,10 @@
-"""Noise and dynamic range of the filter, predicted from .noise, and checked against a transient
+"""Filter noise and DR, predicted and checked
 
     python3 logfilter/study/noise.py predict   bench noisepred: every corner and temperature
     python3 logfilter/study/noise.py tran      bench noisetran: tt 27 C
     python3 logfilter/study/noise.py table DIR the table of a `signoff sim` folder of noisepred
 
-Both benches run under signoff (`make noise-study`) on the netlist it hands them, with the
-edge tuned to 50 MHz as in the noise bench (logfilter/benches/run.py).
-
-predict: .noise of the output current from 1 kHz to twice the edge; the prediction integrates
-its spectrum, and DR is the full scale, I_ref / (2 sqrt 2) rms, over that noise. The noise is
-split by device group from ngspice's per-device totals: the npn13G2 units' totals are their
-own (each the root sum of its sources), the MOS devices' totals are not (summed they come to
-more than the whole), so the MOS share is what the npn13G2 share leaves, divided among the
-bias mirrors (bias_src, bias_snk), the sign inverters (neg_mirror) and tune_bias in the
-proportion of their reported totals. The SNDR against input amplitude comes from DC and AC
-runs only: the noise as above and the harmonics of a sine through the DC transfer curve (a DC
-sweep of the input about its bias), which holds where the filter's distortion is static.
-
-tran: the same netlist with a noise current source across each npn13G2 junction (2 q Ic from
-collector to emitter, 2 q Ib from base to emitter) and across each MOS channel (the PSP
-model's thermal channel noise sid), from the operating point, drawn by ngspice's trrandom (fixed seed, a new value every
-1 / (32 edge), white to beyond four times the edge), and no signal. The output spectrum is
-averaged over 16 Hann windows of 1 us with half overlap and integrated from 1 to 100 MHz; the
-same band of the .noise prediction must agree within 1.5 dB. A second transient adds a
-full-scale 10 MHz sine, and its noise (the spectrum away from the tone and its harmonics)
-over the first gives the noise rise of class-A modulation.
+The method and its figures are in noise.md.
 """
 import math
 import os

@@ -1,6 +1,4 @@
-"""Tests of the noise study (logfilter/study/noise.py): integration against kT/C, the band,
-the worst of corners in either order, the split, the static harmonics, the transient's noise
-sources and spectrum, and inputs that must fail."""
+"""Noise study tests"""
 import math
 import os
 import subprocess
