@@ -13,7 +13,7 @@ TILE_GDS := $(TILE_CELLS:%=$(BUILD)/gds/%.gds)
 UNITS := $(BUILD)/gds/.units
 LIB := $(wildcard tiles/lib/*.tcl) tiles/build.tcl
 
-.PHONY: all deps layout units synth xor check-layout test test-tiles test-synth test-benches test-study check signoff signoff-tiles signoff-logfilter signoff-ldo noise-study mc inverter clean
+.PHONY: all deps layout units synth xor check-layout test test-tiles test-synth test-benches test-study check signoff signoff-tiles signoff-logfilter signoff-ldo noise-study crossings mc inverter clean
 .DELETE_ON_ERROR:
 
 all: layout synth signoff
@@ -105,6 +105,13 @@ noise-study: deps
 # The DC gain over 200 mismatch samples at tt 27 C, outside CI (about 30 CPU-minutes).
 mc: deps
 	python3 logfilter/benches/mc.py 200
+
+# The ac bench at the crossings, outside CI: ss at -40 C, ff at 85 C on 1.455 V, and ss with
+# best-case passives and ff with worst-case ones at -40, 27 and 85 C (about 6 CPU-minutes).
+crossings: deps
+	signoff sim signoff/logfilter-crossings.toml ac --schematic --corner ss --at temp=-40 --samples 0 --out $(BUILD)/crossings/ss_cold
+	signoff sim signoff/logfilter-crossings.toml ac --schematic --corner ff --at temp=85 --at vdd=1.455 --samples 0 --out $(BUILD)/crossings/ff_hot_low
+	signoff sim signoff/logfilter-crossings.toml ac --schematic --corner ss_bcs,ff_wcs --at temp=-40,27,85 --samples 0 --out $(BUILD)/crossings/passives
 
 # The sign inverter alone at tt, ss and ff and -40, 27 and 85 C, outside CI (about 2 CPU-minutes).
 inverter: deps

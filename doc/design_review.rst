@@ -74,8 +74,11 @@ The block's figures are not repeated here. The filter's are in the figures table
      - A keep-alive from the rail (an rppd into the tuning input,
        ``logfilter/cells/tune_bias.spice``) biases every node whatever itune does.
      - The startup bench (rows ``vce_startup`` and ``vce_startup_rail``). The keep-alive
-       biases the nodes but does not charge the state capacitors within the 1 us ramp, so
-       ``vce_startup_rail`` is missed (case 4 below). Open.
+       into itune biases the nodes but does not charge the state capacitors within the 1 us
+       ramp, so a second branch of it now makes the line vcl of a start-up clamp: npn13G2
+       followers hold the state nodes at about 0.2 V while the rail ramps (``tune_bias``,
+       ``QCL1`` to ``QCL3`` in the core). Both rows met at every corner on the schematic,
+       ``vce_startup_rail`` at 1.487 V worst (ss 85 C; case 4 below).
    * - DR-7
      - Planted faults that cannot fail the item they name: an emitter on vss gives exactly
        1.500 V, and a sign flip in synth changes only the schematic.
@@ -194,9 +197,11 @@ The block's figures are not repeated here. The filter's are in the figures table
      - Start-up also on a 1.575 V rail (project row ``vce_startup_rail``), and a planted fault
        that removes the keep-alive.
      - ``logfilter/study/case4_vce_unbiased.sp`` (the kit's npn13G2 with its nodes unbiased:
-       1.49999 V on 1.5 V, 1.57499 V on 1.575 V) and row ``vce_startup_rail`` (figures table),
-       which the built keep-alive still misses. The fault waits for the row to pass
-       (``faults:logfilter:keepalive_removed``).
+       1.49999 V on 1.5 V, 1.57499 V on 1.575 V) and row ``vce_startup_rail``, met at
+       1.487 V worst with the start-up clamp (``signoff sim ... startup --at vdd=1.575`` on
+       the working tree of the clamp's commit, all 15 corner points). The planted fault
+       ``keepalive_removed`` (both branches of the keep-alive) must fail that row
+       (``[[fault]]`` in ``signoff/logfilter.toml``).
    * - case 5
      - Grouping matched devices by collector alone merges groups whose collectors share a rail
        (the filter's injectors all sit on vdd), so an AABB drawn for ABBA passes.

@@ -12,6 +12,7 @@ C {iopin.sym} -400 80 0 0 {name=p5 lab=vbp}
 C {iopin.sym} -400 100 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -400 120 0 0 {name=p7 lab=vcp}
 C {iopin.sym} -400 140 0 0 {name=p8 lab=vcn}
+C {iopin.sym} -400 160 0 0 {name=p9 lab=vcl}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=NI w=8u l=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=dni}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=itune}
@@ -91,3 +92,19 @@ C {lab_pin.sym} 3770 0 0 0 {name=l60 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=RKA w=0.5u l=4800u b=0 m=1 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 0 220 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 280 0 0 {name=l62 sig_type=std_logic lab=itune}
+C {sg13g2_pr/rppd.sym} 250 250 0 0 {name=RKC w=0.5u l=133u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 250 220 0 0 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 250 280 0 0 {name=l64 sig_type=std_logic lab=vcl}
+C {sg13g2_pr/npn13G2.sym} 500 250 0 0 {name=QD Nx=1 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 520 220 0 0 {name=l65 sig_type=std_logic lab=vcl}
+C {lab_pin.sym} 480 250 0 0 {name=l66 sig_type=std_logic lab=vcl}
+C {lab_pin.sym} 520 280 0 0 {name=l67 sig_type=std_logic lab=xcl}
+C {lab_pin.sym} 520 250 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 750 250 0 0 {name=RCL w=0.5u l=41u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 750 220 0 0 {name=l69 sig_type=std_logic lab=xcl}
+C {lab_pin.sym} 750 280 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1000 250 0 0 {name=QCLE Nx=1 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 1020 220 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 250 0 0 {name=l72 sig_type=std_logic lab=vcl}
+C {lab_pin.sym} 1020 280 0 0 {name=l73 sig_type=std_logic lab=est}
+C {lab_pin.sym} 1020 250 0 0 {name=l74 sig_type=std_logic lab=vss}

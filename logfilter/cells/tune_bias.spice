@@ -17,7 +17,12 @@
 * Keep-alive: an rppd resistor from vdd adds about 0.3 uA to itune (about 3 uA of I_t), so every
 * mirror, state and shifted node stays biased when itune = 0; it is a tenth of what it was when
 * itune was I_t itself, so that the edge at the bottom of the tuning range stays below 25 MHz.
-.subckt tune_bias vdd vss itune vref vbp vbn vcp vcn
+* It does not charge the state capacitors during a 1 us ramp of the rail, so a second branch,
+* about 8 uA through XQD and XRCL, makes vcl, one Vbe over 0.17 V: npn13G2 followers from vcl
+* (XQCLE here on est, QCL1 to QCL3 in the core on the state nodes) hold those nodes at about
+* 0.2 V while the rail ramps, so that no injector sees the whole rail. In operation the nodes
+* sit near 0.31 V and the followers carry under 0.1 uA.
+.subckt tune_bias vdd vss itune vref vbp vbn vcp vcn vcl
 * references
 XNI dni itune vss vss sg13_lv_nmos w=8u l=4u ng=1 m=4
 XNCI itune vcn dni vss sg13_lv_nmos w=5u l=0.25u ng=1 m=2
@@ -39,6 +44,10 @@ XNB vcp vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=2
 XPCR vcp vcp vdd vdd sg13_lv_pmos w=0.4u l=0.5u ng=1 m=1
 * start-up
 XPSU vcn vss vdd vdd sg13_lv_pmos w=0.15u l=80u ng=1 m=1
-* keep-alive
+* keep-alive: into itune, and the start-up clamp's line, one Vbe over 0.17 V at about 8 uA
 XRKA vdd itune vss rppd w=0.5u l=4800u b=0 m=1
+XRKC vdd vcl vss rppd w=0.5u l=133u b=0 m=1
+XQD vcl vcl xcl vss npn13G2 Nx=1
+XRCL xcl vss vss rppd w=0.5u l=41u b=0 m=1
+XQCLE vdd vcl est vss npn13G2 Nx=1
 .ends tune_bias

@@ -235,6 +235,10 @@ def synthesise(des):
                 col = f"mk{k + 1}"
                 devs.append(Device(name, col, "kc", f"n{k + 1}", units_k, f"constant term of state {k + 1}, inverted {ratio}"))
                 negs.append((col, f"n{k + 1}", "neg_mirror_k"))
+    # start-up clamp: a follower from vcl (tune_bias) holds each state node at about 0.2 V while
+    # the rail ramps with no tuning current; about 0.15 V below the node in operation, it is off
+    for k in range(N):
+        devs.append(Device(f"QCL{k + 1}", "vdd", "vcl", f"n{k + 1}", 1, f"start-up clamp of state {k + 1}"))
     des.devices, des.sinks, des.sources, des.negs = devs, sinks, sources, negs
     # capacitors: pre-distorted for the shifted-node poles if asked, then whole cap_cmim units
     des.cap_scale = [1.0] * N
@@ -401,7 +405,7 @@ def dc_point(des, vref=0.25, i_s_unit=None):
     return v
 
 
-PORTS = "vdd vss vref iin iout vbp vbn vcp vcn"
+PORTS = "vdd vss vref iin iout vbp vbn vcp vcn vcl"
 TOP_PORTS = "vdd vss itune iin iout vref"
 
 
@@ -422,8 +426,8 @@ def top(des, inputs):
         "* vref (the reference node of the compressor and expander, fed in).",
         f".subckt logfilter {TOP_PORTS}",
         "* tune_bias makes every bias line from itune (vbn a filtered copy of its diode's gate)",
-        "Xcore vdd vss vref iin iout vbp vbn vcp vcn logfilter_core",
-        "Xtune vdd vss itune vref vbp vbn vcp vcn tune_bias",
+        "Xcore vdd vss vref iin iout vbp vbn vcp vcn vcl logfilter_core",
+        "Xtune vdd vss itune vref vbp vbn vcp vcn vcl tune_bias",
         ".ends logfilter",
     ]) + "\n"
 
@@ -439,7 +443,7 @@ def spice(des, inputs):
            "* Ports: vdd vss, vref (the compressor and expander's emitter node), iin (the compressor's",
            "* collector-base node: signal current in), iout (the expander's open collector, DC included), vbp and vbn",
            "* (the bias lines of the tuning-current mirrors that bias_src and bias_snk take), vcp and vcn",
-           "* (the sign inverters' PMOS and NMOS cascode gates).",
+           "* (the sign inverters' PMOS and NMOS cascode gates), vcl (the start-up clamp's base line).",
            f".subckt logfilter_core {PORTS}",
            ]
     out.append("* state capacitors (cap_cmim units)")

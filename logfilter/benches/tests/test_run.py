@@ -64,7 +64,7 @@ def test_tune_runs_on_complete_vectors(bench_env, monkeypatch, capsys):
     monkeypatch.setattr(spice, "run", fake_ngspice(["frequency", "i(vm)"]))
     run.main(["tune"])
     out = capsys.readouterr().out
-    assert "fedge_lo_mhz = 25.39" in out and "npn13g2_scanned = 202" in out
+    assert "fedge_lo_mhz = 25.39" in out and "npn13g2_scanned = 207" in out
 
 
 def test_missing_vector_fails_with_its_own_message(bench_env, monkeypatch, capsys):

@@ -67,8 +67,8 @@ def test_missing_voltage_fails():
 
 
 def test_instance_count_of_the_filter():
-    # every npn13G2 unit that synth writes into the core, and the two of tune_bias's state
-    # node replica, counted independently of the scan
+    # every npn13G2 unit that synth writes into the core, and tune_bias's four (the state
+    # node replica and the start-up clamp line), counted independently of the scan
     cells = os.path.join(ROOT, "logfilter", "cells")
     text = "".join(open(os.path.join(cells, f)).read() for f in sorted(os.listdir(cells)) if f.endswith(".spice"))
     devs = vcescan.instances(text, "Xdut vdd 0 itune iin iout vref logfilter")
@@ -76,7 +76,7 @@ def test_instance_count_of_the_filter():
     units = sum(int(l.split(",")[-1].split()[0]) for l in core.splitlines() if l.startswith("* Q") and "units" in l)
     bias = open(os.path.join(cells, "tune_bias.spice")).read()
     replica = sum(1 for l in bias.splitlines() if l.startswith("X") and "npn13G2" in l)
-    assert (units, replica) == (200, 2)
+    assert (units, replica) == (203, 4)
     assert len(devs) == units + replica
     assert len({d[0] for d in devs}) == len(devs)
 

@@ -26,7 +26,7 @@ def run(des, core_text, freqs, extra="", keep=None, lag=0.0):
 .param it={des.i_t} bu={des.bias_units} is_u={IS_U} nut={des.n_ut} ratio={des.inverter_ratio} lag={lag}
 .include {os.path.normpath(IDEAL)}
 .include core.spice
-Xdut vdd 0 vref iin iout vbp vbn vcp vcn logfilter_core
+Xdut vdd 0 vref iin iout vbp vbn vcp vcn vcl logfilter_core
 VDD vdd 0 1.5
 VREF vref 0 0.25
 VM vdd iout 0
@@ -35,6 +35,8 @@ VBP vbp 0 0
 VBN vbn 0 0
 VCP vcp 0 0
 VCN vcn 0 0
+* the start-up clamp off: its followers' bases at ground
+VCL vcl 0 0
 {extra}
 .nodeset {nodeset}
 .control
