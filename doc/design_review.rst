@@ -78,7 +78,7 @@ The block's figures are not repeated here. The filter's are in the figures table
        ramp, so a second branch of it now makes the line vcl of a start-up clamp: npn13G2
        followers hold the state nodes at about 0.2 V while the rail ramps (``tune_bias``,
        ``QCL1`` to ``QCL3`` in the core). Both rows met at every corner on the schematic,
-       ``vce_startup_rail`` at 1.487 V worst (ss 85 C; case 4 below).
+       ``vce_startup_rail`` at 1.487 V worst (ss 85 C, run 1a765a9; case 4 below).
    * - DR-7
      - Planted faults that cannot fail the item they name: an emitter on vss gives exactly
        1.500 V, and a sign flip in synth changes only the schematic.
@@ -198,10 +198,9 @@ The block's figures are not repeated here. The filter's are in the figures table
        that removes the keep-alive.
      - ``logfilter/study/case4_vce_unbiased.sp`` (the kit's npn13G2 with its nodes unbiased:
        1.49999 V on 1.5 V, 1.57499 V on 1.575 V) and row ``vce_startup_rail``, met at
-       1.487 V worst with the start-up clamp (``signoff sim ... startup --at vdd=1.575`` on
-       the working tree of the clamp's commit, all 15 corner points). The planted fault
-       ``keepalive_removed`` (both branches of the keep-alive) must fail that row
-       (``[[fault]]`` in ``signoff/logfilter.toml``).
+       1.487 V worst with the start-up clamp (run 1a765a9, all 15 corner points). The planted
+       fault ``keepalive_removed`` (both branches of the keep-alive) fails that row, caught in
+       the same run (``[[fault]]`` in ``signoff/logfilter.toml``).
    * - case 5
      - Grouping matched devices by collector alone merges groups whose collectors share a rail
        (the filter's injectors all sit on vdd), so an AABB drawn for ABBA passes.

@@ -3,7 +3,7 @@
 Built: the synthesis (`synth/`, its own README), which writes the core's netlist
 `cells/logfilter_core.spice`, the top cell `cells/logfilter.spice` and the layout sizes; the
 hand-written cells `tune_bias` (tuning input, bias lines, the inverters' cascode gates, a
-state node replica, keep-alive), `bias_src`, `bias_snk` (unit mirror cells, I_t / 40 each),
+state node replica, keep-alive and the start-up clamp's line), `bias_src`, `bias_snk` (unit mirror cells, I_t / 40 each),
 `neg_mirror` (3:1 sign inverter) and `neg_mirror_k` (the same for the constant term); the
 benches (`benches/`); xschem views of every cell (`cells/CELL.sch`, and `CELL.sym` for the
 cells others instantiate), generated from the SPICE by `cells/sch.py` and netlisted back to
@@ -52,7 +52,7 @@ on synthetic data with known answers (`benches/tests/test_measures.py`).
 ## Figures on the schematic
 
 This table is the filter's datasheet until `datasheet.md` exists, and other documents point
-here. Run: `signoff run signoff/logfilter.toml` at commit b56f38c (no layout yet, so every row
+here. Run: `signoff run signoff/logfilter.toml` at commit 1a765a9 (no layout yet, so every row
 is judged on the schematic and stays open). Worst is over tt, ss, ff, sf and fs at -40, 27 and
 85 C, and the mask also over 40 mismatch samples at tt at each temperature. The tt 27 C column
 is the typical point without mismatch. `study/core.md` compares this design with the ones
@@ -61,39 +61,39 @@ before it.
 | row | limit | tt 27 C | worst | where | state |
 |---|---|---|---|---|---|
 | edge_low | at most 25 MHz | 16.5 | 24.2 | ff -40 C | met |
-| edge_high | at least 100 MHz | 139.9 | 102.5 | ss 85 C | met |
-| mask | at most 0.5 dB | 0.60 (edge at itune 15.2 uA) | 4.01 | tt -40 C, sample 40 (111 of 120 samples out) | missed |
+| edge_high | at least 100 MHz | 139.9 | 102.4 | ss 85 C | met |
+| mask | at most 0.5 dB | 0.61 (edge at itune 15.2 uA) | 2.66 | tt -40 C, sample 26 (101 of 120 samples out) | missed |
 | mask_25 | at most 0.5 dB | 0.87 | 1.25 | ff -40 C | missed |
 | mask_100 | at most 0.5 dB | 0.23 | 0.80 | ff 27 C | missed |
-| thd | at most -40 dB | -40.1 | -38.9 | ff 85 C | missed (out of reach on this core, `study/core.md`) |
-| thd_25 | at most -40 dB | -38.6 | -37.6 | ff 85 C | missed (the same) |
+| thd | at most -40 dB | -40.1 | -39.0 | ff 85 C | missed (out of reach on this core, `study/core.md`) |
+| thd_25 | at most -40 dB | -38.6 | -37.7 | ff 85 C | missed (the same) |
 | thd_100 | at most -40 dB | -41.2 | -39.7 | ff 85 C | missed (the same) |
 | dr | at least 45 dB | 42.3 | 40.8 | ff -40 C | missed (out of reach within the supply, `study/core.md`) |
 | dr_25 | at least 45 dB | 41.3 | 40.0 | ff -40 C | missed (the same) |
 | dr_100 | at least 45 dB | 43.4 | 41.8 | ff -40 C | missed (the same) |
-| idd | at most 3 mA | 1.68 | 2.29 | ss 85 C | met |
+| idd | at most 3 mA | 1.69 | 2.29 | ss 85 C | met |
 | area | at most 150000 um2 | no layout | | | open |
 | vce_tune, vce_ac, vce_ac25, vce_ac100, vce_thd, vce_thd25, vce_thd100, vce_noise, vce_noise25, vce_noise100, vce_supply | at most 1.5 V | 1.19 to 1.20 | 1.21 | ss and ff 85 C | met |
-| vce_startup | at most 1.5 V | 1.4997 | 1.4999 | ss -40 C | met, at the rail itself |
-| vebr_startup | at most 1.0 V | 0.0 | 0.001 | ss 85 C | met |
+| vce_startup | at most 1.5 V | 1.397 | 1.429 | sf 85 C | met |
+| vebr_startup | at most 1.0 V | 0.0 | 0.0 | | met |
 | model_edge | at most 2 % | no model | | | open |
 | mask_rail (stretch) | at most 0.5 dB | 0.77 (1.575 V) | 1.32 | ff -40 C, 1.575 V | missed |
 | vce_rail (stretch) | at most 1.5 V | 1.26 | 1.27 | ss 85 C, 1.575 V | met |
 | im3_46mhz (project) | at most -40 dB | -30.2 | -27.1 | ff 85 C | missed |
-| vce_startup_rail (project) | at most 1.5 V | 1.575 | 1.5749 | ss -40 C, 1.575 V | missed |
+| vce_startup_rail (project) | at most 1.5 V | 1.459 | 1.487 | ss 85 C, 1.575 V | met |
 
-The DC gain over the 40 mismatch samples at tt 27 C had a sigma of 0.71 dB in the run of
-ef36b3f (the design before the tuning input's change). `make mc` over 200 samples was last
+The DC gain over the 40 mismatch samples at tt 27 C has a sigma of 0.70 dB, split by source
+in `study/core.md`. `make mc` over 200 samples was last
 run before the inverter's redesign, at commit 8f37293: mean +0.31 dB, sigma 0.61 dB, -1.53 to
 +1.69 dB, 91 of 200 samples outside the mask.
 
 The supply (now with the tuning input at I_t / 10) and both ends of the tuning range are met.
 DR is short at every corner and THD at ff 85 C; both are out of reach on this core after the
 attempts that `study/core.md` records. The nominal mask misses at tt 27 C by 0.1 dB, and the
-mask over mismatch is far off. IM3 at 46 MHz, met before the inverter's redesign, fails
-everywhere. The keep-alive does not charge the state capacitors during a 1 us ramp, so on a
-1.575 V rail an injector sees the whole rail (second review, case 4). `study/core.md` lists
-what is left.
+mask over mismatch is far off without the DC-gain trim, which is not built. IM3 at 46 MHz,
+met before the inverter's redesign, fails everywhere. The start-up clamp holds the state
+nodes while the rail ramps, so no npn13G2 sees more than 1.49 V on a 1.575 V rail (second
+review, case 4). `study/core.md` lists what is left.
 
 Checks by a second route, made on the design before the redesign (run 4ab8209): Vce at the
 typical operating point, 1.185 V from the scan, is the rail (1.5 V) less state node 3 (0.315 V in the same operating point): the

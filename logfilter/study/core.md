@@ -145,6 +145,66 @@ the top of the tuning range and the mismatch (I: 4.99 dB of mask over 40 samples
 ff 85 C, worse at the lower edge, where the same capacitance weighs more against the smaller
 currents). They stay pending as out of reach on this core.
 
+## Start-up on the high rail, and the crossings
+
+The keep-alive into itune biases every node when itune = 0, but its 0.3 uA cannot charge the
+36 pF state capacitors while the rail ramps 0 to 1.575 V in 1 us: the state nodes stay near
+0 V until the tuning current arrives, and an injector (Q32, collector on the rail, emitter on
+n3) sees 1.5749 V (run b56f38c, ss -40 C). A second branch of the keep-alive now makes a line
+vcl, one npn13G2 Vbe over 0.17 V at about 8 uA (XRKC, XQD, XRCL in tune_bias), and npn13G2
+followers from vcl hold the three state nodes (QCL1 to QCL3, synthesised into the core) and
+the replica node est (XQCLE) at about 0.2 V during the ramp and through the dip when the
+tuning current steps in. In operation the nodes sit near 0.31 V and the followers, 0.15 V
+below their turn-on, carry under 0.1 uA. `signoff run` at 1a765a9 meets vce_startup_rail at
+1.487 V (ss 85 C) and vce_startup at 1.429 V, and catches the fault below. Attempts on the way (startup bench at 1.575 V, ss,
+ff and tt at -40 and 85 C, on copies): followers on the state nodes alone from a 2 uA line
+left est's follower (XQR2) at 1.5746 V; with est clamped too, 2 uA left the nodes dipping to
+0.055 V after the tuning step at ss 85 C (1.536 V); the committed 8 uA line gives 1.487 V worst
+over all 15 corner points, and THD and IM3 move by under 0.05 dB (ff 85 C: -38.99 and
+-27.10 dB). The planted fault `keepalive_removed` takes both branches out and must fail the
+row.
+
+The ac bench at the crossings (`make crossings`, signoff/logfilter-crossings.toml, on the
+tree of 1a765a9, the edge tuned to 50 MHz, no mismatch):
+
+| crossing | mask | state |
+|---|---|---|
+| ss at -40 C, 1.5 V (1.425 and 1.575 V) | 0.27 dB (0.17 and 0.48) | met |
+| ff at 85 C on 1.455 V | 0.79 dB | missed, as ff 85 C is on 1.5 V; the filter works (edge 49.9 MHz) |
+| ss devices, best-case resistors and capacitors, -40, 27, 85 C | 1.01, 0.93, 0.93 dB | missed; the filter works |
+| ff devices, worst-case resistors and capacitors, -40, 27, 85 C | 0.33, 0.24, 0.31 dB | met |
+
+The filter tunes and works at every crossing. The mask follows the capacitors more than the
+devices: it misses wherever they are at their best case, with ss devices here as with ff
+devices on the specification's corners (0.87 to 1.09 dB nominal at ff, 0.21 to 0.28 dB at ss,
+run b56f38c), and it holds with worst-case capacitors and ff devices. Both misses are listed in
+`signoff/pending`.
+
+## Where the DC gain's spread comes from
+
+Over 40 mismatch samples at tt 27 C, `signoff sim signoff/logfilter.toml ac --schematic
+--corner tt --at temp=27 --samples 40` on copies of the working tree that became 1a765a9 (in
+/work/runs, not committed), with one family's mismatch removed at a time. The kit draws each
+device's mismatch with `agauss` inside its subcircuit (four draws for an lv MOS, one for an
+npn13G2); a removed family's instances used copies of the kit's subcircuits whose draws keep
+their place in the sequence but have a spread of 1e-30, so every other device keeps exactly
+its draws and the samples stay paired. A copy with the renamed subcircuits and nothing removed
+gives the same 40 values as the design.
+
+| mismatch in | sigma of dc_gain_db | mean | least | greatest |
+|---|---|---|---|---|
+| every device | 0.704 dB | -0.12 dB | -1.59 dB | +1.30 dB |
+| all but the npn13G2 units | 0.497 dB | -0.12 dB | -1.41 dB | +1.05 dB |
+| all but the bias mirrors (bias_src, bias_snk, tune_bias's MOS) | 0.686 dB | -0.12 dB | -1.52 dB | +1.23 dB |
+| all but the sign inverters (neg_mirror, neg_mirror_k) | 0.489 dB | +0.01 dB | -1.30 dB | +1.05 dB |
+| none of the three | 0.0003 dB | +0.014 dB | | |
+
+Taken sample by sample, the npn13G2 units give 0.47 dB of sigma, the sign inverters 0.47 dB
+and the bias mirrors 0.13 dB; the three add (what is left after removing each sample's three
+effects has a sigma of 0.012 dB), and the rppd and cap_cmim mismatch is negligible. The
+inverters and the npn13G2 units are the levers, not the bias mirrors, against the earlier
+estimate of 0.27, 0.28 and 0.2 dB. A 40-sample sigma is good to about 11 %.
+
 ## What is left
 
 - DR is 4 dB short at ff -40 C and short at every point (out of reach within 3 mA, above).
@@ -152,15 +212,15 @@ currents). They stay pending as out of reach on this core.
   mirrors in stronger inversion where the headroom allows, the rppd line filters (7.8 %) with
   more gate capacitance for the same corner, and the inverters' flicker noise.
 - THD misses by 1 dB at ff 85 C and thd_25 at every point (above).
-- IM3 at 46 MHz fails by 7 to 13 dB at every corner (-27.1 dB at ff 85 C, run b56f38c), where
+- IM3 at 46 MHz fails by 7 to 13 dB at every corner (-27.1 dB at ff 85 C, run 1a765a9), where
   the landed design passed. Its cause has not been analysed. At tt 27 C the nominal response
   (the variant with the constant-term inverter at full width) spans 1.54 dB from its dip at
   20 MHz to its peak at 44 MHz, where a 1 dB ripple was designed, so state 2 may swing further
   than its 1.3 I_ref offset allows. That is the first thing to check.
-- The DC gain spreads over mismatch: sigma 0.71 dB over the 40 samples at tt 27 C (run
-  ef36b3f); the mask over the 40 samples at each temperature is 4.01 dB worst in run b56f38c.
-  The inverters' devices are small (L = 0.13 and 0.25 um), and how much of the spread is
-  theirs has not been separated.
+- The DC gain spreads over mismatch with a sigma of 0.70 dB at tt 27 C, from the npn13G2
+  units and the sign inverters in about equal parts (above), and the mask over the 40
+  samples misses by 2.2 dB (2.66 dB at tt -40 C, run 1a765a9). The DC-gain trim of the specification's step 5 is not built, nor
+  `make mc` with it.
 - The passband bend of the filtered lines (a few tenths of a dB below 1 MHz).
 - The static ratio of the inverter sits 2 to 3 % below its small-signal ratio.
 - The operating point converges only with simulator aids (a 10 Gohm shunt on every node and
