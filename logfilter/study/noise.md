@@ -22,7 +22,7 @@ the edge tuned to 50 MHz as in the noise bench. Its tests are `tests/test_noise.
 - **Check** (bench `noisetran`, tt 27 C only): the same netlist, no signal, with a noise
   current source across each npn13G2 junction (2 q Ic collector to emitter, 2 q Ib base to
   emitter) and across each MOS channel (PSP's own thermal channel noise `sid` at the operating
-  point), 447 sources drawn by ngspice's `trrandom` (the header's fixed seed), each value held
+  point), 457 sources drawn by ngspice's `trrandom` (the header's fixed seed), each value held
   0.625 ns (a sixteenth of the edge's period: white within 5 % to four times the edge). The
   output current is averaged over 16 Hann windows of 1 us with half overlap (9 us of
   transient) and integrated over the bins from 1 to 100 MHz; .noise is integrated over the same
@@ -40,27 +40,28 @@ estimate within 0.3 dB of its sinc-shaped PSD; the static harmonics of y = x + 0
 
 ## Prediction per corner and temperature
 
-`make noise-study` on the tree of commit 05f048f (the design of b56f38c), the
-noise bench's `dr_db` from `signoff run signoff/logfilter.toml` at b56f38c at the same points.
+`make noise-study` on the tree of commit f45f045 (the design of 1a765a9, with the start-up
+clamp), the noise bench's `dr_db` from `signoff run signoff/logfilter.toml` at 1a765a9 at the
+same points.
 Every point's figures are in `build/noise-study/pred` after the run.
 
 | corner | DR predicted (dB) | noise (nA rms) | noise bench dr_db | share of the noise power: npn13G2 / bias mirrors / sign inverters / tune_bias and rppd (%) | peak SNDR (dB) |
 |---|---|---|---|---|---|
 | ff -40 C | 40.79 | 88.8 | 40.83 | 36 / 34 / 22 / 8 | 38.93 |
-| ff 27 C | 41.74 | 103.5 | 41.78 | 34 / 34 / 24 / 8 | 39.04 |
-| ff 85 C | 42.48 | 115.1 | 42.52 | 33 / 34 / 26 / 7 | 38.70 |
+| ff 27 C | 41.73 | 103.5 | 41.77 | 34 / 34 / 24 / 8 | 39.05 |
+| ff 85 C | 42.46 | 115.4 | 42.50 | 33 / 34 / 26 / 7 | 38.74 |
 | fs -40 C | 41.34 | 94.8 | 41.38 | 35 / 32 / 24 / 9 | 39.54 |
-| fs 27 C | 42.25 | 110.7 | 42.29 | 33 / 32 / 26 / 9 | 39.67 |
-| fs 85 C | 42.91 | 123.1 | 42.94 | 32 / 33 / 27 / 8 | 39.52 |
+| fs 27 C | 42.25 | 110.7 | 42.28 | 33 / 32 / 26 / 9 | 39.67 |
+| fs 85 C | 42.89 | 123.4 | 42.92 | 32 / 33 / 27 / 8 | 39.55 |
 | sf -40 C | 41.33 | 94.6 | 41.36 | 36 / 32 / 23 / 9 | 39.51 |
-| sf 27 C | 42.25 | 110.3 | 42.29 | 34 / 32 / 25 / 9 | 39.63 |
-| sf 85 C | 42.94 | 122.6 | 42.97 | 33 / 33 / 26 / 8 | 39.37 |
+| sf 27 C | 42.25 | 110.3 | 42.28 | 34 / 32 / 25 / 9 | 39.64 |
+| sf 85 C | 42.92 | 122.9 | 42.96 | 32 / 33 / 26 / 8 | 39.40 |
 | ss -40 C | 41.85 | 101.2 | 41.88 | 35 / 30 / 25 / 10 | 40.07 |
-| ss 27 C | 42.79 | 117.8 | 42.82 | 33 / 30 / 27 / 9 | 40.20 |
-| ss 85 C | 43.45 | 130.8 | 43.49 | 32 / 31 / 28 / 9 | 40.09 |
+| ss 27 C | 42.79 | 117.9 | 42.82 | 33 / 30 / 27 / 9 | 40.20 |
+| ss 85 C | 43.44 | 131.0 | 43.47 | 32 / 31 / 28 / 9 | 40.12 |
 | tt -40 C | 41.34 | 94.7 | 41.37 | 35 / 32 / 23 / 9 | 39.53 |
-| tt 27 C | 42.25 | 110.5 | 42.29 | 34 / 32 / 26 / 9 | 39.65 |
-| tt 85 C | 42.91 | 122.9 | 42.95 | 32 / 33 / 27 / 8 | 39.45 |
+| tt 27 C | 42.25 | 110.5 | 42.28 | 34 / 32 / 26 / 9 | 39.65 |
+| tt 85 C | 42.89 | 123.1 | 42.93 | 32 / 33 / 27 / 8 | 39.48 |
 
 The worst predicted DR is 40.79 dB at ff -40 C, against the row's 45 dB. The prediction and
 the noise bench agree to 0.04 dB or better at every point: they integrate the same .noise, the script by
@@ -72,17 +73,17 @@ SNDR against the input's peak amplitude at tt 27 C (the fraction of the full sca
 2.2 dB at 1 %, 22.2 dB at 10 %, 31.8 dB at 30 %, 36.0 dB at 50 %, 38.4 dB at 70 % and 39.6 dB
 at full scale, where it peaks: the static distortion of the DC transfer curve (about -43.1 dB
 of harmonics at full scale) takes 2.6 dB off the DR there. It is a static estimate: the thd
-bench, a 10 MHz sine through the whole filter, gives -40.1 dB at tt 27 C (run b56f38c), so the
+bench, a 10 MHz sine through the whole filter, gives -40.1 dB at tt 27 C (run 1a765a9), so the
 SNDR at full scale and 10 MHz is nearer 38 dB.
 
 ## The transient against the prediction (tt 27 C)
 
 | figure | value | run |
 |---|---|---|
-| output noise, 1 to 100 MHz, transient with explicit sources | 85.0 nA rms | `make noise-study` on the tree of commit 05f048f |
+| output noise, 1 to 100 MHz, transient with explicit sources | 86.3 nA rms | `make noise-study` on the tree of commit f45f045 |
 | the same band of .noise, same operating point | 98.4 nA rms | the same |
-| transient over prediction | -1.27 dB (limit +-1.5 dB) | the same |
-| noise rise at full scale (10 MHz, peak I_ref / 2) | 0.27 dB | the same |
+| transient over prediction | -1.14 dB (limit +-1.5 dB) | the same |
+| noise rise at full scale (10 MHz, peak I_ref / 2) | 0.19 dB | the same |
 
 They agree within the 1.5 dB that the study allows. The transient is the lower, and what it
 lacks is known: .noise's components over the same band at tt 27 C (an ngspice run of the
@@ -94,7 +95,7 @@ it does not. Drawn with 4 k T 2/3 gm in place of PSP's `sid`, the transient came
 below the prediction (74.4 against 98.5 nA, a first run of the study, not committed); for the
 one device checked by hand, an 8/4 um PMOS at 41 uA, PSP's `sid` is 2.3 times 4 k T 2/3 gm.
 
-Class-A modulation raises the noise by 0.27 dB at full scale: the states' currents, and with
+Class-A modulation raises the noise by 0.19 dB at full scale: the states' currents, and with
 them their shot noise, swing with the signal but average to their quiescent values.
 
 ## What is not met
