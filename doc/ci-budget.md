@@ -4,24 +4,28 @@
 To leave room for extraction and the LDO, the whole run is kept under about 100 CPU-minutes.
 Each issue that adds runs adds its row here.
 
-The last fresh-clone run was `.ci/run` on commit 8f37293 with an empty HOME, on this machine
-kind with 8 cores. It took 660 s of wall time and 4506 CPU-seconds (75 CPU-minutes, user and
-system time of the whole run), which is about 38 minutes on 2 cores. It includes the mask over
-40 mismatch samples at each temperature.
+The last fresh-clone run was `.ci/run` on commit 4eb781e with an empty HOME, on this machine
+kind with 8 cores and nothing else running. It took 1311 s of wall time and 5914 CPU-seconds
+(99 CPU-minutes, user and system time of the whole run). That is at the 100 CPU-minutes kept
+as the limit: on 2 cores it is about 50 minutes of parallel work plus the noise study's two
+transients, which run on one core, so near 55 minutes against the 60 allowed. Anything that
+CI gains from here on (extraction, the LDO) needs savings elsewhere first.
 
 | step | runs | wall time on 8 cores | measured at |
 |---|---|---|---|
-| layouts (5 cells, Magic) and units (tclsh) | 5 Magic runs | 3 s | f515ea4 |
-| own tests: `tiles/tests/all.tcl` (26), `check.tcl` (36), `xor_test.sh` (4), `check_test.sh` (4) | 4 KLayout, 5 Magic runs | 8 s | f515ea4 |
-| synthesis tests (30 pytest cases) | 7 ngspice runs, ideal devices | 4 s | 8f37293 |
-| bench and view tests (39 pytest cases) | xschem netlists | 1 s | 8f37293 |
+| layouts (12 cells, Magic) and units (tclsh) | 12 Magic runs | not timed apart (5 cells: 3 s at f515ea4) | |
+| own tests: `tiles/tests/all.tcl` (66), `check.tcl` (56), `xor_test.sh` (4), `check_test.sh` (4) | 4 KLayout, 5 Magic runs | not timed apart (8 s at f515ea4) | |
+| synthesis, bench and study tests (63, 61 and 17 pytest cases) | ngspice runs with ideal devices, an RC pole, xschem netlists | 4.5, 0.9 and 1.5 s (pytest's own count) | 4eb781e |
 | `make xor` (Nx = 1, 2, 4, 8, 10) | 1 KLayout run | 2 s | f515ea4 |
-| `make check-layout` (5 cells) | 5 Magic runs | 3 s | f515ea4 |
-| `signoff run signoff/tiles.toml` | drc, lvs and pex of 5 cells, 18 ngspice runs, 8 planted faults | 25 s | 8f37293 |
-| `signoff run signoff/logfilter.toml` | 9 benches over 5 corners and 3 temperatures, the mask over 40 samples at each temperature, the rail rows at 1.425 and 1.575 V: about 260 bench runs of 1 to 6 ngspice decks each, 2 planted faults | 610 s | 8f37293 |
-| `signoff run signoff/ldo.toml` | nothing built, no run | 1 s | 8f37293 |
+| `make check-layout` (12 cells) | 12 Magic runs | not timed apart | |
+| `signoff run signoff/tiles.toml` | drc, lvs and pex of 12 cells, 39 ngspice runs, 10 planted faults | drc 8 s, lvs 2 s, pex 3 s, spec 4 s, faults 43 s (signoff's own count) | 4eb781e |
+| `signoff run signoff/logfilter.toml` | 13 benches over 5 corners and 3 temperatures, the mask over 40 samples at each temperature, the rail rows at 1.425 and 1.575 V: about 320 bench runs of 1 to 7 ngspice decks each, 4 planted faults | spec 614 s, faults 75 s (signoff's own count) | 4eb781e |
+| `signoff run signoff/ldo.toml` | nothing built, no run | 0 s | 4eb781e |
+| `make noise-study` | the prediction at 15 corner points (5 decks each), 2 transients of 9 us with 457 noise sources at tt 27 C | 329 s and 9.3 CPU-minutes, measured alone (`time make noise-study`); the transients take about 5 minutes on one core | 05f048f |
 
-The filter's sign-off takes nearly all of the time. Single-thread wall times of one run of
+The filter's sign-off takes most of the time. Estimated from the bench times below, the
+benches added for the ends of the tuning range (thd25, thd100, noise25, noise100, 60 runs)
+cost about 12 CPU-minutes; the noise study's 9.3 are measured. Single-thread wall times of one run of
 each bench at tt 27 C on the schematic (224 npn13G2 units, `signoff sim` at commit 25bd951):
 ac 11 s, supply 4 s, noise 6 s, thd 17 s, twotone 12 s, startup 9 s. The ac bench runs 165 times (120 of them for the mask's
 samples), so the mask's samples alone cost about 22 CPU-minutes.
