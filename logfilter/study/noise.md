@@ -92,8 +92,8 @@ collector shot noise and 34 % in the MOS channels' thermal noise, the two that t
 draws, and 8.5 % in the MOS gate-induced noise, 2.6 % in the npn13G2 base, emitter and
 collector resistances, and the rest in flicker noise above 1 MHz and the rppd resistors, which
 it does not. Drawn with 4 k T 2/3 gm in place of PSP's `sid`, the transient came out 2.4 dB
-below the prediction (74.4 against 98.5 nA, a first run of the study, not committed); for the
-one device checked by hand, an 8/4 um PMOS at 41 uA, PSP's `sid` is 2.3 times 4 k T 2/3 gm.
+below the prediction (74.4 against 98.5 nA, a first run of the study, not committed); for one
+8/4 um PMOS at 41 uA in a deck of its own, PSP's `sid` is 2.3 times 4 k T 2/3 gm.
 
 Class-A modulation raises the noise by 0.19 dB at full scale: the states' currents, and with
 them their shot noise, swing with the signal but average to their quiescent values.
