@@ -213,10 +213,17 @@ estimate of 0.27, 0.28 and 0.2 dB. A 40-sample sigma is good to about 11 %.
   more gate capacitance for the same corner, and the inverters' flicker noise.
 - THD misses by 1 dB at ff 85 C and thd_25 at every point (above).
 - IM3 at 46 MHz fails by 7 to 13 dB at every corner (-27.1 dB at ff 85 C, run 1a765a9), where
-  the landed design passed. Its cause has not been analysed. At tt 27 C the nominal response
-  (the variant with the constant-term inverter at full width) spans 1.54 dB from its dip at
-  20 MHz to its peak at 44 MHz, where a 1 dB ripple was designed, so state 2 may swing further
-  than its 1.3 I_ref offset allows. That is the first thing to check.
+  the landed design passed. State 2 does not clip: in the two-tone runs of 014de55's CI its
+  current swings from 0.20 to 1.91 times its quiescent value at tt 27 C (0.19 to 1.94 at ff
+  85 C), as the 1.3 I_ref offset was sized for. The sign inverters cause it. With the two
+  inverter cells replaced by ideal 3:1 current mirrors in a copy of 014de55 (`signoff sim ...
+  twotone --schematic`, tt and ff at 27 C, not committed), IM3 is -52.1 and -51.6 dB; with a
+  linear 190 ps lag in the ideal mirrors and the lead resistor kept, -40.3 and -40.2 dB; the
+  real inverters give -30.2 dB at tt 27 C. So about 12 dB goes to the lag itself, even
+  compensated by the lead, and about 10 dB more to the inverter's large-signal behaviour (its
+  ratio and delay move with the current, which swings fivefold). A faster inverter whose ratio
+  holds over that swing is the lever. (At 85 C the copy with lag-free ideal mirrors found no
+  operating point.)
 - The DC gain spreads over mismatch with a sigma of 0.70 dB at tt 27 C, from the npn13G2
   units and the sign inverters in about equal parts (above), and the mask over the 40
   samples misses by 2.2 dB (2.66 dB at tt -40 C, run 1a765a9). The DC-gain trim of the specification's step 5 is not built, nor
