@@ -33,6 +33,8 @@ INPUT_RATIO = DESIGN["tuning"]["input_ratio"]   # the tuning input's current ove
 IREF_RATIO = DESIGN["tuning"]["iref_ratio"]     # I_ref over I_t
 X_NOMINAL = I_T * INPUT_RATIO        # the tuning input's current at the design point
 RANGE = (0.28, 3.50)                 # datasheet tuning range, in units of X_NOMINAL
+# the small-signal input and the output current as a voltage, 1 V per A (noiseless)
+NOISE_PROBE = ["IIN 0 iin dc 0 ac 1", "HOUT nout 0 VM 1"]
 
 
 class Bench:
@@ -53,6 +55,11 @@ class Bench:
         self.vce, self.veb = 0.0, -1e9
         self.vce_at, self.veb_at = "", ""
         self.steps = 0
+
+    def held(self, itune):
+        """The filter held at its operating point: vref, the tuning input, iout on a source of
+        its own through the sense source VM."""
+        return [f"VREF vref 0 {VREF}", f"IT 0 itune dc {itune:.6e}", f"VOUT vo 0 {self.vdd}", "VM vo iout 0"]
 
     def deck(self, title, body, control):
         return "\n".join([
@@ -81,9 +88,7 @@ class Bench:
     def ac(self, itune, f_lo=1e5, f_hi=500e6, points=25):
         self.steps += 1
         name = f"ac{self.steps}"
-        body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {itune:.6e}",
-                          f"VOUT vo 0 {self.vdd}", "VM vo iout 0",
-                          "IIN 0 iin dc 0 ac 1"])
+        body = "\n".join(self.held(itune) + ["IIN 0 iin dc 0 ac 1"])
         control = "\n".join(["op", f"write {name}_op.raw", f"ac dec {points} {f_lo:g} {f_hi:g}",
                              f"write {name}_ac.raw i(vm)"])
         spice.run(self.deck(f"ac step at itune = {itune * 1e6:.3f} uA", body, control), name, self.dir)
@@ -99,8 +104,7 @@ class Bench:
         """The quiescent input bias I_ref, read from DC operating points (see iref_from_sweep)."""
         self.steps += 1
         name = f"iref{self.steps}"
-        body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {itune:.6e}",
-                          f"VOUT vo 0 {self.vdd}", "VM vo iout 0", "IIN iin 0 dc 0"])
+        body = "\n".join(self.held(itune) + ["IIN iin 0 dc 0"])
         # the sweep reaches 2.4 I_ref (0.6 itune at I_ref = I_t / 4, itune = I_t)
         hi = 2.4 * IREF_RATIO * itune / INPUT_RATIO
         control = "\n".join([f"dc IIN 0 {hi:.6e} {hi / 600:.6e}", f"write {name}.raw v(iin)"])
@@ -253,8 +257,7 @@ def bench_thd(b, target=50e6):
     iref = b.iref(it)
     f0, periods, settle = target / 5, 8, 2
     t_end = (settle + periods) / f0
-    body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}", "VM vo iout 0",
-                      f"IIN 0 iin dc 0 sin(0 {iref / 2:.6e} {f0:g})"])
+    body = "\n".join(b.held(it) + [f"IIN 0 iin dc 0 sin(0 {iref / 2:.6e} {f0:g})"])
     raw = tran(b, "thd", body, t_end, 1 / (500 * f0), "i(vm)")
     t = np.real(raw["time"])
     y = np.real(raw["i(vm)"])
@@ -277,8 +280,7 @@ def bench_twotone(b):
     base = 4e6
     settle, periods = 0.1e-6, 1
     t_end = settle + periods / base
-    body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}", "VM vo iout 0",
-                      f"IIN 0 iin dc 0 sin(0 {iref / 4:.6e} {f1:g})",
+    body = "\n".join(b.held(it) + [f"IIN 0 iin dc 0 sin(0 {iref / 4:.6e} {f1:g})",
                       f"IIN2 0 iin dc 0 sin(0 {iref / 4:.6e} {f2:g})"])
     raw = tran(b, "twotone", body, t_end, 0.1e-9, "i(vm)")
     t = np.real(raw["time"])
@@ -296,10 +298,7 @@ def bench_noise(b, target=50e6):
     sqrt 2) rms."""
     it, _, _, _, idc = b.tune(target)
     iref = b.iref(it)
-    body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}", "VM vo iout 0",
-                      "IIN 0 iin dc 0 ac 1",
-                      "* noiseless transresistance: the output current as a voltage, 1 V per A",
-                      "HOUT nout 0 VM 1"])
+    body = "\n".join(b.held(it) + NOISE_PROBE)
     control = "\n".join([f"noise v(nout) IIN dec 20 1e3 {2 * target:g}", "setplot noise2", "write noise_tot.raw all"])
     spice.run(b.deck("noise", body, control), "noise", b.dir)
     b.steps += 1
@@ -317,8 +316,7 @@ def bench_noise(b, target=50e6):
 
 def bench_supply(b):
     it, _, _, _, _ = b.tune(50e6)
-    body = "\n".join([f"VREF vref 0 {VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}", "VM vo iout 0",
-                      "IIN 0 iin dc 0"])
+    body = "\n".join(b.held(it) + ["IIN 0 iin dc 0"])
     control = "\n".join(["op", "write supply_op.raw"])
     spice.run(b.deck("supply", body, control), "supply", b.dir)
     b.steps += 1

@@ -16,6 +16,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "logfilter", "benches"))
+import mc  # noqa: E402
 import run  # noqa: E402
 import spice  # noqa: E402
 import vcescan  # noqa: E402
@@ -161,11 +162,8 @@ def sndr_db(fund, harms, noise_rms):
 
 # --- the benches ---------------------------------------------------------------------------
 
-def noise_deck(b, it, f_hi, extra=""):
-    body = "\n".join([f"VREF vref 0 {run.VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}",
-                      "VM vo iout 0", "IIN 0 iin dc 0 ac 1",
-                      "* noiseless transresistance: the output current as a voltage, 1 V per A",
-                      "HOUT nout 0 VM 1", extra])
+def noise_deck(b, it, f_hi):
+    body = "\n".join(b.held(it) + run.NOISE_PROBE)
     control = "\n".join([f"noise v(nout) IIN dec 20 {F_LO:g} {f_hi:g} 1", "setplot noise1",
                          "write noisepred_spec.raw onoise_spectrum", "setplot noise2",
                          "write noisepred_tot.raw all"])
@@ -194,8 +192,7 @@ def predict(b):
         print(f"share_{key}_pct = {100 * share.get(g, 0.0):.4g}")
     # SNDR against amplitude: the DC transfer about the input bias
     fs = iref / 2
-    body = "\n".join([f"VREF vref 0 {run.VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}",
-                      "VM vo iout 0", "IIN 0 iin dc 0"])
+    body = "\n".join(b.held(it) + ["IIN 0 iin dc 0"])
     control = "\n".join([f"dc IIN {-1.2 * fs:.6e} {1.2 * fs:.6e} {fs / 200:.6e}", "write noisepred_dc.raw i(vm)"])
     spice.run(b.deck("DC transfer", body, control), "noisepred_dc", b.dir)
     b.steps += 1
@@ -283,7 +280,7 @@ def tran(b):
     with open(b.netlist) as fh:
         devices = vcescan.kit_devices(fh.read(), run.TOP)
     names = op_names(devices)
-    base = [f"VREF vref 0 {run.VREF}", f"IT 0 itune dc {it:.6e}", f"VOUT vo 0 {b.vdd}", "VM vo iout 0"]
+    base = b.held(it)
     # the operating point's parameters
     control = "\n".join(["op"] + [f"let p{k} = {n}" for k, n in enumerate(names)] +
                          [f"write noisetran_op.raw {' '.join(f'p{k}' for k in range(len(names)))}"])
@@ -326,21 +323,12 @@ def tran(b):
 
 # --- the table of a run -----------------------------------------------------------------
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
-
-
 def figures(path):
-    """{name: value} printed in a run's command.log; a missing log or one without dr figures
-    fails."""
-    if not os.path.isfile(path):
-        raise StudyError(f"{path} is missing")
-    out = {}
-    for k, v in FIGURE.findall(open(path).read()):
-        try:
-            out[k] = float(v)
-        except ValueError:
-            raise StudyError(f"{path}: figure {k} = {v} is no number") from None
-    return out
+    """{name: value} printed in a run's command.log; a missing or garbled log fails."""
+    try:
+        return mc.read_figures(path)
+    except mc.McError as exc:
+        raise StudyError(str(exc)) from None
 
 
 def table(sim_dir, noise_dir=None):

@@ -153,41 +153,6 @@ proc hbt_unit {d} {
     }
 }
 
-# Check an array pattern: rows of group letters, equal length, every letter a group of pins,
-# and every group's centroid on the array's centre (to the grid).
-proc hbt::check_pattern {proc pattern pins} {
-    if {[llength $pattern] < 1} {error "$proc: key 'pattern' is empty"}
-    set ncol [string length [lindex $pattern 0]]
-    if {$ncol < 1} {error "$proc: key 'pattern' has an empty row"}
-    foreach row $pattern {
-        if {[string length $row] != $ncol} {
-            error "$proc: key 'pattern' has rows of unequal length: '$pattern'"
-        }
-        foreach g [split $row ""] {
-            if {![dict exists $pins $g]} {
-                error "$proc: key 'pattern' holds letter '$g', which key 'pins' does not name"
-            }
-        }
-    }
-    set nrow [llength $pattern]
-    set cx [expr {($ncol - 1) / 2.0}]; set cy [expr {($nrow - 1) / 2.0}]
-    dict for {g p} $pins {
-        set n 0; set sx 0.0; set sy 0.0
-        for {set j 0} {$j < $nrow} {incr j} {
-            for {set i 0} {$i < $ncol} {incr i} {
-                if {[string index [lindex $pattern $j] $i] eq $g} {
-                    incr n; set sx [expr {$sx + $i}]; set sy [expr {$sy + $j}]
-                }
-            }
-        }
-        if {$n == 0} {error "$proc: key 'pins' names group '$g', which key 'pattern' does not hold"}
-        if {abs($sx / $n - $cx) > 1e-9 || abs($sy / $n - $cy) > 1e-9} {
-            error "$proc: key 'pattern' gives group '$g' a centroid off the array's centre: '$pattern'"
-        }
-    }
-    return [list $ncol $nrow]
-}
-
 # Units placed from a pattern of group letters, end dummies with every terminal on the
 # substrate, the units' substrate ties overlapping into one contacted mesh whose outer loop is
 # the array's ring (npnG2.f), and each group terminal routed alike: a via stack from the
@@ -215,7 +180,7 @@ proc hbt_array {d} {
         }
     }
     set pattern [dict get $d pattern]
-    lassign [hbt::check_pattern hbt_array $pattern $groups] ncol nrow
+    lassign [tiles::check_pattern hbt_array $pattern $groups] ncol nrow
 
     # grid with dummies: '.' marks a dummy
     set dy [expr {$nrow > 1 ? $nd : 0}]

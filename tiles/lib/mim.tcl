@@ -51,13 +51,7 @@ proc mim::pattern {proc groups} {
     set N [expr {$nc * $nr}]
     set H [expr {$N / 2}]
     # the first half in raster order: spare cells first, then the groups spread evenly
-    set keys {}; set k 0
-    dict for {g n} $groups {
-        set h [expr {$n / 2}]
-        for {set i 0} {$i < $h} {incr i} {lappend keys [list [expr {($i + 0.5) / $h}] $k $g]}
-        incr k
-    }
-    set half [concat [lrepeat [expr {$e / 2}] .] [lmap x [lsort -real -index 0 [lsort -integer -index 1 $keys]] {lindex $x 2}]]
+    set half [concat [lrepeat [expr {$e / 2}] .] [tiles::spread $groups]]
     set cells [concat $half [expr {$N % 2 ? $odd : ""}] [lreverse $half]]
     set rows {}
     for {set j 0} {$j < $nr} {incr j} {
@@ -92,7 +86,7 @@ proc mim_array {d} {
     set core [mim::pattern mim_array $groups]
     set cg $groups
     if {[string first . [join $core ""]] >= 0} {dict set cg . spare}
-    hbt::check_pattern mim_array $core $cg
+    tiles::check_pattern mim_array $core $cg
     set nc [string length [lindex $core 0]]; set nr [llength $core]
     # the full grid, bottom row first: '.' spare, '*' ring dummy
     set NC [expr {$nc + 2 * $nd}]; set NR [expr {$nr + 2 * $nd}]

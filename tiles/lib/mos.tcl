@@ -86,14 +86,7 @@ proc mos::pattern {proc groups rows} {
     if {$rows == 1 && [llength $odd] > 1} {
         error "$proc: key 'groups' has more than one odd count ([join $odd {, }]), which one row cannot centre"
     }
-    # half: each group's units ordered by (i + 0.5) / count, ties in the dict's order
-    set keys {}; set k 0
-    dict for {g n} $groups {
-        set h [expr {$n / 2}]
-        for {set i 0} {$i < $h} {incr i} {lappend keys [list [expr {($i + 0.5) / $h}] $k $g]}
-        incr k
-    }
-    set half [join [lmap e [lsort -real -index 0 [lsort -integer -index 1 $keys]] {lindex $e 2}] ""]
+    set half [join [tiles::spread $groups] ""]
     if {$rows == 1} {
         return [list "$half[join $odd {}][string reverse $half]"]
     }
@@ -141,7 +134,7 @@ proc mirror {d} {
         if {![dict exists $pins $p]} {error "mirror: key 'pins' has no '$p'"}
     }
     set pattern [mos::pattern mirror $groups $rows]
-    hbt::check_pattern mirror $pattern $groups
+    tiles::check_pattern mirror $pattern $groups
 
     load [dict get $d name] -silent
     set c $rules::Cnt_c; set ca $rules::Cnt_a; set f $rules::Cnt_f

@@ -45,7 +45,7 @@ proc rppd_string {d} {
         if {[llength [dict get $pins $g]] != 2} {error "rppd_string: key 'pins' must give group '$g' two ports"}
     }
     set row [lindex [mos::pattern rppd_string $groups 1] 0]
-    hbt::check_pattern rppd_string [list $row] $groups
+    tiles::check_pattern rppd_string [list $row] $groups
 
     set p [expr {$w + $rppd::space}]
     set N [expr {[string length $row] + 2 * $nd}]

@@ -70,10 +70,10 @@ test ring-empty {an empty enclosed box is refused} -body {
 } -returnCodes error -match glob -result {ring: key 'enclose' is empty*}
 
 # --- patterns that do share a centroid
-test pattern-pair {ABBA} -body {hbt::check_pattern t {ABBA} [dict remove $pins sub]} -result {4 1}
-test pattern-quad {AB/BA} -body {hbt::check_pattern t {AB BA} [dict remove $pins sub]} -result {2 2}
+test pattern-pair {ABBA} -body {tiles::check_pattern t {ABBA} [dict remove $pins sub]} -result {4 1}
+test pattern-quad {AB/BA} -body {tiles::check_pattern t {AB BA} [dict remove $pins sub]} -result {2 2}
 test pattern-ratio8 {one at the centre of eight} -body {
-    hbt::check_pattern t {BBB BAB BBB} [dict remove $pins sub]
+    tiles::check_pattern t {BBB BAB BBB} [dict remove $pins sub]
 } -result {3 3}
 
 # --- the unit's description
@@ -167,7 +167,7 @@ test pattern-order {the groups given in the other order place the odd group alik
 } -result {41 20}
 test pattern-two-rows {1:3 in two rows: the second row is the first reversed} -body {
     set p [mos::pattern t {A 2 B 6} 2]
-    list $p [hbt::check_pattern t $p {A x B y}]
+    list $p [tiles::check_pattern t $p {A x B y}]
 } -result {{BABB BBAB} {4 2}}
 
 # --- the MIM array generator: dict checks
@@ -211,7 +211,7 @@ test mim-fill-37 {60 % of 61 (37 units) fits, its spare cells on the core's edge
 } -result {5 1 -1}
 test mim-fill-centroid {an odd group at the centre: 1 + 8} -body {
     set p [mim::pattern t {A 1 B 8}]
-    list $p [hbt::check_pattern t $p {A x B y}]
+    list $p [tiles::check_pattern t $p {A x B y}]
 } -result {{BBB BAB BBB} {3 3}}
 test mim-fill-order {the groups given in the other order fill alike} -body {
     string map {A B B A} [mim::pattern t {B 4 A 4}]
