@@ -24,7 +24,8 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 with open(os.path.join(ROOT, "logfilter", "synth", "design.toml"), "rb") as _f:
     DESIGN = tomllib.load(_f)
 
-TOP = "Xdut vdd 0 itune iin iout vref logfilter"
+TRIM_BITS = 7                        # out_trim's bits, trim0 to trim6
+TOP = "Xdut vdd 0 itune iin iout vref " + " ".join(f"trim{k}" for k in range(TRIM_BITS)) + " logfilter"
 VREF = DESIGN["tuning"]["vref_v"]    # the reference node, fed in (datasheet)
 N_NPN = DESIGN["tuning"]["n"]
 K_Q = 8.617333262e-5                 # Boltzmann constant over the electron charge, V/K
@@ -33,6 +34,11 @@ INPUT_RATIO = DESIGN["tuning"]["input_ratio"]   # the tuning input's current ove
 IREF_RATIO = DESIGN["tuning"]["iref_ratio"]     # I_ref over I_t
 X_NOMINAL = I_T * INPUT_RATIO        # the tuning input's current at the design point
 RANGE = (0.28, 3.50)                 # datasheet tuning range, in units of X_NOMINAL
+# the output trim: the code that gives the output level shift its design bias by W/L, the code
+# of the most current, and the production trim's condition (edge, temperature, gain sought)
+CODE_NOMINAL = round((DESIGN["trim"]["shift_ratio"] - DESIGN["trim"]["fixed_ratio"]) / DESIGN["trim"]["lsb_ratio"])
+CODE_MAX = 2 ** TRIM_BITS - 1
+TRIM_EDGE, TRIM_TEMP, TRIM_TARGET_DB = 50e6, 27.0, 0.0
 # the small-signal input and the output current as a voltage, 1 V per A (noiseless)
 NOISE_PROBE = ["IIN 0 iin dc 0 ac 1", "HOUT nout 0 VM 1"]
 
@@ -55,13 +61,21 @@ class Bench:
         self.vce, self.veb = 0.0, -1e9
         self.vce_at, self.veb_at = "", ""
         self.steps = 0
+        self.code = CODE_NOMINAL
+        self.temp_override = None
+        self.op = {}
+        self.tuned = {}
 
     def held(self, itune):
         """The filter held at its operating point: vref, the tuning input, iout on a source of
         its own through the sense source VM."""
-        return [f"VREF vref 0 {VREF}", f"IT 0 itune dc {itune:.6e}", f"VOUT vo 0 {self.vdd}", "VM vo iout 0"]
+        return ([f"VREF vref 0 {VREF}", f"IT 0 itune dc {itune:.6e}", f"VOUT vo 0 {self.vdd}", "VM vo iout 0"]
+                + trim_sources(self.code, self.vdd))
 
-    def deck(self, title, body, control):
+    def deck(self, title, body, control, klu=True):
+        """klu: KLU solves the filter's operating point about three times faster than ngspice's
+        default solver, to within 0.001 dB, but ngspice's noise analysis refuses it."""
+        temp = [f"option temp={self.temp_override:g}"] if self.temp_override is not None else []
         return "\n".join([
             f"logfilter {title}",
             f".include {self.header}",
@@ -69,13 +83,38 @@ class Bench:
             TOP,
             f"VDD vdd 0 {self.vdd}",
             body,
+            *self.nodeset_lines(),
+            *([".options klu"] if klu else []),
             ".control",
             "set num_threads=1",
             "set filetype=ascii",
+            *temp,
             control,
             ".endc",
             ".end",
         ]) + "\n"
+
+    def keep_nodeset(self, op):
+        """Start every later operating point from this one: without it ngspice reaches the
+        filter's operating point only through gmin stepping, several times slower."""
+        self.op = {k[2:-1]: float(np.real(v)[0]) for k, v in op.items() if k.startswith("v(") and "#" not in k}
+
+    def nodeset_lines(self):
+        """The last operating point as nodesets, the trim's logic nodes (where the netlist names
+        them) at the levels of the present code: left at an earlier code's levels they send
+        ngspice back to gmin stepping."""
+        if not self.op:
+            return []
+        values = dict(self.op)
+        vbp = values.get("xdut.vbp")
+        for k in range(TRIM_BITS):
+            bit = self.code >> k & 1
+            for name, level in ((f"xdut.xcore.xt.tb{k}", 0.0 if bit else self.vdd),
+                                (f"xdut.xcore.xt.gp{k}", (vbp if bit else self.vdd))):
+                if name in values and level is not None:
+                    values[name] = level
+        pairs = [f"v({k})={v:.9g}" for k, v in values.items()]
+        return [".nodeset " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
 
     def scan(self, raw):
         (ce, dce), (eb, deb) = vcescan.worst(self.devs, spice.node_voltages(raw, self.nets))
@@ -94,6 +133,7 @@ class Bench:
         spice.run(self.deck(f"ac step at itune = {itune * 1e6:.3f} uA", body, control), name, self.dir)
         op = spice.read_raw(os.path.join(self.dir, f"{name}_op.raw"))
         self.scan(op)
+        self.keep_nodeset(op)
         ac = spice.read_raw(os.path.join(self.dir, f"{name}_ac.raw"))
         f = np.real(ac["frequency"])
         h = ac["i(vm)"]
@@ -118,23 +158,32 @@ class Bench:
     def edge(self, f, g):
         return edge(f, g)
 
+    def at(self):
+        return self.temp if self.temp_override is None else self.temp_override
+
     def start(self, target):
-        return start_current(self.corner, self.temp, target)
+        if (self.at(), target) in self.tuned:
+            return self.tuned[(self.at(), target)]
+        return start_current(self.corner, self.at(), target)
 
     def tune(self, target, steps=12, tol=0.002):
         """Secant search on itune for the edge at target (Hz); at most `steps` AC runs, every
         one inside the datasheet's tuning range."""
         lo, hi = RANGE[0] * X_NOMINAL, RANGE[1] * X_NOMINAL
         x0 = clamp(self.start(target), lo, hi)
-        f, g, _ = self.ac(x0)
+        f, g, idc = self.ac(x0)
         e0 = self.edge(f, g)
         self.progress(x0, e0)
+        if abs(e0 / target - 1) < tol:
+            self.tuned[(self.at(), target)] = x0
+            return x0, f, g, e0, idc
         x1 = clamp(x0 * target / e0, lo, hi)
         for _ in range(steps - 1):
             f, g, idc = self.ac(x1)
             e1 = self.edge(f, g)
             self.progress(x1, e1)
             if abs(e1 / target - 1) < tol:
+                self.tuned[(self.at(), target)] = x1
                 return x1, f, g, e1, idc
             if e1 == e0:
                 break
@@ -152,6 +201,30 @@ class Bench:
     def progress(self, itune, edge):
         print(f"{self.name}: itune {itune * 1e6:.1f} uA, edge {edge / 1e6:.2f} MHz", flush=True)
 
+    def gains(self, itune, codes):
+        """The gain at 100 kHz (dB) at each trim code, itune held, one ngspice run a code."""
+        out = []
+        for code in codes:
+            self.code = code
+            self.steps += 1
+            name = f"trim{self.steps}"
+            body = "\n".join(self.held(itune) + ["IIN 0 iin dc 0 ac 1"])
+            spice.run(self.deck(f"trim code {code} at itune = {itune * 1e6:.3f} uA", body,
+                                f"ac lin 1 1e5 1e5\nwrite {name}.raw i(vm)"), name, self.dir)
+            h = spice.read_raw(os.path.join(self.dir, f"{name}.raw"))["i(vm)"]
+            out.append(20 * math.log10(abs(h[0])))
+        return out
+
+    def trim(self):
+        """The production trim: the edge tuned to 50 MHz at 27 C, the code searched on the gain
+        at 100 kHz alone and then held for the rest of the run. Returns that gain."""
+        self.temp_override = TRIM_TEMP
+        it, f, g, _, _ = self.tune(TRIM_EDGE)
+        self.code, gain = search_code(lambda codes: self.gains(it, codes), self.code, g[0])
+        self.temp_override = None
+        print(f"{self.name}: trim code {self.code}, {gain:.3f} dB at 27 C", flush=True)
+        return gain
+
     def done(self):
         print(f"vce_max_v = {self.vce:.6g}")
         print(f"veb_rev_max_v = {self.veb:.6g}")
@@ -162,6 +235,57 @@ class Bench:
 
 def clamp(x, lo, hi):
     return min(max(x, lo), hi)
+
+
+def trim_sources(code, vdd):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= CODE_MAX:
+        raise spice.SimError(f"trim code {code!r} is outside 0 to {CODE_MAX}")
+    return [f"VTRIM{k} trim{k} 0 {vdd if code >> k & 1 else 0}" for k in range(TRIM_BITS)]
+
+
+def search_code(measure, start, start_gain, lo=0, hi=CODE_MAX, target=TRIM_TARGET_DB):
+    """The code whose gain lies nearest target (dB). measure takes a list of codes and returns
+    their gains; start_gain is the gain at start, already known. The gain must rise with the
+    code. Returns (code, gain); a target beyond either end of the range by more than half a
+    step there fails."""
+    seen = {start: start_gain}
+
+    def get(codes):
+        new = [c for c in codes if c not in seen]
+        if new:
+            values = measure(new)
+            if len(values) != len(new):
+                raise spice.SimError(f"the trim measured {len(values)} gains for {len(new)} codes")
+            for c, value in zip(new, values):
+                if not math.isfinite(value):
+                    raise spice.SimError(f"the gain at trim code {c} is {value}")
+                seen[c] = value
+
+    def nearest():
+        return min(seen, key=lambda c: (abs(seen[c] - target), c))
+
+    if not math.isfinite(start_gain):
+        raise spice.SimError(f"the gain at trim code {start} is {start_gain}")
+    second = start + 32 if start + 32 <= hi else start - 32
+    get([second])
+    slope = (10 ** (seen[second] / 20) - 10 ** (seen[start] / 20)) / (second - start)
+    if not slope > 0:
+        raise spice.SimError(f"the gain does not rise with the trim code ({seen[start]:.3f} dB at {start}, "
+                             f"{seen[second]:.3f} dB at {second})")
+    guess = int(clamp(round(start + (10 ** (target / 20) - 10 ** (seen[start] / 20)) / slope), lo, hi))
+    get([c for c in (guess - 1, guess, guess + 1) if lo <= c <= hi])
+    best = nearest()
+    while True:
+        get([c for c in (best - 1, best + 1) if lo <= c <= hi])
+        if nearest() == best:
+            break
+        best = nearest()
+    for end, side in ((lo, best + 1), (hi, best - 1)):
+        beyond = seen[best] - target if end == lo else target - seen[best]
+        if best == end and side in seen and beyond > abs(seen[side] - seen[best]) / 2:
+            raise spice.SimError(f"the trim cannot bring the gain at 100 kHz to {target:g} dB: "
+                                 f"code {best} gives {seen[best]:.3f} dB")
+    return best, seen[best]
 
 
 def start_current(corner, temp, target):
@@ -215,11 +339,14 @@ def mask_dev(f, g, f_edge):
 
 
 def bench_ac(b, target):
+    trimmed = b.trim()
     it, f, g, e, _ = b.tune(target)
     print(f"mask_dev_db = {mask_dev(f, g, e):.6g}")
     print(f"fedge_mhz = {e / 1e6:.6g}")
     print(f"itune_ua = {it * 1e6:.6g}")
     print(f"dc_gain_db = {g[0]:.6g}")
+    print(f"trim_code = {b.code}")
+    print(f"trim_gain_db = {trimmed:.6g}")
 
 
 def bench_tune(b):
@@ -251,14 +378,14 @@ def harmonic(t, x, freq):
 
 
 def bench_thd(b, target=50e6):
-    """THD at a fifth of the edge (10 MHz at the 50 MHz edge), input peak I_ref / 2, 500 time
-    steps a period."""
+    """THD at a fifth of the edge (10 MHz at the 50 MHz edge), input peak I_ref / 2, 250 time
+    steps a period (500 moved no figure by more than 0.01 dB, logfilter/study/core.md)."""
     it, _, _, _, _ = b.tune(target)
     iref = b.iref(it)
     f0, periods, settle = target / 5, 8, 2
     t_end = (settle + periods) / f0
     body = "\n".join(b.held(it) + [f"IIN 0 iin dc 0 sin(0 {iref / 2:.6e} {f0:g})"])
-    raw = tran(b, "thd", body, t_end, 1 / (500 * f0), "i(vm)")
+    raw = tran(b, "thd", body, t_end, 1 / (250 * f0), "i(vm)")
     t = np.real(raw["time"])
     y = np.real(raw["i(vm)"])
     tu = np.linspace(settle / f0, t_end, periods * 400 + 1)
@@ -282,7 +409,8 @@ def bench_twotone(b):
     t_end = settle + periods / base
     body = "\n".join(b.held(it) + [f"IIN 0 iin dc 0 sin(0 {iref / 4:.6e} {f1:g})",
                       f"IIN2 0 iin dc 0 sin(0 {iref / 4:.6e} {f2:g})"])
-    raw = tran(b, "twotone", body, t_end, 0.1e-9, "i(vm)")
+    # 0.15 ns: 0.1 ns moved IM3 by at most 0.034 dB (logfilter/study/core.md)
+    raw = tran(b, "twotone", body, t_end, 0.15e-9, "i(vm)")
     t = np.real(raw["time"])
     y = np.real(raw["i(vm)"])
     tu = np.linspace(settle, t_end, 5001)
@@ -295,12 +423,13 @@ def bench_twotone(b):
 
 def bench_noise(b, target=50e6):
     """Output noise integrated from 1 kHz to twice the edge, against the full scale I_ref / (2
-    sqrt 2) rms."""
+    sqrt 2) rms, with the output trimmed to 0 dB as a die is."""
+    b.trim()
     it, _, _, _, idc = b.tune(target)
     iref = b.iref(it)
     body = "\n".join(b.held(it) + NOISE_PROBE)
     control = "\n".join([f"noise v(nout) IIN dec 20 1e3 {2 * target:g}", "setplot noise2", "write noise_tot.raw all"])
-    spice.run(b.deck("noise", body, control), "noise", b.dir)
+    spice.run(b.deck("noise", body, control, klu=False), "noise", b.dir)
     b.steps += 1
     raw = spice.read_raw(os.path.join(b.dir, "noise_tot.raw"))
     key = [k for k in raw if "onoise_total" in k]
@@ -315,6 +444,8 @@ def bench_noise(b, target=50e6):
 
 
 def bench_supply(b):
+    # the trim's largest current, as any die may need it
+    b.code = CODE_MAX
     it, _, _, _, _ = b.tune(50e6)
     body = "\n".join(b.held(it) + ["IIN 0 iin dc 0"])
     control = "\n".join(["op", "write supply_op.raw"])
@@ -333,7 +464,8 @@ def bench_startup(b):
     ramp, step_at, t_end = 1e-6, 1.5e-6, 4e-6
     body = "\n".join([f"VREF vref 0 pwl(0 0 {ramp:g} {VREF})",
                       f"IT 0 itune pwl(0 0 {step_at:g} 0 {step_at + 10e-9:g} {it:.6e})",
-                      f"VOUT vo 0 pwl(0 0 {ramp:g} {b.vdd})", "VM vo iout 0", "IIN 0 iin dc 0"])
+                      f"VOUT vo 0 pwl(0 0 {ramp:g} {b.vdd})", "VM vo iout 0", "IIN 0 iin dc 0"]
+                     + [f"VTRIM{k} trim{k} {'vdd' if b.code >> k & 1 else '0'} 0" for k in range(TRIM_BITS)])
     nets = " ".join(f"v({n})" for n in b.nets)
     control = "\n".join([f"save {nets} i(vm)", f"tran 1n {t_end:g} 0 2n", "write startup.raw"])
     text = b.deck("startup: rail 0 to vdd in 1 us with itune = 0, then itune stepped", body, control)

@@ -10,6 +10,13 @@ C {iopin.sym} -400 40 0 0 {name=p3 lab=itune}
 C {iopin.sym} -400 60 0 0 {name=p4 lab=iin}
 C {iopin.sym} -400 80 0 0 {name=p5 lab=iout}
 C {iopin.sym} -400 100 0 0 {name=p6 lab=vref}
+C {iopin.sym} -400 120 0 0 {name=p7 lab=trim0}
+C {iopin.sym} -400 140 0 0 {name=p8 lab=trim1}
+C {iopin.sym} -400 160 0 0 {name=p9 lab=trim2}
+C {iopin.sym} -400 180 0 0 {name=p10 lab=trim3}
+C {iopin.sym} -400 200 0 0 {name=p11 lab=trim4}
+C {iopin.sym} -400 220 0 0 {name=p12 lab=trim5}
+C {iopin.sym} -400 240 0 0 {name=p13 lab=trim6}
 C {logfilter_core.sym} 0 0 0 0 {name=Xcore m=1}
 C {lab_pin.sym} -80 10 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 30 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -21,13 +28,20 @@ C {lab_pin.sym} -80 130 0 0 {name=l7 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -80 150 0 0 {name=l8 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} -80 170 0 0 {name=l9 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} -80 190 0 0 {name=l10 sig_type=std_logic lab=vcl}
+C {lab_pin.sym} -80 210 0 0 {name=l11 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} -80 230 0 0 {name=l12 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} -80 250 0 0 {name=l13 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} -80 270 0 0 {name=l14 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} -80 290 0 0 {name=l15 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} -80 310 0 0 {name=l16 sig_type=std_logic lab=trim5}
+C {lab_pin.sym} -80 330 0 0 {name=l17 sig_type=std_logic lab=trim6}
 C {tune_bias.sym} 250 0 0 0 {name=Xtune m=1}
-C {lab_pin.sym} 170 10 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 170 30 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 170 50 0 0 {name=l13 sig_type=std_logic lab=itune}
-C {lab_pin.sym} 170 70 0 0 {name=l14 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 170 90 0 0 {name=l15 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 170 110 0 0 {name=l16 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 170 130 0 0 {name=l17 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 170 150 0 0 {name=l18 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 170 170 0 0 {name=l19 sig_type=std_logic lab=vcl}
+C {lab_pin.sym} 170 10 0 0 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 170 30 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 170 50 0 0 {name=l20 sig_type=std_logic lab=itune}
+C {lab_pin.sym} 170 70 0 0 {name=l21 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 170 90 0 0 {name=l22 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 170 110 0 0 {name=l23 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 170 130 0 0 {name=l24 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 170 150 0 0 {name=l25 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 170 170 0 0 {name=l26 sig_type=std_logic lab=vcl}

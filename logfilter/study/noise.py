@@ -167,10 +167,11 @@ def noise_deck(b, it, f_hi):
     control = "\n".join([f"noise v(nout) IIN dec 20 {F_LO:g} {f_hi:g} 1", "setplot noise1",
                          "write noisepred_spec.raw onoise_spectrum", "setplot noise2",
                          "write noisepred_tot.raw all"])
-    return b.deck("noise prediction", body, control)
+    return b.deck("noise prediction", body, control, klu=False)
 
 
 def predict(b):
+    b.trim()
     it, _, _, e, _ = b.tune(EDGE)
     iref = b.iref(it)
     f_lo, f_hi = band(EDGE)

@@ -67,6 +67,11 @@ class Design:
     rppd_w: float              # um
     shift_ratio: float = 1.0   # I_shift / I_t; injectors grow by its inverse
     bias_units: int = 40       # unit bias cells (bias_src, bias_snk) per I_t
+    last_shift: float = 1.0    # the last state's level shift, units and bias, over the others'
+    trim_shift: float = 1.0    # the output level shift at the nominal code, ratio of I_t
+    trim_fixed: float = 0.75   # its fixed bias, ratio of I_t
+    trim_lsb: float = 1 / 256  # one trim step by W/L, ratio of I_t
+    trim_bits: int = 7
     g: list = field(default_factory=list)
     g_load: float = 1.0
     a: np.ndarray = None
@@ -86,8 +91,18 @@ class Design:
     def n_ut(self):
         return self.n * K_OVER_Q * (self.temp_c + 273.15)
 
+    @property
+    def trim_nominal(self):
+        """The code whose trim cells, at W/L, bring the output level shift to its design bias."""
+        return round((self.trim_shift - self.trim_fixed) / self.trim_lsb)
+
+    def shift_scale(self, k):
+        """State k's level shift (units and bias) over the design's units and shift ratio."""
+        return self.last_shift if k == self.order - 1 else 1.0
+
 
 RPPD_MIN_UM = 0.5      # rules Rppd.a and Rppd.e (GatPoly width, SalBlock length)
+TRIM_BITS = 7          # out_trim's bits, as the cell is drawn
 GRID_UM = 0.005
 
 
@@ -121,7 +136,11 @@ def load(cfg):
                      offsets=list(cfg["bias"]["state_offset"]),
                      predistort=bool(cfg["predistortion"]["enabled"]),
                      shift_ratio=float(cfg["bias"].get("shift_ratio", 1.0)),
-                     bias_units=cfg["bias"].get("bias_units", 40), **keyed)
+                     bias_units=cfg["bias"].get("bias_units", 40),
+                     last_shift=float(cfg["bias"].get("last_shift_ratio", 1.0)),
+                     trim_shift=number(cfg, "trim", "shift_ratio"),
+                     trim_fixed=number(cfg, "trim", "fixed_ratio"), trim_lsb=number(cfg, "trim", "lsb_ratio"),
+                     trim_bits=cfg["trim"]["bits"], **keyed)
     except KeyError as exc:
         raise ValueError(f"design: missing key {exc}") from None
     except (TypeError, ValueError) as exc:
@@ -132,6 +151,17 @@ def load(cfg):
             raise ValueError(f"design: {name} must be positive")
     if not isinstance(des.units, int) or des.units < 1:
         raise ValueError("design: units must be a whole number of at least 1")
+    if isinstance(des.trim_bits, bool) or des.trim_bits != TRIM_BITS:
+        raise ValueError(f"design: trim.bits must be {TRIM_BITS}, the bits of out_trim, got {des.trim_bits!r}")
+    if not 0 < des.trim_fixed < des.trim_shift or not des.trim_lsb > 0:
+        raise ValueError("design: trim.fixed_ratio must lie between 0 and trim.shift_ratio and trim.lsb_ratio be positive")
+    nominal = (des.trim_shift - des.trim_fixed) / des.trim_lsb
+    if abs(nominal - des.trim_nominal) > 1e-6 or des.trim_nominal >= 2 ** des.trim_bits:
+        raise ValueError(f"design: (trim.shift_ratio - trim.fixed_ratio) / trim.lsb_ratio must be a whole code below "
+                         f"{2 ** des.trim_bits}, got {nominal:g}")
+    for name, ratio in (("bias.last_shift_ratio", des.last_shift), ("trim.shift_ratio", des.trim_shift)):
+        if not ratio > 0 or abs(ratio * des.units - round(ratio * des.units)) > 1e-9:
+            raise ValueError(f"design: {name} times devices.units must be a whole number of units, got {ratio * des.units:g}")
     if len(des.offsets) != des.order or min(des.offsets) < 0:
         raise ValueError(f"design: state_offset needs {des.order} values of at least 0")
     if not des.inverter_ratio > 1:
@@ -158,11 +188,13 @@ def shift_pole_ratios(des):
     """Pole of each shifted node over the edge: I_t / (C_p n Ut) / w_edge, C_p from the npn
     units on the node (its level shift, the injectors based on it, the expander on the last)."""
     units = [0] * des.order
+    states = {f"s{k + 1}": k for k in range(des.order)}
     for dev in des.devices:
-        if dev.b.startswith("s"):
-            units[int(dev.b[1:]) - 1] += dev.units
+        if dev.b in states:
+            units[states[dev.b]] += dev.units
     w_e = 2 * math.pi * des.f_edge
-    return [des.shift_ratio * des.i_t / (des.c_shift_unit * u * des.n_ut) / w_e for u in units], units
+    return [des.shift_ratio * des.shift_scale(k) * des.i_t / (des.c_shift_unit * u * des.n_ut) / w_e
+            for k, u in enumerate(units)], units
 
 
 def synthesise(des):
@@ -191,8 +223,8 @@ def synthesise(des):
     for k in range(N):
         s = f"s{k + 1}"
         nk = f"n{k + 1}"
-        rho = des.shift_ratio
-        devs.append(Device(f"QS{k + 1}", s, s, nk, u, f"level shift of state {k + 1}"))
+        rho = des.shift_ratio * des.shift_scale(k)
+        devs.append(Device(f"QS{k + 1}", s, s, nk, round(u * des.shift_scale(k)), f"level shift of state {k + 1}"))
         sources.append((s, rho, f"level shift of state {k + 1}"))
         sinks.append((nk, rho, f"level shift's bias out of C{k + 1} (DR-1)"))
         if des.a[k, k] != 0:
@@ -214,8 +246,12 @@ def synthesise(des):
     devs.append(Device("QC", "iin", "iin", "vref", u, "input compressor"))
     sources.append(("iin", des.iref_ratio, "input bias I_ref"))
     devs.append(Device("QIN", "vdd", "iin", "n1", units_for(coef_current(0, des.b[0]), des.i_t, "QIN"), "input to state 1"))
-    # output: expander on the last state's shifted node, against vref
-    devs.append(Device("QE", "iout", f"s{N}", "vref", units_for(des.c[N - 1] * des.i_t, des.shift_ratio * des.i_t, "QE"), "output expander"))
+    # output: a level shift of its own on the last state, whose bias the trim sets, and the
+    # expander on it against vref
+    devs.append(Device("QSE", "se", "se", f"n{N}", round(u * des.trim_shift), "output level shift"))
+    sources.append(("se", des.trim_fixed, "output level shift, fixed part"))
+    sinks.append((f"n{N}", des.trim_fixed, f"output level shift's fixed part out of C{N}, as DR-1 asks"))
+    devs.append(Device("QE", "iout", "se", "vref", units_for(des.c[N - 1] * des.i_t, des.i_t, "QE"), "output expander"))
     # constant terms that hold the state offsets: -A o on each row
     o = np.array(des.offsets) * des.iref_ratio * des.i_t
     const = -des.a @ o
@@ -350,7 +386,7 @@ def model(des, freqs, poles=None, cpar=None, sinks_dr1=True, lead=True, inverter
     a = des.a.copy()
     if not sinks_dr1:
         for k, gk in enumerate(des.g):
-            a[k, k] += des.shift_ratio / gk
+            a[k, k] += des.shift_ratio * des.shift_scale(k) / gk
     a_of_s = None if inverter is None else inverter_couplings(des, a, inverter)
     w = np.asarray(freqs, dtype=float) / des.f_edge
     return response(a, des.b, des.c, w, cap_scale=written_scale(des), poles=poles, cpar=cpar,
@@ -385,9 +421,10 @@ def edge_tuning(des, lead=True, inverter=None, span=(0.7, 1.5)):
     return brentq(excess, lo, hi, xtol=1e-9)
 
 
-def dc_point(des, vref=0.25, i_s_unit=None):
+def dc_point(des, vref=0.25, i_s_unit=None, code=None):
     """Node voltages at the quiescent point for ideal exponential devices of saturation
-    current i_s_unit per unit (used as nodesets)."""
+    current i_s_unit per unit (used as nodesets), the output trim at code (nominal if None)."""
+    code = des.trim_nominal if code is None else code
     n_ut = des.n_ut
     iref = des.iref_ratio * des.i_t
     x = [iref + off * iref for off in des.offsets]
@@ -399,14 +436,17 @@ def dc_point(des, vref=0.25, i_s_unit=None):
     if i_s_unit:
         for k in range(des.order):
             v[f"s{k + 1}"] = v[f"n{k + 1}"] + n_ut * math.log(des.shift_ratio * des.i_t / (des.units * i_s_unit))
+        i_se = (des.trim_fixed + code * des.trim_lsb) * des.i_t
+        v["se"] = v[f"n{des.order}"] + n_ut * math.log(i_se / (des.units * des.trim_shift * i_s_unit))
         v["iin"] = vref + n_ut * math.log(iref / (des.units * i_s_unit))
         if des.k_current:
             v["kc"] = vref + n_ut * math.log(des.k_current * des.i_t / (des.units * i_s_unit))
     return v
 
 
-PORTS = "vdd vss vref iin iout vbp vbn vcp vcn vcl"
-TOP_PORTS = "vdd vss itune iin iout vref"
+TRIM_PORTS = " ".join(f"trim{k}" for k in range(TRIM_BITS))
+PORTS = "vdd vss vref iin iout vbp vbn vcp vcn vcl " + TRIM_PORTS
+TOP_PORTS = "vdd vss itune iin iout vref " + TRIM_PORTS
 
 
 def bias_m(des, r):
@@ -423,10 +463,11 @@ def top(des, inputs):
         "* logfilter: the filter block. Generated by logfilter/synth/synth.py from " + inputs + "; do not edit.",
         "* Ports: vdd vss; itune (tuning current I_t in); iin (signal current in, at the compressor);",
         "* iout (open collector: its DC, I_ref plus the offset of the last state, comes from the load);",
-        "* vref (the reference node of the compressor and expander, fed in).",
+        "* vref (the reference node of the compressor and expander, fed in); trim0 to trim6 (the",
+        "* output trim's code, trim6 the most significant bit, 0 or vdd).",
         f".subckt logfilter {TOP_PORTS}",
         "* tune_bias makes every bias line from itune (vbn a filtered copy of its diode's gate)",
-        "Xcore vdd vss vref iin iout vbp vbn vcp vcn vcl logfilter_core",
+        f"Xcore {PORTS} logfilter_core",
         "Xtune vdd vss itune vref vbp vbn vcp vcn vcl tune_bias",
         ".ends logfilter",
     ]) + "\n"
@@ -443,7 +484,8 @@ def spice(des, inputs):
            "* Ports: vdd vss, vref (the compressor and expander's emitter node), iin (the compressor's",
            "* collector-base node: signal current in), iout (the expander's open collector, DC included), vbp and vbn",
            "* (the bias lines of the tuning-current mirrors that bias_src and bias_snk take), vcp and vcn",
-           "* (the sign inverters' PMOS and NMOS cascode gates), vcl (the start-up clamp's base line).",
+           "* (the sign inverters' PMOS and NMOS cascode gates), vcl (the start-up clamp's base line),",
+           "* trim0 to trim6 (the output trim's code).",
            f".subckt logfilter_core {PORTS}",
            ]
     out.append("* state capacitors (cap_cmim units)")
@@ -471,6 +513,10 @@ def spice(des, inputs):
         out.append(f"XB{i + 1} {node} vdd vbp bias_src m={bias_m(des, r)}   $ {r:g} I_t: {why}")
     for i, (node, r, why) in enumerate(des.sinks):
         out.append(f"XK{i + 1} {node} vss vbn bias_snk m={bias_m(des, r)}   $ {r:g} I_t: {why}")
+    n_last = f"n{des.order}"
+    out.append(f"* output trim: {des.trim_bits} bits of {des.trim_lsb:g} I_t by W/L into se and out of {n_last}, "
+               f"code {des.trim_nominal} for I_t")
+    out.append(f"XT se {n_last} vdd vss vbp {TRIM_PORTS} out_trim")
     out.append(f"* sign inverters: {des.inverter_ratio:g} times the collector current sunk from the state node")
     for i, (col, node, cell) in enumerate(des.negs):
         out.append(f"XN{i + 1} {col} {node} vdd vss vcp vcn {cell}")

@@ -82,6 +82,7 @@ class FakeSearch(run.Bench):
 
     def __init__(self, mhz_per_ua):
         self.name, self.corner, self.temp, self.steps = "ac", "tt", 27.0, 0
+        self.temp_override, self.tuned = None, {}
         self.rate = mhz_per_ua
         self.currents = []
 
@@ -119,7 +120,7 @@ def test_search_stops_at_the_range_instead_of_leaving_it():
 
 def deck_of(bench_name, bench_env, monkeypatch):
     """The transient or noise deck that a bench writes, with the search and the input-bias
-    read stubbed out (itune 150 uA, I_ref 40 uA)."""
+    read and the trim stubbed out (itune 150 uA, I_ref 40 uA)."""
     decks = []
 
     def capture(deck_text, name, workdir):
@@ -128,6 +129,7 @@ def deck_of(bench_name, bench_env, monkeypatch):
 
     monkeypatch.setattr(run.Bench, "tune", lambda self, target: (150e-6, None, None, target, 40e-6))
     monkeypatch.setattr(run.Bench, "iref", lambda self, it: 40e-6)
+    monkeypatch.setattr(run.Bench, "trim", lambda self: 0.0)
     monkeypatch.setattr(spice, "run", capture)
     with pytest.raises(SystemExit):
         run.main([bench_name])
@@ -139,10 +141,35 @@ def deck_of(bench_name, bench_env, monkeypatch):
 def test_thd_at_a_fifth_of_the_edge(bench, f0, bench_env, monkeypatch):
     deck = deck_of(bench, bench_env, monkeypatch)
     assert f"sin(0 2.000000e-05 {f0:g})" in deck
-    assert f"tran {1 / (500 * f0):g} {10 / f0:g} 0" in deck
+    assert f"tran {1 / (250 * f0):g} {10 / f0:g} 0" in deck
 
 
 @pytest.mark.parametrize("bench, top", [("noise", 100e6), ("noise25", 50e6), ("noise100", 200e6)])
 def test_noise_integrated_to_twice_the_edge(bench, top, bench_env, monkeypatch):
     deck = deck_of(bench, bench_env, monkeypatch)
     assert f"noise v(nout) IIN dec 20 1e3 {top:g}" in deck
+
+
+def test_search_takes_a_first_step_already_on_the_edge():
+    b = FakeSearch(50 / (run.start_current("tt", 27.0, 50e6) * 1e6))
+    it, _, _, e, _ = b.tune(50e6)
+    assert len(b.currents) == 1 and e == pytest.approx(50e6)
+    b.tune(50e6)
+    assert b.currents == [it, it]
+
+
+def test_nodeset_sets_the_trim_logic_at_the_present_code():
+    b = FakeSearch(1.0)
+    b.vdd = 1.5
+    b.op = {}
+    assert b.nodeset_lines() == []
+    b.keep_nodeset({"v(xdut.vbp)": np.array([0.9]), "v(xdut.xcore.xt.tb0)": np.array([1.5]),
+                    "v(xdut.xcore.xt.gp0)": np.array([1.5]), "v(xdut.xcore.xt.gp1)": np.array([0.9]),
+                    "v(n.xdut.xq#int)": np.array([0.7]), "i(vm)": np.array([1e-5])})
+    b.code = 1
+    text = " ".join(b.nodeset_lines())
+    assert "v(xdut.xcore.xt.tb0)=0 " in text + " " and "v(xdut.xcore.xt.gp0)=0.9" in text
+    assert "v(xdut.xcore.xt.gp1)=1.5" in text and "#" not in text and "i(vm)" not in text
+    b.code = 2
+    text = " ".join(b.nodeset_lines())
+    assert "v(xdut.xcore.xt.tb0)=1.5" in text and "v(xdut.xcore.xt.gp0)=1.5" in text and "v(xdut.xcore.xt.gp1)=0.9" in text

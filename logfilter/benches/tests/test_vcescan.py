@@ -71,7 +71,7 @@ def test_instance_count_of_the_filter():
     # node replica and the start-up clamp line), counted independently of the scan
     cells = os.path.join(ROOT, "logfilter", "cells")
     text = "".join(open(os.path.join(cells, f)).read() for f in sorted(os.listdir(cells)) if f.endswith(".spice"))
-    devs = vcescan.instances(text, "Xdut vdd 0 itune iin iout vref logfilter")
+    devs = vcescan.instances(text, "Xdut vdd 0 itune iin iout vref trim0 trim1 trim2 trim3 trim4 trim5 trim6 logfilter")
     core = open(os.path.join(cells, "logfilter_core.spice")).read()
     units = sum(int(l.split(",")[-1].split()[0]) for l in core.splitlines() if l.startswith("* Q") and "units" in l)
     bias = open(os.path.join(cells, "tune_bias.spice")).read()

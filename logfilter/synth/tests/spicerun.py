@@ -12,21 +12,24 @@ IDEAL = os.path.join(HERE, "..", "..", "..", "tests", "cases", "synth", "ideal.l
 IS_U = 1e-18
 
 
-def run(des, core_text, freqs, extra="", keep=None, lag=0.0):
+def run(des, core_text, freqs, extra="", keep=None, lag=0.0, code=None):
+    """code: the output trim's code, the design's nominal one if None."""
     import netlist
+    code = des.trim_nominal if code is None else code
     with tempfile.TemporaryDirectory() as tmp:
         d = keep or tmp
         os.makedirs(d, exist_ok=True)
-        nodes = netlist.dc_point(des, 0.25, IS_U)
+        nodes = netlist.dc_point(des, 0.25, IS_U, code)
         ports = netlist.PORTS.split()
         full = {k: (k if k in ports else f"xdut.{k}") for k in nodes if k != "vref"}
         nodeset = " ".join(f"v({full[k]})={nodes[k]:.6f}" for k in full)
         flist = " ".join(f"{f:.6e}" for f in freqs)
+        trim = "\n".join(f"VT{k} trim{k} 0 {1.5 if code >> k & 1 else 0}" for k in range(netlist.TRIM_BITS))
         deck = f"""synth test bench: ideal devices, AC from iin to iout
-.param it={des.i_t} bu={des.bias_units} is_u={IS_U} nut={des.n_ut} ratio={des.inverter_ratio} lag={lag}
+.param it={des.i_t} bu={des.bias_units} is_u={IS_U} nut={des.n_ut} ratio={des.inverter_ratio} lag={lag} tl={des.trim_lsb}
 .include {os.path.normpath(IDEAL)}
 .include core.spice
-Xdut vdd 0 vref iin iout vbp vbn vcp vcn vcl logfilter_core
+Xdut {netlist.PORTS.replace("vss", "0", 1)} logfilter_core
 VDD vdd 0 1.5
 VREF vref 0 0.25
 VM vdd iout 0
@@ -37,6 +40,7 @@ VCP vcp 0 0
 VCN vcn 0 0
 * the start-up clamp off: its followers' bases at ground
 VCL vcl 0 0
+{trim}
 {extra}
 .nodeset {nodeset}
 .control

@@ -53,7 +53,8 @@ def test_without_shift_sinks_peaks_as_dr1_predicts():
     # DR-1: with quarter-current level shifts and their sinks left out, each state node
     # takes I_t / 4 as a constant current: poles near -0.060 +- j0.947, peaking of +12.7 dB
     # (the leapfrog without its lead, whose inverters do not lag here)
-    des = design(bias__shift_ratio=0.25, bias__state_offset=[0.0, 0.0, 0.0], lead__inverter_delay_ps=0.0)
+    des = design(bias__shift_ratio=0.25, bias__last_shift_ratio=1.0, bias__state_offset=[0.0, 0.0, 0.0],
+                 lead__inverter_delay_ps=0.0)
     text = netlist.spice(des, "test")
     cut = "\n".join(l for l in text.splitlines() if "(DR-1)" not in l) + "\n"
     assert cut.count("bias_snk") == text.count("bias_snk") - 3
@@ -136,3 +137,40 @@ def test_missing_key_fails(tmp_path, capsys):
     p.write_text(re.sub(r"^i_t = .*$", "", text, count=1, flags=re.M))
     assert synth.main([str(p), "--out", str(tmp_path)]) == 1
     assert "i_t" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("code", [0, 64, 127])
+def test_trim_code_scales_the_output(code):
+    # the output level shift carries (fixed + code x lsb) I_t, and the output follows it
+    des = design()
+    f, h, _ = spicerun.run(des, netlist.spice(des, "test"), [1e6, 40e6], code=code)
+    _, h_nominal, _ = spicerun.run(des, netlist.spice(des, "test"), [1e6, 40e6])
+    step = 20 * math.log10((des.trim_fixed + code * des.trim_lsb) / des.trim_shift)
+    assert ladder.db(h) - ladder.db(h_nominal) == pytest.approx([step, step], abs=0.002)
+
+
+def test_trim_nominal_code_gives_the_shape():
+    des = design()
+    assert des.trim_nominal == 64
+    f, h, _ = spicerun.run(des, netlist.spice(des, "test"), [1e6, 25e6, 43e6])
+    assert ladder.db(h) == pytest.approx(ladder.db(netlist.model(des, f)), abs=0.05)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("bits = 7", "bits = 8", "trim.bits must be 7"),
+    ("fixed_ratio = 0.375", "fixed_ratio = 0.3751", "whole code"),
+    ("fixed_ratio = 0.375", "fixed_ratio = 0.125", "whole code below 128"),
+    ("fixed_ratio = 0.375", "fixed_ratio = 0.5", "between 0 and trim.shift_ratio"),
+    ("lsb_ratio = 0.001953125", "lsb_ratio = -0.001953125", "lsb_ratio be positive"),
+    ("lsb_ratio = 0.001953125", "lsb_ratio = \"small\"", "trim.lsb_ratio must be a number"),
+    ("\nshift_ratio = 0.5", "\nshift_ratio = 0.53125", "trim.shift_ratio times devices.units"),
+    ("last_shift_ratio = 0.5", "last_shift_ratio = 0.3", "bias.last_shift_ratio times devices.units"),
+])
+def test_bad_trim_fails(tmp_path, capsys, old, new, message):
+    text = open(DESIGN).read()
+    assert old in text
+    p = tmp_path / "design.toml"
+    p.write_text(text.replace(old, new, 1))
+    assert synth.main([str(p), "--out", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "logfilter_core.spice").exists()

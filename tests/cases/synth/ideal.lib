@@ -1,8 +1,8 @@
 * Ideal stand-ins for the synthesis tests: the core's netlist takes its devices by
 * name, and these replace them. Global parameters: it (I_t), bu (unit bias cells per I_t),
 * is_u (saturation current of one npn13G2 unit), nut (n Ut), ratio (the sign inverter's
-* current ratio), lag (the sign inverter's time constant, 0 for none). Not for any
-* signed-off block.
+* current ratio), lag (the sign inverter's time constant, 0 for none), tl (one trim step
+* over I_t). Not for any signed-off block.
 .subckt npn13G2 c b e bn Nx=1
 * exponential collector current, no base current, nothing else
 B1 c e I = is_u * Nx * exp((v(b) - v(e)) / nut)
@@ -39,3 +39,8 @@ G1 out vss x vss {ratio}
 * the kit model's typical value: 260 ohm per square over a line 12 nm wider, 35 ohm um per end
 R1 1 2 {260 * l / (w + 0.012e-6) + 2 * 35e-6 / w}
 .ends rppd
+.subckt out_trim se ns vdd vss vbp trim0 trim1 trim2 trim3 trim4 trim5 trim6
+* the code's steps of tl I_t into se and out of ns, a bit high above half the rail
+B1 vdd se I = it * tl * ((v(trim0) > 0.75) + 2 * (v(trim1) > 0.75) + 4 * (v(trim2) > 0.75) + 8 * (v(trim3) > 0.75) + 16 * (v(trim4) > 0.75) + 32 * (v(trim5) > 0.75) + 64 * (v(trim6) > 0.75))
+B2 ns vss I = it * tl * ((v(trim0) > 0.75) + 2 * (v(trim1) > 0.75) + 4 * (v(trim2) > 0.75) + 8 * (v(trim3) > 0.75) + 16 * (v(trim4) > 0.75) + 32 * (v(trim5) > 0.75) + 64 * (v(trim6) > 0.75))
+.ends out_trim
