@@ -33,7 +33,7 @@ I_T = DESIGN["tuning"]["i_t"]        # the core's tuning current at the design p
 INPUT_RATIO = DESIGN["tuning"]["input_ratio"]   # the tuning input's current over I_t
 IREF_RATIO = DESIGN["tuning"]["iref_ratio"]     # I_ref over I_t
 X_NOMINAL = I_T * INPUT_RATIO        # the tuning input's current at the design point
-RANGE = (0.28, 3.50)                 # datasheet tuning range, in units of X_NOMINAL
+RANGE = (0.28, 4.00)                 # datasheet tuning range, in units of X_NOMINAL
 # the output trim: the code that gives the output level shift its design bias by W/L, the code
 # of the most current, and the production trim's condition (edge, temperature, gain sought)
 CODE_NOMINAL = round((DESIGN["trim"]["shift_ratio"] - DESIGN["trim"]["fixed_ratio"]) / DESIGN["trim"]["lsb_ratio"])
@@ -220,6 +220,7 @@ class Bench:
         at 100 kHz alone and then held for the rest of the run. Returns that gain."""
         self.temp_override = TRIM_TEMP
         it, f, g, _, _ = self.tune(TRIM_EDGE)
+        self.untrimmed = g[0]
         self.code, gain = search_code(lambda codes: self.gains(it, codes), self.code, g[0])
         self.temp_override = None
         print(f"{self.name}: trim code {self.code}, {gain:.3f} dB at 27 C", flush=True)
@@ -347,6 +348,7 @@ def bench_ac(b, target):
     print(f"dc_gain_db = {g[0]:.6g}")
     print(f"trim_code = {b.code}")
     print(f"trim_gain_db = {trimmed:.6g}")
+    print(f"untrimmed_gain_db = {b.untrimmed:.6g}")
 
 
 def bench_tune(b):

@@ -28,20 +28,22 @@ C {lab_pin.sym} -80 130 0 0 {name=l7 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -80 150 0 0 {name=l8 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} -80 170 0 0 {name=l9 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} -80 190 0 0 {name=l10 sig_type=std_logic lab=vcl}
-C {lab_pin.sym} -80 210 0 0 {name=l11 sig_type=std_logic lab=trim0}
-C {lab_pin.sym} -80 230 0 0 {name=l12 sig_type=std_logic lab=trim1}
-C {lab_pin.sym} -80 250 0 0 {name=l13 sig_type=std_logic lab=trim2}
-C {lab_pin.sym} -80 270 0 0 {name=l14 sig_type=std_logic lab=trim3}
-C {lab_pin.sym} -80 290 0 0 {name=l15 sig_type=std_logic lab=trim4}
-C {lab_pin.sym} -80 310 0 0 {name=l16 sig_type=std_logic lab=trim5}
-C {lab_pin.sym} -80 330 0 0 {name=l17 sig_type=std_logic lab=trim6}
+C {lab_pin.sym} -80 210 0 0 {name=l11 sig_type=std_logic lab=vlead}
+C {lab_pin.sym} -80 230 0 0 {name=l12 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} -80 250 0 0 {name=l13 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} -80 270 0 0 {name=l14 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} -80 290 0 0 {name=l15 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} -80 310 0 0 {name=l16 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} -80 330 0 0 {name=l17 sig_type=std_logic lab=trim5}
+C {lab_pin.sym} -80 350 0 0 {name=l18 sig_type=std_logic lab=trim6}
 C {tune_bias.sym} 250 0 0 0 {name=Xtune m=1}
-C {lab_pin.sym} 170 10 0 0 {name=l18 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 170 30 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 170 50 0 0 {name=l20 sig_type=std_logic lab=itune}
-C {lab_pin.sym} 170 70 0 0 {name=l21 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 170 90 0 0 {name=l22 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 170 110 0 0 {name=l23 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 170 130 0 0 {name=l24 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 170 150 0 0 {name=l25 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 170 170 0 0 {name=l26 sig_type=std_logic lab=vcl}
+C {lab_pin.sym} 170 10 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 170 30 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 170 50 0 0 {name=l21 sig_type=std_logic lab=itune}
+C {lab_pin.sym} 170 70 0 0 {name=l22 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 170 90 0 0 {name=l23 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 170 110 0 0 {name=l24 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 170 130 0 0 {name=l25 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 170 150 0 0 {name=l26 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 170 170 0 0 {name=l27 sig_type=std_logic lab=vcl}
+C {lab_pin.sym} 170 190 0 0 {name=l28 sig_type=std_logic lab=vlead}

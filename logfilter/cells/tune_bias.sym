@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 60 -10 60 190 {}
-L 4 60 190 -60 190 {}
-L 4 -60 190 -60 -10 {}
+L 4 60 -10 60 210 {}
+L 4 60 210 -60 210 {}
+L 4 -60 210 -60 -10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
 L 4 -80 10 -60 10 {}
 T {vdd} -55 4 0 0 0.15 0.15 {}
@@ -38,5 +38,8 @@ T {vcn} -55 144 0 0 0.15 0.15 {}
 B 5 -82.5 167.5 -77.5 172.5 {name=vcl dir=inout}
 L 4 -80 170 -60 170 {}
 T {vcl} -55 164 0 0 0.15 0.15 {}
-T {@symname} -50 195 0 0 0.2 0.2 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=vlead dir=inout}
+L 4 -80 190 -60 190 {}
+T {vlead} -55 184 0 0 0.15 0.15 {}
+T {@symname} -50 215 0 0 0.2 0.2 {}
 T {@name} -50 -25 0 0 0.2 0.2 {}

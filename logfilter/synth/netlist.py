@@ -61,6 +61,7 @@ class Design:
     predistort: bool
     inverter_ratio: float
     inverter_delay: float      # s
+    lead_switch_w: float       # um, the NMOS switch in series with each lead resistor (0: none)
     rppd_sheet: float          # ohm per square
     rppd_end: float            # ohm um, each end
     rppd_dw: float             # um
@@ -103,6 +104,7 @@ class Design:
 
 RPPD_MIN_UM = 0.5      # rules Rppd.a and Rppd.e (GatPoly width, SalBlock length)
 TRIM_BITS = 7          # out_trim's bits, as the cell is drawn
+LV_NMOS_MIN_W_UM = 0.15
 GRID_UM = 0.005
 
 
@@ -121,6 +123,7 @@ def load(cfg):
     """Design from the parsed design.toml; a missing or wrong key fails with its name."""
     keyed = dict(inverter_ratio=number(cfg, "inverter", "ratio"),
                  inverter_delay=number(cfg, "lead", "inverter_delay_ps") * 1e-12,
+                 lead_switch_w=number(cfg, "lead", "switch_w_um"),
                  rppd_sheet=number(cfg, "devices", "rppd_sheet_ohm"),
                  rppd_end=number(cfg, "devices", "rppd_end_ohm_um"),
                  rppd_dw=number(cfg, "devices", "rppd_dw_um"),
@@ -169,6 +172,8 @@ def load(cfg):
                          f"got {des.inverter_ratio:g}")
     if des.inverter_delay < 0:
         raise ValueError(f"design: lead.inverter_delay_ps must be at least 0, got {des.inverter_delay * 1e12:g}")
+    if des.lead_switch_w != 0 and des.lead_switch_w < LV_NMOS_MIN_W_UM:
+        raise ValueError(f"design: lead.switch_w_um must be 0 or at least {LV_NMOS_MIN_W_UM}, got {des.lead_switch_w:g}")
     for key, value in (("rppd_sheet_ohm", des.rppd_sheet), ("rppd_end_ohm_um", des.rppd_end)):
         if not value > 0:
             raise ValueError(f"design: devices.{key} must be positive")
@@ -433,6 +438,8 @@ def dc_point(des, vref=0.25, i_s_unit=None, code=None):
         v[f"n{k + 1}"] = vref + n_ut * math.log(xk / des.i_t)
     for r in des.leads:
         v[f"p{r.state + 1}"] = v[f"n{r.state + 1}"]
+        if des.lead_switch_w:
+            v[f"q{r.state + 1}"] = v[f"n{r.state + 1}"]
     if i_s_unit:
         for k in range(des.order):
             v[f"s{k + 1}"] = v[f"n{k + 1}"] + n_ut * math.log(des.shift_ratio * des.i_t / (des.units * i_s_unit))
@@ -445,7 +452,7 @@ def dc_point(des, vref=0.25, i_s_unit=None, code=None):
 
 
 TRIM_PORTS = " ".join(f"trim{k}" for k in range(TRIM_BITS))
-PORTS = "vdd vss vref iin iout vbp vbn vcp vcn vcl " + TRIM_PORTS
+PORTS = "vdd vss vref iin iout vbp vbn vcp vcn vcl vlead " + TRIM_PORTS
 TOP_PORTS = "vdd vss itune iin iout vref " + TRIM_PORTS
 
 
@@ -468,7 +475,7 @@ def top(des, inputs):
         f".subckt logfilter {TOP_PORTS}",
         "* tune_bias makes every bias line from itune (vbn a filtered copy of its diode's gate)",
         f"Xcore {PORTS} logfilter_core",
-        "Xtune vdd vss itune vref vbp vbn vcp vcn vcl tune_bias",
+        "Xtune vdd vss itune vref vbp vbn vcp vcn vcl vlead tune_bias",
         ".ends logfilter",
     ]) + "\n"
 
@@ -485,6 +492,7 @@ def spice(des, inputs):
            "* collector-base node: signal current in), iout (the expander's open collector, DC included), vbp and vbn",
            "* (the bias lines of the tuning-current mirrors that bias_src and bias_snk take), vcp and vcn",
            "* (the sign inverters' PMOS and NMOS cascode gates), vcl (the start-up clamp's base line),",
+           "* vlead (the gate line of the lead's switch),",
            "* trim0 to trim6 (the output trim's code).",
            f".subckt logfilter_core {PORTS}",
            ]
@@ -495,6 +503,9 @@ def spice(des, inputs):
     for k, (m, c) in enumerate(zip(des.cap_count, des.cap)):
         w = f"{des.mim_unit:g}u"
         out.append(f"XC{k + 1} {plate.get(k, f'n{k + 1}')} vss cap_cmim w={w} l={w} m={m}")
+    if des.leads and des.lead_switch_w:
+        out.append(f"* each lead resistor in series with an NMOS switch of {des.lead_switch_w:g} um on vlead, in triode:")
+        out.append("* its resistance falls as the tuning current rises, as the inverters' delay does")
     if des.leads:
         out.append(f"* phase leads for sign inverters of {des.inverter_delay * 1e12:g} ps at {des.inverter_ratio:g}:1, "
                    f"whose net negative path lags {path_delay(des) * 1e12:g} ps")
@@ -502,7 +513,11 @@ def spice(des, inputs):
         k = r.state + 1
         out.append(f"* R{k} in series with C{k}, {r.m} x rppd {r.w:g} x {r.l:g} um of {r.ohm:.2f} ohm typical "
                    f"({path_delay(des) * 1e12:g} ps / {des.cap[r.state] * 1e12:.3f} pF = {r.target:.2f} ohm)")
-        out.append(f"XR{k} n{k} p{k} vss rppd w={r.w:g}u l={r.l:g}u b=0 m={r.m}")
+        if des.lead_switch_w:
+            out.append(f"XR{k} n{k} q{k} vss rppd w={r.w:g}u l={r.l:g}u b=0 m={r.m}")
+            out.append(f"XSW{k} q{k} vlead p{k} vss sg13_lv_nmos w={des.lead_switch_w:g}u l=0.13u ng=1 m=1")
+        else:
+            out.append(f"XR{k} n{k} p{k} vss rppd w={r.w:g}u l={r.l:g}u b=0 m={r.m}")
     out.append("* npn13G2 devices, one instance per unit (separate instances: mismatch averages)")
     for dev in des.devices:
         out.append(f"* {dev.name}: {dev.role}, {dev.units} units")
@@ -531,7 +546,10 @@ def tcl_dict(des, inputs):
     lines.append(f"    mim_unit_um {des.mim_unit:g}")
     lines.append("    caps {" + " ".join(f"C{k + 1} {m}" for k, m in enumerate(des.cap_count)) + "}")
     lines.append("    arrays {" + " ".join(f"{d.name} {{units {d.units} c {d.c} b {d.b} e {d.e}}}" for d in des.devices) + "}")
-    lines.append("    resistors {" + " ".join(f"R{r.state + 1} {{w {r.w:g} l {r.l:g} m {r.m} plus n{r.state + 1} minus p{r.state + 1}}}"
+    minus = "q" if des.lead_switch_w else "p"
+    lines.append("    resistors {" + " ".join(f"R{r.state + 1} {{w {r.w:g} l {r.l:g} m {r.m} plus n{r.state + 1} minus {minus}{r.state + 1}}}"
                                             for r in des.leads) + "}")
+    lines.append("    switches {" + " ".join(f"SW{r.state + 1} {{w {des.lead_switch_w:g} l 0.13 d {minus}{r.state + 1} g vlead s p{r.state + 1}}}"
+                                           for r in des.leads if des.lead_switch_w) + "}")
     lines.append("}")
     return "\n".join(lines) + "\n"

@@ -110,9 +110,10 @@ def test_search_finds_an_edge_inside_the_range():
 
 
 def test_search_stops_at_the_range_instead_of_leaving_it():
-    # an edge that needs four times the design point's input, past the range's top (3.5 times):
-    # the search fails at the bound
-    b = FakeSearch(50 / (2 * X_UA))
+    # an edge that needs 4.4 times the design point's input, just past the range's top (4.0
+    # times): the search fails at the bound
+    assert run.RANGE[1] == 4.0
+    b = FakeSearch(50 / (2.2 * X_UA))
     with pytest.raises(spice.SimError, match="datasheet range"):
         b.tune(100e6)
     assert max(b.currents) <= run.RANGE[1] * run.X_NOMINAL * (1 + 1e-12)

@@ -47,7 +47,7 @@ def test_lead_restores_a_late_negative_path(kind):
 def test_lead_of_the_inverter_delay_alone_falls_short():
     # size the lead for the inverter's own 250 ps (13.8 ohm). The 3:1 path's other 125 ps
     # leave more than 0.5 dB, which is why synth sizes it for k / (k - 1) of that delay.
-    des = design()
+    des = design(lead__inverter_delay_ps=250.0)
     w_e = 2 * math.pi * des.f_edge
     d = netlist.path_delay(des) * w_e
     w = np.linspace(0.0, 1.0, 201)
@@ -187,8 +187,12 @@ def test_design_lead_in_the_netlist_and_layout():
     assert r.target == pytest.approx(1.5 * des.inverter_delay / des.cap[1])
     assert r.ohm == pytest.approx(r.target, rel=0.02)
     text = netlist.spice(des, "test")
-    assert f"XR2 n2 p2 vss rppd w=2u l={r.l:g}u b=0 m={r.m}" in text and "XC2 p2 vss cap_cmim" in text
-    assert f"R2 {{w 2 l {r.l:g} m {r.m} plus n2 minus p2}}" in netlist.tcl_dict(des, "test")
+    assert f"XR2 n2 q2 vss rppd w=2u l={r.l:g}u b=0 m={r.m}" in text and "XC2 p2 vss cap_cmim" in text
+    assert "XSW2 q2 vlead p2 vss sg13_lv_nmos w=200u l=0.13u" in text
+    layout = netlist.tcl_dict(des, "test")
+    assert f"R2 {{w 2 l {r.l:g} m {r.m} plus n2 minus q2}}" in layout and "SW2 {w 200 l 0.13 d q2 g vlead s p2}" in layout
+    plain = design(lead__switch_w_um=0.0)
+    assert f"XR2 n2 p2 vss rppd" in netlist.spice(plain, "test") and "XSW" not in netlist.spice(plain, "test")
     # 250 ps at I_t = 150 uA (C2 = 18.1 pF): five segments of 2 x 0.53 um
     r250, = design(lead__inverter_delay_ps=250.0, tuning__i_t=150e-6).leads
     assert (r250.m, r250.w, r250.l) == (5, 2.0, 0.53)

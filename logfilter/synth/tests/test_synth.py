@@ -28,15 +28,20 @@ def test_netlist_against_ideal_response():
     assert ladder.db(h) == pytest.approx(want, abs=0.05)
 
 
-def test_written_capacitors_keep_the_shape():
-    # whole cap_cmim units move the edge a little; with the edge tuned back the shape is the
-    # exact Chebyshev to 0.05 dB up to twice the edge
-    des = design()
+@pytest.mark.parametrize("predistorted", [False, True])
+def test_written_capacitors_keep_the_shape(predistorted):
+    # whole cap_cmim units move the edge a little; with the edge tuned back the shape, with the
+    # shifted-node poles that the capacitors are pre-distorted for, is the exact Chebyshev to
+    # 0.05 dB up to twice the edge
+    des = design(predistortion__enabled=predistorted)
     s = netlist.written_scale(des)
+    ratios, units_on = netlist.shift_pole_ratios(des)
+    cpar = [des.c_shift_unit * u / c for u, c in zip(units_on, netlist.nominal_caps(des))]
+    poles = dict(poles=ratios, cpar=cpar) if predistorted else {}
     w = np.linspace(0.01, 2.0, 200)
     exact = ladder.db(ladder.response(des.a, des.b, des.c, w))
-    mean = float(np.mean(s))
-    written = ladder.db(ladder.response(des.a, des.b, des.c, w / mean, cap_scale=s))
+    mean = float(np.mean(np.asarray(s) / np.asarray(des.cap_scale)))
+    written = ladder.db(ladder.response(des.a, des.b, des.c, w / mean, cap_scale=s, **poles))
     assert written == pytest.approx(exact, abs=0.05)
 
 
@@ -54,7 +59,7 @@ def test_without_shift_sinks_peaks_as_dr1_predicts():
     # takes I_t / 4 as a constant current: poles near -0.060 +- j0.947, peaking of +12.7 dB
     # (the leapfrog without its lead, whose inverters do not lag here)
     des = design(bias__shift_ratio=0.25, bias__last_shift_ratio=1.0, bias__state_offset=[0.0, 0.0, 0.0],
-                 lead__inverter_delay_ps=0.0)
+                 lead__inverter_delay_ps=0.0, predistortion__enabled=False)
     text = netlist.spice(des, "test")
     cut = "\n".join(l for l in text.splitlines() if "(DR-1)" not in l) + "\n"
     assert cut.count("bias_snk") == text.count("bias_snk") - 3

@@ -44,3 +44,7 @@ R1 1 2 {260 * l / (w + 0.012e-6) + 2 * 35e-6 / w}
 B1 vdd se I = it * tl * ((v(trim0) > 0.75) + 2 * (v(trim1) > 0.75) + 4 * (v(trim2) > 0.75) + 8 * (v(trim3) > 0.75) + 16 * (v(trim4) > 0.75) + 32 * (v(trim5) > 0.75) + 64 * (v(trim6) > 0.75))
 B2 ns vss I = it * tl * ((v(trim0) > 0.75) + 2 * (v(trim1) > 0.75) + 4 * (v(trim2) > 0.75) + 8 * (v(trim3) > 0.75) + 16 * (v(trim4) > 0.75) + 32 * (v(trim5) > 0.75) + 64 * (v(trim6) > 0.75))
 .ends out_trim
+.subckt sg13_lv_nmos d g s b w=1u l=0.13u ng=1 m=1
+* the lead's switch as a short: the model holds the resistor alone
+R1 d s 1e-3
+.ends sg13_lv_nmos

@@ -205,6 +205,47 @@ effects has a sigma of 0.012 dB), and the rppd and cap_cmim mismatch is negligib
 inverters and the npn13G2 units are the levers, not the bias mirrors, against the earlier
 estimate of 0.27, 0.28 and 0.2 dB. A 40-sample sigma is good to about 11 %.
 
+## The output trim
+
+The trim scales the output current, so it moves the gain at every frequency alike and leaves
+the edge alone. The expander QE no longer shares the last state's shifted node: a level shift
+of its own, QSE, sits on the last state node, and the output current follows its bias. That
+bias is 0.375 I_t from bias cells plus the trim cell `out_trim`, whose 127 PMOS unit cells of
+I_t / 512 by W/L (1.25/8 um) are switched in binary groups at their gates by trim0 to trim6.
+A second set of cells feeds a return mirror that takes the same current back out of the last
+state node, so that node's balance does not follow the code (DR-1). The cells' gates share
+vbp with every bias cell, so a step is a fixed fraction of I_t at every tuning current, and
+the trim corrects only what does not move with current (DR-11, DR-15).
+
+| figure | value | run |
+|---|---|---|
+| step at code 59 | 0.039 dB (hand calculation from the cell's measured step: 0.038 dB) | ac bench at tt 27 C, trim runs of 1de8755's tree |
+| range about the nominal code 64 | -2.5 to +2.3 dB | the same, codes 0 and 127 of an earlier cut (I_t in the shift, 1 / 256 steps) |
+| one step against a bias_src cell | 0.0887 (W/L gives 0.078: the narrow cells carry 13 % more) | `cells/tests/test_out_trim.py` |
+| current returned against current taken | within 0.3 % of I_t at every code (return mirror 1.25/16 um; at 8 um, 0.4 %) | the same |
+| gain at 100 kHz over 40 samples at tt 27 C | sigma 0.70 dB untrimmed, 0.012 dB trimmed, codes 23 to 94 | `signoff sim ... ac --samples 40` on 1de8755's tree |
+
+The search (`search_code` in `benches/run.py`) measures the gain at the nominal code, at 32
+codes away for the slope, then at the predicted code and its neighbours, and walks on while a
+neighbour is nearer 0 dB; it takes four to five single-frequency AC runs. Its tests
+(`benches/tests/test_trim.py`) check it against every code on synthetic trims, with unequal
+bit weights, with the best code at either end of the range, and with 0 dB beyond either end,
+which must fail.
+
+Two layouts of the level shifts were compared at tt 27 C on the typical sample (scratch runs
+of the thd and noise decks, not committed):
+
+| last state's shift, output's shift | THD at 10 MHz | output noise, gain-normalised | rail current added at code 64 |
+|---|---|---|---|
+| one shared shift, I_t (before the trim) | -40.14 dB | 109.9 nA | |
+| I_t and I_t | -39.43 dB | 110.9 nA | 1.36 I_t |
+| I_t / 2 and I_t / 2 (committed) | -40.17 dB | 114.9 nA | about 0.14 I_t |
+
+THD follows the bias sinks' current on the last state node: with the new sinks replaced by
+ideal sources the I_t and I_t layout gives -39.97 dB. Halving both shifts keeps that current
+where it was, so THD is unchanged, at a cost of 0.39 dB of noise, which the DR rows (out of
+reach) carry.
+
 ## What is left
 
 - DR is 4 dB short at ff -40 C and short at every point (out of reach within 3 mA, above).
