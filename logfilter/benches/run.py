@@ -73,8 +73,11 @@ class Bench:
                 + trim_sources(self.code, self.vdd))
 
     def deck(self, title, body, control, klu=True):
-        """klu: KLU solves the filter's operating point about three times faster than ngspice's
-        default solver, to within 0.001 dB, but ngspice's noise analysis refuses it."""
+        """KLU solves the filter's operating point from a nodeset several times faster than
+        ngspice's default solver, to within 0.001 dB. From nothing it fails where the default
+        solver's gmin stepping gets through, so a bench's first operating point goes without it,
+        and so does the noise analysis, which ngspice refuses with it."""
+        klu = klu and bool(self.op)
         temp = [f"option temp={self.temp_override:g}"] if self.temp_override is not None else []
         return "\n".join([
             f"logfilter {title}",

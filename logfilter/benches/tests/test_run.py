@@ -174,3 +174,11 @@ def test_nodeset_sets_the_trim_logic_at_the_present_code():
     b.code = 2
     text = " ".join(b.nodeset_lines())
     assert "v(xdut.xcore.xt.tb0)=1.5" in text and "v(xdut.xcore.xt.gp0)=1.5" in text and "v(xdut.xcore.xt.gp1)=0.9" in text
+
+
+def test_klu_only_from_a_nodeset_and_never_for_noise(bench_env):
+    b = run.Bench("ac")
+    assert ".options klu" not in b.deck("first", "", "op")
+    b.keep_nodeset({"v(iin)": np.array([1.0])})
+    assert ".options klu" in b.deck("later", "", "op")
+    assert ".options klu" not in b.deck("noise", "", "noise v(nout) IIN dec 20 1e3 1e8", klu=False)

@@ -246,6 +246,47 @@ ideal sources the I_t and I_t layout gives -39.97 dB. Halving both shifts keeps 
 where it was, so THD is unchanged, at a cost of 0.39 dB of noise, which the DR rows (out of
 reach) carry.
 
+## The passband shape, and the mask over mismatch
+
+With the trim the gain at 100 kHz sits within 0.02 dB of 0 dB at 27 C in every sample, so what
+the mask sees is the shape relative to that gain and its drift to -40 and 85 C and to the
+25 and 100 MHz edges. On the trimmed design of 1de8755 the shape at tt 27 C had a bend of
+-0.3 dB between 100 kHz and 1 MHz (the filtered bias lines) and a peak of +0.6 dB near 42 MHz
+(the inverters' lag, which the fixed lead compensates at 50 MHz only: it grows at low current,
+so the peak was worse at 25 MHz and gone at 100 MHz). Three designs were run over the 40
+samples at tt and -40, 27 and 85 C, each with the trim (`signoff sim signoff/logfilter.toml ac
+--schematic --corner tt --at temp=-40,27,85 --at vdd=1.5 --samples 40`, and the corner runs of
+ac, ac25 and ac100 at 1.5 V):
+
+| attempt | design | mask over 120 samples | above 0.5 dB | nominal mask, worst corner | mask_25 | mask_100 | run |
+|---|---|---|---|---|---|---|---|
+| 1 | the trim alone (1de8755) | 2.41 dB, -40 C, sample 34 | 75 | 1.18 dB, ff -40 C | 1.37 dB | 0.83 dB | 1de8755's tree |
+| 2 | with 100 pF of MOS capacitance on vbn and vbp, the capacitors pre-distorted for the shifted-node poles, the lead for 220 ps | 1.60 dB, -40 C, sample 34 | 31 | 0.85 dB, ff -40 C | 1.20 dB | 0.52 dB | copy of 1de8755, not committed |
+| 3 | the same with a lead that follows the tuning current (committed) | 1.21 dB, -40 C, sample 20 | 10 | 0.20 dB, ff -40 C | 0.30 dB | 0.52 dB, ff 85 C | copy of 1de8755; signoff run of 3b6fe2c below |
+
+The line capacitors hold vbn and vbp above the rppd filters' corner, so the bend falls from
+-0.32 to -0.04 dB. The third design's lead resistor (12.9 ohm) sits in series with an NMOS
+switch (200/0.13 um) whose gate vlead is one long NMOS Vgs above the state node replica at
+I_t / 40: in triode its resistance falls as the tuning current rises, as the inverters' lag
+does, so the lead is larger at 25 MHz than at 100 MHz. A fixed lead cannot do both: 25 MHz
+wanted about 350 ps and 100 MHz 250 ps or less, and from 300 ps the edge could no longer reach
+100 MHz. Every lead that flattens the peak also lowers the top of the tuning range (102.4 to
+97.4 MHz at 52.5 uA, ss 85 C), so the datasheet range now ends at 4.0 X (60 uA, 105.4 MHz).
+The third design also brings IM3 from -27.6 to -38.0 dB at ff 85 C and THD from -39.0 to
+-39.6 dB there, at 0.2 dB of DR and 0.09 mA at ss 85 C (one point each, copies of 1de8755).
+
+What is left over mismatch is the shape itself: every sample that misses peaks at the ripple
+maximum near 41 MHz, by up to 0.9 dB above its gain at 100 kHz at 27 C, and at -40 C the
+trimmed gain drifts by up to +0.5 dB on top. With the family-removal copies of the study
+above (on the design of 1a765a9), the peak's sigma over the 40 samples at 27 C is 0.37 dB with
+every device's mismatch, 0.12 dB with the sign inverters' removed, 0.37 and 0.33 dB with the
+npn13G2 units' or the bias mirrors' removed: the inverters' ratio spread sets the shape's
+spread. The inverter bench over the same 40 samples gives a ratio of 3.0 with a sigma of about
+3.3 % at tt 27 C, and twice the W and L of its NMOS or its PMOS pair hardly changes it, while
+the lag at 50 MHz grows from 3.7 to 5.9 and 6.1 degrees (inverter bench on copies of 1de8755).
+The mask row stays pending as out of reach on this core after the three attempts above, with
+the third design's figure.
+
 ## What is left
 
 - DR is 4 dB short at ff -40 C and short at every point (out of reach within 3 mA, above).
