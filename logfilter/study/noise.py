@@ -79,7 +79,8 @@ def worst(results):
     return min(sorted(results.items()), key=lambda kv: kv[1])
 
 
-GROUP_OF = (("xq", "npn13G2"), ("xk", "bias mirrors"), ("xb", "bias mirrors"),
+# the output trim's cells (xt) are mirrors of the tuning current like bias_src and bias_snk
+GROUP_OF = (("xq", "npn13G2"), ("xk", "bias mirrors"), ("xb", "bias mirrors"), ("xt", "bias mirrors"),
             ("xn", "sign inverters"))
 # a device's own total in ngspice's noise2 plot: v(onoise_total_K.PATH.NAME), NAME the kit
 # subcircuit's element: the npn13G2 (qnpn13g2, with its resistors rt and rsub), a MOS

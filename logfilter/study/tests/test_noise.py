@@ -157,3 +157,9 @@ def test_table_pairs_the_bench_by_corner_and_temperature(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "| ff -40 C | 40.79 | 88.8 | 40.83 |" in out and "| tt 27 C | 42.25 | 88.8 | no run |" in out
     assert "worst predicted DR: 40.79 dB at ff -40 C" in out
+
+
+def test_trim_and_lead_switch_groups():
+    assert noise.group("xdut.xcore.xt.xa6") == "bias mirrors"
+    assert noise.group("xdut.xcore.xsw2") == "other"
+    assert noise.group("xdut.xtune.xpl") == "tune_bias"
