@@ -55,9 +55,12 @@ The block's figures are not repeated here. The filter's are in the figures table
      - high
      - sigma(DC gain) <= 0.17 dB budgeted. Levers in order: fewer independent ratios, more
        units within npn13G2.bR, a DC-gain trim searched by the bench.
-     - The mask row over 40 samples at each temperature (``signoff run
-       signoff/logfilter.toml``), ``make mc`` over 200 samples, and
-       ``logfilter/study/sizing.md`` section 5. Row ``mask`` open.
+     - The DC-gain trim is built (``out_trim``, 7 bits of about 0.04 dB, searched by the
+       mask and noise benches): over 40 samples at tt 27 C the gain at 100 kHz spreads by
+       0.65 dB untrimmed and 0.011 dB trimmed (``signoff run signoff/logfilter.toml`` at
+       6fce99c). The mask row still misses in 11 of 120 samples by the passband's peak, which
+       the sign inverters' ratio spread sets (``logfilter/study/core.md``). ``make mc`` over
+       200 samples. Row ``mask`` open, out of reach after three recorded attempts.
    * - DR-5
      - Junction and wiring capacitance on the shifted nodes puts a pole at 12 to 18 times the
        edge, with +1.8 to +2.6 dB of peaking that tuning cannot remove.
@@ -115,7 +118,9 @@ The block's figures are not repeated here. The filter's are in the figures table
      - high
      - Plant the cut in C2, search the trim on DC gain alone, and require the fault to fail
        ``model_edge`` as well.
-     - None yet. The layout, model and trim are not built (``faults:logfilter:c2_cut``).
+     - The trim is searched on the gain at 100 kHz alone, never on the mask figure
+       (``search_code`` in ``logfilter/benches/run.py`` and its tests). The fault needs the
+       layout and the model, which are not built (``faults:logfilter:c2_cut``).
    * - DR-12
      - Even with a 3:1 inverter ratio, DR stays near 44 dB at equal supply, and raising X for
        45 dB costs 3.8 mA.
@@ -159,8 +164,9 @@ The block's figures are not repeated here. The filter's are in the figures table
        target over the range.
      - The inverter is built to the target: ``make inverter`` at 49779a4 gives a small-signal
        ratio within 0.72 % of 3 over 42 to 525 uA at tt 27 C and 0.66 % at ff -40 C, 1.59 % at
-       ss 85 C (``logfilter/study/core.md``). The trim is not built; rows ``mask_25`` and
-       ``mask_100`` open.
+       ss 85 C (``logfilter/study/core.md``). The ac25 and ac100 benches hold the code found at
+       50 MHz and 27 C. At 6fce99c ``mask_25`` is met (0.44 dB) and ``mask_100`` misses by
+       0.06 dB at ff 85 C, where the trimmed gain has drifted to -0.8 dB. Open.
    * - case 1
      - One hbt_ratio8 is too few HBTs for the LDO's reference: the kit's per-instance spread
        moves dVbe by several mV, tens of mV at vout, against +-45 mV.
@@ -198,9 +204,9 @@ The block's figures are not repeated here. The filter's are in the figures table
        that removes the keep-alive.
      - ``logfilter/study/case4_vce_unbiased.sp`` (the kit's npn13G2 with its nodes unbiased:
        1.49999 V on 1.5 V, 1.57499 V on 1.575 V) and row ``vce_startup_rail``, met at
-       1.487 V worst with the start-up clamp (run 1a765a9, all 15 corner points). The planted
-       fault ``keepalive_removed`` (both branches of the keep-alive) fails that row, caught in
-       the same run (``[[fault]]`` in ``signoff/logfilter.toml``).
+       1.466 V worst with the start-up clamp (run 6fce99c, all 15 corner points; see case 7).
+       The planted fault ``keepalive_removed`` (both branches of the keep-alive) fails that
+       row, caught in the same run (``[[fault]]`` in ``signoff/logfilter.toml``).
    * - case 5
      - Grouping matched devices by collector alone merges groups whose collectors share a rail
        (the filter's injectors all sit on vdd), so an AABB drawn for ABBA passes.
@@ -209,6 +215,33 @@ The block's figures are not repeated here. The filter's are in the figures table
        out.
      - The case ``centroid-shared-collector`` in ``tiles/tests/check.tcl`` and the planted
        fault ``aabb_shared_collector`` in ``signoff/tiles.toml``, caught. Fixed.
+
+   * - case 6
+     - Giving the output expander a level shift of its own at I_t adds 1.4 I_t of bias sinks
+       on the last state node, and THD at tt 27 C falls from -40.1 to -39.4 dB.
+     - medium
+     - The last state's shift and the output's each carry I_t / 2, which keeps that node's
+       sinks at the current they had (``design.toml``: ``bias.last_shift_ratio``,
+       ``trim.shift_ratio``).
+     - Scratch runs of the thd deck at tt 27 C (``logfilter/study/core.md``, the output
+       trim): -39.43 dB, -39.97 dB with the new sinks ideal, -40.17 dB with the halved shifts.
+       Rows ``thd`` and ``thd_100`` (met at 6fce99c).
+   * - case 7
+     - With the trim, vce_startup_rail rose from 1.487 to 1.514 V at ss 85 C: while the rail
+       ramps vcn lags, the inverters' NMOS diodes are cut off and an inverter sinks over
+       400 uA from state 1.
+     - high
+     - The start-up device XPSU that lifts vcn is 20 um long instead of 80 um.
+     - Row ``vce_startup_rail``, 1.466 V worst at 6fce99c (1.514 V at 1de8755's tree, the
+       same bench). Fixed.
+   * - case 8
+     - ngspice with KLU finds no operating point from nothing at some corners (tune at ff
+       85 C on 3b6fe2c), where the default solver's gmin stepping does.
+     - medium
+     - A bench's first operating point runs without KLU, every later one with KLU from the
+       previous point as nodesets.
+     - ``test_klu_only_from_a_nodeset_and_never_for_noise``, and every tune run at 6fce99c
+       (15 of 15). Fixed.
 
 The library's arrays keep every group's collector, base and emitter on nets of their own
 (``tiles/lib/hbt.tcl``). The filter's arrays, whose injectors share vdd, are what case 5

@@ -68,48 +68,48 @@ on synthetic data with known answers (`benches/tests/test_measures.py`).
 ## Figures on the schematic
 
 This table is the filter's datasheet until `datasheet.md` exists, and other documents point
-here. Run: `signoff run signoff/logfilter.toml` at commit 1a765a9 (no layout yet, so every row
+here. Run: `signoff run signoff/logfilter.toml` at commit 6fce99c (no layout yet, so every row
 is judged on the schematic and stays open). Worst is over tt, ss, ff, sf and fs at -40, 27 and
 85 C, and the mask also over 40 mismatch samples at tt at each temperature. The tt 27 C column
-is the typical point without mismatch. `study/core.md` compares this design with the ones
-before it.
+is the typical point without mismatch. Every die is trimmed as the benches above describe; the
+mask, noise and supply rows hold at the code each run found or at code 127. `study/core.md`
+compares this design with the ones before it.
 
 | row | limit | tt 27 C | worst | where | state |
 |---|---|---|---|---|---|
-| edge_low | at most 25 MHz | 16.5 | 24.2 | ff -40 C | met |
-| edge_high | at least 100 MHz | 139.9 | 102.4 | ss 85 C | met |
-| mask | at most 0.5 dB | 0.61 (edge at itune 15.2 uA) | 2.66 | tt -40 C, sample 26 (101 of 120 samples out) | missed |
-| mask_25 | at most 0.5 dB | 0.87 | 1.25 | ff -40 C | missed |
-| mask_100 | at most 0.5 dB | 0.23 | 0.80 | ff 27 C | missed |
-| thd | at most -40 dB | -40.1 | -39.0 | ff 85 C | missed (out of reach on this core, `study/core.md`) |
-| thd_25 | at most -40 dB | -38.6 | -37.7 | ff 85 C | missed (the same) |
-| thd_100 | at most -40 dB | -41.2 | -39.7 | ff 85 C | missed (the same) |
-| dr | at least 45 dB | 42.3 | 40.8 | ff -40 C | missed (out of reach within the supply, `study/core.md`) |
-| dr_25 | at least 45 dB | 41.3 | 40.0 | ff -40 C | missed (the same) |
-| dr_100 | at least 45 dB | 43.4 | 41.8 | ff -40 C | missed (the same) |
-| idd | at most 3 mA | 1.69 | 2.29 | ss 85 C | met |
+| edge_low | at most 25 MHz | 15.5 | 22.0 | ff -40 C | met |
+| edge_high | at least 100 MHz | 146.2 | 105.3 | ss 85 C | met |
+| mask | at most 0.5 dB | 0.003 (trim code 61) | 1.29 | tt -40 C, sample 20 (11 of 120 samples out) | missed (out of reach on this core, `study/core.md`) |
+| mask_25 | at most 0.5 dB | 0.21 | 0.44 | ff -40 C | met |
+| mask_100 | at most 0.5 dB | 0.03 | 0.56 | ff 85 C (2 of 15 out) | missed |
+| thd | at most -40 dB | -41.5 | -39.7 | ff 85 C (1 of 15 over) | missed (out of reach on this core, `study/core.md`) |
+| thd_25 | at most -40 dB | -40.3 | -38.8 | ff 85 C (5 of 15 over) | missed (the same) |
+| thd_100 | at most -40 dB | -42.1 | -40.2 | ff 85 C | met |
+| dr | at least 45 dB | 41.7 | 40.2 | ff -40 C | missed (out of reach within the supply, `study/core.md`) |
+| dr_25 | at least 45 dB | 40.8 | 39.5 | ff -40 C | missed (the same) |
+| dr_100 | at least 45 dB | 42.8 | 41.2 | ff -40 C | missed (the same) |
+| idd | at most 3 mA | 1.84 | 2.47 | ss 85 C, trim code 127 | met |
 | area | at most 150000 um2 | no layout | | | open |
-| vce_tune, vce_ac, vce_ac25, vce_ac100, vce_thd, vce_thd25, vce_thd100, vce_noise, vce_noise25, vce_noise100, vce_supply | at most 1.5 V | 1.19 to 1.20 | 1.21 | ss and ff 85 C | met |
-| vce_startup | at most 1.5 V | 1.397 | 1.429 | sf 85 C | met |
-| vebr_startup | at most 1.0 V | 0.0 | 0.0 | | met |
+| vce_tune, vce_ac, vce_ac25, vce_ac100, vce_thd, vce_thd25, vce_thd100, vce_noise, vce_noise25, vce_noise100, vce_supply | at most 1.5 V | 1.19 to 1.20 | 1.22 | ss and ff 85 C | met |
+| vce_startup | at most 1.5 V | 1.391 | 1.410 | ss 85 C | met |
+| vebr_startup | at most 1.0 V | 0.04 | 0.08 | sf -40 C | met |
 | model_edge | at most 2 % | no model | | | open |
-| mask_rail (stretch) | at most 0.5 dB | 0.77 (1.575 V) | 1.32 | ff -40 C, 1.575 V | missed |
+| mask_rail (stretch) | at most 0.5 dB | 0.02 (1.425 and 1.575 V) | 0.26 | ff -40 C, 1.575 V | met |
 | vce_rail (stretch) | at most 1.5 V | 1.26 | 1.27 | ss 85 C, 1.575 V | met |
-| im3_46mhz (project) | at most -40 dB | -30.2 | -27.1 | ff 85 C | missed |
-| vce_startup_rail (project) | at most 1.5 V | 1.459 | 1.487 | ss 85 C, 1.575 V | met |
+| im3_46mhz (project) | at most -40 dB | -40.2 | -37.9 | fs 85 C (8 of 15 over) | missed |
+| vce_startup_rail (project) | at most 1.5 V | 1.447 | 1.466 | ss 85 C, 1.575 V | met |
 
-The DC gain over the 40 mismatch samples at tt 27 C has a sigma of 0.70 dB, split by source
-in `study/core.md`. `make mc` over 200 samples was last
-run before the inverter's redesign, at commit 8f37293: mean +0.31 dB, sigma 0.61 dB, -1.53 to
-+1.69 dB, 91 of 200 samples outside the mask.
+Over the 40 mismatch samples the gain at 100 kHz before the trim has a sigma of 0.65 dB at
+tt 27 C (mean +0.20 dB, -0.92 to +1.69 dB); the trim brings it to within 0.02 dB at 27 C with
+codes 23 to 90, and it drifts to +0.17 dB (sigma 0.17 dB) at -40 C and -0.17 dB (sigma 0.11 dB)
+at 85 C. The mask misses in 5, 3 and 3 samples at -40, 27 and 85 C, every one by its passband
+peak near 41 MHz: the sign inverters' ratio spreads the shape (`study/core.md`).
 
-The supply (now with the tuning input at I_t / 10) and both ends of the tuning range are met.
-DR is short at every corner and THD at ff 85 C; both are out of reach on this core after the
-attempts that `study/core.md` records. The nominal mask misses at tt 27 C by 0.1 dB, and the
-mask over mismatch is far off without the DC-gain trim, which is not built. IM3 at 46 MHz,
-met before the inverter's redesign, fails everywhere. The start-up clamp holds the state
-nodes while the rail ramps, so no npn13G2 sees more than 1.49 V on a 1.575 V rail (second
-review, case 4). `study/core.md` lists what is left.
+Both ends of the tuning range, the supply, the nominal mask, the mask at 25 MHz, THD at
+100 MHz and the mask on the 1.425 and 1.575 V rails are met. DR is short at every corner and
+out of reach within the supply; THD misses by 0.3 dB at ff 85 C and thd_25 by up to 1.2 dB;
+mask_100 misses by 0.06 dB at ff 85 C, where the trimmed gain drifts with the current; IM3
+misses by up to 2.1 dB at 85 C. `study/core.md` lists what is left.
 
 Checks by a second route, made on the design before the redesign (run 4ab8209): Vce at the
 typical operating point, 1.185 V from the scan, is the rail (1.5 V) less state node 3 (0.315 V in the same operating point): the

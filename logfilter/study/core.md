@@ -289,30 +289,22 @@ the third design's figure.
 
 ## What is left
 
-- DR is 4 dB short at ff -40 C and short at every point (out of reach within 3 mA, above).
-  The MOS share (66 % of the noise power) is the only lever that costs no supply: the bias
-  mirrors in stronger inversion where the headroom allows, the rppd line filters (7.8 %) with
-  more gate capacitance for the same corner, and the inverters' flicker noise.
-- THD misses by 1 dB at ff 85 C and thd_25 at every point (above).
-- IM3 at 46 MHz fails by 7 to 13 dB at every corner (-27.1 dB at ff 85 C, run 1a765a9), where
-  the landed design passed. State 2 does not clip: in the two-tone runs of 014de55's CI its
-  current swings from 0.20 to 1.91 times its quiescent value at tt 27 C (0.19 to 1.94 at ff
-  85 C), as the 1.3 I_ref offset was sized for. The sign inverters cause it. With the two
-  inverter cells replaced by ideal 3:1 current mirrors in a copy of 014de55 (`signoff sim ...
-  twotone --schematic`, tt and ff at 27 C, not committed), IM3 is -52.1 and -51.6 dB; with a
-  linear 190 ps lag in the ideal mirrors and the lead resistor kept, -40.3 and -40.2 dB; the
-  real inverters give -30.2 dB at tt 27 C. So about 12 dB goes to the lag itself, even
-  compensated by the lead, and about 10 dB more to the inverter's large-signal behaviour (its
-  ratio and delay move with the current, which swings fivefold). A faster inverter whose ratio
-  holds over that swing is the lever. (At 85 C the copy with lag-free ideal mirrors found no
-  operating point.)
-- The DC gain spreads over mismatch with a sigma of 0.70 dB at tt 27 C, from the npn13G2
-  units and the sign inverters in about equal parts (above), and the mask over the 40
-  samples misses by 2.2 dB (2.66 dB at tt -40 C, run 1a765a9). The DC-gain trim of the specification's step 5 is not built, nor
-  `make mc` with it.
-- The passband bend of the filtered lines (a few tenths of a dB below 1 MHz).
+Figures from `signoff run signoff/logfilter.toml` at 6fce99c; the table is in the README.
+
+- DR is 4.8 dB short at ff -40 C (40.24 dB) and short at every point, out of reach within
+  3 mA (above). The trim's halved shifts cost about 0.4 dB of it, the lead's switch and line
+  capacitors about 0.2 dB.
+- The mask over mismatch misses in 11 of 120 samples (1.29 dB worst), by the passband's
+  peak, which the sign inverters' ratio spread sets (above). A faster inverter that also
+  matches better, or a second trim on the shape, would be the levers; the second is outside
+  what the specification's trim may search.
+- mask_100 misses by 0.06 dB at ff 85 C: the gain the trim set at 50 MHz and 27 C drifts to
+  -0.8 dB at 100 MHz and 85 C, because the inverters' ratio moves with the current (DR-15).
+- THD misses by 0.3 dB at ff 85 C and thd_25 at 5 of 15 points (-38.8 dB); thd_100 is met.
+- IM3 at 46 MHz misses at 8 of 15 points (-37.9 dB at fs 85 C), after gaining about 10 dB with
+  the lead that follows the tuning current. With ideal 3:1 mirrors in a copy of 014de55 it
+  was -52.1 dB, and -40.3 dB with a linear 190 ps lag (`signoff sim ... twotone`, not
+  committed): the inverter's lag and its large-signal ratio are the rest.
 - The static ratio of the inverter sits 2 to 3 % below its small-signal ratio.
 - The operating point converges only with simulator aids (a 10 Gohm shunt on every node and
-  gmin 1e-11); at 80 bias cells per I_t (variant K) it fails at ss -40 C. The bias loop of
-  tune_bias (est, vcn and the cascoded itune diode) is the likely cause, and a start-up that
-  does not depend on vcn would remove it.
+  gmin 1e-11), and from nothing only with ngspice's default solver (design review, case 8).
