@@ -76,7 +76,7 @@ class InverterBench:
     def deck(self, title, itune, drive, control):
         lines = [f"inverter {title}", f".include {self.header}", f".include {self.netlist}",
                  f"VDD vdd 0 {self.vdd}", f"VREF vref 0 {run.VREF}", f"IT 0 itune dc {itune * run.INPUT_RATIO:.6e}",
-                 "Xbias vdd 0 itune vref vbp vbn vcp vcn vcl tune_bias",
+                 "Xbias vdd 0 itune vref vbp vbn vcp vcn vcl vlead tune_bias",
                  f"VST est 0 {self.vstate:.6f}", f"VOUT out 0 {self.vstate:.6f}",
                  "Xinv in out vdd 0 vcp vcn neg_mirror"]
         lines += drive

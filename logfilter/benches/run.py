@@ -472,7 +472,8 @@ def bench_startup(b):
                       f"VOUT vo 0 pwl(0 0 {ramp:g} {b.vdd})", "VM vo iout 0", "IIN 0 iin dc 0"]
                      + [f"VTRIM{k} trim{k} {'vdd' if b.code >> k & 1 else '0'} 0" for k in range(TRIM_BITS)])
     nets = " ".join(f"v({n})" for n in b.nets)
-    control = "\n".join([f"save {nets} i(vm)", f"tran 1n {t_end:g} 0 2n", "write startup.raw"])
+    # 2 ns steps: 1 ns gave the same worst Vce to 0.1 mV at ss and tt, -40 and 85 C on 1.575 V
+    control = "\n".join([f"save {nets} i(vm)", f"tran 2n {t_end:g} 0 4n", "write startup.raw"])
     text = b.deck("startup: rail 0 to vdd in 1 us with itune = 0, then itune stepped", body, control)
     text = text.replace(f"VDD vdd 0 {b.vdd}", f"VDD vdd 0 pwl(0 0 {ramp:g} {b.vdd})")
     spice.run(text, "startup", b.dir)

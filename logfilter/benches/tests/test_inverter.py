@@ -1,5 +1,6 @@
 """Sign inverter bench measurements"""
 import cmath
+import os
 import math
 
 import numpy as np
@@ -76,3 +77,14 @@ def test_phase_interpolated_in_log_frequency():
     h = np.array([cmath.exp(-1j * math.radians(1)), cmath.exp(-1j * math.radians(3))])
     # halfway in log frequency, sqrt(10) x 10 MHz: halfway in lag
     assert inverter.phase_at(freqs, h, math.sqrt(10) * 1e7) == pytest.approx(2.0)
+
+
+def test_bias_instance_names_every_port_of_tune_bias(monkeypatch, tmp_path):
+    # the bench instantiates tune_bias itself, so a port added to the cell must reach it here
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(key, str(tmp_path))
+    cells = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "cells")
+    ports = next(l.split()[2:] for l in open(os.path.join(cells, "tune_bias.spice")) if l.startswith(".subckt tune_bias"))
+    deck = inverter.InverterBench().deck("t", 100e-6, [], "op")
+    line = next(l for l in deck.splitlines() if l.endswith(" tune_bias"))
+    assert len(line.split()) - 2 == len(ports)
