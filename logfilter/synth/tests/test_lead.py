@@ -11,8 +11,7 @@ import pytest
 import ladder
 import netlist
 import spicerun
-import synth
-from designs import design
+from designs import design, refused
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 DESIGN = os.path.join(os.path.dirname(HERE), "design.toml")
@@ -263,14 +262,11 @@ def test_edge_tuning_limits():
     ("inverter_delay_ps = ", 'inverter_delay_ps = "250 ps"\nunused = ', "lead.inverter_delay_ps"),
     ("inverter_delay_ps = ", "delay = ", "lead.inverter_delay_ps"),
     ("rppd_w_um = 2.0", "rppd_w_um = 0.4", "rppd_w_um"),
+    ("switch_w_um = 200.0", "switch_w_um = 0.1", "lead.switch_w_um must be 0 or at least 0.15"),
+    ("switch_w_um = 200.0", "switch = 200.0", "lead.switch_w_um"),
 ])
 def test_bad_inverter_or_lead_fails(tmp_path, capsys, old, new, key):
-    text = open(DESIGN).read()
-    assert old in text
-    p = tmp_path / "design.toml"
-    p.write_text(text.replace(old, new, 1))
-    assert synth.main([str(p), "--out", str(tmp_path)]) == 1
-    err = capsys.readouterr().err
+    err = refused(tmp_path, capsys, old, new)
     print(err.strip())
     assert key in err
     assert not (tmp_path / "logfilter_core.spice").exists()

@@ -12,7 +12,7 @@ import ladder
 import netlist
 import spicerun
 import synth
-from designs import design
+from designs import design, refused
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 DESIGN = os.path.join(os.path.dirname(HERE), "design.toml")
@@ -114,14 +114,8 @@ def test_synth_writes_what_is_committed(tmp_path):
     ("ripple_db = 1.0", "ripple"),
 ])
 def test_bad_prototype_fails(tmp_path, capsys, change, message):
-    text = open(DESIGN).read()
     bad = {"order = 3": "order = 0", "ripple_db = 1.0": "ripple_db = -1.0"}[change]
-    assert change in text
-    p = tmp_path / "design.toml"
-    p.write_text(text.replace(change, bad, 1))
-    assert synth.main([str(p), "--out", str(tmp_path)]) == 1
-    assert message in capsys.readouterr().err
-    assert not (tmp_path / "logfilter_core.spice").exists()
+    assert message in refused(tmp_path, capsys, change, bad)
 
 
 def test_missing_design_fails(tmp_path, capsys):
@@ -172,10 +166,4 @@ def test_trim_nominal_code_gives_the_shape():
     ("last_shift_ratio = 0.5", "last_shift_ratio = 0.3", "bias.last_shift_ratio times devices.units"),
 ])
 def test_bad_trim_fails(tmp_path, capsys, old, new, message):
-    text = open(DESIGN).read()
-    assert old in text
-    p = tmp_path / "design.toml"
-    p.write_text(text.replace(old, new, 1))
-    assert synth.main([str(p), "--out", str(tmp_path)]) == 1
-    assert message in capsys.readouterr().err
-    assert not (tmp_path / "logfilter_core.spice").exists()
+    assert message in refused(tmp_path, capsys, old, new)

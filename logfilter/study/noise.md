@@ -40,53 +40,55 @@ estimate within 0.3 dB of its sinc-shaped PSD; the static harmonics of y = x + 0
 
 ## Prediction per corner and temperature
 
-`make noise-study` on the tree of commit f45f045 (the design of 1a765a9, with the start-up
-clamp), the noise bench's `dr_db` from `signoff run signoff/logfilter.toml` at 1a765a9 at the
-same points.
+`make noise-study` on the tree of commit 1de437d (the design of 6fce99c, with the output trim,
+the lead that follows the tuning current and the line capacitors), the noise bench's `dr_db`
+from `signoff run signoff/logfilter.toml` at 6fce99c at the same points. Both trim the output
+to 0 dB first, as a die is.
 Every point's figures are in `build/noise-study/pred` after the run.
 
 | corner | DR predicted (dB) | noise (nA rms) | noise bench dr_db | share of the noise power: npn13G2 / bias mirrors / sign inverters / tune_bias and rppd (%) | peak SNDR (dB) |
 |---|---|---|---|---|---|
-| ff -40 C | 40.79 | 88.8 | 40.83 | 36 / 34 / 22 / 8 | 38.93 |
-| ff 27 C | 41.73 | 103.5 | 41.77 | 34 / 34 / 24 / 8 | 39.05 |
-| ff 85 C | 42.46 | 115.4 | 42.50 | 33 / 34 / 26 / 7 | 38.74 |
-| fs -40 C | 41.34 | 94.8 | 41.38 | 35 / 32 / 24 / 9 | 39.54 |
-| fs 27 C | 42.25 | 110.7 | 42.28 | 33 / 32 / 26 / 9 | 39.67 |
-| fs 85 C | 42.89 | 123.4 | 42.92 | 32 / 33 / 27 / 8 | 39.55 |
-| sf -40 C | 41.33 | 94.6 | 41.36 | 36 / 32 / 23 / 9 | 39.51 |
-| sf 27 C | 42.25 | 110.3 | 42.28 | 34 / 32 / 25 / 9 | 39.64 |
-| sf 85 C | 42.92 | 122.9 | 42.96 | 32 / 33 / 26 / 8 | 39.40 |
-| ss -40 C | 41.85 | 101.2 | 41.88 | 35 / 30 / 25 / 10 | 40.07 |
-| ss 27 C | 42.79 | 117.9 | 42.82 | 33 / 30 / 27 / 9 | 40.20 |
-| ss 85 C | 43.44 | 131.0 | 43.47 | 32 / 31 / 28 / 9 | 40.12 |
-| tt -40 C | 41.34 | 94.7 | 41.37 | 35 / 32 / 23 / 9 | 39.53 |
-| tt 27 C | 42.25 | 110.5 | 42.28 | 34 / 32 / 26 / 9 | 39.65 |
-| tt 85 C | 42.89 | 123.1 | 42.93 | 32 / 33 / 27 / 8 | 39.48 |
+| ff -40 C | 40.21 | 101.1 | 40.24 | 37 / 34 / 25 / 4 | 38.78 |
+| ff 27 C | 41.21 | 114.7 | 41.24 | 35 / 35 / 26 / 4 | 38.85 |
+| ff 85 C | 42.09 | 125.0 | 42.12 | 34 / 35 / 26 / 4 | 38.57 |
+| fs -40 C | 40.86 | 107.4 | 40.89 | 37 / 31 / 26 / 4 | 39.37 |
+| fs 27 C | 41.67 | 122.8 | 41.70 | 35 / 33 / 27 / 4 | 39.41 |
+| fs 85 C | 42.32 | 135.5 | 42.35 | 34 / 34 / 28 / 4 | 39.30 |
+| sf -40 C | 40.84 | 108.1 | 40.86 | 38 / 31 / 26 / 4 | 39.38 |
+| sf 27 C | 41.72 | 122.4 | 41.75 | 36 / 33 / 27 / 4 | 39.42 |
+| sf 85 C | 42.48 | 133.9 | 42.50 | 35 / 34 / 27 / 4 | 39.18 |
+| ss -40 C | 41.40 | 115.6 | 41.42 | 38 / 29 / 28 / 4 | 39.90 |
+| ss 27 C | 42.21 | 131.4 | 42.24 | 36 / 31 / 28 / 5 | 39.90 |
+| ss 85 C | 42.86 | 144.5 | 42.89 | 35 / 32 / 29 / 5 | 39.80 |
+| tt -40 C | 40.86 | 107.8 | 40.88 | 37 / 31 / 26 / 4 | 39.38 |
+| tt 27 C | 41.69 | 122.8 | 41.71 | 36 / 33 / 27 / 4 | 39.41 |
+| tt 85 C | 42.36 | 135.0 | 42.39 | 34 / 34 / 27 / 4 | 39.25 |
 
-The worst predicted DR is 40.79 dB at ff -40 C, against the row's 45 dB. The prediction and
-the noise bench agree to 0.04 dB or better at every point: they integrate the same .noise, the script by
+The worst predicted DR is 40.21 dB at ff -40 C, against the row's 45 dB. The prediction and
+the noise bench agree to 0.03 dB or better at every point: they integrate the same .noise, the script by
 the trapezoid over the log-spaced points, ngspice by its own rule. The MOS devices hold about
 two thirds of the noise power at every point; the npn13G2 units' shot noise, the floor of a
-log-domain filter at this current, about one third.
+log-domain filter at this current, about one third. The line capacitors have halved the share
+of tune_bias and its rppd filters (8 to 4 %).
 
 SNDR against the input's peak amplitude at tt 27 C (the fraction of the full scale I_ref / 2):
-2.2 dB at 1 %, 22.2 dB at 10 %, 31.8 dB at 30 %, 36.0 dB at 50 %, 38.4 dB at 70 % and 39.6 dB
-at full scale, where it peaks: the static distortion of the DC transfer curve (about -43.1 dB
-of harmonics at full scale) takes 2.6 dB off the DR there. It is a static estimate: the thd
-bench, a 10 MHz sine through the whole filter, gives -40.1 dB at tt 27 C (run 1a765a9), so the
-SNDR at full scale and 10 MHz is nearer 38 dB.
+1.8 dB at 1 %, 21.7 dB at 10 %, 31.3 dB at 30 %, 35.6 dB at 50 %, 38.0 dB at 70 % and 39.4 dB
+at full scale, where it peaks: the static distortion of the DC transfer curve (about -43.3 dB
+of harmonics at full scale) takes 2.3 dB off the DR there. It is a static estimate: the thd
+bench, a 10 MHz sine through the whole filter, gives -41.5 dB at tt 27 C (run 6fce99c), so the
+SNDR at full scale and 10 MHz is nearer 39 dB.
 
 ## The transient against the prediction (tt 27 C)
 
 | figure | value | run |
 |---|---|---|
-| output noise, 1 to 100 MHz, transient with explicit sources | 86.3 nA rms | `make noise-study` on the tree of commit f45f045 |
-| the same band of .noise, same operating point | 98.4 nA rms | the same |
-| transient over prediction | -1.14 dB (limit +-1.5 dB) | the same |
-| noise rise at full scale (10 MHz, peak I_ref / 2) | 0.19 dB | the same |
+| output noise, 1 to 100 MHz, transient with explicit sources | 103.3 nA rms | `make noise-study` on the tree of commit 1de437d |
+| the same band of .noise, same operating point | 113.7 nA rms | the same |
+| transient over prediction | -0.84 dB (limit +-1.5 dB) | the same |
+| noise rise at full scale (10 MHz, peak I_ref / 2) | 0.24 dB | the same |
 
 They agree within the 1.5 dB that the study allows. The transient is the lower, and what it
-lacks is known: .noise's components over the same band at tt 27 C (an ngspice run of the
+lacks is known: .noise's components over the same band at tt 27 C on the design of 1a765a9 (an ngspice run of the
 prediction's deck with one summary over 1 to 100 MHz) put 39 % of the power in the npn13G2
 collector shot noise and 34 % in the MOS channels' thermal noise, the two that the transient
 draws, and 8.5 % in the MOS gate-induced noise, 2.6 % in the npn13G2 base, emitter and
@@ -95,11 +97,11 @@ it does not. Drawn with 4 k T 2/3 gm in place of PSP's `sid`, the transient came
 below the prediction (74.4 against 98.5 nA, a first run of the study, not committed); for one
 8/4 um PMOS at 41 uA in a deck of its own, PSP's `sid` is 2.3 times 4 k T 2/3 gm.
 
-Class-A modulation raises the noise by 0.19 dB at full scale: the states' currents, and with
+Class-A modulation raises the noise by 0.24 dB at full scale: the states' currents, and with
 them their shot noise, swing with the signal but average to their quiescent values.
 
 ## What is not met
 
-The study's check is met. Its figures show what the DR rows miss: 40.79 dB at ff -40 C,
-4.2 dB short, with the MOS share of the noise the only lever left that costs no supply
+The study's check is met. Its figures show what the DR rows miss: 40.21 dB at ff -40 C,
+4.8 dB short, with the MOS share of the noise the only lever left that costs no supply
 (`core.md`, "DR: out of reach within the supply").
