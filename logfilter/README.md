@@ -103,7 +103,9 @@ Over the 40 mismatch samples the gain at 100 kHz before the trim has a sigma of 
 tt 27 C (mean +0.20 dB, -0.92 to +1.69 dB); the trim brings it to within 0.02 dB at 27 C with
 codes 23 to 90, and it drifts to +0.17 dB (sigma 0.17 dB) at -40 C and -0.17 dB (sigma 0.11 dB)
 at 85 C. The mask misses in 5, 3 and 3 samples at -40, 27 and 85 C, every one by its passband
-peak near 41 MHz: the sign inverters' ratio spreads the shape (`study/core.md`).
+peak near 41 MHz: the sign inverters' ratio spreads the shape (`study/core.md`). `make mc`
+over 200 samples at tt 27 C (tree of 6fce99c): codes 6 to 106, no sample untrimmable, 16 of
+200 outside the mask, 1.19 dB worst.
 
 Both ends of the tuning range, the supply, the nominal mask, the mask at 25 MHz, THD at
 100 MHz and the mask on the 1.425 and 1.575 V rails are met. DR is short at every corner and

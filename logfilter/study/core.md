@@ -164,21 +164,19 @@ over all 15 corner points, and THD and IM3 move by under 0.05 dB (ff 85 C: -38.9
 -27.10 dB). The planted fault `keepalive_removed` takes both branches out and must fail the
 row.
 
-The ac bench at the crossings (`make crossings`, signoff/logfilter-crossings.toml, on the
-tree of 1a765a9, the edge tuned to 50 MHz, no mismatch):
+The ac bench at the crossings (`make crossings`, signoff/logfilter-crossings.toml, the edge
+tuned to 50 MHz, no mismatch, each run trimmed at 27 C on its own rail):
 
-| crossing | mask | state |
-|---|---|---|
-| ss at -40 C, 1.5 V (1.425 and 1.575 V) | 0.27 dB (0.17 and 0.48) | met |
-| ff at 85 C on 1.455 V | 0.79 dB | missed, as ff 85 C is on 1.5 V; the filter works (edge 49.9 MHz) |
-| ss devices, best-case resistors and capacitors, -40, 27, 85 C | 1.01, 0.93, 0.93 dB | missed; the filter works |
-| ff devices, worst-case resistors and capacitors, -40, 27, 85 C | 0.33, 0.24, 0.31 dB | met |
+| crossing | mask on the tree of 1a765a9 | mask on the tree of 6fce99c | state |
+|---|---|---|---|
+| ss at -40 C, 1.5 V (1.425 and 1.575 V) | 0.27 dB (0.17 and 0.48) | 0.09 dB (0.05 and 0.11) | met |
+| ff at 85 C on 1.455 V | 0.79 dB | 0.06 dB | met |
+| ss devices, best-case resistors and capacitors, -40, 27, 85 C | 1.01, 0.93, 0.93 dB | 0.10, 0.30, 0.37 dB | met |
+| ff devices, worst-case resistors and capacitors, -40, 27, 85 C | 0.33, 0.24, 0.31 dB | 0.28, 0.00, 0.21 dB | met |
 
-The filter tunes and works at every crossing. The mask follows the capacitors more than the
-devices: it misses wherever they are at their best case, with ss devices here as with ff
-devices on the specification's corners (0.87 to 1.09 dB nominal at ff, 0.21 to 0.28 dB at ss,
-run b56f38c), and it holds with worst-case capacitors and ff devices. Both misses are listed in
-`signoff/pending`.
+The filter tunes, trims and meets the mask at every crossing since the lead follows the
+tuning current (`make crossings` on the tree of 6fce99c, 61 s on 8 cores). Before it, the
+mask followed the capacitors: it missed wherever they were at their best case.
 
 ## Where the DC gain's spread comes from
 
@@ -286,6 +284,17 @@ spread. The inverter bench over the same 40 samples gives a ratio of 3.0 with a 
 the lag at 50 MHz grows from 3.7 to 5.9 and 6.1 degrees (inverter bench on copies of 1de8755).
 The mask row stays pending as out of reach on this core after the three attempts above, with
 the third design's figure.
+
+`make mc` runs the same ac bench, trim included, over 200 samples at tt 27 C with signoff's
+fixed seeds 1 to 200 (samples 1 to 40 are the sign-off's). On the tree of 6fce99c (211 s on
+8 cores, 25 CPU-minutes):
+
+| figure | value |
+|---|---|
+| gain at 100 kHz before the trim | mean +0.15 dB, sigma 0.71 dB, -1.45 to +2.44 dB |
+| trim codes | 6 to 106 |
+| samples the trim could not take | 0 of 200 |
+| mask after the trim | 1.19 dB worst, 16 of 200 samples above 0.5 dB |
 
 ## What is left
 
