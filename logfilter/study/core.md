@@ -296,6 +296,24 @@ fixed seeds 1 to 200 (samples 1 to 40 are the sign-off's). On the tree of 6fce99
 | samples the trim could not take | 0 of 200 |
 | mask after the trim | 1.19 dB worst, 16 of 200 samples above 0.5 dB |
 
+## Bench run time
+
+The trim adds a tuned AC run at 27 C and four or five single-frequency runs to every mask and
+noise bench, so the benches were made cheaper where no figure moves:
+
+| change | what it saves | check |
+|---|---|---|
+| every operating point after a run's first starts from the previous one as nodesets | the operating point from nothing takes about 760 iterations of dynamic gmin stepping, from the previous point 6 to 8 | the op at tt 27 C from both gave the output current to 5e-7 |
+| KLU in every deck but the first operating point and the noise analysis | about three quarters of an AC step (14.4 to 3.9 s on the first step of the trimmed design) | gain within 0.0004 dB and node voltages within 0.2 uV of ngspice's default solver at tt 27 C; THD identical to 0.001 dB |
+| THD at 250 time steps a period instead of 500 | about 8 s a run | thd, thd25 and thd100 at tt 27, ff 85 and ss -40 C moved by 0.008 dB at most |
+| the two tones at 0.15 ns steps instead of 0.1 ns | about 5 s a run | IM3 at the same three points moved by 0.034 dB at most |
+| start-up at 2 ns steps instead of 1 ns | about 4 s a run | worst Vce at ss and tt, -40 and 85 C on 1.575 V unchanged to 0.1 mV |
+
+The THD and two-tone checks were made on the design of 1de8755's parent (scratch clones, three
+repeats each), the others on the trimmed design (scratch decks). KLU from nothing fails at
+some corners (design review, case 8), so the first operating point of every bench keeps
+ngspice's default solver.
+
 ## What is left
 
 Figures from `signoff run signoff/logfilter.toml` at 6fce99c; the table is in the README.
