@@ -282,8 +282,26 @@ npn13G2 units' or the bias mirrors' removed: the inverters' ratio spread sets th
 spread. The inverter bench over the same 40 samples gives a ratio of 3.0 with a sigma of about
 3.3 % at tt 27 C, and twice the W and L of its NMOS or its PMOS pair hardly changes it, while
 the lag at 50 MHz grows from 3.7 to 5.9 and 6.1 degrees (inverter bench on copies of 1de8755).
-The mask row stays pending as out of reach on this core after the three attempts above, with
-the third design's figure.
+A split of the inverter bench's ratio over the same 40 samples (inverter bench at tt 27 C on
+copies of 1de8755, one device group's mismatch removed at a time as above) puts 53 % of the
+ratio's variance in the NMOS pair XN1 and XN2 and 38 % in the PMOS pair XP1 and XP2, and under
+3 % in the cascodes, tune_bias and the bench's npn13G2 together. The kit draws a length
+offset of 2 nm per instance, which does not shrink with W or m: at L = 0.13 um it is about
+1.5 % of a device's current. Twice the length of both pairs at the same width halves the
+ratio's sigma (3.5 to 1.7 %) and nearly doubles the lag (3.8 to 6.9 degrees at the 50 MHz
+edge), so a fourth attempt lengthened both pairs (and those of neg_mirror_k) and retuned the
+lead (280 ps, switch 105 um; copy of 4e0a71a, not committed):
+
+| attempt | mask over 120 samples | above 0.5 dB | edge at the range's top, ss 85 C | mask_25 | IM3 worst | run |
+|---|---|---|---|---|---|---|
+| 3 (committed) | 1.29 dB, -40 C | 11 | 105.3 MHz | 0.44 dB | -37.9 dB | signoff run at 6fce99c |
+| 4, longer inverter pairs | 0.60 dB, 85 C, sample 10 | 4 (all at 85 C) | 88.1 MHz | no 25 MHz edge at ss and sf -40 C | -32.0 dB, ff 85 C | copy of 4e0a71a |
+
+The longer pairs bring the mask within 0.1 dB of its limit, but their lag needs a lead that
+the switch cannot shrink fast enough with current: the edge at the top of the range falls to
+88 MHz (with no lead at all it is 105 MHz), the lead overshoots at -40 C so that the 25 MHz
+edge is lost at ss and sf, and IM3 loses 5 dB. It was not adopted. The mask row stays pending
+as out of reach on this core after these attempts, with the committed design's figure.
 
 `make mc` runs the same ac bench, trim included, over 200 samples at tt 27 C with signoff's
 fixed seeds 1 to 200 (samples 1 to 40 are the sign-off's). On the tree of 6fce99c (211 s on
