@@ -60,7 +60,7 @@ The block's figures are not repeated here. The filter's are in the figures table
        0.65 dB untrimmed and 0.011 dB trimmed (``signoff run signoff/logfilter.toml`` at
        6fce99c). The mask row still misses in 11 of 120 samples by the passband's peak, which
        the sign inverters' ratio spread sets (``logfilter/study/core.md``). ``make mc`` over
-       200 samples. Row ``mask`` open, out of reach after three recorded attempts.
+       200 samples. Row ``mask`` open, out of reach after four recorded attempts.
    * - DR-5
      - Junction and wiring capacitance on the shifted nodes puts a pole at 12 to 18 times the
        edge, with +1.8 to +2.6 dB of peaking that tuning cannot remove.
