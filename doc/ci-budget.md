@@ -4,24 +4,27 @@
 To leave room for extraction and the LDO, the whole run is kept under about 100 CPU-minutes.
 Each issue that adds runs adds its row here.
 
-The last fresh-clone run was `.ci/run` on commit 4eb781e with an empty HOME, on this machine
-kind with 8 cores and nothing else running. It took 1311 s of wall time and 5914 CPU-seconds
-(99 CPU-minutes, user and system time of the whole run). That is at the 100 CPU-minutes kept
-as the limit: on 2 cores it is about 50 minutes of parallel work plus the noise study's two
-transients, which run on one core, so near 55 minutes against the 60 allowed. Anything that
-CI gains from here on (extraction, the LDO) needs savings elsewhere first.
+The last fresh-clone run was `.ci/run` on commit 974b40e with an empty HOME, on this machine
+kind with 8 cores. It took 1148 s of wall time and 4554 CPU-seconds (76 CPU-minutes, user and
+system time of the whole run). A helper's simulations shared the machine for part of it, so
+the wall time is an upper bound. The output trim added a tuned AC run at 27 C and four or five
+single-frequency runs to each of the 210 mask and noise bench runs, and its cells and the
+line capacitors made every deck larger; nodesets, KLU and coarser transient steps that move
+no figure (`logfilter/study/core.md`, bench run time) took more than that back: 91
+CPU-minutes at ade14d1, 76 now. On 2 cores that is about 40 minutes of parallel work plus the
+noise study's two transients, which run on one core.
 
 | step | runs | wall time on 8 cores | measured at |
 |---|---|---|---|
 | layouts (12 cells, Magic) and units (tclsh) | 12 Magic runs | not timed apart (5 cells: 3 s at f515ea4) | |
 | own tests: `tiles/tests/all.tcl` (66), `check.tcl` (56), `xor_test.sh` (4), `check_test.sh` (4) | 4 KLayout, 5 Magic runs | not timed apart (8 s at f515ea4) | |
-| synthesis, bench and study tests (63, 61 and 17 pytest cases) | ngspice runs with ideal devices, an RC pole, xschem netlists | 4.5, 0.9 and 1.5 s (pytest's own count) | 4eb781e |
+| synthesis, bench and study tests (78, 92 and 18 pytest cases) | ngspice runs with ideal devices, an RC pole, the out_trim cell in the kit's models, xschem netlists | 16.6, 2.1 and 1.2 s (pytest's own count) | 974b40e |
 | `make xor` (Nx = 1, 2, 4, 8, 10) | 1 KLayout run | 2 s | f515ea4 |
 | `make check-layout` (12 cells) | 12 Magic runs | not timed apart | |
-| `signoff run signoff/tiles.toml` | drc, lvs and pex of 12 cells, 39 ngspice runs, 10 planted faults | drc 8 s, lvs 2 s, pex 3 s, spec 4 s, faults 43 s (signoff's own count) | 4eb781e |
-| `signoff run signoff/logfilter.toml` | 13 benches over 5 corners and 3 temperatures, the mask over 40 samples at each temperature, the rail rows at 1.425 and 1.575 V: about 320 bench runs of 1 to 7 ngspice decks each, 4 planted faults | spec 614 s, faults 75 s (signoff's own count) | 4eb781e |
-| `signoff run signoff/ldo.toml` | nothing built, no run | 0 s | 4eb781e |
-| `make noise-study` | the prediction at 15 corner points (5 decks each), 2 transients of 9 us with 457 noise sources at tt 27 C | 329 s and 9.3 CPU-minutes, measured alone (`time make noise-study`); the transients take about 5 minutes on one core | 05f048f |
+| `signoff run signoff/tiles.toml` | drc, lvs and pex of 12 cells, 39 ngspice runs, 10 planted faults | drc 11 s, lvs 3 s, pex 5 s, spec 8 s, faults 51 s (signoff's own count) | 974b40e |
+| `signoff run signoff/logfilter.toml` | 13 benches over 5 corners and 3 temperatures, the mask over 40 samples at each temperature, the rail rows at 1.425 and 1.575 V: about 320 bench runs of 1 to 10 ngspice decks each, 5 planted faults | spec 500 s, faults 75 s (signoff's own count) | 974b40e |
+| `signoff run signoff/ldo.toml` | nothing built, no run | 0 s | 974b40e |
+| `make noise-study` | the prediction at 15 corner points (the trim and 5 decks each), 2 transients of 9 us with noise sources on 207 npn13G2 and 94 MOS at tt 27 C | 445 s and 10.6 CPU-minutes (`time make noise-study`, with other runs on the machine); the transients take about 6 minutes on one core | 1de437d |
 
 The filter's sign-off takes most of the time. Estimated from the bench times below, the
 benches added for the ends of the tuning range (thd25, thd100, noise25, noise100, 60 runs)
@@ -36,6 +39,7 @@ signoff/logfilter.toml` at 49779a4 took 486 s on 8 cores and 63 CPU-minutes (the
 samples included) with the old starting currents. Whole-run CPU time stays near the 75
 CPU-minutes above, well under the 100 allowed.
 
-`make mc` (the ac bench over 200 samples at tt 27 C) is kept out of CI. At commit 8f37293 it
-took 3.7 minutes on 8 cores and 28 CPU-minutes. `make inverter` (9 runs of the inverter bench)
-is also kept out of CI: 31 s on 8 cores, 2 CPU-minutes.
+`make mc` (the ac bench with the trim over 200 samples at tt 27 C) is kept out of CI. On the
+tree of 6fce99c it took 211 s on 8 cores and 25 CPU-minutes. `make crossings` took 61 s on 8
+cores and 3.6 CPU-minutes. `make inverter` (9 runs of the inverter bench) is also kept out of
+CI: 31 s on 8 cores, 2 CPU-minutes, at 49779a4.
