@@ -22,19 +22,21 @@ filter's edge at 25, 50 and 100 MHz. The targets are a small-signal ratio within
 over the range, a lag after the lead of at most 1.5 degrees at the edge, and output noise at
 most 1.3 times the injector's shot noise mirrored by the ratio (amplitudes).
 
-`make inverter` on commit 49779a4 (`signoff sim`, schematic):
+`make inverter` on the tree of 0c40056 (`signoff sim`, schematic, the range 42 to 600 uA;
+the lag left after the lead is not shown, because the lead now follows the current and the
+bench knows only a fixed one):
 
-| corner | small-signal ratio, 42 to 525 uA | its largest error | static ratio error | lag at the 25, 50, 100 MHz edges | left after the lead | noise over mirrored shot noise |
-|---|---|---|---|---|---|---|
-| tt 27 C | 2.988 to 3.022 | 0.72 % | 2.3 % | 2.6, 3.7, 5.9 deg | 0.99 deg | 2.36 |
-| ss 85 C | 2.952 to 3.022 | 1.59 % | 2.8 % | 2.5, 3.7, 6.6 deg | 0.82 deg | 2.47 |
-| ff -40 C | 2.998 to 3.020 | 0.66 % | 2.1 % | 2.9, 3.9, 5.7 deg | 1.23 deg | 2.21 |
-| worst of all nine | | 1.84 % (ff 85 C) | 3.1 % (ss -40 C) | 8.8 deg (ff 85 C, 100 MHz) | 1.91 deg (ff 85 C) | 2.47 (ss 85 C) |
+| corner | small-signal ratio, 42 to 600 uA | its largest error | static ratio error | lag at the 25, 50, 100 MHz edges | noise over mirrored shot noise |
+|---|---|---|---|---|---|
+| tt 27 C | 2.974 to 3.010 | 0.86 % | 3.2 % | 2.7, 3.8, 5.9 deg | 2.35 |
+| ss 85 C | 2.921 to 3.008 | 2.64 % | 3.5 % | 2.6, 3.8, 6.7 deg | 2.47 |
+| ff -40 C | 2.979 to 3.009 | 0.70 % | 3.0 % | 3.1, 4.0, 5.8 deg | 2.20 |
+| worst of all nine | | 2.90 % (ff 85 C) | 4.0 % (ss -40 C) | 8.9 deg (ff 85 C, 100 MHz) | 2.47 (ss 85 C) |
 
-Against the targets, the small-signal ratio holds 1 % at tt 27 and ff -40 C and misses by
-0.6 % at ss 85 C, where the top of the range (525 uA) squeezes the PMOS cascode. The lag after
-the lead meets 1.5 degrees at the three corners and misses by 0.4 degrees at ff 85 C. The
-noise misses by a factor of 1.7 to 1.9.
+Against the targets, the small-signal ratio holds 1 % at tt 27 and ff -40 C and misses at 85 C
+and at ss, where the top of the range, now 600 uA, squeezes the PMOS cascode. The noise
+misses by a factor of 1.7 to 1.9. On 49779a4, with the range ending at 525 uA, the worst
+ratio error was 1.84 % and the static error 3.1 %.
 
 What was tried before this design, on a scratch bench with ideal current sources for the
 cascode biases (tt 27, ss 85 and ff -40 C, 45 to 435 uA, not committed):
