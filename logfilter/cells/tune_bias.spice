@@ -12,9 +12,10 @@
 * and 1 MHz (logfilter/study/core.md). Without the resistors, ngspice's operating point fails
 * at -40 C.
 * est copies a state node: vref plus one npn13G2 Vbe at I_t / 40 less one at I_t / 10, the
-* ratio I_ref / I_t of the core. XNE sinks one unit more than XQR2 carries, the one XNL adds. vcn is one NMOS Vgs above est at the sign inverters' current
-* density, vcp one PMOS Vsg below vdd at five times that of their cascodes, which puts their
-* PMOS drains about 0.2 V below vdd.
+* ratio I_ref / I_t of the core; XNE sinks one unit more than XQR2 carries, the one XNL adds.
+* vcn is one NMOS Vgs above est at the sign inverters' current density, vcp one PMOS Vsg
+* below vdd at five times that of their cascodes, which puts their PMOS drains about 0.2 V
+* below vdd.
 * Keep-alive: an rppd resistor from vdd adds about 0.3 uA to itune (about 3 uA of I_t), so every
 * mirror, state and shifted node stays biased when itune = 0; it is a tenth of what it was when
 * itune was I_t itself, so that the edge at the bottom of the tuning range stays below 25 MHz.

@@ -530,7 +530,7 @@ def spice(des, inputs):
         out.append(f"XK{i + 1} {node} vss vbn bias_snk m={bias_m(des, r)}   $ {r:g} I_t: {why}")
     n_last = f"n{des.order}"
     out.append(f"* output trim: {des.trim_bits} bits of {des.trim_lsb:g} I_t by W/L into se and out of {n_last}, "
-               f"code {des.trim_nominal} for I_t")
+               f"code {des.trim_nominal} for {des.trim_shift:g} I_t")
     out.append(f"XT se {n_last} vdd vss vbp {TRIM_PORTS} out_trim")
     out.append(f"* sign inverters: {des.inverter_ratio:g} times the collector current sunk from the state node")
     for i, (col, node, cell) in enumerate(des.negs):

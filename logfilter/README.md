@@ -29,8 +29,8 @@ biased by 0.375 I_t from bias cells plus the trim cell `out_trim`: 127 unit PMOS
 I_t / 512 by W/L in binary groups, switched at their gates, with a return mirror that takes
 the same current back out of the last state node (DR-1). The output current follows that
 bias, so the gain moves by about 0.04 dB a step, from about -2.5 to +2.3 dB about code 64,
-where the bias is I_t / 2 by W/L (the narrow cells carry about 13 % more, so the typical die
-lands near code 57). The code is found once per die, with the edge tuned to 50 MHz at 27 C,
+where the bias is I_t / 2 by W/L (the narrow cells carry about 13 % more, and the typical die
+at tt 27 C takes code 61, run 6fce99c). The code is found once per die, with the edge tuned to 50 MHz at 27 C,
 as the gain at 100 kHz nearest 0 dB, and then held at every temperature and edge: it
 corrects what does not move with the tuning current (DR-11, DR-15). A die whose 0 dB lies
 more than half a step beyond either end of the range cannot be trimmed and fails.
