@@ -182,3 +182,25 @@ def test_klu_only_from_a_nodeset_and_never_for_noise(bench_env):
     b.keep_nodeset({"v(iin)": np.array([1.0])})
     assert ".options klu" in b.deck("later", "", "op")
     assert ".options klu" not in b.deck("noise", "", "noise v(nout) IIN dec 20 1e3 1e8", klu=False)
+
+
+class FakeValley(FakeSearch):
+    """A sample whose ripple is deeper than 1 dB below its gain at 100 kHz: the highest -1 dB
+    crossing is the valley's, at 0.4 of the true edge, which grows with the current as before."""
+
+    def edge(self, f, g):
+        return 0.4 * self.rate * self.currents[-1] * 1e12
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss misses:logfilter:search_valley_edge in signoff/pending")
+def test_search_does_not_chase_a_valley_crossing():
+    # the true edge is at 50 MHz near the start current; the search, which takes the edge as
+    # the highest -1 dB crossing, finds 50 MHz on the valley at 2.5 times that current and
+    # reports the mask there, where it should fail the sample instead
+    start = run.start_current("tt", 27.0, 50e6)
+    b = FakeValley(50 / (start * 1e6))
+    try:
+        it, _, _, e, _ = b.tune(50e6)
+    except spice.SimError:
+        return
+    assert it < 1.6 * start

@@ -352,6 +352,13 @@ Figures from `signoff run signoff/logfilter.toml` at 6fce99c; the table is in th
   the lead that follows the tuning current. With ideal 3:1 mirrors in a copy of 014de55 it
   was -52.1 dB, and -40.3 dB with a linear 190 ps lag (`signoff sim ... twotone`, not
   committed): the inverter's lag and its large-signal ratio are the rest.
+- The edge is the highest frequency at which the gain falls through -1 dB below its value at
+  100 kHz. In a sample whose ripple runs deeper than that, the crossing is the valley's, and
+  the search tunes the sample to the current where the valley's crossing sits at 50 MHz:
+  sample 22 at tt -40 C went to 32.0 uA against about 13.5 uA, and its mask (0.04 dB) was
+  judged there; at the right current its valley sits about 0.3 dB below the band. A listed
+  miss (`misses:logfilter:search_valley_edge`, a strict expected failure in
+  `benches/tests/test_run.py`) until the search fails such a sample instead.
 - The static ratio of the inverter sits 2 to 3 % below its small-signal ratio.
 - The operating point converges only with simulator aids (a 10 Gohm shunt on every node and
   gmin 1e-11), and from nothing only with ngspice's default solver (design review, case 8).
