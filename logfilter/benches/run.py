@@ -24,7 +24,7 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 with open(os.path.join(ROOT, "logfilter", "synth", "design.toml"), "rb") as _f:
     DESIGN = tomllib.load(_f)
 
-TRIM_BITS = 7                        # out_trim's bits, trim0 to trim6
+TRIM_BITS = DESIGN["trim"]["bits"]   # out_trim's bits, trim0 up (synth refuses any but the cell's)
 TOP = "Xdut vdd 0 itune iin iout vref " + " ".join(f"trim{k}" for k in range(TRIM_BITS)) + " logfilter"
 VREF = DESIGN["tuning"]["vref_v"]    # the reference node, fed in (datasheet)
 N_NPN = DESIGN["tuning"]["n"]

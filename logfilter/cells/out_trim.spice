@@ -2,7 +2,7 @@
 * Bit k switches 2^k unit cells (1.25/8 um, I_t / 512 by W/L) of the output level shift's
 * bias into se, and as many into nd, whose NMOS mirror takes the same current back out of
 * the last state node (ns), so the trim leaves that node's balance alone (DR-1). Only cells
-* of one geometry are ratioed: the narrow PMOS carry about 12 % more than W/L gives against
+* of one geometry are ratioed: the narrow PMOS carry about 13 % more than W/L gives against
 * bias_src, which moves the code that the benches find and not the step.
 * A low bit ties its cells' gates to vdd. The return mirror is twice as long as the cells
 * because its diode's drain sits at one Vgs and its copy's at the state node: at 8 um the
