@@ -32,6 +32,7 @@ K_Q = 8.617333262e-5                 # Boltzmann constant over the electron char
 I_T = DESIGN["tuning"]["i_t"]        # the core's tuning current at the design point
 INPUT_RATIO = DESIGN["tuning"]["input_ratio"]   # the tuning input's current over I_t
 IREF_RATIO = DESIGN["tuning"]["iref_ratio"]     # I_ref over I_t
+STATE2_IDLE = 1 + DESIGN["bias"]["state_offset"][1]   # state 2's quiescent current over I_ref
 X_NOMINAL = I_T * INPUT_RATIO        # the tuning input's current at the design point
 RANGE = (0.28, 4.00)                 # datasheet tuning range, in units of X_NOMINAL
 # the output trim: the code that gives the output level shift its design bias by W/L, the code
@@ -319,6 +320,27 @@ def iref_from_sweep(i, v, temp):
     return float(i[j - 1] + x * (i[j] - i[j - 1])) / 0.99
 
 
+def state_current(v, v_quiet, x_quiet, temp):
+    """A state's current over I_ref from its node voltage v: x_quiet at the quiescent voltage
+    v_quiet, exponential in the node voltage."""
+    nut = N_NPN * K_Q * (temp + 273.15)
+    v = np.asarray(v, dtype=float)
+    if v.size < 2 or not np.all(np.isfinite(v)) or not math.isfinite(v_quiet) or not x_quiet > 0:
+        raise spice.SimError("the state node's record is empty or not a number")
+    return x_quiet * np.exp((v - v_quiet) / nut)
+
+
+def state_swing(t, x, x_quiet, tones):
+    """The least current of a state over I_ref as class A sees it: the quiescent x_quiet plus
+    the state's components at the tones (amplitude and phase over the record t, x), which can
+    fall below zero where the exponential cannot; and the least of x itself."""
+    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
+    if t.size < 2 or t.size != x.size or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(x)):
+        raise spice.SimError("the state's record is empty, uneven or not a number")
+    swing = sum(np.real(harmonic(t, x, f) * np.exp(2j * np.pi * f * t)) for f in tones)
+    return float(np.min(x_quiet + swing)), float(np.min(x))
+
+
 def edge(f, g):
     """Highest frequency at which the gain g (dB, over rising f) falls through -1 dB relative
     to its first point (the DC gain), interpolated in log frequency."""
@@ -424,6 +446,13 @@ def bench_twotone(b):
     im3 = max(abs(harmonic(tu, yu, 2 * f1 - f2)), abs(harmonic(tu, yu, 2 * f2 - f1)))
     print(f"im3_db = {20 * math.log10(im3 / tone):.6g}")
     print(f"tone_ua = {tone * 1e6:.6g}")
+
+    # state 2's current over I_ref, from its node against the operating point (t = 0)
+    v2 = np.real(raw["v(xdut.xcore.n2)"])
+    x2 = state_current(np.interp(tu, t, v2), v2[0], STATE2_IDLE, b.temp)
+    linear, least = state_swing(tu, x2, STATE2_IDLE, (f1, f2))
+    print(f"state2_min_iref = {linear:.6g}")
+    print(f"state2_least_iref = {least:.6g}")
 
 
 def bench_noise(b, target=50e6):

@@ -13,6 +13,21 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import sizing  # noqa: E402
 
+JOBS = int(os.environ.get("CORE_JOBS", "1"))   # signoff sim runs at once, one core each
+
+# where the rows bind on the design of issue 21's levers (DR, supply, THD, edges, IM3, mask_100)
+LEVER_POINTS = [("noise", "ff", -40), ("noise", "ss", -40), ("supply", "ss", 85), ("thd", "ff", 85),
+                ("tune", "ss", 85), ("tune", "ff", -40), ("twotone", "fs", 85), ("twotone", "tt", 27),
+                ("thd25", "ff", 85), ("ac100", "ff", 85), ("ac", "tt", 27)]
+IREF_HALF = {"tune_bias.spice": [("XNE est vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=6",
+                                  "XNE est vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=4")]}
+SHIFT_FULL = {"trim.shift_ratio": 1.0, "trim.fixed_ratio": 0.875}
+
+
+def bypass(line):
+    return {"logfilter_core.spice": [("XT se n3 vdd", line + "\nXT se n3 vdd")]}
+
+
 POINTS = [("supply", "ss", 85), ("noise", "ss", -40), ("noise", "ff", -40), ("tune", "ss", 85),
           ("tune", "ff", -40), ("thd", "ss", 85), ("twotone", "ss", 85), ("ac", "tt", 27),
           ("ac", "ff", 85), ("ac", "ss", -40)]
@@ -25,6 +40,20 @@ VARIANTS = {
                                                "XP1 dp1 in vdd vdd sg13_lv_pmos w=6u l=0.25u"),
                                               ("XP2 dp2 in vdd vdd sg13_lv_pmos w=3u l=0.13u",
                                                "XP2 dp2 in vdd vdd sg13_lv_pmos w=6u l=0.25u")]}),
+    # the levers of plan section 4.3b, one at a time and together
+    "lever_base": ({}, {}, LEVER_POINTS),
+    "iref_half": ({"tuning.iref_ratio": 0.5}, IREF_HALF, LEVER_POINTS),
+    "shift_full": (SHIFT_FULL, {}, LEVER_POINTS),
+    "shift_full_c30": (SHIFT_FULL, bypass("CSE se n3 30p"), LEVER_POINTS),
+    "base_c30": ({}, bypass("CSE se n3 30p"), LEVER_POINTS),
+    "vref40": ({"tuning.vref_v": 0.40}, {}, LEVER_POINTS),
+    "offset0": ({"bias.state_offset": [0.0, 0.0, 0.0]}, {}, LEVER_POINTS),
+    "offset01": ({"bias.state_offset": [0.0, 0.1, 0.0]}, {}, LEVER_POINTS),
+    "offset02": ({"bias.state_offset": [0.0, 0.2, 0.0]}, {}, LEVER_POINTS),
+    "study_combo": ({"tuning.iref_ratio": 0.5, "tuning.vref_v": 0.40, "bias.state_offset": [0.0, 0.0, 0.0],
+                     **SHIFT_FULL}, IREF_HALF, LEVER_POINTS),
+    **{f"combo_o{k}": ({"tuning.iref_ratio": 0.5, "tuning.vref_v": 0.40, "bias.state_offset": [0.0, k / 10, 0.0]},
+                       {**IREF_HALF, **bypass("CSE se n3 30p")}, LEVER_POINTS) for k in range(4)},
 }
 
 
@@ -43,11 +72,11 @@ def main(names):
     for name in names:
         if name not in VARIANTS:
             raise SystemExit(f"core: no variant {name} (variants: {', '.join(VARIANTS)})")
-        changes, edits = VARIANTS[name]
+        changes, edits, *points = VARIANTS[name]
         dst, _ = sizing.make_copy(name, changes)
         edit_cells(dst, edits)
         print(f"{name}: copy in {dst}", flush=True)
-        sizing.run_points(name, dst, POINTS)
+        sizing.run_points(name, dst, points[0] if points else POINTS, JOBS)
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:

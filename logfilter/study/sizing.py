@@ -14,6 +14,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
@@ -68,20 +69,26 @@ def make_copy(name, changes):
     return dst, res.stdout
 
 
-def run_points(name, dst, points):
-    """Run each (bench, corner, temp) through `signoff sim` in the copy dst and print signoff's
-    own line for it."""
-    for bench, corner, temp in points:
-        res = subprocess.run(["signoff", "sim", "signoff/logfilter.toml", bench, "--schematic",
-                              "--corner", corner, "--at", f"temp={temp}", "--samples", "0",
-                              "--out", f"build/sim_{bench}_{corner}_{temp}"],
-                             cwd=dst, capture_output=True, text=True)
-        lines = [l for l in res.stdout.splitlines() if l.startswith(f"{bench} {corner} temp=")]
-        # signoff sim exits 1 when a row is missed; a run counts if it printed its line
-        if not lines:
-            print(f"{name} {bench} {corner} {temp}: no figures ({res.returncode}): {res.stdout[-300:]} {res.stderr[-300:]}", flush=True)
-        for l in lines:
-            print(f"{name} {l}", flush=True)
+def run_point(dst, bench, corner, temp):
+    res = subprocess.run(["signoff", "sim", "signoff/logfilter.toml", bench, "--schematic",
+                          "--corner", corner, "--at", f"temp={temp}", "--samples", "0",
+                          "--out", f"build/sim_{bench}_{corner}_{temp}"],
+                         cwd=dst, capture_output=True, text=True)
+    return res, [l for l in res.stdout.splitlines() if l.startswith(f"{bench} {corner} temp=")]
+
+
+def run_points(name, dst, points, jobs=1):
+    """Run each (bench, corner, temp) through `signoff sim` in the copy dst, jobs at a time
+    (one ngspice thread each), and print signoff's own line for it in the order given."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = [pool.submit(run_point, dst, *p) for p in points]
+        for (bench, corner, temp), job in zip(points, runs):
+            res, lines = job.result()
+            # signoff sim exits 1 when a row is missed; a run counts if it printed its line
+            if not lines:
+                print(f"{name} {bench} {corner} {temp}: no figures ({res.returncode}): {res.stdout[-300:]} {res.stderr[-300:]}", flush=True)
+            for l in lines:
+                print(f"{name} {l}", flush=True)
 
 
 def main(names):

@@ -75,3 +75,47 @@ def test_input_bias_refuses_a_sweep_too_short_or_garbled():
         run.iref_from_sweep(i[1:], compressor(i[1:], 52.4e-6), 27.0)
     with pytest.raises(spice.SimError):
         run.iref_from_sweep([], [], 27.0)
+
+
+TONES = (44e6, 48e6)
+T_TWO = np.linspace(0.1e-6, 0.35e-6, 5001)          # the two-tone bench's record
+
+
+def test_state_current_follows_its_node_exponentially():
+    nut = run.N_NPN * run.K_Q * 300.15
+    x = run.state_current([0.30, 0.30 + nut * np.log(2), 0.30 - nut * np.log(4)], 0.30, 1.3, 27.0)
+    assert x == pytest.approx([1.3, 2.6, 0.325], rel=1e-9)
+
+
+@pytest.mark.parametrize("a1, a2", [(0.9, 0.5), (0.5, 0.9)])
+def test_linear_swing_of_two_tones(a1, a2):
+    # unequal tones in both orders; the least of the known signal on a grid of its own
+    x = 1.3 + a1 * np.cos(2 * np.pi * TONES[0] * T_TWO) + a2 * np.sin(2 * np.pi * TONES[1] * T_TWO + 0.4)
+    linear, least = run.state_swing(T_TWO, x, 1.3, TONES)
+    t = np.linspace(0.1e-6, 0.35e-6, 200001)
+    want = np.min(1.3 + a1 * np.cos(2 * np.pi * TONES[0] * t) + a2 * np.sin(2 * np.pi * TONES[1] * t + 0.4))
+    assert linear == pytest.approx(want, abs=2e-3)
+    assert least == pytest.approx(want, abs=2e-3)
+
+
+def test_linear_swing_goes_below_zero_where_the_exponential_cannot():
+    # x = exp(sin): its fundamental is 2 I1(1) = 1.1303, so class A's swing reaches -0.1303
+    from scipy.special import i1
+    x = np.exp(np.sin(2 * np.pi * TONES[0] * T_TWO))
+    linear, least = run.state_swing(T_TWO, x, 1.0, TONES[:1])
+    assert linear == pytest.approx(1 - 2 * i1(1.0), abs=1e-3)
+    assert linear < 0 < least
+    assert least == pytest.approx(np.exp(-1.0), rel=1e-3)
+
+
+def test_state_swing_refuses_a_garbled_record():
+    with pytest.raises(spice.SimError):
+        run.state_swing(T_TWO, np.full(T_TWO.size, np.nan), 1.3, TONES)
+    with pytest.raises(spice.SimError):
+        run.state_swing(T_TWO[:10], np.ones(9), 1.3, TONES)
+    with pytest.raises(spice.SimError):
+        run.state_swing([], [], 1.3, TONES)
+    with pytest.raises(spice.SimError):
+        run.state_current([], 0.3, 1.3, 27.0)
+    with pytest.raises(spice.SimError):
+        run.state_current([0.3, 0.31], float("nan"), 1.3, 27.0)
