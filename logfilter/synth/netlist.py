@@ -13,6 +13,7 @@ sign inverters' delay. The input compressor and the output expander sit against
 the reference node vref; constant terms from a constant node hold the state offsets.
 """
 import copy
+import itertools
 import math
 from dataclasses import dataclass, field
 
@@ -79,7 +80,9 @@ class Design:
     b: np.ndarray = None
     c: np.ndarray = None
     cap: list = field(default_factory=list)        # farad, after pre-distortion
-    cap_count: list = field(default_factory=list)  # cap_cmim units
+    cap_count: list = field(default_factory=list)  # cap_cmim units, every count even
+    cap_target: list = field(default_factory=list)  # cap_cmim units before rounding
+    cap_refit: tuple = ()                           # (shape error in dB, factor on I_t) of the counts
     cap_scale: list = field(default_factory=list)
     devices: list = field(default_factory=list)
     sinks: list = field(default_factory=list)      # (node, ratio of I_t, why)
@@ -283,15 +286,17 @@ def synthesise(des):
     des.devices, des.sinks, des.sources, des.negs = devs, sinks, sources, negs
     # capacitors: pre-distorted for the shifted-node poles if asked, then whole cap_cmim units
     des.cap_scale = [1.0] * N
+    poles = {}
     if des.predistort:
         from ladder import predistort
         ratios, units_on = shift_pole_ratios(des)
         cpar = [des.c_shift_unit * uo / c for uo, c in zip(units_on, nom)]
         des.cap_scale, _ = predistort(des.a, des.b, des.c, ratios, cpar)
         des.cap_scale = [float(x) for x in des.cap_scale]
+        poles = dict(poles=ratios, cpar=cpar)
     cu = unit_cap(des)
-    des.cap_count = [max(1, round(c * s / cu)) for c, s in zip(nom, des.cap_scale)]
-    des.cap = [m * cu for m in des.cap_count]
+    des.cap_target = [c * s / cu for c, s in zip(nom, des.cap_scale)]
+    refit_caps(des, **poles)
 
     # place a lead on every even state, which each leapfrog loop holds once
     des.leads = []
@@ -407,14 +412,14 @@ def tuned(des, factor):
     return out
 
 
-def edge_tuning(des, lead=True, inverter=None, span=(0.7, 1.5)):
+def edge_tuning(des, lead=True, inverter=None, span=(0.7, 1.5), poles=None, cpar=None):
     """The factor on I_t that brings the model's -ripple crossing back to the design edge, as
     the tuning loop does; refused outside span. The factor scales the edge everywhere but
-    the inverters' delay, which stays in seconds."""
+    the inverters' delay, which stays in seconds; poles and cpar as model takes them."""
     from ladder import db
 
     def excess(factor):
-        gain = db(model(tuned(des, factor), [des.f_edge], lead=lead, inverter=inverter))[0]
+        gain = db(model(tuned(des, factor), [des.f_edge], poles=poles, cpar=cpar, lead=lead, inverter=inverter))[0]
         if not math.isfinite(gain):
             raise ValueError(f"edge_tuning: the gain at {factor:g} I_t is {gain}")
         return gain + des.ripple_db
@@ -424,6 +429,68 @@ def edge_tuning(des, lead=True, inverter=None, span=(0.7, 1.5)):
         raise ValueError(f"edge_tuning: no edge at {des.f_edge / 1e6:g} MHz for I_t from {lo:g} to {hi:g} times")
     from scipy.optimize import brentq
     return brentq(excess, lo, hi, xtol=1e-9)
+
+
+# capacitor refit: the shape error runs to this multiple of the edge, and errors this close
+# to the least count as a tie
+REFIT_SPAN = 1.2
+REFIT_TIE_DB = 0.002
+
+
+def even_neighbours(targets):
+    """Every combination of the even counts next to each target (the even floor and the even
+    ceiling, at least 2 units)."""
+    choices = []
+    for t in targets:
+        if isinstance(t, bool) or not isinstance(t, (int, float)) or not math.isfinite(t) or t <= 0:
+            raise ValueError(f"capacitor refit: a target must be a positive number of units, got {t!r}")
+        choices.append(sorted({max(2, 2 * math.floor(t / 2)), max(2, 2 * math.ceil(t / 2))}))
+    if not choices:
+        raise ValueError("capacitor refit: no capacitor to round")
+    return [list(c) for c in itertools.product(*choices)]
+
+
+def refit_error(des, counts, poles=None, cpar=None):
+    """Worst distance (dB) of the model with these capacitor counts from the exact Chebyshev,
+    DC to REFIT_SPAN times the edge, with I_t retuned to the edge; and that factor on I_t."""
+    from ladder import db, response, shape_error
+    trial = copy.copy(des)
+    trial.cap_count = list(counts)
+    trial.cap = [m * unit_cap(des) for m in counts]
+    factor = edge_tuning(trial, lead=False, poles=poles, cpar=cpar)
+    w = np.linspace(0.0, REFIT_SPAN, 121)
+    got = db(model(tuned(trial, factor), w * des.f_edge, poles=poles, cpar=cpar, lead=False))
+    return shape_error(w, got, db(response(des.a, des.b, des.c, w)), REFIT_SPAN), factor
+
+
+def pick_counts(scored, tie_db=REFIT_TIE_DB):
+    """The (counts, error in dB, factor on I_t) of least error. Errors within tie_db of the
+    least are a tie, won by the factor nearest 1, so that I_t stays nearest the design's."""
+    if not scored:
+        raise ValueError("capacitor refit: no combination of even counts has an edge")
+    for counts, error, factor in scored:
+        if not (math.isfinite(error) and error >= 0 and math.isfinite(factor) and factor > 0):
+            raise ValueError(f"capacitor refit: {counts} scored {error!r} dB at I_t x {factor!r}")
+    least = min(error for _, error, _ in scored)
+    return min((s for s in scored if s[1] <= least + tie_db), key=lambda s: (abs(s[2] - 1), s[1]))
+
+
+def refit_caps(des, poles=None, cpar=None):
+    """Round each capacitor to an even count of cap_cmim units (one shared mim_array takes one
+    odd group at most): of the even floors and ceilings of the targets, the combination whose
+    shape, edge tuned back, lies nearest the exact Chebyshev."""
+    scored = []
+    for counts in even_neighbours(des.cap_target):
+        try:
+            scored.append((counts, *refit_error(des, counts, poles, cpar)))
+        except ValueError as exc:
+            if "no edge" not in str(exc):
+                raise
+    counts, error, factor = pick_counts(scored)
+    des.cap_count = counts
+    des.cap = [m * unit_cap(des) for m in counts]
+    des.cap_refit = (error, factor)
+    return des
 
 
 def dc_point(des, vref=0.25, i_s_unit=None, code=None):

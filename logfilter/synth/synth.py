@@ -46,8 +46,12 @@ def main(argv=None):
     with open(os.path.join(args.out, "logfilter_core.dict.tcl"), "w") as f:
         f.write(netlist.tcl_dict(des, rel))
     nom = [g * des.i_t / (2 * 3.141592653589793 * des.f_edge * des.n_ut) for g in des.g]
-    for k, (cn, c, m) in enumerate(zip(nom, des.cap, des.cap_count)):
-        print(f"C{k + 1} = {cn * 1e12:.2f} pF (drawn {m} x {des.mim_unit:g} um cap_cmim = {c * 1e12:.2f} pF)")
+    for k, (cn, c, m, t) in enumerate(zip(nom, des.cap, des.cap_count, des.cap_target)):
+        print(f"C{k + 1} = {cn * 1e12:.2f} pF, target {t:.2f} units "
+              f"(drawn {m} x {des.mim_unit:g} um cap_cmim = {c * 1e12:.2f} pF)")
+    error, factor = des.cap_refit
+    print(f"even counts: shape within {error:.3f} dB of the Chebyshev up to {netlist.REFIT_SPAN:g} x the edge, "
+          f"I_t x {factor:.4f}")
     ratios, units_on = netlist.shift_pole_ratios(des)
     print("shifted-node poles / edge: " + ", ".join(f"{r:.1f} ({u} units)" for r, u in zip(ratios, units_on)))
     print(f"npn13G2 units: {sum(d.units for d in des.devices)}")

@@ -1,0 +1,106 @@
+"""Even capacitor counts and their refit"""
+import itertools
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+import ladder
+import netlist
+import synth
+from designs import DESIGN, design
+
+A, B, C = [72, 30, 48], [74, 30, 50], [74, 30, 48]
+
+
+def tuned_error(des, counts, **poles):
+    # scale the frequency axis to the -1 dB crossing, as retuning I_t does, then take the
+    # worst distance from the Chebyshev up to 1.2 times the edge
+    scale = [m * netlist.unit_cap(des) / c for m, c in zip(counts, netlist.nominal_caps(des))]
+
+    def gain(w):
+        return ladder.db(ladder.response(des.a, des.b, des.c, w, cap_scale=scale, **poles))
+
+    crossing = brentq(lambda x: gain([x])[0] + des.ripple_db, 1 / 1.5, 1 / 0.7)
+    w = np.linspace(0.0, 1.2, 241)
+    return float(np.max(np.abs(gain(w * crossing) - ladder.db(ladder.response(des.a, des.b, des.c, w)))))
+
+
+@pytest.mark.parametrize("changes", [{}, {"predistortion__enabled": False}, {"tuning__i_t": 125e-6},
+                                     {"tuning__i_t": 200e-6}])
+def test_every_count_is_even(changes):
+    des = design(**changes)
+    print(f"targets {[round(t, 2) for t in des.cap_target]}, drawn {des.cap_count}")
+    assert all(m % 2 == 0 for m in des.cap_count)
+    assert all(abs(m - t) < 2 for m, t in zip(des.cap_count, des.cap_target))
+    text = netlist.spice(des, "test")
+    for k, m in enumerate(des.cap_count):
+        assert f"cap_cmim w=20u l=20u m={m}\n" in text.split(f"XC{k + 1} ")[1]
+    assert "caps {" + " ".join(f"C{k + 1} {m}" for k, m in enumerate(des.cap_count)) + "}" in netlist.tcl_dict(des, "test")
+
+
+def test_refit_takes_the_best_neighbours():
+    # score the eight combinations of even floors and ceilings independently of synth
+    des = design()
+    ratios, units_on = netlist.shift_pole_ratios(des)
+    cpar = [des.c_shift_unit * u / c for u, c in zip(units_on, netlist.nominal_caps(des))]
+    choices = [(2 * math.floor(t / 2), 2 * math.ceil(t / 2)) for t in des.cap_target]
+    errors = {c: tuned_error(des, c, poles=ratios, cpar=cpar) for c in itertools.product(*choices)}
+    for c, e in sorted(errors.items(), key=lambda x: x[1]):
+        print(f"{list(c)}: {e:.4f} dB")
+    best, runner = sorted(errors.values())[:2]
+    assert len(errors) == 8
+    assert runner - best > netlist.REFIT_TIE_DB
+    assert tuple(des.cap_count) == min(errors, key=errors.get) == tuple(A)
+    assert des.cap_refit[0] == pytest.approx(best, abs=0.002)
+    assert des.cap_refit[1] == pytest.approx(0.9917, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_pick_takes_the_least_error(order):
+    scored = [(A, 0.050, 1.0), (B, 0.010, 1.0), (C, 0.030, 1.0)]
+    assert netlist.pick_counts([scored[i] for i in order])[0] == B
+
+
+@pytest.mark.parametrize("first, second, want", [
+    ((A, 0.0300, 1.00), (B, 0.0279, 1.05), B),   # just past the tie: the lesser error wins
+    ((A, 0.0300, 1.00), (B, 0.0281, 1.05), A),   # just inside it: the factor nearer 1 wins
+    ((A, 0.0300, 0.98), (B, 0.0290, 1.01), B),
+    ((A, 0.0300, 1.03), (B, 0.0295, 0.96), A),
+])
+def test_pick_breaks_a_tie_by_the_tuning_factor(first, second, want):
+    assert netlist.pick_counts([first, second])[0] == want
+    assert netlist.pick_counts([second, first])[0] == want
+
+
+@pytest.mark.parametrize("scored", [
+    [],
+    [(A, float("nan"), 1.0), (B, 0.01, 1.0)],
+    [(A, 0.02, 1.0), (B, -0.01, 1.0)],
+    [(A, 0.02, 0.0), (B, 0.03, 1.0)],
+    [(A, 0.02, 1.0), (B, 0.03, float("inf"))],
+])
+def test_pick_refuses_garbled_scores(scored):
+    with pytest.raises(ValueError, match="capacitor refit"):
+        netlist.pick_counts(scored)
+
+
+def test_neighbours():
+    assert netlist.even_neighbours([73.47, 29.98, 48.80]) == [list(c) for c in itertools.product((72, 74), (28, 30), (48, 50))]
+    assert netlist.even_neighbours([30.0, 0.4]) == [[30, 2]]
+
+
+@pytest.mark.parametrize("targets", [[], [73.5, float("nan")], [73.5, -30.0], [73.5, "30"], [True, 30.0], [0.0]])
+def test_neighbours_refuse_garbled_targets(targets):
+    with pytest.raises(ValueError, match="capacitor refit"):
+        netlist.even_neighbours(targets)
+
+
+def test_synth_prints_the_counts_and_the_residual(tmp_path, capsys):
+    assert synth.main([DESIGN, "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "target 73.47 units (drawn 72 x 20 um cap_cmim" in out
+    assert "(drawn 30 x 20 um" in out and "(drawn 48 x 20 um" in out
+    assert "even counts: shape within 0.038 dB of the Chebyshev up to 1.2 x the edge, I_t x 0.99" in out

@@ -50,18 +50,36 @@ ideal devices agrees with it to 0.05 dB.
 ## The design point
 
 `python3 logfilter/synth/synth.py` with the committed `design.toml` (50 MHz edge,
-I_t = 150 uA, 27 C, n = 1.018, 16 units per device, 3:1 inverters of 250 ps) prints:
+I_t = 150 uA, 27 C, n = 1.018, 16 units per device, 3:1 inverters of 155 ps, pre-distortion
+on) prints:
 
-| element | exact | drawn |
-|---|---|---|
-| C1 | 36.69 pF | 61 x 20 um cap_cmim = 36.80 pF |
-| C2 | 18.03 pF | 30 x 20 um cap_cmim = 18.10 pF |
-| C3 | 36.69 pF | 61 x 20 um cap_cmim = 36.80 pF |
-| R2 | 20.72 ohm (375 ps / 18.10 pF) | 5 x rppd 2 x 0.53 um = 20.70 ohm |
+| element | exact | pre-distorted target | drawn |
+|---|---|---|---|
+| C1 | 36.69 pF | 73.47 units | 72 x 20 um cap_cmim = 43.43 pF |
+| C2 | 18.03 pF | 29.98 units | 30 x 20 um cap_cmim = 18.10 pF |
+| C3 | 36.69 pF | 48.80 units | 48 x 20 um cap_cmim = 28.95 pF |
+| R2 | 12.85 ohm (232.5 ps / 18.10 pF) | | 8 x rppd 2 x 0.525 um = 12.86 ohm |
 
-Negative injectors Q12, Q23 and QK3 have 8 units each, 200 npn13G2 units in all.
+Negative injectors Q12, Q23 and QK3 have 8 units each, 203 npn13G2 units in all.
 Shifted-node poles over the edge, from 8 fF per npn13G2 unit on the node: 70.8 (32 units),
-56.7 (40), 56.7 (40). Pre-distortion is off.
+56.7 (40), 70.8 (16).
+
+### Even capacitor counts
+
+The three capacitors share one `mim_array`, whose common centroid holds at most one group of
+odd count, so synth draws every capacitor as an even number of units. Of the even floor and
+the even ceiling of each target (eight combinations), it keeps the one whose modelled shape,
+with I_t retuned to bring the -1 dB edge back to 50 MHz, lies nearest the exact Chebyshev from
+DC to 1.2 times the edge. Past the edge the margin keeps a combination from buying passband
+accuracy with a slower roll-off. The model carries the shifted-node poles when pre-distortion
+is on and leaves out the inverters' lag and the lead, which are sized against each other.
+Errors within 0.002 dB of the least count as a tie, won by the combination that needs the
+I_t nearest the design's.
+
+For the committed design you get 72, 30 and 48 units (C1 2.0 % and C3 1.6 % under their
+targets). The shape stays within 0.038 dB of the Chebyshev up to 1.2 times the edge, at 0.992
+times the design's I_t. The next best combinations, 74/30/48 and 74/30/50, give 0.095 dB, and
+the nearest whole counts (73/30/49, not drawable in one array) gave 0.032 dB.
 
 With ideal devices and the inverters behind a 250 ps pole, the model gives these shapes
 (worst distance up to the edge from the lag-free response, I_t retuned to a 50 MHz edge):
@@ -78,13 +96,14 @@ The lead is right only for the delay it was sized for. Where the inverter is fas
 `inverter_delay_ps` (other corners, higher tuning current), R2 over-compensates, so the
 delay entered should be the one the filter sees where its mask is tightest.
 
-## Tests (`make test-synth`, 62 cases)
+## Tests (`make test-synth`, 106 cases)
 
 | test | shows |
 |---|---|
 | g-values | 2.0236, 0.9941, 2.0236 for 1 dB, N = 3, and N = 2 at 0.5 dB, against the published table to 1e-4 (the closed form gives g1 = 2.023593; plan §4.1's 2.0237 is that value rounded up one digit) |
 | poles | eigenvalues of A against scipy's `cheb1ap` to 1e-6, N = 2 to 7 |
-| netlist in ngspice | the written netlist with ideal exponential devices, shift sinks, state offsets and R2 included, against the linear model of the same capacitors and lead to 0.05 dB, 1 to 100 MHz; whole MIM units keep the exact shape to 0.05 dB once the edge is tuned back |
+| netlist in ngspice | the written netlist with ideal exponential devices, shift sinks, state offsets and R2 included, against the linear model of the same capacitors and lead to 0.05 dB, 1 to 100 MHz; the drawn units keep the exact shape to 0.05 dB up to twice the edge once their mean scale is taken out. Without pre-distortion this holds; with it, the even counts 72/30/48 are 0.089 dB off near the edge and `test_written_capacitors_keep_the_shape[True]` fails |
+| even counts | every count even and within 2 units of its target (the design, pre-distortion off, I_t of 125 and 200 uA), in the netlist and the layout dict; the refit keeps the best of the eight combinations scored on their own (72/30/48); the pick takes the least error in every order, breaks a tie within 0.002 dB by the factor on I_t (0.0001 dB inside and past the tie, both orders), and refuses a NaN, negative or infinite score, no combination, and a missing or garbled target |
 | ratio | 3:1 halves the units of Q12, Q23 and QK3 against 2:1 and leaves the others. At 2:1 and 3:1 without lead, ngspice agrees with the model to 0.05 dB and holds the state offsets to 0.1 % |
 | lead, model | with the net negative paths 375 ps late (pure delay or pole) the shape is more than 0.5 dB off the Chebyshev up to the edge without R2 and within 0.1 dB with it (0.072 and 0.062 dB), and a lead for 250 ps alone leaves more than 0.5 dB |
 | lead, ngspice | ideal inverters behind a 250 ps pole, with and without R2, agree with the lagging model to 0.05 dB. With I_t retuned to the 50 MHz edge (held to 0.02 dB in ngspice) the shape is more than 0.5 dB off the lag-free one without R2 (1.57 dB) and within 0.1 dB with it (0.078 dB) |
