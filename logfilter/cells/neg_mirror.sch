@@ -35,12 +35,12 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l17 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 980 0 0 0 {name=l18 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1020 30 0 0 {name=l19 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1020 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 0 0 0 {name=N1 w=5u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 0 0 0 {name=N1 w=1.25u l=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 -30 0 0 {name=l21 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1230 0 0 0 {name=l22 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 1270 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1270 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=N2 w=4.9u l=0.25u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=N2 w=1.25u l=0.25u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1480 0 0 0 {name=l26 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 1520 30 0 0 {name=l27 sig_type=std_logic lab=vss}
