@@ -59,6 +59,69 @@ raise the lag by 60 %. Source degeneration would cut it further but needs headro
 injector's collector (no lower than its base less 0.3 V) does not leave at the top of the
 range.
 
+### The whole-unit NMOS pair (DR-19)
+
+The layout draws each inverter's NMOS pair from whole units, so both pairs are now exactly
+3:1. In `neg_mirror`, XN1 and XN2 are 4 and 12 fingers of 1.25 um, the units of the library's
+`mirror_inv`. In `neg_mirror_k` they are 4 and 12 fingers of 0.375 um, which keeps its 1.5 um
+against 4.5 um in the same two-finger groups (2 and 6). Before, they were 5 um against
+3 x 4.9 um (2.94:1) and 1.5 um against 3 x 1.47 um, which no count of units draws within
+LVS's 1 %. Fingers of 0.75 um in `neg_mirror_k` would make groups of 1 and 3, which the
+mirror generator cannot centre; on a scratch bench (tt 27, ss 85 and ff -40 C, 42 to 525 uA)
+its ratios with 0.375 um and 0.75 um fingers agree within 0.5 %.
+
+`make inverter` (run with `-j 3`) on the tree before (33988df) and after (dc16a20):
+
+| figure | 2.94:1 (33988df) | 3:1 (dc16a20) |
+|---|---|---|
+| small-signal ratio, 42 to 600 uA, all nine corners | 2.913 to 3.036 | 2.935 to 3.087 |
+| its largest error | 2.90 % (ff 85 C) | 2.90 % (ff 27 C) |
+| the same at tt 27 C | 2.974 to 3.010, 0.86 % | 3.021 to 3.079, 2.64 % |
+| static ratio, all nine corners | 2.879 to 3.035 | 2.954 to 3.094 |
+| largest static error | 4.04 % (ss -40 C) | 3.15 % (ff 85 C) |
+| lag at the 25, 50, 100 MHz edges, tt 27 C | 2.70, 3.75, 5.93 deg | 2.76, 3.86, 6.10 deg |
+| largest lag, 100 MHz edge | 8.88 deg (ff 85 C) | 9.04 deg (ff 85 C) |
+| noise over mirrored shot noise, worst | 2.47 (ss 85 C) | 2.50 (ss 85 C) |
+
+The drawn 2.94 had centred the small-signal ratio on 3 and left the static error to the trim.
+At 3:1 the small-signal ratio sits 1 to 3 % high at every corner, so the 1 % target, met before
+at tt 27 and ff -40 C, now misses everywhere, while the static ratio comes within 1.6 % of 3
+except at ff 85 C.
+
+The filter, each figure from `signoff sim signoff/logfilter.toml BENCH --schematic --corner C
+--at temp=T --samples 0` on the tree before, with the even capacitors of DR-18 alone
+(a9b6288), and with both changes (dc16a20):
+
+| bench, corner | figure | 33988df | a9b6288 | dc16a20 |
+|---|---|---|---|---|
+| ac, tt 27 C | mask_dev_db, fedge_mhz, dc_gain_db, trim_code | 0.003, 49.96, 0.003, 61 | 0.004, 50.09, 0.004, 61 | 0.030, 50.02, 0.016, 69 |
+| ac, ff 85 C | the same | 0.075, 49.96, -0.278, 63 | 0.048, 50.08, -0.276, 63 | 0.125, 50.01, -0.243, 71 |
+| ac, ss -40 C | the same | 0.091, 49.92, 0.091, 60 | 0.091, 50.05, 0.091, 60 | 0.082, 50.02, 0.082, 68 |
+| ac25, ff -40 C | mask_dev_db | 0.443 | 0.446 | 0.453 |
+| ac100, ff 85 C | mask_dev_db | 0.556 | 0.526 | 0.510 |
+| ac100, sf 85 C | mask_dev_db | 0.533 | 0.504 | 0.515 |
+| twotone, fs 85 C | im3_db | -37.92 | -38.25 | -38.07 |
+| twotone, ff 85 C | im3_db | -38.08 | -38.35 | -37.92 |
+| thd, ff 85 C | thd_db | -39.71 | -39.67 | -39.57 |
+| tune, ss 85 C | fedge_lo_mhz, fedge_hi_mhz | 11.70, 105.28 | 11.78, 105.85 | 12.11, 105.55 |
+| tune, ff -40 C | fedge_lo_mhz, fedge_hi_mhz | 21.97, 211.56 | 22.09, 213.50 | 22.75, 217.30 |
+
+The trim takes the static change: the code rises by 8 at every corner (61 to 69 at tt 27 C,
+of 0 to 127), because the untrimmed gain falls by 0.28 dB (+0.110 to -0.171 dB at tt 27 C).
+The higher small-signal ratio widens the passband ripple, and the mask figure at a 50 MHz edge
+rises by 0.03 dB at tt 27 C and 0.05 dB at ff 85 C. Synth's model gives about as much for 2 %
+more inverter gain (0.05 dB more peak, 0.02 dB deeper valley). At 100 MHz the mask improves
+(0.556 to 0.510 dB at ff 85 C) and still misses by 0.01 to 0.015 dB. THD and IM3 move by
+0.2 dB or less, and both ends of the range stay met (edge_low 22.75 MHz at ff -40 C against
+25 MHz).
+
+Neither design knob returns the small-signal ratio to 3. `inverter.ratio` must leave the
+negative injectors whole (16 / (ratio - 1) units), so 3 is the only value between 2.78 and
+3.29. A longer lead takes the 50 MHz peaking back but costs the 100 MHz rows, which bind. In
+scratch runs of dc16a20 with `lead.inverter_delay_ps` at 165 and 175 ps, the ac mask at
+tt 27 C is 0.015 and 0.014 dB and at ff 85 C 0.080 and 0.074 dB, but ac100 gives 0.525 and
+0.546 dB at ff 85 C and 0.541 and 0.527 dB at sf 85 C. The design therefore keeps 155 ps.
+
 ## The filter, variant by variant
 
 Every run below is `signoff sim signoff/logfilter.toml ... --schematic` on a copy of the
