@@ -435,6 +435,10 @@ def edge_tuning(des, lead=True, inverter=None, span=(0.7, 1.5), poles=None, cpar
 # to the least count as a tie
 REFIT_SPAN = 1.2
 REFIT_TIE_DB = 0.002
+# the unit's side may move this fraction from the design's, on the layout grid; the sets of
+# counts whose errors spread least are scored in full
+REFIT_SIDE_SPAN = 0.05
+REFIT_SHORTLIST = 12
 
 
 def even_neighbours(targets):
@@ -450,13 +454,15 @@ def even_neighbours(targets):
     return [list(c) for c in itertools.product(*choices)]
 
 
-def refit_error(des, counts, poles=None, cpar=None):
-    """Worst distance (dB) of the model with these capacitor counts from the exact Chebyshev,
-    DC to REFIT_SPAN times the edge, with I_t retuned to the edge; and that factor on I_t."""
+def refit_error(des, counts, poles=None, cpar=None, side=None):
+    """Worst distance (dB) of the model with these capacitor counts, of units of this side
+    (the design's if None), from the exact Chebyshev, DC to REFIT_SPAN times the edge, with
+    I_t retuned to the edge; and that factor on I_t."""
     from ladder import db, response, shape_error
     trial = copy.copy(des)
+    trial.mim_unit = des.mim_unit if side is None else side
     trial.cap_count = list(counts)
-    trial.cap = [m * unit_cap(des) for m in counts]
+    trial.cap = [m * unit_cap(trial) for m in counts]
     factor = edge_tuning(trial, lead=False, poles=poles, cpar=cpar)
     w = np.linspace(0.0, REFIT_SPAN, 121)
     got = db(model(tuned(trial, factor), w * des.f_edge, poles=poles, cpar=cpar, lead=False))
@@ -475,18 +481,44 @@ def pick_counts(scored, tie_db=REFIT_TIE_DB):
     return min((s for s in scored if s[1] <= least + tie_db), key=lambda s: (abs(s[2] - 1), s[1]))
 
 
+def side_candidates(des, farads):
+    """(side, counts) to score: every side on the grid within REFIT_SIDE_SPAN of the design's
+    unit, with the even neighbours of its targets; for each set of counts the side whose
+    errors average nearest zero (I_t nearest the design's); the REFIT_SHORTLIST sets whose
+    errors spread least, since only the capacitors' ratios move the shape."""
+    steps = int(math.floor(des.mim_unit * REFIT_SIDE_SPAN / GRID_UM + 1e-9))
+    best = {}
+    for k in range(-steps, steps + 1):
+        side = round(des.mim_unit + k * GRID_UM, 3)
+        trial = copy.copy(des)
+        trial.mim_unit = side
+        targets = [f / unit_cap(trial) for f in farads]
+        for counts in even_neighbours(targets):
+            errors = [m / t - 1 for m, t in zip(counts, targets)]
+            mean = sum(errors) / len(errors)
+            spread = max(abs(e - mean) for e in errors)
+            key = tuple(counts)
+            if key not in best or (abs(mean), abs(k)) < (abs(best[key][2]), abs(best[key][3])):
+                best[key] = (spread, side, mean, k)
+    ranked = sorted(best.items(), key=lambda kv: (kv[1][0], kv[0]))
+    return [(v[1], list(counts)) for counts, v in ranked[:REFIT_SHORTLIST]]
+
+
 def refit_caps(des, poles=None, cpar=None):
     """Round each capacitor to an even count of cap_cmim units (one shared mim_array takes one
-    odd group at most): of the even floors and ceilings of the targets, the combination whose
-    shape, edge tuned back, lies nearest the exact Chebyshev."""
+    odd group at most), with the unit's side chosen with the counts: of the shortlist of
+    side_candidates, the one whose shape, edge tuned back, lies nearest the exact Chebyshev."""
+    farads = [t * unit_cap(des) for t in des.cap_target]
     scored = []
-    for counts in even_neighbours(des.cap_target):
+    for side, counts in side_candidates(des, farads):
         try:
-            scored.append((counts, *refit_error(des, counts, poles, cpar)))
+            scored.append(((side, counts), *refit_error(des, counts, poles, cpar, side)))
         except ValueError as exc:
             if "no edge" not in str(exc):
                 raise
-    counts, error, factor = pick_counts(scored)
+    (side, counts), error, factor = pick_counts(scored)
+    des.mim_unit = side
+    des.cap_target = [f / unit_cap(des) for f in farads]
     des.cap_count = counts
     des.cap = [m * unit_cap(des) for m in counts]
     des.cap_refit = (error, factor)

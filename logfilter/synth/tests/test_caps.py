@@ -1,4 +1,5 @@
 """Even capacitor counts and their refit"""
+import copy
 import itertools
 import math
 
@@ -35,13 +36,15 @@ def test_every_count_is_even(changes):
     assert all(m % 2 == 0 for m in des.cap_count)
     assert all(abs(m - t) < 2 for m, t in zip(des.cap_count, des.cap_target))
     text = netlist.spice(des, "test")
+    side = f"{des.mim_unit:g}u"
     for k, m in enumerate(des.cap_count):
-        assert f"cap_cmim w=20u l=20u m={m}\n" in text.split(f"XC{k + 1} ")[1]
+        assert f"cap_cmim w={side} l={side} m={m}\n" in text.split(f"XC{k + 1} ")[1]
     assert "caps {" + " ".join(f"C{k + 1} {m}" for k, m in enumerate(des.cap_count)) + "}" in netlist.tcl_dict(des, "test")
 
 
 def test_refit_takes_the_best_neighbours():
-    # score the eight combinations of even floors and ceilings independently of synth
+    # at the side synth chose, score the eight combinations of even floors and ceilings
+    # independently of synth: its counts are the best of them
     des = design()
     ratios, units_on = netlist.shift_pole_ratios(des)
     cpar = [des.c_shift_unit * u / c for u, c in zip(units_on, netlist.nominal_caps(des))]
@@ -49,12 +52,35 @@ def test_refit_takes_the_best_neighbours():
     errors = {c: tuned_error(des, c, poles=ratios, cpar=cpar) for c in itertools.product(*choices)}
     for c, e in sorted(errors.items(), key=lambda x: x[1]):
         print(f"{list(c)}: {e:.4f} dB")
-    best, runner = sorted(errors.values())[:2]
     assert len(errors) == 8
-    assert runner - best > netlist.REFIT_TIE_DB
-    assert tuple(des.cap_count) == min(errors, key=errors.get) == tuple(A)
-    assert des.cap_refit[0] == pytest.approx(best, abs=0.002)
-    assert des.cap_refit[1] == pytest.approx(0.9917, abs=1e-3)
+    assert tuple(des.cap_count) == min(errors, key=errors.get) == (78, 32, 52)
+    assert des.cap_refit[0] == pytest.approx(min(errors.values()), abs=0.002)
+    assert des.cap_refit[0] < 0.02
+    assert des.cap_refit[1] == pytest.approx(1.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("changes", [{}, {"predistortion__enabled": False}, {"tuning__i_t": 125e-6}])
+def test_side_stays_on_the_grid_and_within_its_span(changes):
+    des = design(**changes)
+    steps = (des.mim_unit - 20.0) / netlist.GRID_UM
+    assert steps == pytest.approx(round(steps), abs=1e-6)
+    assert abs(des.mim_unit / 20.0 - 1) <= netlist.REFIT_SIDE_SPAN + 1e-9
+
+
+def test_shortlist_ranks_by_the_spread_of_the_errors():
+    # one capacitor's target exactly on an even count at every side would be rare; instead,
+    # two farad targets in a ratio of exactly 2 keep a spread of zero wherever the counts
+    # are in that ratio, and such sets come first in the shortlist
+    des = copy.copy(design())
+    des.mim_unit = 20.0
+    unit = netlist.unit_cap(des)
+    shortlist = netlist.side_candidates(des, [40.3 * unit, 20.15 * unit])
+    assert len(shortlist) == netlist.REFIT_SHORTLIST
+    first_side, first = shortlist[0]
+    assert first[0] == 2 * first[1]
+    for side, counts in shortlist:
+        assert all(m % 2 == 0 for m in counts)
+        assert abs(side / des.mim_unit - 1) <= netlist.REFIT_SIDE_SPAN + 1e-9
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
@@ -101,6 +127,6 @@ def test_synth_prints_the_counts_and_the_residual(tmp_path, capsys):
     assert synth.main([DESIGN, "--out", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     print(out)
-    assert "target 73.47 units (drawn 72 x 20 um cap_cmim" in out
-    assert "(drawn 30 x 20 um" in out and "(drawn 48 x 20 um" in out
-    assert "even counts: shape within 0.038 dB of the Chebyshev up to 1.2 x the edge, I_t x 0.99" in out
+    assert "target 78.23 units (drawn 78 x 19.38 um cap_cmim" in out
+    assert "(drawn 32 x 19.38 um" in out and "(drawn 52 x 19.38 um" in out
+    assert "even counts: shape within 0.010 dB of the Chebyshev up to 1.2 x the edge, I_t x 1.0004" in out

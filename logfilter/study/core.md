@@ -122,6 +122,12 @@ scratch runs of dc16a20 with `lead.inverter_delay_ps` at 165 and 175 ps, the ac 
 tt 27 C is 0.015 and 0.014 dB and at ff 85 C 0.080 and 0.074 dB, but ac100 gives 0.525 and
 0.546 dB at ff 85 C and 0.541 and 0.527 dB at sf 85 C. The design therefore keeps 155 ps.
 
+The even counts of a9b6288 (72/30/48 units of 20 um) left the shape 0.089 dB from the
+Chebyshev near the edge, against the 0.05 dB that synth's own shape test holds. Synth now
+chooses the unit's side with the counts (`synth/README.md`): 78/32/52 units of 19.38 um,
+within 0.010 dB. The figures of the design with these capacitors and the levers below are in
+the section on the last schematic pass.
+
 ## The filter, variant by variant
 
 Every run below is `signoff sim signoff/logfilter.toml ... --schematic` on a copy of the

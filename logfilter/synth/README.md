@@ -55,10 +55,10 @@ on) prints:
 
 | element | exact | pre-distorted target | drawn |
 |---|---|---|---|
-| C1 | 36.69 pF | 73.47 units | 72 x 20 um cap_cmim = 43.43 pF |
-| C2 | 18.03 pF | 29.98 units | 30 x 20 um cap_cmim = 18.10 pF |
-| C3 | 36.69 pF | 48.80 units | 48 x 20 um cap_cmim = 28.95 pF |
-| R2 | 12.85 ohm (232.5 ps / 18.10 pF) | | 8 x rppd 2 x 0.525 um = 12.86 ohm |
+| C1 | 36.69 pF | 78.23 units of 19.38 um | 78 x 19.38 um cap_cmim = 44.19 pF |
+| C2 | 18.03 pF | 31.92 units | 32 x 19.38 um cap_cmim = 18.13 pF |
+| C3 | 36.69 pF | 51.96 units | 52 x 19.38 um cap_cmim = 29.46 pF |
+| R2 | 12.83 ohm (232.5 ps / 18.13 pF) | | 8 x rppd 2 x 0.525 um = 12.86 ohm |
 
 Negative injectors Q12, Q23 and QK3 have 8 units each, 203 npn13G2 units in all.
 Shifted-node poles over the edge, from 8 fF per npn13G2 unit on the node: 70.8 (32 units),
@@ -67,19 +67,24 @@ Shifted-node poles over the edge, from 8 fF per npn13G2 unit on the node: 70.8 (
 ### Even capacitor counts
 
 The three capacitors share one `mim_array`, whose common centroid holds at most one group of
-odd count, so synth draws every capacitor as an even number of units. Of the even floor and
-the even ceiling of each target (eight combinations), it keeps the one whose modelled shape,
-with I_t retuned to bring the -1 dB edge back to 50 MHz, lies nearest the exact Chebyshev from
-DC to 1.2 times the edge. Past the edge the margin keeps a combination from buying passband
-accuracy with a slower roll-off. The model carries the shifted-node poles when pre-distortion
-is on and leaves out the inverters' lag and the lead, which are sized against each other.
-Errors within 0.002 dB of the least count as a tie, won by the combination that needs the
-I_t nearest the design's.
+odd count, so synth draws every capacitor as an even number of units. Only the capacitors'
+ratios move the shape (their common scale is taken by the tuning current), and even counts
+of one fixed unit are too coarse for the ratios, so synth chooses the unit's side with the
+counts. Every side on the 0.005 um grid within 5 % of `devices.mim_unit_um` gives the even
+floor and ceiling of each target; each set of counts keeps the side at which its errors
+average nearest zero, and the 12 sets whose errors spread least are scored in full. The score
+is the modelled shape, with I_t retuned to bring the -1 dB edge back to 50 MHz, against the
+exact Chebyshev from DC to 1.2 times the edge. Past the edge the margin keeps a combination
+from buying passband accuracy with a slower roll-off. The model carries the shifted-node
+poles when pre-distortion is on and leaves out the inverters' lag and the lead, which are
+sized against each other. Errors within 0.002 dB of the least count as a tie, won by the
+combination that needs the I_t nearest the design's.
 
-For the committed design you get 72, 30 and 48 units (C1 2.0 % and C3 1.6 % under their
-targets). The shape stays within 0.038 dB of the Chebyshev up to 1.2 times the edge, at 0.992
-times the design's I_t. The next best combinations, 74/30/48 and 74/30/50, give 0.095 dB, and
-the nearest whole counts (73/30/49, not drawable in one array) gave 0.032 dB.
+For the committed design you get 78, 32 and 52 units of 19.38 um. The shape stays within
+0.010 dB of the Chebyshev up to 1.2 times the edge, at 1.0004 times the design's I_t, and the
+MIM area is about the same as at 20 um (60,850 against 60,000 um2 of plates). With 20 um
+units the best even counts, 72/30/48, gave 0.038 dB at 0.992 times I_t, and the nearest whole
+counts (73/30/49, not drawable in one array) 0.032 dB.
 
 With ideal devices and the inverters behind a 250 ps pole, the model gives these shapes
 (worst distance up to the edge from the lag-free response, I_t retuned to a 50 MHz edge):
@@ -102,8 +107,8 @@ delay entered should be the one the filter sees where its mask is tightest.
 |---|---|
 | g-values | 2.0236, 0.9941, 2.0236 for 1 dB, N = 3, and N = 2 at 0.5 dB, against the published table to 1e-4 (the closed form gives g1 = 2.023593; plan §4.1's 2.0237 is that value rounded up one digit) |
 | poles | eigenvalues of A against scipy's `cheb1ap` to 1e-6, N = 2 to 7 |
-| netlist in ngspice | the written netlist with ideal exponential devices, shift sinks, state offsets and R2 included, against the linear model of the same capacitors and lead to 0.05 dB, 1 to 100 MHz; the drawn units keep the exact shape to 0.05 dB up to twice the edge once their mean scale is taken out. Without pre-distortion this holds; with it, the even counts 72/30/48 are 0.089 dB off near the edge and `test_written_capacitors_keep_the_shape[True]` fails |
-| even counts | every count even and within 2 units of its target (the design, pre-distortion off, I_t of 125 and 200 uA), in the netlist and the layout dict; the refit keeps the best of the eight combinations scored on their own (72/30/48); the pick takes the least error in every order, breaks a tie within 0.002 dB by the factor on I_t (0.0001 dB inside and past the tie, both orders), and refuses a NaN, negative or infinite score, no combination, and a missing or garbled target |
+| netlist in ngspice | the written netlist with ideal exponential devices, shift sinks, state offsets and R2 included, against the linear model of the same capacitors and lead to 0.05 dB, 1 to 100 MHz; the drawn units keep the exact shape to 0.05 dB up to twice the edge once their mean scale is taken out. With pre-distortion and without it this holds |
+| even counts | every count even and within 2 units of its target (the design, pre-distortion off, I_t of 125 and 200 uA), in the netlist and the layout dict; the refit keeps the best of the eight combinations at its side scored on their own (78/32/52), the side stays on the grid within 5 %, the shortlist puts first the counts whose errors spread least; the pick takes the least error in every order, breaks a tie within 0.002 dB by the factor on I_t (0.0001 dB inside and past the tie, both orders), and refuses a NaN, negative or infinite score, no combination, and a missing or garbled target |
 | ratio | 3:1 halves the units of Q12, Q23 and QK3 against 2:1 and leaves the others. At 2:1 and 3:1 without lead, ngspice agrees with the model to 0.05 dB and holds the state offsets to 0.1 % |
 | lead, model | with the net negative paths 375 ps late (pure delay or pole) the shape is more than 0.5 dB off the Chebyshev up to the edge without R2 and within 0.1 dB with it (0.072 and 0.062 dB), and a lead for 250 ps alone leaves more than 0.5 dB |
 | lead, ngspice | ideal inverters behind a 250 ps pole, with and without R2, agree with the lagging model to 0.05 dB. With I_t retuned to the 50 MHz edge (held to 0.02 dB in ngspice) the shape is more than 0.5 dB off the lag-free one without R2 (1.57 dB) and within 0.1 dB with it (0.078 dB) |
