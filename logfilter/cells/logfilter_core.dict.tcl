@@ -6,4 +6,5 @@ set logfilter_core {
     arrays {QS1 {units 16 c s1 b s1 e n1} Q12 {units 8 c m12 b s2 e n1} QS2 {units 16 c s2 b s2 e n2} Q21 {units 16 c vdd b s1 e n2} Q23 {units 8 c m23 b s3 e n2} QS3 {units 8 c s3 b s3 e n3} Q32 {units 16 c vdd b s2 e n3} QC {units 16 c iin b iin e vref} QIN {units 32 c vdd b iin e n1} QSE {units 8 c se b se e n3} QE {units 16 c iout b se e vref} QK {units 16 c kc b kc e vref} QK1 {units 16 c vdd b kc e n1} QK3 {units 8 c mk3 b kc e n3} QCL1 {units 1 c vdd b vcl e n1} QCL2 {units 1 c vdd b vcl e n2} QCL3 {units 1 c vdd b vcl e n3}}
     resistors {R2 {w 2 l 0.525 m 8 plus n2 minus q2}}
     switches {SW2 {w 200 l 0.13 d q2 g vlead s p2}}
+    bypass {CSE {w 10 l 10 m 50 g n3 sd se}}
 }

@@ -70,7 +70,7 @@ C {lab_pin.sym} 2770 -30 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2730 0 0 0 {name=l42 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 2770 30 0 0 {name=l43 sig_type=std_logic lab=est}
 C {lab_pin.sym} 2770 0 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=NE w=8u l=4u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=NE w=8u l=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=l45 sig_type=std_logic lab=est}
 C {lab_pin.sym} 2980 0 0 0 {name=l46 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3020 30 0 0 {name=l47 sig_type=std_logic lab=vss}

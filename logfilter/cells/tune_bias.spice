@@ -11,8 +11,9 @@
 * capacitance (XCN, XCP) that holds it: without it the passband bent by 0.3 dB between 100 kHz
 * and 1 MHz (logfilter/study/core.md). Without the resistors, ngspice's operating point fails
 * at -40 C.
-* est copies a state node: vref plus one npn13G2 Vbe at I_t / 40 less one at I_t / 10, the
-* ratio I_ref / I_t of the core; XNE sinks one unit more than XQR2 carries, the one XNL adds.
+* est copies a state node: vref plus one npn13G2 Vbe at I_t / 40 less one at I_t / 20, the
+* ratio I_ref / I_t of the core; XNE sinks two units more than XQR2 carries, those that XNCR
+* and XNL bring in.
 * vcn is one NMOS Vgs above est at the sign inverters' current density, vcp one PMOS Vsg
 * below vdd at five times that of their cascodes, which puts their PMOS drains about 0.2 V
 * below vdd.
@@ -45,7 +46,7 @@ XCP vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=100
 XPA r1 vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=1
 XQR1 r1 r1 vref vss npn13G2 Nx=1
 XQR2 vdd r1 est vss npn13G2 Nx=1
-XNE est vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=6
+XNE est vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=4
 * cascode gates
 XPB vcn vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=1
 XNCR vcn vcn est vss sg13_lv_nmos w=2u l=0.25u ng=1 m=1

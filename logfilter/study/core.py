@@ -19,6 +19,8 @@ JOBS = int(os.environ.get("CORE_JOBS", "1"))   # signoff sim runs at once, one c
 LEVER_POINTS = [("noise", "ff", -40), ("noise", "ss", -40), ("supply", "ss", 85), ("thd", "ff", 85),
                 ("tune", "ss", 85), ("tune", "ff", -40), ("twotone", "fs", 85), ("twotone", "tt", 27),
                 ("thd25", "ff", 85), ("ac100", "ff", 85), ("ac", "tt", 27)]
+FINAL_POINTS = LEVER_POINTS + [("ac25", "ff", -40), ("thd100", "ff", 85), ("twotone", "ff", 85), ("ac100", "sf", 85)]
+LEVERS = {"tuning.iref_ratio": 0.5, "tuning.vref_v": 0.40}
 IREF_HALF = {"tune_bias.spice": [("XNE est vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=6",
                                   "XNE est vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=4")]}
 SHIFT_FULL = {"trim.shift_ratio": 1.0, "trim.fixed_ratio": 0.875}
@@ -54,6 +56,19 @@ VARIANTS = {
                      **SHIFT_FULL}, IREF_HALF, LEVER_POINTS),
     **{f"combo_o{k}": ({"tuning.iref_ratio": 0.5, "tuning.vref_v": 0.40, "bias.state_offset": [0.0, k / 10, 0.0]},
                        {**IREF_HALF, **bypass("CSE se n3 30p")}, LEVER_POINTS) for k in range(4)},
+    **{f"final_o{k}_c30": ({**LEVERS, "bias.state_offset": [0.0, k / 100, 0.0]},
+                           {**IREF_HALF, **bypass("CSE se n3 30p")}, FINAL_POINTS) for k in (10, 15, 20)},
+    **{f"final_o15_c{c}": ({**LEVERS, "bias.state_offset": [0.0, 0.15, 0.0]},
+                           {**IREF_HALF, **bypass(f"CSE se n3 {c}p")}, FINAL_POINTS) for c in (10, 60)},
+    **{f"final_o15_pmos{m}": ({**LEVERS, "bias.state_offset": [0.0, 0.15, 0.0]},
+                              {**IREF_HALF, **bypass(f"XCSE se n3 se se sg13_lv_pmos w=10u l=10u ng=1 m={m}")}, FINAL_POINTS)
+       for m in (25, 50)},
+    # the committed design with one change
+    "new": ({}, {}, FINAL_POINTS),
+    "new_b50": ({"trim.bypass_m": 50}, {}, FINAL_POINTS),
+    "new_o15": ({"bias.state_offset": [0.0, 0.15, 0.0]}, {}, FINAL_POINTS),
+    "final_o15_mos25": ({**LEVERS, "bias.state_offset": [0.0, 0.15, 0.0]},
+                        {**IREF_HALF, **bypass("XCSE n3 se n3 vss sg13_lv_nmos w=10u l=10u ng=1 m=25")}, FINAL_POINTS),
 }
 
 

@@ -74,6 +74,7 @@ class Design:
     trim_fixed: float = 0.75   # its fixed bias, ratio of I_t
     trim_lsb: float = 1 / 256  # one trim step by W/L, ratio of I_t
     trim_bits: int = 7
+    bypass_m: int = 0          # lv PMOS capacitor units of BYPASS_UM across the output level shift
     g: list = field(default_factory=list)
     g_load: float = 1.0
     a: np.ndarray = None
@@ -106,6 +107,7 @@ class Design:
 
 
 RPPD_MIN_UM = 0.5      # rules Rppd.a and Rppd.e (GatPoly width, SalBlock length)
+BYPASS_UM = 10.0       # side of one bypass capacitor unit, lv PMOS in inversion, about 1.2 pF
 TRIM_BITS = 7          # out_trim's bits, as the cell is drawn
 LV_NMOS_MIN_W_UM = 0.15
 GRID_UM = 0.005
@@ -146,7 +148,7 @@ def load(cfg):
                      last_shift=float(cfg["bias"].get("last_shift_ratio", 1.0)),
                      trim_shift=number(cfg, "trim", "shift_ratio"),
                      trim_fixed=number(cfg, "trim", "fixed_ratio"), trim_lsb=number(cfg, "trim", "lsb_ratio"),
-                     trim_bits=cfg["trim"]["bits"], **keyed)
+                     trim_bits=cfg["trim"]["bits"], bypass_m=cfg["trim"]["bypass_m"], **keyed)
     except KeyError as exc:
         raise ValueError(f"design: missing key {exc}") from None
     except (TypeError, ValueError) as exc:
@@ -168,6 +170,8 @@ def load(cfg):
     for name, ratio in (("bias.last_shift_ratio", des.last_shift), ("trim.shift_ratio", des.trim_shift)):
         if not ratio > 0 or abs(ratio * des.units - round(ratio * des.units)) > 1e-9:
             raise ValueError(f"design: {name} times devices.units must be a whole number of units, got {ratio * des.units:g}")
+    if isinstance(des.bypass_m, bool) or not isinstance(des.bypass_m, int) or des.bypass_m < 0:
+        raise ValueError(f"design: trim.bypass_m must be a whole number of at least 0, got {des.bypass_m!r}")
     if len(des.offsets) != des.order or min(des.offsets) < 0:
         raise ValueError(f"design: state_offset needs {des.order} values of at least 0")
     if not des.inverter_ratio > 1:
@@ -631,6 +635,10 @@ def spice(des, inputs):
     out.append(f"* output trim: {des.trim_bits} bits of {des.trim_lsb:g} I_t by W/L into se and out of {n_last}, "
                f"code {des.trim_nominal} for {des.trim_shift:g} I_t")
     out.append(f"XT se {n_last} vdd vss vbp {TRIM_PORTS} out_trim")
+    if des.bypass_m:
+        out.append(f"* bypass across QSE: se follows {n_last} by one Vbe, so no signal crosses it, while the noise of")
+        out.append("* QSE and its bias, which reaches the output unshaped, is shorted; its n-well sits on se")
+        out.append(f"XCSE se {n_last} se se sg13_lv_pmos w={BYPASS_UM:g}u l={BYPASS_UM:g}u ng=1 m={des.bypass_m}")
     out.append(f"* sign inverters: {des.inverter_ratio:g} times the collector current sunk from the state node")
     for i, (col, node, cell) in enumerate(des.negs):
         out.append(f"XN{i + 1} {col} {node} vdd vss vcp vcn {cell}")
@@ -650,5 +658,7 @@ def tcl_dict(des, inputs):
                                             for r in des.leads) + "}")
     lines.append("    switches {" + " ".join(f"SW{r.state + 1} {{w {des.lead_switch_w:g} l 0.13 d {minus}{r.state + 1} g vlead s p{r.state + 1}}}"
                                            for r in des.leads if des.lead_switch_w) + "}")
+    lines.append("    bypass {" + (f"CSE {{w {BYPASS_UM:g} l {BYPASS_UM:g} m {des.bypass_m} g n{des.order} sd se}}"
+                                    if des.bypass_m else "") + "}")
     lines.append("}")
     return "\n".join(lines) + "\n"

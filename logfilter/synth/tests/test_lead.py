@@ -130,7 +130,7 @@ def test_ratio_in_ngspice_against_the_model(ratio):
     f, h, volts = spicerun.run(des, netlist.spice(des, "test"), [1e6, 10e6, 30e6, 45e6, 50e6, 70e6, 100e6])
     assert ladder.db(h) == pytest.approx(ladder.db(netlist.model(des, f)), abs=0.05)
     x = [des.i_t * math.exp((volts[f"n{k}"] - 0.25) / des.n_ut) / (des.iref_ratio * des.i_t) for k in (1, 2, 3)]
-    assert x == pytest.approx([1.0, 1.3, 1.0], rel=1e-3)
+    assert x == pytest.approx([1 + o for o in des.offsets], rel=1e-3)
 
 
 # rppd

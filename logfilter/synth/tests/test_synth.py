@@ -46,12 +46,12 @@ def test_written_capacitors_keep_the_shape(predistorted):
 
 
 def test_state_offset_holds_state_two():
-    # second review, case 3: state 2 idles at 1.3 I_ref, states 1 and 3 at I_ref
+    # second review, case 3: each state idles at its offset over I_ref (state 2 at 1.2 I_ref)
     des = design()
     f, h, volts = spicerun.run(des, netlist.spice(des, "test"), [1e6])
     iref = des.iref_ratio * des.i_t
     x = [des.i_t * math.exp((volts[f"n{k}"] - 0.25) / des.n_ut) / iref for k in (1, 2, 3)]
-    assert x == pytest.approx([1.0, 1.3, 1.0], rel=1e-3)
+    assert x == pytest.approx([1 + o for o in des.offsets], rel=1e-3)
 
 
 def test_without_shift_sinks_peaks_as_dr1_predicts():
@@ -167,3 +167,26 @@ def test_trim_nominal_code_gives_the_shape():
 ])
 def test_bad_trim_fails(tmp_path, capsys, old, new, message):
     assert message in refused(tmp_path, capsys, old, new)
+
+
+@pytest.mark.parametrize("units", [0, 1, 25])
+def test_bypass_sits_across_the_output_level_shift(units):
+    # gate on the last state node, channel and n-well on se; none for 0 units
+    des = design(trim__bypass_m=units)
+    lines = [l for l in netlist.spice(des, "test").splitlines() if l.startswith("XCSE ")]
+    tcl = netlist.tcl_dict(des, "test")
+    if not units:
+        assert lines == []
+        assert "    bypass {}\n" in tcl
+        return
+    assert lines == [f"XCSE se n3 se se sg13_lv_pmos w=10u l=10u ng=1 m={units}"]
+    assert f"    bypass {{CSE {{w 10 l 10 m {units} g n3 sd se}}}}\n" in tcl
+
+
+@pytest.mark.parametrize("new", ["bypass_m = -1", "bypass_m = 2.5", "bypass_m = \"some\"", "bypass_m = true"])
+def test_bad_bypass_fails(tmp_path, capsys, new):
+    assert "trim.bypass_m must be a whole number" in refused(tmp_path, capsys, "bypass_m = 50", new)
+
+
+def test_missing_bypass_fails(tmp_path, capsys):
+    assert "bypass_m" in refused(tmp_path, capsys, "bypass_m = 50", "")

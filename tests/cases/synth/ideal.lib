@@ -48,3 +48,7 @@ B2 ns vss I = it * tl * ((v(trim0) > 0.75) + 2 * (v(trim1) > 0.75) + 4 * (v(trim
 * the lead's switch as a short: the model holds the resistor alone
 R1 d s 1e-3
 .ends sg13_lv_nmos
+.subckt sg13_lv_pmos d g s b w=1u l=0.13u ng=1 m=1
+* the output level shift's bypass, which carries no signal, as nothing
+R1 d s 1e12
+.ends sg13_lv_pmos
