@@ -1,10 +1,11 @@
 Design review findings
 ======================
 
-The plan (``../shared/architecture.md``) was reviewed twice. The first round gave DR-1 to
-DR-10, and the review of the sign-inverter section added DR-11 to DR-15
-(``../shared/design-review.md``). A second reading of the plan and the specification gave
-cases 1 to 5. Every finding is listed below with its failing case, its severity, the fix or the
+The plan (``../shared/architecture.md``) was reviewed three times. The first round gave DR-1
+to DR-10, the review of the sign-inverter section added DR-11 to DR-15, and the review of the
+DR decision and the layout plan DR-16 to DR-20 (``../shared/design-review.md``). A second
+reading of the plan and the specification gave cases 1 to 5, and the work since then cases 6
+onward. Every finding is listed below with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is not built yet
 stands as rows in ``signoff/pending``, and its fix is written into that part's description.
 
@@ -167,6 +168,51 @@ The block's figures are not repeated here. The filter's are in the figures table
        ss 85 C (``logfilter/study/core.md``). The ac25 and ac100 benches hold the code found at
        50 MHz and 27 C. At 6fce99c ``mask_25`` is met (0.44 dB) and ``mask_100`` misses by
        0.06 dB at ff 85 C, where the trimmed gain has drifted to -0.8 dB. Open.
+   * - DR-16
+     - A planted base-emitter short of one translinear npn13G2 leaves no path from iin to
+       iout, so the trim and edge searches run out of range and the ac bench exits 1, which
+       signoff counts as a crash, not a catch.
+     - high
+     - A search that reaches an end code or a range bound holds there, the bench measures
+       and prints the failing figure and exits 0; one ``[[fault]]`` entry each for lvs and
+       spec:mask. Part of the core's layout (plan §4.6), not built in the schematic pass.
+     - None yet: ``faults:logfilter:translinear_be_short`` in ``signoff/pending``.
+   * - DR-17
+     - MIM, its Metal5 plate or a top metal over a TRANS region breaks rule npnG2.b, and no
+       deck rule or checker invariant sees it.
+     - high
+     - MIM over MOS devices, resistors and routing only, 4.9 um from every TRANS, and a
+       layout-checker invariant with a planted fault. The output bypass's 50 PMOS units
+       (5000 um2) are meant to sit under the MIM.
+     - None yet: the filter's layout is not drawn (``layoutcheck:logfilter:*``).
+   * - DR-18
+     - ``mim_array`` takes one odd-count group, and synth's C1 73, C2 30, C3 49 had two.
+     - high
+     - Synth draws every capacitor as an even count and chooses the unit's side with the
+       counts: 78, 32 and 52 units of 19.38 um, the shape within 0.010 dB of the Chebyshev
+       up to 1.2 times the edge (``logfilter/synth/README.md``). Fixed in the schematic.
+     - ``logfilter/synth/tests/test_caps.py`` (every count even, the best of the neighbours
+       scored on their own, the side on the grid, the pick in both orders and past its tie,
+       refusals) and ``test_written_capacitors_keep_the_shape`` with and without
+       pre-distortion.
+   * - DR-19
+     - The inverters' 2.94:1 NMOS pair (5 um against 3 x 4.9 um) cannot be drawn from whole
+       units within LVS's 1 %.
+     - medium
+     - Both pairs are exactly 3:1 in whole units: ``neg_mirror`` 4 and 12 fingers of 1.25 um
+       (``mirror_inv``'s units), ``neg_mirror_k`` 4 and 12 of 0.375 um. The small-signal
+       ratio then sits 1 to 3 % above 3, which the trim and the lead absorb at 50 MHz.
+       Fixed in the schematic.
+     - ``make inverter`` and the filter's benches before and after (``logfilter/study/core.md``,
+       the whole-unit NMOS pair), and the full sign-off of the design (figures table).
+   * - DR-20
+     - The block's MOS lines expand to about 1,160 extracted units, which would take the
+       sign-off to about 290 CPU-minutes.
+     - medium
+     - The fewest and widest fingers per output, line capacitors, the trim and the output
+       bypass as few large devices, a budget of about 450 extracted devices, the core
+       extracted and timed first. Part of the layout issues.
+     - None yet (``doc/ci-budget.md`` holds the schematic's count).
    * - case 1
      - One hbt_ratio8 is too few HBTs for the LDO's reference: the kit's per-instance spread
        moves dVbe by several mV, tens of mV at vout, against +-45 mV.
@@ -189,13 +235,17 @@ The block's figures are not repeated here. The filter's are in the figures table
        peaks at 2.08 near 0.93 of the edge, a swing of 1.04 Iref on a bias of Iref. The
        10 MHz THD row does not see it.
      - high
-     - Synth holds state 2 at 1.3 Iref with constant terms (``state_offset`` in
-       ``design.toml``). Project row ``im3_46mhz`` (two tones at 44 and 48 MHz).
+     - Synth holds state 2 above Iref with constant terms (``state_offset`` in
+       ``design.toml``), and the two-tone bench prints state 2's least current over Iref
+       (``state2_min_iref``). Measured, the two tones swing state 2 by about 0.86 Iref, so it
+       stays above zero without an offset (0.16 Iref at fs 85 C); the offset, now 0.2 Iref,
+       is set by the trade of IM3 against THD (``logfilter/study/core.md``, the last
+       schematic pass). Project row ``im3_46mhz`` (two tones at 44 and 48 MHz).
      - ``python3 logfilter/study/case3_state_gain.py`` (the synthesis' state space: 2.083 at
-       w = 0.934), ``test_state_offset_holds_state_two`` (ngspice, ideal devices), and row
-       ``im3_46mhz``, met on the schematic at every corner before the sign inverter's
-       redesign (-41.6 dB worst, run 8f37293) and missed at every corner after it (figures
-       table, ``logfilter/study/core.md``). Open.
+       w = 0.934), ``test_state_offset_holds_state_two`` (ngspice, ideal devices), the
+       measure's own tests in ``logfilter/benches/tests/test_measures.py``, an AC run of
+       node n2 against the bench at tt 27 C (0.444 against 0.429 Iref), and row
+       ``im3_46mhz``, missed (figures table). Open.
    * - case 4
      - The start-up Vce row cannot fail: with the keep-alive dead an injector sees at most the
        bench rail, 1.500 V, which meets 1.5 V, while the LDO may give 1.545 V.
@@ -242,6 +292,30 @@ The block's figures are not repeated here. The filter's are in the figures table
        previous point as nodesets.
      - ``test_klu_only_from_a_nodeset_and_never_for_noise``, and every tune run at 6fce99c
        (15 of 15). Fixed.
+
+   * - case 9
+     - The noise study's split gives each MOS group a share of what the npn13G2 units and
+       resistors leave, in proportion to the totals ngspice reports per device, which sum to
+       about 5.7 times that rest. It put 12 % of the noise power on the output level shift's
+       bias XB5; replaced by a noiseless source of the same current, XB5 holds 4.3 %
+       (ff -40 C, design of 33988df).
+     - low
+     - The split stays as ngspice gives it, and ``logfilter/study/noise.md`` says that its
+       MOS groups are approximate. A single device's share is measured by substitution, as
+       the levers were (``logfilter/study/core.md``, the last schematic pass).
+     - The substitution run in ``logfilter/study/core.md``. No test: the split's own tests
+       check its arithmetic on synthetic totals, not ngspice's per-device figures.
+   * - case 10
+     - The plan's lever "the output level shift at I_t" with the trim's step left at I_t / 512
+       halves the trim's range to about +-1.1 dB. Against the untrimmed gain of ``make mc`` on
+       6fce99c (mean +0.15 dB, sigma 0.71 dB, taken as normal) about one die in eight could
+       not be trimmed.
+     - medium
+     - Not adopted: a capacitor across the output level shift (60 pF of lv PMOS) shorts the
+       noise that the higher current was to reduce, and gains as much DR with the shift at
+       I_t / 2 (``logfilter/study/core.md``, the last schematic pass: base_c30 and
+       shift_full_c30 both 40.70 dB at ff -40 C).
+     - The variants shift_full, base_c30 and shift_full_c30 in ``logfilter/study/core.py``.
 
 The library's arrays keep every group's collector, base and emitter on nets of their own
 (``tiles/lib/hbt.tcl``). The filter's arrays, whose injectors share vdd, are what case 5

@@ -385,6 +385,92 @@ fixed seeds 1 to 200 (samples 1 to 40 are the sign-off's). On the tree of 6fce99
 | samples the trim could not take | 0 of 200 |
 | mask after the trim | 1.19 dB worst, 16 of 200 samples above 0.5 dB |
 
+## The last schematic pass: the levers of plan §4.3b
+
+Two scratch studies (plan §4.3b) had found four levers that cost little supply. Each was run
+here on its own and then together, at the corners where its rows bind, with `python3
+logfilter/study/core.py VARIANT` (`CORE_JOBS=3`, one `signoff sim ... --schematic` run per
+point). The variants named here are the ones in `core.py` at commit c26d938. The first group
+ran on copies of the design of 33988df (16-unit 2.94:1 inverters, 73/30/49 MIM units, offset
+0.3 I_ref), the second on copies of f1e3c52 (3:1 inverters and 78/32/52 units of 19.38 um), the
+third on copies of the committed design c26d938.
+
+| variant | change | DR ff -40 C | DR ss -40 C | idd ss 85 C | THD ff 85 C | thd25 ff 85 C | edges ff -40 / ss 85 C | IM3 fs 85 C | state 2 least, fs 85 C | mask_100 ff 85 C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lever_base | 33988df as it is | 40.23 | 41.42 | 2.473 | -39.71 | -38.82 | 21.97 / 105.3 | -37.92 | 0.401 | 0.556 |
+| iref_half | I_ref = I_t / 2, est at I_t / 20 | 40.74 | 41.89 | 2.555 | -40.39 | -39.13 | 21.83 / 104.9 | -38.95 | 0.419 | 0.523 |
+| shift_full | output level shift at I_t (trim shift 1.0, fixed 0.875) | 40.47 | 41.63 | 2.591 | -39.49 | -38.57 | 21.96 / 104.9 | -37.76 | 0.396 | 0.570 |
+| base_c30 | 30 pF across the output level shift | 40.70 | 41.85 | 2.481 | -39.93 | -38.99 | 21.89 / 104.6 | -37.97 | 0.401 | 0.602 |
+| shift_full_c30 | both | 40.70 | 41.84 | 2.599 | -39.71 | -38.75 | 21.86 / 104.0 | -37.78 | 0.396 | 0.610 |
+| vref40 | vref 0.40 V | 40.47 | 41.54 | 2.501 | -39.52 | -38.56 | 21.21 / 104.4 | -38.29 | 0.421 | 0.463 |
+| offset02 | state 2's offset 0.2 I_ref | 40.52 | 41.71 | 2.415 | -40.38 | -39.28 | 22.05 / 105.4 | -36.51 | 0.308 | 0.538 |
+| offset01 | 0.1 I_ref | 40.84 | 42.03 | 2.360 | -40.61 | -39.95 | 22.09 / 104.8 | -34.26 | 0.219 | 0.469 |
+| offset0 | none | 41.12 | 42.31 | 2.321 | -40.77 | -40.04 | 22.25 / 103.3 | -31.45 | 0.145 | 0.384 |
+| study_combo | I_ref, shift at I_t, vref, offset 0 (the studies' combination) | 42.22 | 43.33 | 2.522 | -42.03 | -40.32 | 21.33 / 102.9 | -32.02 | 0.159 | 0.359 |
+| combo_o0 | I_ref, 30 pF, vref, offset 0 | 42.56 | 43.57 | 2.409 | -42.56 | -40.85 | 21.15 / 102.2 | -32.17 | 0.162 | 0.398 |
+| combo_o2 | the same, offset 0.2 | 41.85 | 42.83 | 2.533 | -41.12 | -40.26 | 20.59 / 103.5 | -37.85 | 0.348 | 0.479 |
+| combo_o3 | the same, offset 0.3 | 41.56 | 42.49 | 2.603 | -40.33 | -39.16 | 20.56 / 103.2 | -39.74 | 0.446 | 0.518 |
+| final_o20_c30 | combo_o2 on f1e3c52 | 41.74 | 42.78 | 2.494 | -41.16 | -40.46 | 21.59 / 103.7 | -37.60 | 0.334 | 0.500 |
+| final_o15_c30 | offset 0.15 | 41.93 | 42.97 | 2.460 | -41.83 | -41.00 | 21.64 / 103.7 | -36.39 | 0.286 | 0.494 |
+| final_o10_c30 | offset 0.1 | 42.12 | 43.16 | 2.432 | -42.66 | -41.27 | 21.71 / 103.5 | -35.05 | 0.239 | 0.494 |
+| final_o15_mos25 | offset 0.15, 25 lv NMOS units (10 x 10 um) for the 30 pF | 42.12 | 43.09 | 2.493 | -42.27 | -41.38 | 21.46 / 102.8 | -33.63 | 0.219 | 0.574 |
+| final_o15_pmos25 | the same with lv PMOS units | 41.84 | 42.84 | 2.461 | -41.83 | -41.00 | 21.65 / 103.6 | -36.39 | 0.286 | 0.496 |
+| new | c26d938 with 25 PMOS units | 41.65 | 42.66 | 2.495 | -41.15 | -40.46 | 21.60 / 103.6 | -37.59 | 0.334 | 0.502 |
+| new_b50 | c26d938 (50 PMOS units, 60 pF) | 41.74 | 42.76 | 2.489 | -40.98 | -40.32 | 21.66 / 104.7 | -37.60 | 0.334 | 0.469 |
+
+DR is in dB and the figure of the noise bench, idd in mA at trim code 127, THD and IM3 in dB,
+edges in MHz at the ends of the datasheet range, state 2's least current over I_ref from the
+two-tone bench (below), the mask in dB. The committed design is new_b50. Its rows at every
+corner are in the figures table of `logfilter/README.md`.
+
+**I_ref = I_t / 2.** The class-A bias of the input and the output doubles, and the full scale
+with it. The output noise grows too (the expander's gain follows I_ref), but less than the
+signal, and the input and output bias mirrors carry more current for the same noise: +0.5 dB
+of DR for 0.08 mA, and THD and IM3 gain 0.7 and 1 dB. The state node replica est in tune_bias
+follows it (XQR2 at I_t / 20), which a cell test ties to `tuning.iref_ratio`.
+
+**The output level shift and its bias.** The expander's output current follows the current of
+its level shift QSE, so the noise of QSE and of its bias (XB5 and the trim cells) reaches the
+output without passing through any integrator. The noise study's split (`study/noise.py`)
+divides the MOS share in proportion to the totals ngspice reports for each device, which sum
+to about 5.7 times the MOS share, and put 12 % of the noise power on XB5. Replaced by a
+noiseless source of the same current (scratch copy of the noise deck at ff -40 C, 33988df),
+XB5 holds 4.3 %. Raising the shift to I_t (shift_full) gains 0.24 dB of DR but costs 0.12 mA
+and 0.2 dB of THD, and with the trim's step still I_t / 512 it halves the trim's range to about
++-1.1 dB, where the untrimmed gain spreads by 0.71 dB sigma (`make mc`). A capacitor across QSE
+does better: se follows the last state node by one Vbe, so no signal crosses it, while the
+noise of QSE and its bias is shorted above a corner of I_se / (2 pi n Ut C). With it the shift
+current no longer matters (base_c30 and shift_full_c30 give the same DR), so the shift stays at
+I_t / 2 and the trim keeps its range. An lv NMOS capacitor (gate on se) puts its channel's
+junction, about 9 % of its gate capacitance, on the state node, which adds to C3 and moved the
+mask and IM3 by 0.08 and 2.8 dB (final_o15_mos25). An lv PMOS with its gate on the state node
+and its channel and n-well on se leaves C3 alone and matches the ideal capacitor within 0.1 dB
+of DR and 0.003 dB of mask_100 (final_o15_pmos25 against final_o15_c30).
+Its gate leaks about 6 nA per unit at ff 85 C (a single-device deck), 0.3 uA in all, which
+takes 0.2 to 1 % of QSE's current at the ends of the tuning range. The design takes 50 units
+(60 pF, 5000 um2, under the MIM in the layout): against 25 units it brings mask_100 from 0.502
+to 0.469 dB at ff 85 C and 0.582 to 0.536 dB at sf 85 C.
+
+**vref 0.40 V.** Every state node rises by 50 mV, which gives the sinks headroom at the top of
+the range (mask_100 0.556 to 0.463 dB) and lowers every Vce by 50 mV, at 0.2 dB of THD. The
+PMOS sources lose as much: the committed design's rows on 1.455 V are in the README.
+
+**State 2's offset (second review, case 3).** The two-tone bench now prints state 2's current
+over I_ref: `state2_least_iref`, the least of the state current itself (from node n2 against
+its operating point), and `state2_min_iref`, the least of its quiescent value plus its
+components at the two tones, which is what class A needs above zero and which, unlike the
+exponential, can fall below it. The two tones swing state 2 by about 0.86 I_ref, not 1.04 as
+the ladder's gain of 2.08 suggests. By a second route, the AC gain from iin to n2 at 44 and
+48 MHz (820.6 and 825.0 V/A at tt 27 C, the two-tone run's operating point of lever_base,
+I_ref 42.1 uA) gives 0.427 and 0.429 I_ref per tone with nUt = 26.3 mV, so 1.3 - 0.856 = 0.444
+against the bench's 0.429. With no offset at all state 2 keeps 0.16 I_ref at fs 85 C
+(combo_o0), so the least offset that holds it above zero is none. The offset also sets IM3:
+the negative injector Q23 carries X_3 / X_2, so a smaller state 2 swings the sign inverter
+over a wider range, where its lag and its large-signal ratio distort. From offset0 to lever_base each
+0.1 I_ref of offset is worth about 2 dB of IM3 and costs about 0.3 dB of DR, 0.35 dB of THD at
+ff 85 C and 0.05 mA. The design takes 0.2 I_ref, the largest that keeps thd_25 met at ff 85 C (-40.3 dB,
+against -39.2 dB at 0.3), with state 2 at 0.33 I_ref or more at fs 85 C.
+
 ## Bench run time
 
 The trim adds a tuned AC run at 27 C and four or five single-frequency runs to every mask and

@@ -16,7 +16,10 @@ the edge tuned to 50 MHz as in the noise bench. Its tests are `tests/test_noise.
   the npn13G2 units' (each the root sum of its own sources, so they add up) and the rppd
   resistors' are taken as they are; the MOS devices' totals do not add up (summed they come to
   about twice the whole), so the MOS share is what the others leave, divided among the bias
-  mirrors, the sign inverters and tune_bias in proportion to their reported totals. The SNDR
+  mirrors, the sign inverters and tune_bias in proportion to their reported totals. That
+  division is approximate: it put 12 % of the power on one bias device whose removal takes
+  out 4.3 % (`core.md`, the last schematic pass), so a single device's share is measured by
+  replacing it with a noiseless source. The SNDR
   against input amplitude uses DC and AC runs only: the noise above, and the harmonics of a
   sine through the DC transfer curve from iin to iout (a DC sweep about the input bias).
 - **Check** (bench `noisetran`, tt 27 C only): the same netlist, no signal, with a noise
