@@ -7,6 +7,7 @@ hand-written cells, in its own copy under build/study/VARIANT. Its benches run t
 `signoff sim` at the corners where each row binds, and each run prints signoff's own line.
 """
 import os
+import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -24,6 +25,11 @@ LEVERS = {"tuning.iref_ratio": 0.5, "tuning.vref_v": 0.40}
 IREF_HALF = {"tune_bias.spice": [("XNE est vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=6",
                                   "XNE est vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=4")]}
 SHIFT_FULL = {"trim.shift_ratio": 1.0, "trim.fixed_ratio": 0.875}
+
+
+# where DR, supply and the two ends of the tuning range bind
+FLOOR_POINTS = [("noise", "ff", -40), ("noise", "ss", -40), ("supply", "ss", 85), ("tune", "ss", 85),
+                ("tune", "ff", -40)]
 
 
 def bypass(line):
@@ -67,6 +73,8 @@ VARIANTS = {
     "new": ({}, {}, FINAL_POINTS),
     "new_b50": ({"trim.bypass_m": 50}, {}, FINAL_POINTS),
     "new_o15": ({"bias.state_offset": [0.0, 0.15, 0.0]}, {}, FINAL_POINTS),
+    # the DR floor: I_t with the capacitors scaled by synth, and the datasheet range with it
+    **{f"floor_it{i}": ({"tuning.i_t": float(f"{i}e-6")}, {}, FLOOR_POINTS) for i in (150, 200, 250, 300)},
     "final_o15_mos25": ({**LEVERS, "bias.state_offset": [0.0, 0.15, 0.0]},
                         {**IREF_HALF, **bypass("XCSE n3 se n3 vss sg13_lv_nmos w=10u l=10u ng=1 m=25")}, FINAL_POINTS),
 }
@@ -88,9 +96,10 @@ def main(names):
         if name not in VARIANTS:
             raise SystemExit(f"core: no variant {name} (variants: {', '.join(VARIANTS)})")
         changes, edits, *points = VARIANTS[name]
-        dst, _ = sizing.make_copy(name, changes)
+        dst, synth_out = sizing.make_copy(name, changes)
         edit_cells(dst, edits)
-        print(f"{name}: copy in {dst}", flush=True)
+        caps = ", ".join(re.findall(r"drawn (\d+ x [\d.]+ um cap_cmim = [\d.]+ pF)", synth_out))
+        print(f"{name}: copy in {dst}; {caps}", flush=True)
         sizing.run_points(name, dst, points[0] if points else POINTS, JOBS)
 
 if __name__ == "__main__":
