@@ -216,6 +216,91 @@ the top of the tuning range and the mismatch (I: 4.99 dB of mask over 40 samples
 ff 85 C, worse at the lower edge, where the same capacitance weighs more against the smaller
 currents). They stay pending as out of reach on this core.
 
+## The DR floor
+
+The design of c26d938 (I_ref = I_t / 2, vref 0.40 V, state 2's offset 0.2 I_ref, the 60 pF
+bypass across QSE) gives 41.74 dB of DR at ff -40 C in the noise bench (the 150 uA row of the
+I_t table below), 3.26 dB short of the 45 dB row. The npn13G2 units' own noise would allow
+46.8 dB there, so the MOS noise at this supply is what misses the row. A larger I_t reaches
+45 dB only at about 6.6 mA, and a balanced core gives no DR for its supply.
+
+### The npn13G2 floor
+
+The noise split of `noise.py predict` gives the npn13G2 units' share of the output noise power.
+With every MOS and resistor noiseless, DR would rise by 10 log10(1 / share). The second route
+runs the same deck again on a copy of the kit's models in which that noise is switched off
+(`logfilter/study/noiseless.py`): PSP's thermal channel noise (which carries the induced gate
+noise with it) and flicker noise at zero, rppd's r3_cmc element with sw_noise = 0 and
+cap_cmim's series resistor with noisy = 0. The MOS gate-current and junction shot noise cannot
+be switched off that way and stays, at 0.26 % of what is left. The npn13G2 devices' own totals
+come out the same in both runs, so the operating point is unchanged.
+
+| point | DR predicted | npn13G2 share of the noise power | DR from the share | DR of the noiseless deck | noise, whole and noiseless |
+|---|---|---|---|---|---|
+| ff -40 C | 41.71 dB | 31.1 % | 46.78 dB | 46.77 dB | 172.3 and 96.3 nA |
+| tt 27 C | 43.00 dB | 29.2 % | 48.35 dB | 48.33 dB | 211.5 and 114.5 nA |
+
+The prediction is `signoff sim signoff/logfilter.toml noisepred --schematic --corner ff --at
+temp=-40` (and `--corner tt --at temp=27`) on the tree of c26d938, and the noiseless deck
+`python3 logfilter/study/noiseless.py OUT/spec/noisepred/POINT` on the tree of 93eb059 with
+those two folders. The two routes agree within 0.02 dB, so the share is right well inside a
+factor of 2. Note that the kit's `.spiceinit` puts the kit's own model folder on ngspice's
+sourcepath and the corner libraries include their model files by bare name, so a model copy
+takes effect only when PDK_ROOT points at a folder that holds it, as `noiseless.py` arranges.
+
+The npn13G2 floor at ff -40 C is 46.8 dB, 1.8 dB above the row. To reach 45 dB at today's I_t,
+the MOS and rppd noise power, now 2.2 times the npn13G2's, would have to fall to half of it,
+a factor of 4.4.
+
+### DR and supply against I_t
+
+`python3 logfilter/study/core.py floor_it150 floor_it200 floor_it250 floor_it300` (with
+CORE_JOBS=2) on the tree of 26ac817 sets `tuning.i_t` in a copy of the design and lets synth
+scale and refit the capacitors and the lead resistor. Each figure is `signoff sim
+signoff/logfilter.toml BENCH --schematic --corner C --at temp=T --samples 0` in that copy
+(build/study/floor_itN). The datasheet range stays 0.28 to 4.0 X with X = I_t / 10, so it
+scales with I_t.
+
+| I_t | C1, C2, C3 drawn | DR ff -40 C (min 45 dB) | DR ss -40 C (min 45 dB) | idd ss 85 C (max 3.0 mA) | itune at 50 MHz, ss 85 C | edge at 4.0 X, ss 85 C (min 100 MHz) | edge at 0.28 X, ff -40 C (max 25 MHz) |
+|---|---|---|---|---|---|---|---|
+| 150 uA (committed) | 44.19, 18.13, 29.46 pF | 41.74 dB | 42.76 dB | 2.49 mA | 21.9 uA (1.46 X) | 104.7 MHz | 21.7 MHz |
+| 200 uA | 57.93, 24.05, 40.44 pF | 43.12 dB | 44.16 dB | 3.44 mA | 30.9 uA (1.55 X) | 86.0 MHz | 20.6 MHz |
+| 250 uA | 71.00, 30.08, 51.75 pF | 44.19 dB | 45.26 dB | 4.56 mA | 41.6 uA (1.66 X) | 68.2 MHz | 20.0 MHz |
+| 300 uA | 84.03, 36.18, 63.02 pF | 45.03 dB | 46.30 dB | 6.57 mA | 61.5 uA (2.05 X) | 54.0 MHz | 19.6 MHz |
+
+The trend is taken from the three points of 150 to 250 uA. A least-squares line of DR against
+log10 I_t rises 11.0 dB a decade at ff -40 C (11.3 at ss -40 C) and reaches 45 dB at 296 uA.
+The supply is close to linear in I_t over the same points, 20.7 uA per uA of I_t (19.0 from 150
+to 200 uA, 22.3 from 200 to 250 uA), which gives 5.5 mA at 296 uA. The fourth point checks
+that trend. At 300 uA DR is 45.03 dB, as the line predicts, but the supply is 6.57 mA, about
+1 mA above it, because the tuning current that sets a 50 MHz edge at ss 85 C grows faster than
+I_t (1.46 X at 150 uA, 2.05 X at 300 uA) while the top of the range falls. In these copies only
+the capacitors and the lead resistor follow I_t, and every transistor keeps its size. Scaling
+the transistors with I_t was not tried.
+
+45 dB at ff -40 C therefore needs I_t of about 300 uA, twice the committed value, and about
+6.6 mA at ss 85 C against the 3 mA row. The edge at the top of the range is then 54 MHz against
+100 MHz. The plan's scratch study on the older design gave 40.24, 41.74 and 42.90 dB and 2.47,
+3.42 and 4.48 mA at 150, 200 and 250 uA. This design is 1.3 to 1.5 dB better at every I_t, for
+0.02 to 0.08 mA more.
+
+### The balanced class-A core (plan §4.3b, not built)
+
+The plan measured a balanced class-A core in a scratch study (two halves cross-coupled, on the
+older design, whose committed DR was 40.24 dB). The figures below are the plan's. They were
+not run again on this design, and no balanced core is in the library.
+
+| core | DR ff -40 C | idd ss 85 C | THD, worst | note |
+|---|---|---|---|---|
+| two halves at 80 uA, ideal common-mode damping | 40.34 dB | about 2.86 mA (estimate) | -50.7 dB (tt 27 C) | the same DR per supply as one half at twice the current |
+| the same with real damping (3:1 inverters) | 40.37 dB | over 3 mA | -35.7 dB | the damping needs inverters as large as today's |
+
+Two halves at I_t / 2 have the same full scale against the same noise power as one core at
+I_t, so balancing gives no DR for the supply. Its common mode needs damping of about one I_t a
+state, which brings the sign inverters and their noise back.
+
+dr, dr_25 and dr_100 therefore stay unmet rows, out of reach within 3 mA on this mapping.
+
 ## Start-up on the high rail, and the crossings
 
 The keep-alive into itune biases every node when itune = 0, but its 0.3 uA cannot charge the
