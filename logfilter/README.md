@@ -19,9 +19,9 @@ references, the tuning input and the noise and supply variants, variant by varia
 |---|---|
 | vdd, vss | 1.5 V rail |
 | itune | tuning current in, I_t / 10 (design.toml: tuning.input_ratio); about 0.3 uA of keep-alive from the rail adds to it (DR-6) |
-| iin | signal current in, at the compressor; its DC bias I_ref = I_t / 4 is internal |
-| iout | open collector: signal plus DC (about I_ref), its voltage from the load (benches: vdd) |
-| vref | the compressor's and expander's emitter node, fed in at 0.35 V (design.toml: tuning.vref_v); it sinks about 2.5 I_ref |
+| iin | signal current in, at the compressor; its DC bias I_ref = I_t / 2 is internal |
+| iout | open collector: signal plus DC (about 1.05 I_ref), its voltage from the load (benches: vdd) |
+| vref | the compressor's and expander's emitter node, fed in at 0.40 V (design.toml: tuning.vref_v); it sinks about 2.3 I_ref |
 | trim0 to trim6 | the output trim's code, trim6 the most significant bit, each 0 or vdd; one die holds one code |
 
 The output expander sits on a level shift of its own (QSE, 8 units on the last state node),
@@ -30,7 +30,9 @@ I_t / 512 by W/L in binary groups, switched at their gates, with a return mirror
 the same current back out of the last state node (DR-1). The output current follows that
 bias, so the gain moves by about 0.04 dB a step, from about -2.5 to +2.3 dB about code 64,
 where the bias is I_t / 2 by W/L (the narrow cells carry about 13 % more, and the typical die
-at tt 27 C takes code 61, run 6fce99c). The code is found once per die, with the edge tuned to 50 MHz at 27 C,
+at tt 27 C takes code 73, run c26d938). A 60 pF capacitor of lv PMOS (50 units of 10 x 10 um,
+gate on the last state node) sits across QSE: no signal crosses it, and it shorts the noise of
+QSE and its bias, which would reach the output unshaped. The code is found once per die, with the edge tuned to 50 MHz at 27 C,
 as the gain at 100 kHz nearest 0 dB, and then held at every temperature and edge: it
 corrects what does not move with the tuning current (DR-11, DR-15). A die whose 0 dB lies
 more than half a step beyond either end of the range cannot be trimmed and fails.
@@ -56,7 +58,7 @@ on synthetic data with known answers (`benches/tests/test_measures.py`).
 | tune | AC at both ends of the tuning range: fedge_lo_mhz, fedge_hi_mhz |
 | ac, ac25, ac100 | the trim first (edge tuned to 50 MHz at 27 C, the code searched on the gain at 100 kHz: trim_code, trim_gain_db), then with that code held a secant search on itune to a 50, 25 or 100 MHz edge at the bench's own temperature (at most 12 AC runs, all inside the datasheet range), then mask_dev_db: the worst excursion outside [-1, 0] dB from 100 kHz to the edge |
 | thd | tuned to 50 MHz, trim code 64 (THD, IM3 and Vce do not follow the code); 10 MHz sine of peak I_ref / 2, 250 time steps a period; 2 settling and 8 measured periods, harmonics 2 to 9. I_ref, the quiescent input bias, is read from DC operating points: the current drawn out of iin at which the compressor node has fallen by n Ut ln 100 (the compressor keeps 1 % of its current), over 0.99 |
-| twotone | tuned to 50 MHz; 44 and 48 MHz, each of peak I_ref / 4; IM3 at 40 and 52 MHz over one 250 ns common period |
+| twotone | tuned to 50 MHz; 44 and 48 MHz, each of peak I_ref / 4; IM3 at 40 and 52 MHz over one 250 ns common period; state 2's least current over I_ref, state2_min_iref (its quiescent value plus its components at the tones) and state2_least_iref (the current itself) |
 | thd25, thd100 | as thd with the edge tuned to 25 and 100 MHz: a 5 and a 20 MHz sine (a fifth of the edge), 250 time steps a period |
 | noise | trimmed as ac is, then tuned to 50 MHz; .noise of the output current through a noiseless 1 V/A CCVS, 1 kHz to 100 MHz (twice the edge): dr_db against I_ref / (2 sqrt 2) (I_ref as for thd), inoise_na (the output's integrated noise current) |
 | noise25, noise100 | as noise with the edge tuned to 25 and 100 MHz, the noise integrated to 50 and 200 MHz |
@@ -68,7 +70,7 @@ on synthetic data with known answers (`benches/tests/test_measures.py`).
 ## Figures on the schematic
 
 This table is the filter's datasheet until `datasheet.md` exists, and other documents point
-here. Run: `signoff run signoff/logfilter.toml` at commit 6fce99c (no layout yet, so every row
+here. Run: `signoff run signoff/logfilter.toml` at commit c26d938 (no layout yet, so every row
 is judged on the schematic and stays open). Worst is over tt, ss, ff, sf and fs at -40, 27 and
 85 C, and the mask also over 40 mismatch samples at tt at each temperature. The tt 27 C column
 is the typical point without mismatch. Every die is trimmed as the benches above describe; the
@@ -77,41 +79,44 @@ compares this design with the ones before it.
 
 | row | limit | tt 27 C | worst | where | state |
 |---|---|---|---|---|---|
-| edge_low | at most 25 MHz | 15.5 | 22.0 | ff -40 C | met |
-| edge_high | at least 100 MHz | 146.2 | 105.3 | ss 85 C | met |
-| mask | at most 0.5 dB | 0.003 (trim code 61) | 1.29 | tt -40 C, sample 20 (11 of 120 samples out) | missed (out of reach on this core, `study/core.md`) |
-| mask_25 | at most 0.5 dB | 0.21 | 0.44 | ff -40 C | met |
-| mask_100 | at most 0.5 dB | 0.03 | 0.56 | ff 85 C (2 of 15 out) | missed |
-| thd | at most -40 dB | -41.5 | -39.7 | ff 85 C (1 of 15 over) | missed (out of reach on this core, `study/core.md`) |
-| thd_25 | at most -40 dB | -40.3 | -38.8 | ff 85 C (5 of 15 over) | missed (the same) |
-| thd_100 | at most -40 dB | -42.1 | -40.2 | ff 85 C | met |
-| dr | at least 45 dB | 41.7 | 40.2 | ff -40 C | missed (out of reach within the supply, `study/core.md`) |
-| dr_25 | at least 45 dB | 40.8 | 39.5 | ff -40 C | missed (the same) |
-| dr_100 | at least 45 dB | 42.8 | 41.2 | ff -40 C | missed (the same) |
-| idd | at most 3 mA | 1.84 | 2.47 | ss 85 C, trim code 127 | met |
+| edge_low | at most 25 MHz | 15.5 | 21.7 | ff -40 C | met |
+| edge_high | at least 100 MHz | 144.9 | 104.7 | ss 85 C | met |
+| mask | at most 0.5 dB | 0.00 (trim code 73) | 0.574 | tt -40 C, sample 16 (1 of 120 samples out) | missed |
+| mask_25 | at most 0.5 dB | 0.07 | 0.31 | sf -40 C | met |
+| mask_100 | at most 0.5 dB | 0.08 | 0.536 | sf 85 C (1 of 15 out) | missed |
+| thd | at most -40 dB | -43.1 | -41.0 | ff 85 C | met |
+| thd_25 | at most -40 dB | -41.2 | -40.3 | ff 85 C | met |
+| thd_100 | at most -40 dB | -44.1 | -42.7 | ff 85 C | met |
+| dr | at least 45 dB | 43.0 | 41.7 | ff -40 C (15 of 15 short) | missed (out of reach within the supply, `study/core.md`) |
+| dr_25 | at least 45 dB | 42.1 | 41.2 | ff -40 C (15 of 15 short) | missed (the same) |
+| dr_100 | at least 45 dB | 44.3 | 42.7 | ff -40 C (10 of 15 short) | missed (the same) |
+| idd | at most 3 mA | 1.85 | 2.49 | ss 85 C, trim code 127 | met |
 | area | at most 150000 um2 | no layout | | | open |
-| vce_tune, vce_ac, vce_ac25, vce_ac100, vce_thd, vce_thd25, vce_thd100, vce_noise, vce_noise25, vce_noise100, vce_supply | at most 1.5 V | 1.19 to 1.20 | 1.22 | ss and ff 85 C | met |
-| vce_startup | at most 1.5 V | 1.391 | 1.410 | ss 85 C | met |
-| vebr_startup | at most 1.0 V | 0.04 | 0.08 | sf -40 C | met |
+| vce_tune, vce_ac, vce_ac25, vce_ac100, vce_thd, vce_thd25, vce_thd100, vce_noise, vce_noise25, vce_noise100, vce_supply | at most 1.5 V | 1.12 to 1.14 | 1.15 | ff 85 C | met |
+| vce_startup | at most 1.5 V | 1.391 | 1.407 | ss 85 C | met |
+| vebr_startup | at most 1.0 V | 0.26 | 0.28 | ss 85 C | met |
 | model_edge | at most 2 % | no model | | | open |
-| mask_rail (stretch) | at most 0.5 dB | 0.02 (1.425 and 1.575 V) | 0.26 | ff -40 C, 1.575 V | met |
-| vce_rail (stretch) | at most 1.5 V | 1.26 | 1.27 | ss 85 C, 1.575 V | met |
-| im3_46mhz (project) | at most -40 dB | -40.2 | -37.9 | fs 85 C (8 of 15 over) | missed |
-| vce_startup_rail (project) | at most 1.5 V | 1.447 | 1.466 | ss 85 C, 1.575 V | met |
+| mask_rail (stretch) | at most 0.5 dB | 0.01 (1.425 and 1.575 V) | 0.27 | ff -40 C, 1.575 V | met |
+| vce_rail (stretch) | at most 1.5 V | | 1.20 | ff 85 C, 1.575 V | met |
+| im3_46mhz (project) | at most -40 dB | -39.7 | -37.5 | ff 27 C (8 of 15 over) | missed |
+| vce_startup_rail (project) | at most 1.5 V | | 1.463 | ss 85 C, 1.575 V | met |
 
-Over the 40 mismatch samples the gain at 100 kHz before the trim has a sigma of 0.65 dB at
-tt 27 C (mean +0.20 dB, -0.92 to +1.69 dB); the trim brings it to within 0.02 dB at 27 C with
-codes 23 to 90, and it drifts to +0.17 dB (sigma 0.17 dB) at -40 C and -0.17 dB (sigma 0.11 dB)
-at 85 C. The mask misses in 5, 3 and 3 samples at -40, 27 and 85 C, every one by its passband
-peak near 41 MHz: the sign inverters' ratio spreads the shape (`study/core.md`). `make mc`
-over 200 samples at tt 27 C (tree of 6fce99c): codes 6 to 106, no sample untrimmable, 16 of
-200 outside the mask, 1.19 dB worst.
+The two-tone bench also prints state 2's least current over I_ref (case 3 below): 0.33 I_ref
+or more at every corner point, 0.331 at tt 85 C.
 
-Both ends of the tuning range, the supply, the nominal mask, the mask at 25 MHz, THD at
-100 MHz and the mask on the 1.425 and 1.575 V rails are met. DR is short at every corner and
-out of reach within the supply; THD misses by 0.3 dB at ff 85 C and thd_25 by up to 1.2 dB;
-mask_100 misses by 0.06 dB at ff 85 C, where the trimmed gain drifts with the current; IM3
-misses by up to 2.1 dB at 85 C. `study/core.md` lists what is left.
+Over the 40 mismatch samples the gain at 100 kHz before the trim has a sigma of 0.61 dB at
+tt 27 C (mean -0.26 dB, -1.41 to +0.98 dB); the trim brings it to within 0.02 dB at 27 C with
+codes 39 to 105, and it drifts to +0.10 dB (sigma 0.13 dB) at -40 C and -0.12 dB (sigma
+0.08 dB) at 85 C. The mask misses in one sample, at -40 C, by its passband peak; the worst at
+27 and 85 C are 0.48 and 0.44 dB. On 1.425 V at ss -40 C the PMOS sources keep 0.23 V across
+them (the shifted nodes, the input and the output level shift against the rail), and the
+trimmed mask there is 0.00 dB.
+
+Both ends of the tuning range, the supply, THD at every edge, the mask at 25 MHz and the mask
+on the 1.425 and 1.575 V rails are met. DR is 3.3 dB short at ff -40 C and short at most
+points, out of reach within the supply; mask_100 misses by 0.04 dB at sf 85 C, where the
+trimmed gain drifts with the current; the mask over mismatch misses in one sample of 120 by
+0.07 dB; IM3 misses by up to 2.5 dB. `study/core.md` lists what is left.
 
 Checks by a second route, made on the design before the redesign (run 4ab8209): Vce at the
 typical operating point, 1.185 V from the scan, is the rail (1.5 V) less state node 3 (0.315 V in the same operating point): the
@@ -124,12 +129,15 @@ circuit's own ratios (keep-alive about 5 uA).
 Rules that the second review (`doc/design_review.rst`) adds to the design:
 
 - **State 2's bias (case 3).** In the 3rd-order 1 dB leapfrog, state 2's gain from the input
-  peaks at 2.08 near 0.93 of the edge, so a full-scale input (peak Iref/2) would swing it by
-  1.04 Iref. Synth sets state 2's quiescent current to 1.3 Iref with constant terms (a
-  constant node biased at 0.3 Iref and one injector into states 1 and 3 each, the one into
+  peaks at 2.08 near 0.93 of the edge, so a full-scale input (peak Iref/2) could swing it by
+  1.04 Iref. Synth sets state 2's quiescent current to 1.2 Iref with constant terms (a
+  constant node biased at 0.2 Iref and one injector into states 1 and 3 each, the one into
   state 3 sign-inverted); the supply budget counts them. Row `im3_46mhz` (project row in
   `signoff/logfilter.toml`): two tones at 44 and 48 MHz, together peaking at Iref/2, edge at
-  50 MHz, IM3 at most -40 dB.
+  50 MHz, IM3 at most -40 dB. The two-tone bench prints state 2's least current over Iref
+  (`state2_min_iref`, the quiescent value plus the state's components at the two tones): the
+  tones swing it by about 0.86 Iref, so it stays above zero even without the offset, and the
+  offset is set by IM3 against THD (`study/core.md`).
 - **Start-up on the highest rail (case 4).** The startup bench runs on the 1.5 V bench rail
   and on 1.575 V (row `vce_startup_rail`), against the same 1.5 V limit, so a dead or weak
   keep-alive fails; a planted fault removes the keep-alive and must fail that row.
