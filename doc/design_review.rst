@@ -59,9 +59,10 @@ The block's figures are not repeated here. The filter's are in the figures table
      - The DC-gain trim is built (``out_trim``, 7 bits of about 0.04 dB, searched by the
        mask and noise benches): over 40 samples at tt 27 C the gain at 100 kHz spreads by
        0.65 dB untrimmed and 0.011 dB trimmed (``signoff run signoff/logfilter.toml`` at
-       6fce99c). The mask row still misses in 11 of 120 samples by the passband's peak, which
-       the sign inverters' ratio spread sets (``logfilter/study/core.md``). ``make mc`` over
-       200 samples. Row ``mask`` open, out of reach after four recorded attempts.
+       6fce99c). With the levers of the last schematic pass the mask misses in 1 of 120
+       samples (0.574 dB at tt -40 C, run c26d938; 11 of 120 at 6fce99c), by the passband's
+       peak, which the sign inverters' ratio spread sets (``logfilter/study/core.md``).
+       ``make mc`` over 200 samples. Row ``mask`` open.
    * - DR-5
      - Junction and wiring capacitance on the shifted nodes puts a pole at 12 to 18 times the
        edge, with +1.8 to +2.6 dB of peaking that tuning cannot remove.
@@ -133,9 +134,13 @@ The block's figures are not repeated here. The filter's are in the figures table
        shot noise, most of it from its PMOS pair. Tried after it (``logfilter/study/core.md``,
        variants A, D, E, G, K): a quieter inverter PMOS gains 0.1 dB at the worst point, the
        supply that the I_t / 10 input saves bought 0.9 dB but cost the top of the tuning range.
-       The MOS devices hold 66 % of the noise power (``logfilter/study/noise.py``). Rows
-       ``dr``, ``dr_25``, ``dr_100`` missed (40.8 dB at ff -40 C, run b56f38c), out of reach
-       within the supply.
+       The MOS devices hold 66 % of the noise power (``logfilter/study/noise.py``). The last
+       schematic pass gained 1.5 dB at no supply (I_ref = I_t / 2, a bypass across the
+       output level shift, vref 0.40 V, a smaller state-2 offset) and measured the floor:
+       46.8 dB with every MOS and resistor noiseless, 45 dB by current alone at about
+       6.6 mA (``logfilter/study/core.md``, the DR floor). Rows ``dr``, ``dr_25``,
+       ``dr_100`` missed (41.74 dB at ff -40 C, run c26d938), out of reach within the
+       supply.
    * - DR-13
      - With the tuning input taken at I_t/10 the keep-alive is multiplied by ten, which puts
        the edge floor near 23 MHz at ff -40 C and fails ``edge_low``.
@@ -155,8 +160,11 @@ The block's figures are not repeated here. The filter's are in the figures table
      - Lower vref by about 36 mV and check the sources' headroom at ss -40 C on 1.455 V.
      - Tried (``logfilter/study/core.md``, variant A: I_ref = I_t, vref 0.314 V): the supply
        rose to 3.14 mA at ss 85 C and DR fell 3 to 5 dB, since in a log-domain filter the
-       output noise grows with I_ref as the signal does. Not adopted; the committed design
-       keeps I_ref = I_t / 4, to which this finding does not apply.
+       output noise grows with I_ref as the signal does. Not adopted. The last schematic pass
+       takes I_ref = I_t / 2 with vref raised to 0.40 V for the sinks, so the PMOS sources
+       lose headroom instead: at ss -40 C on 1.425 V they keep 0.23 V (rail less the shifted
+       nodes, the input and the output level shift), and the trimmed mask there is 0.00 dB
+       (row ``mask_rail``, run c26d938).
    * - DR-15
      - The inverter ratio moves 1.97 to 2.13 with current, so a trim found at 50 MHz leaves
        about +-0.5 dB at 25 and 100 MHz.
@@ -166,8 +174,9 @@ The block's figures are not repeated here. The filter's are in the figures table
      - The inverter is built to the target: ``make inverter`` at 49779a4 gives a small-signal
        ratio within 0.72 % of 3 over 42 to 525 uA at tt 27 C and 0.66 % at ff -40 C, 1.59 % at
        ss 85 C (``logfilter/study/core.md``). The ac25 and ac100 benches hold the code found at
-       50 MHz and 27 C. At 6fce99c ``mask_25`` is met (0.44 dB) and ``mask_100`` misses by
-       0.06 dB at ff 85 C, where the trimmed gain has drifted to -0.8 dB. Open.
+       50 MHz and 27 C. At c26d938, with the whole-unit 3:1 NMOS pairs (the small-signal
+       ratio 1 to 3 % above 3), ``mask_25`` is met (0.31 dB) and ``mask_100`` misses by
+       0.04 dB at sf 85 C, where the trimmed gain has drifted to -0.9 dB. Open.
    * - DR-16
      - A planted base-emitter short of one translinear npn13G2 leaves no path from iin to
        iout, so the trim and edge searches run out of range and the ac bench exits 1, which

@@ -576,29 +576,25 @@ ngspice's default solver.
 
 ## What is left
 
-Figures from `signoff run signoff/logfilter.toml` at 6fce99c; the table is in the README.
+Figures from `signoff run signoff/logfilter.toml` at c26d938; the table is in the README.
 
-- DR is 4.8 dB short at ff -40 C (40.24 dB) and short at every point, out of reach within
-  3 mA (above). The trim's halved shifts cost about 0.4 dB of it, the lead's switch and line
-  capacitors about 0.2 dB.
-- The mask over mismatch misses in 11 of 120 samples (1.29 dB worst), by the passband's
-  peak, which the sign inverters' ratio spread sets (above). A faster inverter that also
-  matches better, or a second trim on the shape, would be the levers; the second is outside
-  what the specification's trim may search.
-- mask_100 misses by 0.06 dB at ff 85 C: the gain the trim set at 50 MHz and 27 C drifts to
-  -0.8 dB at 100 MHz and 85 C, because the inverters' ratio moves with the current (DR-15).
-- THD misses by 0.3 dB at ff 85 C and thd_25 at 5 of 15 points (-38.8 dB); thd_100 is met.
-- IM3 at 46 MHz misses at 8 of 15 points (-37.9 dB at fs 85 C), after gaining about 10 dB with
-  the lead that follows the tuning current. With ideal 3:1 mirrors in a copy of 014de55 it
-  was -52.1 dB, and -40.3 dB with a linear 190 ps lag (`signoff sim ... twotone`, not
-  committed): the inverter's lag and its large-signal ratio are the rest.
+- DR is 3.3 dB short at ff -40 C (41.74 dB) and short at every point of dr and dr_25, out of
+  reach within 3 mA (the DR floor, above): the npn13G2 units alone would allow 46.8 dB, and
+  45 dB by current alone needs about 6.6 mA.
+- The mask over mismatch misses in 1 of 120 samples (0.574 dB at tt -40 C), by the passband's
+  peak, which the sign inverters' ratio spread sets (above).
+- mask_100 misses by 0.04 dB at sf 85 C: the gain the trim set at 50 MHz and 27 C drifts to
+  -0.9 dB at 100 MHz and 85 C (DR-15).
+- IM3 at 46 MHz misses at 8 of 15 points (-37.5 dB at ff 27 C). The sign inverters' lag and
+  large-signal ratio set it, and state 2's offset, which THD bounds at 0.2 I_ref, trades it
+  against THD (the last schematic pass, above).
 - The edge is the highest frequency at which the gain falls through -1 dB below its value at
   100 kHz. In a sample whose ripple runs deeper than that, the crossing is the valley's, and
   the search tunes the sample to the current where the valley's crossing sits at 50 MHz:
-  sample 22 at tt -40 C went to 32.0 uA against about 13.5 uA, and its mask (0.04 dB) was
-  judged there; at the right current its valley sits about 0.3 dB below the band. A listed
-  miss (`misses:logfilter:search_valley_edge`, a strict expected failure in
+  samples 9 and 30 at tt -40 C went to 30.5 and 31.4 uA against 11 to 14 uA for the others,
+  and their masks (0.06 and 0.10 dB) were judged there. A listed miss
+  (`misses:logfilter:search_valley_edge`, a strict expected failure in
   `benches/tests/test_run.py`) until the search fails such a sample instead.
-- The static ratio of the inverter sits 2 to 3 % below its small-signal ratio.
+- The inverter's small-signal ratio sits 1 to 3 % above 3 with the whole-unit NMOS pairs.
 - The operating point converges only with simulator aids (a 10 Gohm shunt on every node and
   gmin 1e-11), and from nothing only with ngspice's default solver (design review, case 8).
