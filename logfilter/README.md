@@ -108,7 +108,9 @@ Over the 40 mismatch samples the gain at 100 kHz before the trim has a sigma of 
 tt 27 C (mean -0.26 dB, -1.41 to +0.98 dB); the trim brings it to within 0.02 dB at 27 C with
 codes 39 to 105, and it drifts to +0.10 dB (sigma 0.13 dB) at -40 C and -0.12 dB (sigma
 0.08 dB) at 85 C. The mask misses in one sample, at -40 C, by its passband peak; the worst at
-27 and 85 C are 0.48 and 0.44 dB. On 1.425 V at ss -40 C the PMOS sources keep 0.23 V across
+27 and 85 C are 0.48 and 0.44 dB. `make mc` over 200 samples at tt 27 C (tree of 5194aff, the
+design of c26d938): untrimmed gain sigma 0.72 dB, codes 27 to 117, no sample untrimmable, 9 of
+200 outside the mask, 0.91 dB worst. On 1.425 V at ss -40 C the PMOS sources keep 0.23 V across
 them (the shifted nodes, the input and the output level shift against the rail), and the
 trimmed mask there is 0.00 dB.
 

@@ -470,6 +470,11 @@ fixed seeds 1 to 200 (samples 1 to 40 are the sign-off's). On the tree of 6fce99
 | samples the trim could not take | 0 of 200 |
 | mask after the trim | 1.19 dB worst, 16 of 200 samples above 0.5 dB |
 
+On the design of c26d938 (the last schematic pass), `make mc` on the tree of 5194aff (360 s on
+8 cores, 36 CPU-minutes) gives an untrimmed gain of mean -0.25 dB, sigma 0.72 dB (-1.77 to
++1.47 dB), codes 27 to 117, no sample untrimmable, and 9 of 200 samples above 0.5 dB of mask,
+0.91 dB worst.
+
 ## The last schematic pass: the levers of plan §4.3b
 
 Two scratch studies (plan §4.3b) had found four levers that cost little supply. Each was run
