@@ -4,25 +4,25 @@
 To leave room for extraction and the LDO, the whole run is kept under about 100 CPU-minutes.
 Each issue that adds runs adds its row here.
 
-The last fresh-clone run was `.ci/run` on commit 974b40e with an empty HOME, on this machine
-kind with 8 cores. It took 1148 s of wall time and 4554 CPU-seconds (76 CPU-minutes, user and
-system time of the whole run). A helper's simulations shared the machine for part of it, so
-the wall time is an upper bound. The output trim added a tuned AC run at 27 C and four or five
-single-frequency runs to each of the 210 mask and noise bench runs, and its cells and the
-line capacitors made every deck larger; nodesets, KLU and coarser transient steps that move
-no figure (`logfilter/study/core.md`, bench run time) took more than that back: 91
-CPU-minutes at ade14d1, 76 now. On 2 cores that is about 40 minutes of parallel work plus the
-noise study's two transients, which run on one core.
+The last fresh-clone run was `.ci/run` on commit b0bb76e with an empty HOME and no other
+environment, on this machine kind with 8 cores. It took 1291 s of wall time for `make check`
+and 5376 CPU-seconds in all (90 CPU-minutes, user and system time of the whole run). A
+helper's simulations used about 3 of the 8 cores for all of it, so the wall time is an upper
+bound. The last schematic pass added no run; its larger bias currents and the 50-unit bypass
+left the bench times about where they were, and the filter's sign-off took 683 s of spec and
+89 s of faults (against 500 and 75 s at 974b40e, on an idle machine). On 2 cores that is
+about 45 minutes of parallel work plus the noise study's two transients, which run on one
+core.
 
 | step | runs | wall time on 8 cores | measured at |
 |---|---|---|---|
 | layouts (12 cells, Magic) and units (tclsh) | 12 Magic runs | not timed apart (5 cells: 3 s at f515ea4) | |
 | own tests: `tiles/tests/all.tcl` (66), `check.tcl` (56), `xor_test.sh` (4), `check_test.sh` (4) | 4 KLayout, 5 Magic runs | not timed apart (8 s at f515ea4) | |
-| synthesis, bench and study tests (78, 92 and 18 pytest cases) | ngspice runs with ideal devices, an RC pole, the out_trim cell in the kit's models, xschem netlists | 16.6, 2.1 and 1.2 s (pytest's own count) | 974b40e |
+| synthesis, bench and cell, and study tests (118, 103 and 23 pytest cases) | ngspice runs with ideal devices, an RC pole, the out_trim cell in the kit's models, xschem netlists | 35.3, 2.4 and 1.2 s (pytest's own count; synth's capacitor refit doubled its share) | b0bb76e |
 | `make xor` (Nx = 1, 2, 4, 8, 10) | 1 KLayout run | 2 s | f515ea4 |
 | `make check-layout` (12 cells) | 12 Magic runs | not timed apart | |
 | `signoff run signoff/tiles.toml` | drc, lvs and pex of 12 cells, 39 ngspice runs, 10 planted faults | drc 11 s, lvs 3 s, pex 5 s, spec 8 s, faults 51 s (signoff's own count) | 974b40e |
-| `signoff run signoff/logfilter.toml` | 13 benches over 5 corners and 3 temperatures, the mask over 40 samples at each temperature, the rail rows at 1.425 and 1.575 V: about 320 bench runs of 1 to 10 ngspice decks each, 5 planted faults | spec 500 s, faults 75 s (signoff's own count) | 974b40e |
+| `signoff run signoff/logfilter.toml` | 13 benches over 5 corners and 3 temperatures, the mask over 40 samples at each temperature, the rail rows at 1.425 and 1.575 V: about 320 bench runs of 1 to 10 ngspice decks each, 5 planted faults | spec 683 s, faults 89 s (signoff's own count, 3 cores taken by other work) | b0bb76e |
 | `signoff run signoff/ldo.toml` | nothing built, no run | 0 s | 974b40e |
 | `make noise-study` | the prediction at 15 corner points (the trim and 5 decks each), 2 transients of 9 us with noise sources on 207 npn13G2 and 94 MOS at tt 27 C | 445 s and 10.6 CPU-minutes (`time make noise-study`, with other runs on the machine); the transients take about 6 minutes on one core | 1de437d |
 
@@ -40,6 +40,6 @@ samples included) with the old starting currents. Whole-run CPU time stays near 
 CPU-minutes above, well under the 100 allowed.
 
 `make mc` (the ac bench with the trim over 200 samples at tt 27 C) is kept out of CI. On the
-tree of 6fce99c it took 211 s on 8 cores and 25 CPU-minutes. `make crossings` took 61 s on 8
+tree of 5194aff it took 360 s on 8 cores and 36 CPU-minutes, with other work on the machine. `make crossings` took 61 s on 8
 cores and 3.6 CPU-minutes. `make inverter` (9 runs of the inverter bench) is also kept out of
 CI: 31 s on 8 cores, 2 CPU-minutes, at 49779a4.
