@@ -72,6 +72,64 @@ VARIANTS = {
 }
 
 
+# where mask_100 and IM3 bind, and the rows that an attempt on either may cost
+TWOTONE_POINTS = [("twotone", "fs", 85), ("twotone", "ff", 85), ("twotone", "tt", 27)]
+MASK_POINTS = [("ac100", "ff", 85), ("ac100", "sf", 85), ("ac", "tt", 27), ("ac", "ff", 85), ("ac25", "ff", -40),
+               ("tune", "ss", 85), ("tune", "ff", -40), ("thd", "ff", 85), ("thd25", "ff", 85), ("supply", "ss", 85)]
+IM3_POINTS = TWOTONE_POINTS + MASK_POINTS
+GUARD_POINTS = [("noise", "ff", -40), ("ac100", "ff", -40), ("ac100", "ss", -40), ("ac100", "tt", 27), ("ac25", "ff", 85),
+                ("ac25", "ss", -40), ("startup", "ss", 85)]
+LEAD_POINTS = TWOTONE_POINTS + [("ac100", "ff", 85), ("ac100", "sf", 85), ("ac", "tt", 27), ("tune", "ss", 85)]
+
+
+def vbp_mim(units):
+    """vbp's line capacitor as MIM units of 20 x 20 um, in place of the lv PMOS whose gate
+    current lifts vbp through XRP."""
+    return {"tune_bias.spice": [("XCP vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=100",
+                                 f"XCP vbp vdd cap_cmim w=20u l=20u m={units}")]}
+
+
+NEG_END = "XN2 out d3 vss vss sg13_lv_nmos w=1.25u l=0.25u ng=1 m=12"
+# sign inverter: the PMOS pair at twice the current density
+PMOS_DENSE = {"neg_mirror.spice": [("XP1 dp1 in vdd vdd sg13_lv_pmos w=3u", "XP1 dp1 in vdd vdd sg13_lv_pmos w=1.5u"),
+                                   ("XP2 dp2 in vdd vdd sg13_lv_pmos w=3u", "XP2 dp2 in vdd vdd sg13_lv_pmos w=1.5u")]}
+# sign inverter: the NMOS gates driven by a source follower from XNC's drain, so that XNC keeps
+# its Vds at low current; the follower's sink on vcn, the pair twice as wide
+FOLLOWER = {"neg_mirror.spice": [
+    ("XPC2 d3 vcp dp2 vdd", "XPC2 dx vcp dp2 vdd"), ("XNC d3 vcn dn vss", "XNC dx vcn dn vss"),
+    ("XN1 dn d3 vss vss sg13_lv_nmos w=1.25u l=0.25u", "XN1 dn d3 vss vss sg13_lv_nmos w=2.5u l=0.25u"),
+    (NEG_END, NEG_END.replace("w=1.25u", "w=2.5u") + "\nXNF vdd dx d3 vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4"
+     "\nXNFB d3 vcn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1")]}
+# sign inverter: the NMOS pair at the kit's least length, whose higher threshold keeps XNC out
+# of triode at low current
+NMOS_SHORT = {"neg_mirror.spice": [("XN1 dn d3 vss vss sg13_lv_nmos w=1.25u l=0.25u", "XN1 dn d3 vss vss sg13_lv_nmos w=1.25u l=0.13u"),
+                                   (NEG_END, NEG_END.replace("l=0.25u", "l=0.13u"))]}
+# exploration only: ideal sources of a fixed 20 uA inside neg_mirror, which do not follow I_t
+FOLLOWER_IDEAL = {"neg_mirror.spice": [("XPC2 d3 vcp dp2 vdd", "XPC2 dx vcp dp2 vdd"), ("XNC d3 vcn dn vss", "XNC dx vcn dn vss"),
+                                       (NEG_END, NEG_END + "\nXNF vdd dx d3 vss sg13_lv_nmos w=5u l=0.13u ng=1 m=2\nIFB d3 vss dc 20u")]}
+PEDESTAL_IDEAL = {"neg_mirror.spice": [(NEG_END, NEG_END + "\nIPI in vss dc 20u\nIPO vdd out dc 60u")]}
+
+VARIANTS.update({
+    "base21": ({}, {}, IM3_POINTS),
+    "base21_guard": ({}, {}, GUARD_POINTS),
+    # mask_100
+    "vbp_mim30": ({}, vbp_mim(50), MASK_POINTS),
+    "vbp_mim30_guard": ({}, vbp_mim(50), GUARD_POINTS),
+    "vbp_mim15": ({}, vbp_mim(25), MASK_POINTS),
+    "vbp_mim15_guard": ({}, vbp_mim(25), GUARD_POINTS),
+    # IM3
+    "x_pmos_dense": ({"lead.inverter_delay_ps": 137.0}, PMOS_DENSE, TWOTONE_POINTS),
+    "im3_pmos_dense": ({"lead.inverter_delay_ps": 137.0}, PMOS_DENSE, MASK_POINTS),
+    "im3_follower": ({}, FOLLOWER, IM3_POINTS),
+    **{f"im3_nmos_short_l{d}": ({"lead.inverter_delay_ps": float(d)}, NMOS_SHORT, TWOTONE_POINTS) for d in (125, 155)},
+    "im3_nmos_short": ({}, NMOS_SHORT, MASK_POINTS),
+    "x_follow_ideal": ({"lead.inverter_delay_ps": 115.0}, FOLLOWER_IDEAL, TWOTONE_POINTS),
+    "x_follow_ideal_l155": ({}, FOLLOWER_IDEAL, TWOTONE_POINTS),
+    "x_pedestal_ideal": ({"lead.inverter_delay_ps": 140.0}, PEDESTAL_IDEAL, TWOTONE_POINTS),
+    **{f"x_lead{d}_mim15": ({"lead.inverter_delay_ps": float(d)}, vbp_mim(25), LEAD_POINTS) for d in (175, 195)},
+})
+
+
 def edit_cells(dst, edits):
     for name, pairs in edits.items():
         path = os.path.join(dst, "logfilter", "cells", name)

@@ -70,7 +70,8 @@ def make_copy(name, changes):
 
 
 def run_point(dst, bench, corner, temp):
-    res = subprocess.run(["signoff", "sim", "signoff/logfilter.toml", bench, "--schematic",
+    # one core a run: the ac bench's rows at three rails would otherwise spread over three
+    res = subprocess.run(["signoff", "sim", "signoff/logfilter.toml", bench, "--schematic", "-j", "1",
                           "--corner", corner, "--at", f"temp={temp}", "--samples", "0",
                           "--out", f"build/sim_{bench}_{corner}_{temp}"],
                          cwd=dst, capture_output=True, text=True)
