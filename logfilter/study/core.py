@@ -82,11 +82,13 @@ GUARD_POINTS = [("noise", "ff", -40), ("ac100", "ff", -40), ("ac100", "ss", -40)
 LEAD_POINTS = TWOTONE_POINTS + [("ac100", "ff", 85), ("ac100", "sf", 85), ("ac", "tt", 27), ("tune", "ss", 85)]
 
 
+LINE_CAPS = ("XCN vss vbn vss vss sg13_lv_nmos w=10u l=10u ng=1 m=100", "XCP vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=100")
+
+
 def vbp_mim(units):
     """vbp's line capacitor as MIM units of 20 x 20 um, in place of the lv PMOS whose gate
     current lifts vbp through XRP."""
-    return {"tune_bias.spice": [("XCP vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=100",
-                                 f"XCP vbp vdd cap_cmim w=20u l=20u m={units}")]}
+    return {"tune_bias.spice": [(LINE_CAPS[1], f"XCP vbp vdd cap_cmim w=20u l=20u m={units}")]}
 
 
 NEG_END = "XN2 out d3 vss vss sg13_lv_nmos w=1.25u l=0.25u ng=1 m=12"
@@ -112,6 +114,7 @@ PEDESTAL_IDEAL = {"neg_mirror.spice": [(NEG_END, NEG_END + "\nIPI in vss dc 20u\
 VARIANTS.update({
     "base21": ({}, {}, IM3_POINTS),
     "base21_guard": ({}, {}, GUARD_POINTS),
+    "vbp_mim15_twotone": ({}, vbp_mim(25), TWOTONE_POINTS),
     # mask_100
     "vbp_mim30": ({}, vbp_mim(50), MASK_POINTS),
     "vbp_mim30_guard": ({}, vbp_mim(50), GUARD_POINTS),
@@ -126,6 +129,11 @@ VARIANTS.update({
     "x_follow_ideal": ({"lead.inverter_delay_ps": 115.0}, FOLLOWER_IDEAL, TWOTONE_POINTS),
     "x_follow_ideal_l155": ({}, FOLLOWER_IDEAL, TWOTONE_POINTS),
     "x_pedestal_ideal": ({"lead.inverter_delay_ps": 140.0}, PEDESTAL_IDEAL, TWOTONE_POINTS),
+    # exploration: ideal capacitors added on the lines (tune_bias), to tell the line's impedance at the tones from its DC
+    "x_mim15_cp100": ({}, {"tune_bias.spice": [(LINE_CAPS[1], "XCP vbp vdd cap_cmim w=20u l=20u m=25\nCXP vbp vdd 100p")]},
+                      TWOTONE_POINTS),
+    "x_cp100": ({}, {"tune_bias.spice": [(LINE_CAPS[1], LINE_CAPS[1] + "\nCXP vbp vdd 100p")]}, TWOTONE_POINTS),
+    "x_cn100": ({}, {"tune_bias.spice": [(LINE_CAPS[1], LINE_CAPS[1] + "\nCXN vbn vss 100p")]}, TWOTONE_POINTS),
     **{f"x_lead{d}_mim15": ({"lead.inverter_delay_ps": float(d)}, vbp_mim(25), LEAD_POINTS) for d in (175, 195)},
 })
 

@@ -403,6 +403,155 @@ repeats each), the others on the trimmed design (scratch decks). KLU from nothin
 some corners (design review, case 8), so the first operating point of every bench keeps
 ngspice's default solver.
 
+## IM3 and mask_100 attempts on the last schematic pass
+
+Every figure in this section is a line of `signoff sim signoff/logfilter.toml BENCH --schematic
+-j 1 --corner C --at temp=T --samples 0`, run by `python3 logfilter/study/core.py VARIANT` on a
+copy of the design of c26d938 with the variant's edits (core.py at the commit that adds this
+section), unless the text names a hand deck. The committed design is `base21` and
+`base21_guard`. No attempt was adopted, so the design stays that of c26d938.
+
+### Where the trimmed gain goes at 100 MHz and 85 C
+
+The trim holds the gain found at 27 C and a 50 MHz edge. At ff the held code leaves the gain at
+100 kHz at -0.838 dB with the edge at 100 MHz and 85 C (ac100), -0.279 dB at 50 MHz and 85 C
+(ac) and +0.299 dB at 25 MHz and -40 C (ac25). To find the part that moves, the ac100 run's
+own deck was taken apart by hand (its header and cells, code 77 held, a 0 V source in series
+with every bias cell, trim cell and inverter output, an operating point and an AC point at
+100 kHz at the tuning currents of `benches/start_itune.csv`; scratch decks, not committed).
+They reproduce the bench's gain to 0.001 dB. Replacing one family at a time with ideal
+elements of the design ratio leaves this drift from 27 C and 50 MHz to 85 C and 100 MHz:
+
+| replaced by ideal elements | drift |
+|---|---|
+| none | -0.834 dB |
+| the sign inverters (3:1 current-controlled sources) | -0.568 dB |
+| bias_src and bias_snk (currents of I_t / 40 each) | -0.543 dB |
+| out_trim | -0.491 dB |
+| all three | +0.057 dB |
+
+The currents behind it, as fractions that the design wants constant, and the share of each
+(a DC model of the core's three node equations with the exponential law of every injector,
+fed with the measured currents, gives -0.87 dB for the whole drift; each share moves one figure
+from its 27 C value to its 85 C value):
+
+| figure | 27 C, 50 MHz (13.9 uA) | 85 C, 100 MHz (40.1 uA) | share |
+|---|---|---|---|
+| bias_src cell over bias_snk cell | 0.9931 | 0.9657 | -0.51 dB |
+| static ratio of the inverters of Q23 and Q12 | 3.040, 3.045 | 3.109, 3.085 | -0.15, -0.08 dB |
+| trim cell over its W/L share of a bias_src cell | 1.168 | 1.137 | -0.10 dB |
+| current returned out of n3 over the trim's into se | 1.036 | 1.013 | +0.02 dB |
+| vbp above XP1's gate (vbpr) | 1.44 mV | 5.52 mV | |
+
+The sources lose against the sinks because vbp does not sit at the reference diode's gate.
+Gate current flows into the line and out through XRP (about 19 kohm): XCP, 10,000 um2 of lv
+PMOS at a Vsg of 0.5 to 0.64 V, leaks about 60 nA at 27 C and 50 MHz and 0.22 uA at 85 C and
+100 MHz. With XCP replaced by an ideal 100 pF capacitor in the hand decks, vbp sits 0.31 and
+1.32 mV high (the cells' own gates) and the drift falls to -0.578 dB; an ideal capacitor on vbn
+as well, whose MOS capacitor is biased below threshold, moves it by under 0.01 dB. The other candidates moved it less:
+a resistor in series with XP1's drain, to bring its Vsd to the sources' (2, 3.5 and 5 kohm),
+gave -0.81, -0.78 and -0.73 dB, and a resistor in XP1's source (100 and 150 ohm) gave -0.66
+and -0.58 dB but moved -40 C at 100 MHz by +0.16 and +0.23 dB and 85 C at 25 MHz by -0.10 and
+-0.15 dB. What raises the inverters' static ratio with current was not isolated.
+
+### Attempts on mask_100
+
+Both attempts make XCP a MIM capacitor, which carries no gate current (`vbp_mim30`,
+`vbp_mim15` with `_guard` and `_twotone`):
+
+| figure | committed | M1: 30 pF MIM (50 units of 20 x 20 um) | M2: 15 pF MIM (25 units, XCP's own area) |
+|---|---|---|---|
+| mask_100, ff 85 C (ac100) | 0.469 dB | 0.239 dB | 0.290 dB |
+| mask_100, sf 85 C | 0.536 dB | 0.338 dB | 0.390 dB |
+| mask, tt 27 C and ff 85 C (ac) | 0.000, 0.058 dB | 0.015, 0.037 dB | 0.000, 0.086 dB |
+| mask_25, ff -40 C (ac25) | 0.299 dB | 0.183 dB | 0.151 dB |
+| edge at the range's top, ss 85 C, and bottom, ff -40 C (tune) | 104.71, 21.66 MHz | 105.45, 21.95 MHz | 104.96, 21.90 MHz |
+| THD and thd25, ff 85 C | -40.98, -40.32 dB | -41.13, -40.42 dB | -41.12, -40.40 dB |
+| idd, ss 85 C (supply) | 2.489 mA | 2.468 mA | 2.471 mA |
+| DR, ff -40 C (noise) | 41.74 dB | 41.76 dB | 41.79 dB |
+| mask_100 at ff -40, ss -40 and tt 27 C | 0.042, 0.082, 0.080 dB | 0.020, 0.140, 0.051 dB | 0.000, 0.162, 0.101 dB |
+| mask_25 at ff 85 and ss -40 C | 0.120, 0.156 dB | 0.189, 0.119 dB | 0.242, 0.125 dB |
+| start-up Vce, ss 85 C, on 1.5 and 1.575 V | 1.407, 1.463 V | 1.409, 1.465 V | 1.403, 1.458 V |
+| IM3 at fs 85, ff 85 and tt 27 C (twotone) | -37.60, -37.50, -39.72 dB | not run | -36.87, -35.17, -38.76 dB |
+| adopted | | no | no |
+
+Both meet mask_100 with every other row they touch, but M2 loses 0.7 to 2.3 dB of IM3, and
+M1 was not run on the two tones. The loss comes from the bias balance, not from the line: an
+ideal 100 pF added on vbp changes IM3 by under 0.05 dB on either design (`x_cp100`,
+`x_mim15_cp100`; on vbn, `x_cn100`, the same). Without the leakage the sources at 85 C and
+50 MHz carry 1.8 % more against the sinks (0.9884 to 1.0066 in the hand decks, ff), which
+moves every state's quiescent current, and state 2's least current in the two tones falls
+from 0.35 to 0.30 I_ref at ff 85 C. mask_100 and IM3 therefore pull on the same balance at
+85 C. A fix for mask_100 that keeps IM3 has to leave the sources' balance at 50 MHz where it is
+and correct only what grows with current; the trim cells' and the inverters' shares (0.33 dB
+together) are the candidates.
+
+### The sign inverter over the signal swing
+
+IM3 follows the inverter's delay over the signal, not its delay at the quiescent point. Hand
+decks from the inverter bench's deck (tt 27 C, the lines held at the 50 MHz edge's tuning
+current, the injector current swept; scratch) give, with the injector current in units of
+I_t / 2:
+
+| injector current | 0.2 | 0.5 | 1 | 1.8 |
+|---|---|---|---|---|
+| delay at 46 MHz, whole inverter | 883 ps | 361 ps | 214 ps | 167 ps |
+| PMOS half (to the current into XNC) | 394 ps | 175 ps | 116 ps | 96 ps |
+| NMOS half | 489 ps | 186 ps | 97 ps | 72 ps |
+| Vds of XNC | 9 mV | 50 mV | 126 mV | 214 mV |
+| static ratio | 3.036 | 2.979 | 3.012 | 3.052 |
+
+At low current XN1's gate, its own Vgs of 0.39 V, is only millivolts above the drain that XNC
+holds at the state node's voltage, so XNC falls into triode and the NMOS diode's loop slows
+fourfold. XPC1 is squeezed the same way (0.10 V of Vsd at 0.2). In the two tones state 2 swings
+down to about a third of its quiescent current, so the delay is modulated by the signal, which
+the lead, a linear element sized at the quiescent point, cannot follow. In the two tones
+state 2's current falls to 0.33 I_ref against its quiescent 1.2 I_ref.
+
+### Attempts on IM3
+
+| figure | committed | I1: XP1, XP2 at 1.5 um (twice the density), lead 137 ps | I2: NMOS gates through a follower, pair at 2.5 um fingers | I3: XN1, XN2 at L = 0.13 um |
+|---|---|---|---|---|
+| IM3, fs 85, ff 85, tt 27 C | -37.60, -37.50, -39.72 dB | -36.41, -37.42, -38.02 dB | -39.99, -39.34, -41.41 dB | -38.91, -38.04, -40.52 dB |
+| mask_100, ff and sf 85 C | 0.469, 0.536 dB | 0.250, 0.265 dB | 0.558 dB, no 100 MHz edge (86.7 MHz at 60 uA) | 0.589, 0.628 dB |
+| mask, tt 27 and ff 85 C | 0.000, 0.058 dB | 0.009, 0.030 dB | 0.002, 0.142 dB | 0.000, 0.153 dB |
+| mask_25, ff -40 C | 0.299 dB | 0.265 dB | 0.505 dB | 0.416 dB |
+| edges, top ss 85 C and bottom ff -40 C | 104.71, 21.66 MHz | 102.14, 21.69 MHz | 65.81, 22.51 MHz | 98.92, 23.19 MHz |
+| THD and thd25, ff 85 C | -40.98, -40.32 dB | -41.12, -40.39 dB | -40.80, -40.04 dB | -40.41, -39.60 dB |
+| idd, ss 85 C | 2.489 mA | 2.474 mA | 2.753 mA | 2.501 mA |
+| inverter bench at tt 27 C: ratio, DC and 1 MHz | 3.012 to 3.024, 3.010 to 3.073 | 2.990 to 3.023, 3.002 to 3.072 | 2.731 to 2.940, 2.455 to 3.034 | 2.951 to 3.003, 3.001 to 3.085 |
+| the same: lag at the 25, 50, 100 MHz edges | 2.98, 3.88, 5.98 deg | 2.72, 3.49, 5.16 deg | 2.08, 2.80, 3.88 deg | 2.39, 3.20, 4.89 deg |
+| delay at 46 MHz at 0.2 and 1 of the swing | 883, 214 ps | 748, 193 ps | 526, 154 ps | 658, 176 ps |
+| variant | `base21` | `x_pmos_dense`, `im3_pmos_dense` | `im3_follower` | `im3_nmos_short_l155`, `im3_nmos_short` |
+| adopted | | no | no | no |
+
+The inverter bench figures are `signoff sim signoff/logfilter.toml inverter --schematic -j 1
+--corner tt --at temp=27` on copies of c26d938 with the same cell edits (scratch). I2's
+follower is an NMOS of 4 x 5/0.13 um from XNC's drain to XN1's and XN2's gates, sunk by a
+2/2 um NMOS on vcn: it keeps XNC saturated at low current and brings IM3 within 0.01 dB of
+the row at fs 85 C, but the follower's Vgs comes out of the PMOS output's headroom, so at the
+top of the range XPC2 collapses (inverter bench at ss 85 C: the ratio at 1 MHz falls to 2.10
+at 600 uA) and the edge at the top falls to 65.8 MHz. I3's shorter NMOS pair has a threshold
+80 mV higher, which keeps XNC out of triode, and gains 0.5 to 1.3 dB, but the top edge falls
+below 100 MHz, mask_100 gets worse and thd25 misses. A 0.13 um pair also nearly doubles the
+ratio's spread from the kit's 2 nm length offset per device (above), which was not run over
+mismatch. I1 is faster at the quiescent point but loses IM3.
+
+Probes that a design cannot draw, on the same copies (twotone at fs 85, ff 85 and tt 27 C):
+the follower with an ideal 20 uA sink gave -40.11, -40.63, -41.27 dB with the lead at 155 ps
+(`x_follow_ideal_l155`) and -39.04, -39.97, -40.19 dB at 115 ps (`x_follow_ideal`); 20 uA
+more through both halves of each inverter with 60 uA back into the state node gave -38.63,
+-38.99, -39.90 dB (`x_pedestal_ideal`, lead 140 ps); I3 with the lead at 125 ps gave -38.49,
+-37.72, -40.13 dB. On M2, leads of 175 and 195 ps (`x_lead175_mim15`, `x_lead195_mim15`) gave
+-37.21, -35.33, -39.04 dB and -37.50, -35.55, -39.45 dB, up to 0.7 dB better than M2 alone,
+but cost mask_100 (0.320 and 0.357 dB at ff 85 C) and at 195 ps the top edge (97.3 MHz). In
+both cases tried, a lead shorter than 155 ps lost IM3 although the inverter had become faster.
+
+What IM3 needs is an NMOS diode that stays in saturation over the swing without a follower's
+level shift, which the 1.5 V rail does not leave room for at the top of the range with this
+PMOS half, and a PMOS half whose cascode is not squeezed at low current. Neither was found
+within these attempts.
+
 ## What is left
 
 Figures from `signoff run signoff/logfilter.toml` at 6fce99c; the table is in the README.
@@ -415,12 +564,15 @@ Figures from `signoff run signoff/logfilter.toml` at 6fce99c; the table is in th
   matches better, or a second trim on the shape, would be the levers; the second is outside
   what the specification's trim may search.
 - mask_100 misses by 0.06 dB at ff 85 C: the gain the trim set at 50 MHz and 27 C drifts to
-  -0.8 dB at 100 MHz and 85 C, because the inverters' ratio moves with the current (DR-15).
+  -0.8 dB at 100 MHz and 85 C, through the sources' balance against the sinks (half of it the
+  gate current of vbp's line capacitor), the inverters' static ratio and the trim cells (the
+  section on the last schematic pass).
 - THD misses by 0.3 dB at ff 85 C and thd_25 at 5 of 15 points (-38.8 dB); thd_100 is met.
 - IM3 at 46 MHz misses at 8 of 15 points (-37.9 dB at fs 85 C), after gaining about 10 dB with
   the lead that follows the tuning current. With ideal 3:1 mirrors in a copy of 014de55 it
   was -52.1 dB, and -40.3 dB with a linear 190 ps lag (`signoff sim ... twotone`, not
-  committed): the inverter's lag and its large-signal ratio are the rest.
+  committed): the inverter's lag and its large-signal ratio are the rest. Its delay over the
+  signal swing, and three attempts on it, are in the section on the last schematic pass.
 - The edge is the highest frequency at which the gain falls through -1 dB below its value at
   100 kHz. In a sample whose ripple runs deeper than that, the crossing is the valley's, and
   the search tunes the sample to the current where the valley's crossing sits at 50 MHz:
