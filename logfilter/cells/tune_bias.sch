@@ -50,7 +50,7 @@ C {lab_pin.sym} 1770 -30 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1730 0 0 0 {name=l26 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1770 30 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1770 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=CP w=10u l=10u ng=1 m=100 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=CP w=10u l=10u ng=1 m=100 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 0 0 0 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 -30 0 0 {name=l31 sig_type=std_logic lab=vdd}

@@ -7,10 +7,11 @@
 * references work at the Vds of the sinks they feed.
 * vbn and vbp reach the core through rppd resistors that, with the lines' gate capacitance, cut
 * the references' own noise above about 150 kHz. Above that corner the states' signal reaches
-* the lines through the sinks' and sources' Cgd, so each line carries about 100 pF of MOS
-* capacitance (XCN, XCP) that holds it: without it the passband bent by 0.3 dB between 100 kHz
-* and 1 MHz (logfilter/study/core.md). Without the resistors, ngspice's operating point fails
-* at -40 C.
+* the lines through the sinks' and sources' Cgd, so each line carries MOS capacitance that
+* holds it (XCN about 100 pF, XCP about 40 pF): without it the passband bent by 0.3 dB between
+* 100 kHz and 1 MHz (logfilter/study/core.md). Without the resistors, ngspice's operating point
+* fails at -40 C. XCP is thick-oxide: the gate current of thin oxide at 0.6 V, flowing out
+* through XRP, lifted vbp by 5.5 mV at 85 C at the top of the range, and the gain there with it.
 * est copies a state node: vref plus one npn13G2 Vbe at I_t / 40 less one at I_t / 20, the
 * ratio I_ref / I_t of the core; XNE sinks two units more than XQR2 carries, those that XNCR
 * and XNL bring in.
@@ -41,7 +42,7 @@ XRN itune vbn vss rppd w=0.5u l=38u b=0 m=1
 XRP vbpr vbp vdd rppd w=0.5u l=38u b=0 m=1
 * line capacitors
 XCN vss vbn vss vss sg13_lv_nmos w=10u l=10u ng=1 m=100
-XCP vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=100
+XCP vdd vbp vdd vdd sg13_hv_pmos w=10u l=10u ng=1 m=100
 * state node replica
 XPA r1 vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=1
 XQR1 r1 r1 vref vss npn13G2 Nx=1
