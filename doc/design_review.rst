@@ -326,6 +326,21 @@ The block's figures are not repeated here. The filter's are in the figures table
        shift_full_c30 both 40.70 dB at ff -40 C).
      - The variants shift_full, base_c30 and shift_full_c30 in ``logfilter/study/core.py``.
 
+   * - case 11
+     - The thin-oxide line capacitor on vbp (XCP, 10,000 um2 of lv PMOS) leaks gate current
+       out through the line's 19 kohm filter resistor, which lifts vbp above the reference
+       diode's gate by 1.4 mV at 27 C and 50 MHz and 5.5 mV at 85 C and 100 MHz. The sources
+       lose 2.7 % against the sinks, and the trimmed gain at 100 MHz and 85 C with them:
+       mask_100 missed by 0.04 dB at sf 85 C.
+     - medium
+     - XCP in thick oxide (sg13_hv_pmos, 100 units of 10 x 10 um, about 40 pF, no gate current
+       in the kit's model), in the same area. IM3 loses up to 2.4 dB with it, through the same
+       bias balance (``logfilter/study/core.md``, IM3 and mask_100 attempts).
+     - Hand decks of the ac100 run (``logfilter/study/core.md``, where the trimmed gain goes),
+       the variants ``vbp_mim15``, ``vbp_mim30`` and ``xcp_hv100`` in
+       ``logfilter/study/core.py``, and row ``mask_100`` in the sign-off (figures table).
+       Fixed in the schematic.
+
 The library's arrays keep every group's collector, base and emitter on nets of their own
 (``tiles/lib/hbt.tcl``). The filter's arrays, whose injectors share vdd, are what case 5
 guards.

@@ -585,7 +585,8 @@ Every figure in this section is a line of `signoff sim signoff/logfilter.toml BE
 -j 1 --corner C --at temp=T --samples 0`, run by `python3 logfilter/study/core.py VARIANT` on a
 copy of the design of c26d938 with the variant's edits (core.py at the commit that adds this
 section), unless the text names a hand deck. The committed design is `base21` and
-`base21_guard`. No attempt was adopted, so the design stays that of c26d938.
+`base21_guard`. Of these attempts none was adopted; a third attempt on mask_100 made after
+them (M3, below) was, in commit 9fd13ab.
 
 ### Where the trimmed gain goes at 100 MHz and 85 C
 
@@ -661,6 +662,31 @@ from 0.35 to 0.30 I_ref at ff 85 C. mask_100 and IM3 therefore pull on the same 
 85 C. A fix for mask_100 that keeps IM3 has to leave the sources' balance at 50 MHz where it is
 and correct only what grows with current; the trim cells' and the inverters' shares (0.33 dB
 together) are the candidates.
+
+A third attempt keeps XCP a MOS capacitor in the same 10,000 um2 (so it can still sit under
+the MIM), in thick oxide: 100 units of sg13_hv_pmos 10 x 10 um, about 40 pF at Vsg 0.85 V, whose
+gate current in a single-device deck is below 1e-15 A at ff 85 C (`xcp_hv100`; `xcp_hv40`, 40
+units, gives 0.288 and 0.389 dB of mask_100). On a copy of 5d72c74 with the FINAL_POINTS and
+noise at tt 27 C, ac at ff 85 C and ss -40 C:
+
+| figure | committed (c26d938) | M3: XCP as 100 units of thick-oxide PMOS |
+|---|---|---|
+| mask_100, ff and sf 85 C | 0.469, 0.536 dB | 0.233, 0.330 dB |
+| mask, tt 27, ff 85 and ss -40 C | 0.000, 0.058, 0.060 dB | 0.000, 0.038, 0.036 dB |
+| mask_25, ff -40 C | 0.299 dB | 0.190 dB |
+| edges, top ss 85 C and bottom ff -40 C | 104.71, 21.66 MHz | 105.52, 21.91 MHz |
+| THD, thd25 and thd100, ff 85 C | -40.98, -40.32, -42.74 dB | -41.13, -40.41, -42.67 dB |
+| idd, ss 85 C | 2.489 mA | 2.469 mA |
+| DR, ff -40 and tt 27 C | 41.74, 43.03 dB | 41.75, 42.97 dB |
+| IM3, fs 85, ff 85 and tt 27 C | -37.60, -37.50, -39.72 dB | -36.82, -35.13, -38.71 dB |
+| state 2's least current, fs 85 C | 0.334 I_ref | 0.318 I_ref |
+| adopted | | yes |
+
+It meets mask_100 at both corners and every other specification row it touches, and loses
+IM3 as M2 does, by the same bias balance. IM3 is a project row that misses either way, while
+mask_100 is the specification's, and a bias that rests on a gate current through a 19 kohm
+resistor moves with oxide thickness and temperature in a way the trim cannot follow. The
+design therefore takes M3. Its rows at every corner are in the figures table of the README.
 
 ### The sign inverter over the signal swing
 
