@@ -60,9 +60,10 @@ The block's figures are not repeated here. The filter's are in the figures table
        mask and noise benches): over 40 samples at tt 27 C the gain at 100 kHz spreads by
        0.65 dB untrimmed and 0.011 dB trimmed (``signoff run signoff/logfilter.toml`` at
        6fce99c). With the levers of the last schematic pass the mask misses in 1 of 120
-       samples (0.574 dB at tt -40 C, run c26d938; 11 of 120 at 6fce99c), by the passband's
-       peak, which the sign inverters' ratio spread sets (``logfilter/study/core.md``).
-       ``make mc`` over 200 samples. Row ``mask`` open.
+       samples (0.574 dB at tt -40 C, run c26d938; 11 of 120 at 6fce99c), and in 3 of 120
+       (0.607 dB, run 9fd13ab) once vbp's line capacitor is in thick oxide (case 11), by the
+       passband's peak, which the sign inverters' ratio spread sets
+       (``logfilter/study/core.md``). ``make mc`` over 200 samples. Row ``mask`` open.
    * - DR-5
      - Junction and wiring capacitance on the shifted nodes puts a pole at 12 to 18 times the
        edge, with +1.8 to +2.6 dB of peaking that tuning cannot remove.
@@ -139,7 +140,7 @@ The block's figures are not repeated here. The filter's are in the figures table
        output level shift, vref 0.40 V, a smaller state-2 offset) and measured the floor:
        46.8 dB with every MOS and resistor noiseless, 45 dB by current alone at about
        6.6 mA (``logfilter/study/core.md``, the DR floor). Rows ``dr``, ``dr_25``,
-       ``dr_100`` missed (41.74 dB at ff -40 C, run c26d938), out of reach within the
+       ``dr_100`` missed (41.75 dB at ff -40 C, run 9fd13ab), out of reach within the
        supply.
    * - DR-13
      - With the tuning input taken at I_t/10 the keep-alive is multiplied by ten, which puts
@@ -164,7 +165,7 @@ The block's figures are not repeated here. The filter's are in the figures table
        takes I_ref = I_t / 2 with vref raised to 0.40 V for the sinks, so the PMOS sources
        lose headroom instead: at ss -40 C on 1.425 V they keep 0.23 V (rail less the shifted
        nodes, the input and the output level shift), and the trimmed mask there is 0.00 dB
-       (row ``mask_rail``, run c26d938).
+       (row ``mask_rail``, runs c26d938 and 9fd13ab).
    * - DR-15
      - The inverter ratio moves 1.97 to 2.13 with current, so a trim found at 50 MHz leaves
        about +-0.5 dB at 25 and 100 MHz.
@@ -175,8 +176,10 @@ The block's figures are not repeated here. The filter's are in the figures table
        ratio within 0.72 % of 3 over 42 to 525 uA at tt 27 C and 0.66 % at ff -40 C, 1.59 % at
        ss 85 C (``logfilter/study/core.md``). The ac25 and ac100 benches hold the code found at
        50 MHz and 27 C. At c26d938, with the whole-unit 3:1 NMOS pairs (the small-signal
-       ratio 1 to 3 % above 3), ``mask_25`` is met (0.31 dB) and ``mask_100`` misses by
-       0.04 dB at sf 85 C, where the trimmed gain has drifted to -0.9 dB. Open.
+       ratio 1 to 3 % above 3), ``mask_25`` was met (0.31 dB) and ``mask_100`` missed by
+       0.04 dB at sf 85 C, where the trimmed gain had drifted to -0.9 dB. Half of that drift
+       was the gate current of vbp's line capacitor (case 11); with it in thick oxide both are
+       met, 0.25 and 0.33 dB (run 9fd13ab). Fixed in the schematic.
    * - DR-16
      - A planted base-emitter short of one translinear npn13G2 leaves no path from iin to
        iout, so the trim and edge searches run out of range and the ac bench exits 1, which

@@ -30,7 +30,7 @@ I_t / 512 by W/L in binary groups, switched at their gates, with a return mirror
 the same current back out of the last state node (DR-1). The output current follows that
 bias, so the gain moves by about 0.04 dB a step, from about -2.5 to +2.3 dB about code 64,
 where the bias is I_t / 2 by W/L (the narrow cells carry about 13 % more, and the typical die
-at tt 27 C takes code 73, run c26d938). A 60 pF capacitor of lv PMOS (50 units of 10 x 10 um,
+at tt 27 C takes code 68, run 9fd13ab). A 60 pF capacitor of lv PMOS (50 units of 10 x 10 um,
 gate on the last state node) sits across QSE: no signal crosses it, and it shorts the noise of
 QSE and its bias, which would reach the output unshaped. The code is found once per die, with the edge tuned to 50 MHz at 27 C,
 as the gain at 100 kHz nearest 0 dB, and then held at every temperature and edge: it
@@ -70,7 +70,7 @@ on synthetic data with known answers (`benches/tests/test_measures.py`).
 ## Figures on the schematic
 
 This table is the filter's datasheet until `datasheet.md` exists, and other documents point
-here. Run: `signoff run signoff/logfilter.toml` at commit c26d938 (no layout yet, so every row
+here. Run: `signoff run signoff/logfilter.toml` at commit 9fd13ab (no layout yet, so every row
 is judged on the schematic and stays open). Worst is over tt, ss, ff, sf and fs at -40, 27 and
 85 C, and the mask also over 40 mismatch samples at tt at each temperature. The tt 27 C column
 is the typical point without mismatch. Every die is trimmed as the benches above describe; the
@@ -79,46 +79,45 @@ compares this design with the ones before it.
 
 | row | limit | tt 27 C | worst | where | state |
 |---|---|---|---|---|---|
-| edge_low | at most 25 MHz | 15.5 | 21.7 | ff -40 C | met |
-| edge_high | at least 100 MHz | 144.9 | 104.7 | ss 85 C | met |
-| mask | at most 0.5 dB | 0.00 (trim code 73) | 0.574 | tt -40 C, sample 16 (1 of 120 samples out) | missed |
-| mask_25 | at most 0.5 dB | 0.07 | 0.31 | sf -40 C | met |
-| mask_100 | at most 0.5 dB | 0.08 | 0.536 | sf 85 C (1 of 15 out) | missed |
-| thd | at most -40 dB | -43.1 | -41.0 | ff 85 C | met |
-| thd_25 | at most -40 dB | -41.2 | -40.3 | ff 85 C | met |
-| thd_100 | at most -40 dB | -44.1 | -42.7 | ff 85 C | met |
-| dr | at least 45 dB | 43.0 | 41.7 | ff -40 C (15 of 15 short) | missed (out of reach within the supply, `study/core.md`) |
+| edge_low | at most 25 MHz | 15.7 | 21.9 | ff -40 C | met |
+| edge_high | at least 100 MHz | 148.9 | 105.5 | ss 85 C | met |
+| mask | at most 0.5 dB | 0.00 (trim code 68) | 0.607 | tt -40 C, sample 16 (3 of 120 samples out) | missed |
+| mask_25 | at most 0.5 dB | 0.04 | 0.25 | sf -40 C | met |
+| mask_100 | at most 0.5 dB | 0.09 | 0.33 | sf 85 C | met |
+| thd | at most -40 dB | -43.0 | -41.1 | ff 85 C | met |
+| thd_25 | at most -40 dB | -41.2 | -40.4 | ff 85 C | met |
+| thd_100 | at most -40 dB | -43.9 | -42.2 | ss 85 C | met |
+| dr | at least 45 dB | 43.0 | 41.8 | ff -40 C (15 of 15 short) | missed (out of reach within the supply, `study/core.md`) |
 | dr_25 | at least 45 dB | 42.1 | 41.2 | ff -40 C (15 of 15 short) | missed (the same) |
-| dr_100 | at least 45 dB | 44.3 | 42.7 | ff -40 C (10 of 15 short) | missed (the same) |
-| idd | at most 3 mA | 1.85 | 2.49 | ss 85 C, trim code 127 | met |
+| dr_100 | at least 45 dB | 44.2 | 42.7 | ff -40 C (12 of 15 short) | missed (the same) |
+| idd | at most 3 mA | 1.83 | 2.47 | ss 85 C, trim code 127 | met |
 | area | at most 150000 um2 | no layout | | | open |
-| vce_tune, vce_ac, vce_ac25, vce_ac100, vce_thd, vce_thd25, vce_thd100, vce_noise, vce_noise25, vce_noise100, vce_supply | at most 1.5 V | 1.12 to 1.14 | 1.15 | ff 85 C | met |
-| vce_startup | at most 1.5 V | 1.391 | 1.407 | ss 85 C | met |
-| vebr_startup | at most 1.0 V | 0.26 | 0.28 | ss 85 C | met |
+| vce_tune, vce_ac, vce_ac25, vce_ac100, vce_thd, vce_thd25, vce_thd100, vce_noise, vce_noise25, vce_noise100, vce_supply | at most 1.5 V | 1.12 to 1.14 | 1.15 | sf and ff 85 C | met |
+| vce_startup | at most 1.5 V | 1.390 | 1.403 | ss 85 C | met |
+| vebr_startup | at most 1.0 V | 0.26 | 0.27 | ss 85 C | met |
 | model_edge | at most 2 % | no model | | | open |
-| mask_rail (stretch) | at most 0.5 dB | 0.01 (1.425 and 1.575 V) | 0.27 | ff -40 C, 1.575 V | met |
+| mask_rail (stretch) | at most 0.5 dB | 0.00 (1.425 and 1.575 V) | 0.15 | ff -40 C, 1.575 V | met |
 | vce_rail (stretch) | at most 1.5 V | | 1.20 | ff 85 C, 1.575 V | met |
-| im3_46mhz (project) | at most -40 dB | -39.7 | -37.5 | ff 27 C (8 of 15 over) | missed |
-| vce_startup_rail (project) | at most 1.5 V | | 1.463 | ss 85 C, 1.575 V | met |
+| im3_46mhz (project) | at most -40 dB | -38.7 | -35.1 | ff 85 C (12 of 15 over) | missed |
+| vce_startup_rail (project) | at most 1.5 V | | 1.460 | fs 85 C, 1.575 V | met |
 
-The two-tone bench also prints state 2's least current over I_ref (case 3 below): 0.33 I_ref
-or more at every corner point, 0.331 at tt 85 C.
+The two-tone bench also prints state 2's least current over I_ref (case 3 below): 0.30 I_ref
+or more at every corner point, 0.301 at ff 85 C.
 
 Over the 40 mismatch samples the gain at 100 kHz before the trim has a sigma of 0.61 dB at
-tt 27 C (mean -0.26 dB, -1.41 to +0.98 dB); the trim brings it to within 0.02 dB at 27 C with
-codes 39 to 105, and it drifts to +0.10 dB (sigma 0.13 dB) at -40 C and -0.12 dB (sigma
-0.08 dB) at 85 C. The mask misses in one sample, at -40 C, by its passband peak; the worst at
-27 and 85 C are 0.48 and 0.44 dB. `make mc` over 200 samples at tt 27 C (tree of 5194aff, the
-design of c26d938): untrimmed gain sigma 0.72 dB, codes 27 to 117, no sample untrimmable, 9 of
-200 outside the mask, 0.91 dB worst. On 1.425 V at ss -40 C the PMOS sources keep 0.23 V across
-them (the shifted nodes, the input and the output level shift against the rail), and the
+tt 27 C (mean -0.08 dB, -1.24 to +1.17 dB); the trim brings it to within 0.02 dB at 27 C with
+codes 34 to 100, and it drifts to +0.06 dB (sigma 0.13 dB) at -40 C and -0.10 dB (sigma
+0.08 dB) at 85 C. The mask misses in one sample at each temperature (0.607, 0.590 and 0.581 dB
+at -40, 27 and 85 C), each by its passband peak. MAKE_MC_LINE
+
+On 1.425 V at ss -40 C the PMOS sources keep 0.23 V across them (the shifted nodes, the input
+and the output level shift against the rail, in the ac bench's operating point), and the
 trimmed mask there is 0.00 dB.
 
-Both ends of the tuning range, the supply, THD at every edge, the mask at 25 MHz and the mask
-on the 1.425 and 1.575 V rails are met. DR is 3.3 dB short at ff -40 C and short at most
-points, out of reach within the supply; mask_100 misses by 0.04 dB at sf 85 C, where the
-trimmed gain drifts with the current; the mask over mismatch misses in one sample of 120 by
-0.07 dB; IM3 misses by up to 2.5 dB. `study/core.md` lists what is left.
+Both ends of the tuning range, the supply, THD at every edge, the mask at 25 and 100 MHz and
+the mask on the 1.425 and 1.575 V rails are met. DR is 3.3 dB short at ff -40 C and short at
+most points, out of reach within the supply; the mask over mismatch misses in 3 samples of
+120 by up to 0.11 dB; IM3 misses by up to 4.9 dB. `study/core.md` lists what is left.
 
 Checks by a second route, made on the design before the redesign (run 4ab8209): Vce at the
 typical operating point, 1.185 V from the scan, is the rail (1.5 V) less state node 3 (0.315 V in the same operating point): the

@@ -510,8 +510,9 @@ third on copies of the committed design c26d938.
 
 DR is in dB and the figure of the noise bench, idd in mA at trim code 127, THD and IM3 in dB,
 edges in MHz at the ends of the datasheet range, state 2's least current over I_ref from the
-two-tone bench (below), the mask in dB. The committed design is new_b50. Its rows at every
-corner are in the figures table of `logfilter/README.md`.
+two-tone bench (below), the mask in dB. The design of c26d938 is new_b50; the committed one
+adds vbp's line capacitor in thick oxide (the section on IM3 and mask_100 attempts), and its
+rows at every corner are in the figures table of `logfilter/README.md`.
 
 **I_ref = I_t / 2.** The class-A bias of the input and the output doubles, and the full scale
 with it. The output noise grows too (the expander's gain follows I_ref), but less than the
@@ -686,7 +687,12 @@ It meets mask_100 at both corners and every other specification row it touches, 
 IM3 as M2 does, by the same bias balance. IM3 is a project row that misses either way, while
 mask_100 is the specification's, and a bias that rests on a gate current through a 19 kohm
 resistor moves with oxide thickness and temperature in a way the trim cannot follow. The
-design therefore takes M3. Its rows at every corner are in the figures table of the README.
+design therefore takes M3 (commit 9fd13ab). Its rows at every corner are in the figures table
+of the README. The full sign-off shows what the guard points did not: the mask over the 120
+mismatch samples misses in 3 (one at each temperature, 0.607 dB worst) against 1 (0.574 dB)
+at c26d938, each by its passband peak. The leak had held the sources up to 1.8 % below the
+sinks; without it the samples whose inverters run high peak a little more (the cause of the
+shift was not isolated further).
 
 ### The sign inverter over the signal swing
 
@@ -756,26 +762,23 @@ within these attempts.
 
 ## What is left
 
-Figures from `signoff run signoff/logfilter.toml` at c26d938; the table is in the README.
+Figures from `signoff run signoff/logfilter.toml` at 9fd13ab; the table is in the README.
 
-- DR is 3.3 dB short at ff -40 C (41.74 dB) and short at every point of dr and dr_25, out of
+- DR is 3.3 dB short at ff -40 C (41.75 dB) and short at every point of dr and dr_25, out of
   reach within 3 mA (the DR floor, above): the npn13G2 units alone would allow 46.8 dB, and
   45 dB by current alone needs about 6.6 mA.
-- The mask over mismatch misses in 1 of 120 samples (0.574 dB at tt -40 C), by the passband's
-  peak, which the sign inverters' ratio spread sets (above).
-- mask_100 misses by 0.04 dB at sf 85 C: the gain the trim set at 50 MHz and 27 C drifts to
-  -0.9 dB at 100 MHz and 85 C, through the sources' balance against the sinks (half of it the
-  gate current of vbp's line capacitor), the inverters' static ratio and the trim cells (the
-  section on IM3 and mask_100 attempts).
-- IM3 at 46 MHz misses at 8 of 15 points (-37.5 dB at ff 27 C). The sign inverters' lag and
+- The mask over mismatch misses in 3 of 120 samples (0.607 dB at tt -40 C), by the passband's
+  peak, which the sign inverters' ratio spread sets (above). The bias balance between the
+  sources and the sinks moves that peak too (M3, above), and is the next lever to try.
+- IM3 at 46 MHz misses at 12 of 15 points (-35.1 dB at ff 85 C). The sign inverters' lag and
   large-signal ratio set it, and state 2's offset, which THD bounds at 0.2 I_ref, trades it
   against THD (the last schematic pass, above). Its delay over the signal swing, and three
   attempts on it, are in the section on IM3 and mask_100 attempts.
 - The edge is the highest frequency at which the gain falls through -1 dB below its value at
   100 kHz. In a sample whose ripple runs deeper than that, the crossing is the valley's, and
   the search tunes the sample to the current where the valley's crossing sits at 50 MHz:
-  samples 9 and 30 at tt -40 C went to 30.5 and 31.4 uA against 11 to 14 uA for the others,
-  and their masks (0.06 and 0.10 dB) were judged there. A listed miss
+  samples 9 and 30 at tt -40 C went to 32.5 and 33.2 uA against 11 to 13.5 uA for the
+  others, and their masks (0.12 and 0.16 dB) were judged there. A listed miss
   (`misses:logfilter:search_valley_edge`, a strict expected failure in
   `benches/tests/test_run.py`) until the search fails such a sample instead.
 - The inverter's small-signal ratio sits 1 to 3 % above 3 with the whole-unit NMOS pairs.
