@@ -43,31 +43,31 @@ estimate within 0.3 dB of its sinc-shaped PSD; the static harmonics of y = x + 0
 
 ## Prediction per corner and temperature
 
-`make noise-study` on the tree of commit 5194aff (the design of c26d938: I_ref = I_t / 2,
-vref 0.40 V, state 2's offset 0.2 I_ref, the bypass across the output level shift, even MIM
-counts and whole-unit 3:1 inverters), the noise bench's `dr_db` from `signoff run
-signoff/logfilter.toml` at c26d938 at the same points. Both trim the output to 0 dB first, as
+`make noise-study` on the tree of commit f5cd4d8 (the design of 9fd13ab: I_ref = I_t / 2,
+vref 0.40 V, state 2's offset 0.2 I_ref, the bypass across the output level shift, vbp's line
+capacitor in thick oxide, even MIM counts and whole-unit 3:1 inverters), the noise bench's
+`dr_db` from `signoff run signoff/logfilter.toml` at 9fd13ab at the same points. Both trim the output to 0 dB first, as
 a die is. Every point's figures are in `build/noise-study/pred` after the run.
 
 | corner | DR predicted (dB) | noise (nA rms) | noise bench dr_db | share of the noise power: npn13G2 / bias mirrors / sign inverters / tune_bias and rppd (%) | peak SNDR (dB) |
 |---|---|---|---|---|---|
-| ff -40 C | 41.71 | 172.3 | 41.74 | 31 / 25 / 38 / 5 | 39.85 |
-| ff 27 C | 42.72 | 196.5 | 42.75 | 29 / 25 / 40 / 4 | 39.82 |
-| ff 85 C | 43.65 | 215.0 | 43.68 | 28 / 25 / 41 / 4 | 39.58 |
-| fs -40 C | 42.23 | 184.3 | 42.26 | 31 / 24 / 39 / 5 | 40.42 |
-| fs 27 C | 42.99 | 212.8 | 43.02 | 29 / 24 / 41 / 5 | 40.29 |
-| fs 85 C | 43.65 | 236.5 | 43.68 | 28 / 24 / 42 / 5 | 40.09 |
-| sf -40 C | 42.25 | 184.1 | 42.27 | 31 / 24 / 38 / 5 | 40.52 |
-| sf 27 C | 43.04 | 210.7 | 43.07 | 29 / 24 / 40 / 5 | 40.49 |
-| sf 85 C | 43.77 | 231.9 | 43.80 | 28 / 24 / 42 / 5 | 40.25 |
-| ss -40 C | 42.73 | 199.5 | 42.75 | 31 / 22 / 40 / 5 | 40.84 |
-| ss 27 C | 43.42 | 229.0 | 43.45 | 29 / 23 / 42 / 5 | 40.71 |
-| ss 85 C | 44.03 | 254.4 | 44.06 | 28 / 23 / 43 / 5 | 40.55 |
-| tt -40 C | 42.26 | 183.8 | 42.28 | 31 / 24 / 39 / 5 | 40.50 |
-| tt 27 C | 43.00 | 211.5 | 43.03 | 29 / 24 / 41 / 5 | 40.43 |
-| tt 85 C | 43.67 | 234.4 | 43.71 | 28 / 24 / 42 / 5 | 40.20 |
+| ff -40 C | 41.72 | 170.8 | 41.75 | 31 / 25 / 37 / 5 | 39.79 |
+| ff 27 C | 42.58 | 197.6 | 42.62 | 29 / 25 / 39 / 5 | 39.74 |
+| ff 85 C | 43.39 | 218.0 | 43.42 | 28 / 25 / 41 / 5 | 39.51 |
+| fs -40 C | 42.22 | 184.6 | 42.25 | 31 / 23 / 38 / 6 | 40.40 |
+| fs 27 C | 42.93 | 213.6 | 42.96 | 29 / 24 / 41 / 6 | 40.25 |
+| fs 85 C | 43.56 | 237.3 | 43.59 | 28 / 24 / 42 / 5 | 40.04 |
+| sf -40 C | 42.22 | 183.2 | 42.25 | 31 / 23 / 38 / 6 | 40.47 |
+| sf 27 C | 42.91 | 211.7 | 42.95 | 29 / 24 / 40 / 6 | 40.41 |
+| sf 85 C | 43.57 | 234.5 | 43.60 | 28 / 24 / 41 / 6 | 40.16 |
+| ss -40 C | 42.74 | 199.5 | 42.77 | 31 / 22 / 39 / 6 | 40.83 |
+| ss 27 C | 43.41 | 229.4 | 43.43 | 29 / 23 / 41 / 6 | 40.68 |
+| ss 85 C | 43.99 | 254.1 | 44.02 | 28 / 23 / 43 / 6 | 40.51 |
+| tt -40 C | 42.26 | 183.0 | 42.29 | 31 / 23 / 38 / 6 | 40.46 |
+| tt 27 C | 42.94 | 211.7 | 42.97 | 29 / 24 / 40 / 6 | 40.37 |
+| tt 85 C | 43.57 | 235.0 | 43.60 | 28 / 24 / 42 / 5 | 40.12 |
 
-The worst predicted DR is 41.71 dB at ff -40 C, against the row's 45 dB. The prediction and
+The worst predicted DR is 41.72 dB at ff -40 C, against the row's 45 dB. The prediction and
 the noise bench agree to 0.03 dB or better at every point: they integrate the same .noise, the
 script by the trapezoid over the log-spaced points, ngspice by its own rule. The MOS devices
 hold about two thirds of the noise power at every point; the npn13G2 units' shot noise, the
@@ -75,20 +75,20 @@ floor of a log-domain filter at this current, a little under one third. With I_r
 the sign inverters, whose noise does not grow with I_ref, hold the largest MOS share.
 
 SNDR against the input's peak amplitude at tt 27 C (the fraction of the full scale I_ref / 2):
-3.1 dB at 1 %, 23.1 dB at 10 %, 32.6 dB at 30 %, 36.8 dB at 50 %, 39.2 dB at 70 % and 40.4 dB
+3.0 dB at 1 %, 23.0 dB at 10 %, 32.5 dB at 30 %, 36.8 dB at 50 %, 39.1 dB at 70 % and 40.4 dB
 at full scale, where it peaks: the static distortion of the DC transfer curve (about -43.9 dB
 of harmonics at full scale) takes 2.6 dB off the DR there. It is a static estimate: the thd
-bench, a 10 MHz sine through the whole filter, gives -43.1 dB at tt 27 C (run c26d938), so
+bench, a 10 MHz sine through the whole filter, gives -43.0 dB at tt 27 C (run 9fd13ab), so
 the SNDR at full scale and 10 MHz is nearer 40 dB.
 
 ## The transient against the prediction (tt 27 C)
 
 | figure | value | run |
 |---|---|---|
-| output noise, 1 to 100 MHz, transient with explicit sources | 163.9 nA rms | `make noise-study` on the tree of commit 5194aff |
-| the same band of .noise, same operating point | 183.7 nA rms | the same |
-| transient over prediction | -0.99 dB (limit +-1.5 dB) | the same |
-| noise rise at full scale (10 MHz, peak I_ref / 2) | 0.18 dB | the same |
+| output noise, 1 to 100 MHz, transient with explicit sources | 168.1 nA rms | `make noise-study` on the tree of commit f5cd4d8 |
+| the same band of .noise, same operating point | 187.0 nA rms | the same |
+| transient over prediction | -0.92 dB (limit +-1.5 dB) | the same |
+| noise rise at full scale (10 MHz, peak I_ref / 2) | 0.31 dB | the same |
 
 They agree within the 1.5 dB that the study allows. The transient is the lower, and what it
 lacks is known: .noise's components over the same band at tt 27 C on the design of 1a765a9 (an ngspice run of the
@@ -100,11 +100,11 @@ it does not. Drawn with 4 k T 2/3 gm in place of PSP's `sid`, the transient came
 below the prediction (74.4 against 98.5 nA, a first run of the study, not committed); for one
 8/4 um PMOS at 41 uA in a deck of its own, PSP's `sid` is 2.3 times 4 k T 2/3 gm.
 
-Class-A modulation raises the noise by 0.18 dB at full scale: the states' currents, and with
+Class-A modulation raises the noise by 0.31 dB at full scale: the states' currents, and with
 them their shot noise, swing with the signal but average to their quiescent values.
 
 ## What is not met
 
-The study's check is met. Its figures show what the DR rows miss: 41.71 dB at ff -40 C,
+The study's check is met. Its figures show what the DR rows miss: 41.72 dB at ff -40 C,
 3.3 dB short, with the MOS share of the noise the only lever left that costs no supply
 (`core.md`, the DR floor).
