@@ -108,7 +108,10 @@ Over the 40 mismatch samples the gain at 100 kHz before the trim has a sigma of 
 tt 27 C (mean -0.08 dB, -1.24 to +1.17 dB); the trim brings it to within 0.02 dB at 27 C with
 codes 34 to 100, and it drifts to +0.06 dB (sigma 0.13 dB) at -40 C and -0.10 dB (sigma
 0.08 dB) at 85 C. The mask misses in one sample at each temperature (0.607, 0.590 and 0.581 dB
-at -40, 27 and 85 C), each by its passband peak. MAKE_MC_LINE
+at -40, 27 and 85 C), each by its passband peak. `make mc` over 200 samples at tt 27 C (tree
+of f5cd4d8, the design of 9fd13ab): untrimmed gain sigma 0.72 dB, codes 23 to 111, no sample
+untrimmable, 15 of 200 outside the mask, 1.01 dB worst (9 of 200 and 0.91 dB on the design of
+c26d938, before vbp's line capacitor went to thick oxide).
 
 On 1.425 V at ss -40 C the PMOS sources keep 0.23 V across them (the shifted nodes, the input
 and the output level shift against the rail, in the ac bench's operating point), and the

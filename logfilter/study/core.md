@@ -473,7 +473,10 @@ fixed seeds 1 to 200 (samples 1 to 40 are the sign-off's). On the tree of 6fce99
 On the design of c26d938 (the last schematic pass), `make mc` on the tree of 5194aff (360 s on
 8 cores, 36 CPU-minutes) gives an untrimmed gain of mean -0.25 dB, sigma 0.72 dB (-1.77 to
 +1.47 dB), codes 27 to 117, no sample untrimmable, and 9 of 200 samples above 0.5 dB of mask,
-0.91 dB worst.
+0.91 dB worst. On the design of 9fd13ab, with vbp's line capacitor in thick oxide, `make mc`
+on the tree of f5cd4d8 (240 s on 8 cores, 30 CPU-minutes) gives mean -0.07 dB, sigma 0.72 dB
+(-1.60 to +1.65 dB), codes 23 to 111, none untrimmable, and 15 of 200 samples above 0.5 dB,
+1.01 dB worst.
 
 ## The last schematic pass: the levers of plan §4.3b
 
@@ -690,9 +693,11 @@ resistor moves with oxide thickness and temperature in a way the trim cannot fol
 design therefore takes M3 (commit 9fd13ab). Its rows at every corner are in the figures table
 of the README. The full sign-off shows what the guard points did not: the mask over the 120
 mismatch samples misses in 3 (one at each temperature, 0.607 dB worst) against 1 (0.574 dB)
-at c26d938, each by its passband peak. The leak had held the sources up to 1.8 % below the
-sinks; without it the samples whose inverters run high peak a little more (the cause of the
-shift was not isolated further).
+at c26d938, each by its passband peak, and `make mc` 15 of 200 against 9. The leak had held
+the sources up to 1.8 % below the sinks; without it the samples whose inverters run high
+peak a little more (the cause of the shift was not isolated further). A source current short
+of the sinks acts on a state as a small damping term, so a deliberate one (a bias_snk cell on
+a state node is 2.5 % of I_t) is the lever this suggests; it was not tried.
 
 ### The sign inverter over the signal swing
 
