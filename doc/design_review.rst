@@ -338,7 +338,8 @@ The block's figures are not repeated here. The filter's are in the figures table
      - medium
      - XCP in thick oxide (sg13_hv_pmos, 100 units of 10 x 10 um, about 40 pF, no gate current
        in the kit's model), in the same area. IM3 loses up to 2.4 dB with it, through the same
-       bias balance (``logfilter/study/core.md``, IM3 and mask_100 attempts).
+       bias balance, and the mask over mismatch 3 of 120 samples against 1 (``make mc``: 15 of
+       200 against 9) (``logfilter/study/core.md``, IM3 and mask_100 attempts).
      - Hand decks of the ac100 run (``logfilter/study/core.md``, where the trimmed gain goes),
        the variants ``vbp_mim15``, ``vbp_mim30`` and ``xcp_hv100`` in
        ``logfilter/study/core.py``, and row ``mask_100`` in the sign-off (figures table).
