@@ -25,17 +25,17 @@ references, the tuning input and the noise and supply variants, variant by varia
 | trim0 to trim6 | the output trim's code, trim6 the most significant bit, each 0 or vdd; one die holds one code |
 
 The output expander sits on a level shift of its own (QSE, 8 units on the last state node),
-biased by 0.375 I_t from bias cells plus the trim cell `out_trim`: 127 unit PMOS cells of
-I_t / 512 by W/L in binary groups, switched at their gates, with a return mirror that takes
-the same current back out of the last state node (DR-1). The output current follows that
-bias, so the gain moves by about 0.04 dB a step, from about -2.5 to +2.3 dB about code 64,
-where the bias is I_t / 2 by W/L (the narrow cells carry about 13 % more, and the typical die
-at tt 27 C takes code 68, run 9fd13ab). A 60 pF capacitor of lv PMOS (50 units of 10 x 10 um,
-gate on the last state node) sits across QSE: no signal crosses it, and it shorts the noise of
-QSE and its bias, which would reach the output unshaped. The code is found once per die, with the edge tuned to 50 MHz at 27 C,
-as the gain at 100 kHz nearest 0 dB, and then held at every temperature and edge: it
-corrects what does not move with the tuning current (DR-11, DR-15). A die whose 0 dB lies
-more than half a step beyond either end of the range cannot be trimmed and fails.
+biased by 0.375 I_t from bias cells plus the trim cell `out_trim`: 127 unit PMOS cells of I_t /
+512 by W/L in binary groups, switched at their gates, with a return mirror that takes the same
+current back out of the last state node (DR-1). The output current follows that bias, so the
+gain moves by about 0.04 dB a step, from about -2.5 to +2.3 dB about code 64, where the bias is
+I_t / 2 by W/L (the narrow cells carry about 13 % more, and the typical die at tt 27 C takes
+code 68, run 9fd13ab). A 60 pF capacitor of lv PMOS (50 units of 10 x 10 um, gate on the last
+state node) sits across QSE: no signal crosses it, and it shorts the noise of QSE and its bias,
+which would reach the output unshaped. The code is found once per die, with the edge tuned to
+50 MHz at 27 C, as the gain at 100 kHz nearest 0 dB, and then held at every temperature and
+edge: it corrects what does not move with the tuning current (DR-11, DR-15). A die whose 0 dB
+lies more than half a step beyond either end of the range cannot be trimmed and fails.
 
 Datasheet tuning range (the tune bench's ends, and the bounds of every search): 4.2 to 60 uA
 (0.28 to 4.00 x 15 uA, I_t from 42 to 600 uA).

@@ -554,16 +554,17 @@ over I_ref: `state2_least_iref`, the least of the state current itself (from nod
 its operating point), and `state2_min_iref`, the least of its quiescent value plus its
 components at the two tones, which is what class A needs above zero and which, unlike the
 exponential, can fall below it. The two tones swing state 2 by about 0.86 I_ref, not 1.04 as
-the ladder's gain of 2.08 suggests. By a second route, the AC gain from iin to n2 at 44 and
-48 MHz (820.6 and 825.0 V/A at tt 27 C, the two-tone run's operating point of lever_base,
-I_ref 42.1 uA) gives 0.427 and 0.429 I_ref per tone with nUt = 26.3 mV, so 1.3 - 0.856 = 0.444
+the ladder's gain of 2.08 suggests. By a second route, the AC gain from iin to n2 at 44 and 48
+MHz (820.6 and 825.0 V/A at tt 27 C, the two-tone run's operating point of lever_base, I_ref
+42.1 uA) gives 0.427 and 0.429 I_ref per tone with nUt = 26.3 mV, so 1.3 - 0.856 = 0.444
 against the bench's 0.429. With no offset at all state 2 keeps 0.16 I_ref at fs 85 C
-(combo_o0), so the least offset that holds it above zero is none. The offset also sets IM3:
-the negative injector Q23 carries X_3 / X_2, so a smaller state 2 swings the sign inverter
-over a wider range, where its lag and its large-signal ratio distort. From offset0 to lever_base each
+(combo_o0), so the least offset that holds it above zero is none. The offset also sets IM3: the
+negative injector Q23 carries X_3 / X_2, so a smaller state 2 swings the sign inverter over a
+wider range, where its lag and its large-signal ratio distort. From offset0 to lever_base each
 0.1 I_ref of offset is worth about 2 dB of IM3 and costs about 0.3 dB of DR, 0.35 dB of THD at
-ff 85 C and 0.05 mA. The design takes 0.2 I_ref, the largest that keeps thd_25 met at ff 85 C (-40.3 dB,
-against -39.2 dB at 0.3), with state 2 at 0.33 I_ref or more at fs 85 C.
+ff 85 C and 0.05 mA. The design takes 0.2 I_ref, the largest that keeps thd_25 met at ff 85 C
+(-40.3 dB, against -39.2 dB at 0.3), with state 2 at 0.33 I_ref or more at fs 85 C (0.30 I_ref
+or more at every corner point in the sign-off of 9fd13ab).
 
 ## Bench run time
 
@@ -624,16 +625,17 @@ from its 27 C value to its 85 C value):
 | current returned out of n3 over the trim's into se | 1.036 | 1.013 | +0.02 dB |
 | vbp above XP1's gate (vbpr) | 1.44 mV | 5.52 mV | |
 
-The sources lose against the sinks because vbp does not sit at the reference diode's gate.
-Gate current flows into the line and out through XRP (about 19 kohm): XCP, 10,000 um2 of lv
-PMOS at a Vsg of 0.5 to 0.64 V, leaks about 60 nA at 27 C and 50 MHz and 0.22 uA at 85 C and
-100 MHz. With XCP replaced by an ideal 100 pF capacitor in the hand decks, vbp sits 0.31 and
-1.32 mV high (the cells' own gates) and the drift falls to -0.578 dB; an ideal capacitor on vbn
-as well, whose MOS capacitor is biased below threshold, moves it by under 0.01 dB. The other candidates moved it less:
-a resistor in series with XP1's drain, to bring its Vsd to the sources' (2, 3.5 and 5 kohm),
-gave -0.81, -0.78 and -0.73 dB, and a resistor in XP1's source (100 and 150 ohm) gave -0.66
-and -0.58 dB but moved -40 C at 100 MHz by +0.16 and +0.23 dB and 85 C at 25 MHz by -0.10 and
--0.15 dB. What raises the inverters' static ratio with current was not isolated.
+The sources lose against the sinks because vbp does not sit at the reference diode's gate. Gate
+current flows into the line and out through XRP (about 19 kohm): XCP, 10,000 um2 of lv PMOS at
+a Vsg of 0.5 to 0.64 V, leaks about 60 nA at 27 C and 50 MHz and 0.22 uA at 85 C and 100 MHz.
+With XCP replaced by an ideal 100 pF capacitor in the hand decks, vbp sits 0.31 and 1.32 mV
+high (the cells' own gates) and the drift falls to -0.578 dB; an ideal capacitor on vbn as
+well, whose MOS capacitor is biased below threshold, moves it by under 0.01 dB. The other
+candidates moved it less: a resistor in series with XP1's drain, to bring its Vsd to the
+sources' (2, 3.5 and 5 kohm), gave -0.81, -0.78 and -0.73 dB, and a resistor in XP1's source
+(100 and 150 ohm) gave -0.66 and -0.58 dB but moved -40 C at 100 MHz by +0.16 and +0.23 dB and
+85 C at 25 MHz by -0.10 and -0.15 dB. What raises the inverters' static ratio with current was
+not isolated.
 
 ### Attempts on mask_100
 

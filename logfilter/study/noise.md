@@ -43,11 +43,12 @@ estimate within 0.3 dB of its sinc-shaped PSD; the static harmonics of y = x + 0
 
 ## Prediction per corner and temperature
 
-`make noise-study` on the tree of commit f5cd4d8 (the design of 9fd13ab: I_ref = I_t / 2,
-vref 0.40 V, state 2's offset 0.2 I_ref, the bypass across the output level shift, vbp's line
+`make noise-study` on the tree of commit f5cd4d8 (the design of 9fd13ab: I_ref = I_t / 2, vref
+0.40 V, state 2's offset 0.2 I_ref, the bypass across the output level shift, vbp's line
 capacitor in thick oxide, even MIM counts and whole-unit 3:1 inverters), the noise bench's
-`dr_db` from `signoff run signoff/logfilter.toml` at 9fd13ab at the same points. Both trim the output to 0 dB first, as
-a die is. Every point's figures are in `build/noise-study/pred` after the run.
+`dr_db` from `signoff run signoff/logfilter.toml` at 9fd13ab at the same points. Both trim the
+output to 0 dB first, as a die is. Every point's figures are in `build/noise-study/pred` after
+the run.
 
 | corner | DR predicted (dB) | noise (nA rms) | noise bench dr_db | share of the noise power: npn13G2 / bias mirrors / sign inverters / tune_bias and rppd (%) | peak SNDR (dB) |
 |---|---|---|---|---|---|
