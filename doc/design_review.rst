@@ -345,6 +345,20 @@ The block's figures are not repeated here. The filter's are in the figures table
        ``logfilter/study/core.py``, and row ``mask_100`` in the sign-off (figures table).
        Fixed in the schematic.
 
+   * - case 12
+     - The supply bench's first operating point, from nothing at trim code 127, failed at ss
+       -40 C (gmin and source stepping and the transient start all gave up) once the starting
+       tuning currents were regenerated from the run of 9fd13ab (14.635 uA, where 14.812 uA
+       had converged); the same point at the nominal code converges.
+     - medium
+     - A bench whose first operating point is at another code solves the nominal code's first
+       and starts from it as nodesets (``Bench.prime`` in ``logfilter/benches/run.py``); the
+       point it measures is the same one.
+     - ``test_first_operating_point_away_from_the_nominal_code_is_primed`` and
+       ``test_a_failed_prime_keeps_the_bench_code_and_fails``; the supply bench at ss -40 C
+       (1.683 mA, against 1.682 mA from 14.812 uA in the run of 9fd13ab) and the fresh-clone
+       run that failed there (``.ci/run`` of 58b686e) and the one after the fix. Fixed.
+
 The library's arrays keep every group's collector, base and emitter on nets of their own
 (``tiles/lib/hbt.tcl``). The filter's arrays, whose injectors share vdd, are what case 5
 guards.

@@ -127,8 +127,26 @@ class Bench:
         if float(eb) > self.veb:
             self.veb, self.veb_at = float(eb), deb
 
+    def prime(self, itune):
+        """An operating point at the nominal trim code, kept as the nodesets of the run that
+        follows. From nothing the operating point at another code can fail where the nominal
+        one converges (supply at code 127, ss -40 C, design review case 12); the operating
+        point that the bench then measures is the same one."""
+        code, self.code = self.code, CODE_NOMINAL
+        self.steps += 1
+        name = f"prime{self.steps}"
+        body = "\n".join(self.held(itune) + ["IIN 0 iin dc 0"])
+        try:
+            spice.run(self.deck(f"operating point at trim code {CODE_NOMINAL}, itune = {itune * 1e6:.3f} uA",
+                                body, f"op\nwrite {name}_op.raw"), name, self.dir)
+        finally:
+            self.code = code
+        self.keep_nodeset(spice.read_raw(os.path.join(self.dir, f"{name}_op.raw")))
+
     # --- one AC run at a tuning current: op (scanned) and the gain from iin to iout
     def ac(self, itune, f_lo=1e5, f_hi=500e6, points=25):
+        if not self.op and self.code != CODE_NOMINAL:
+            self.prime(itune)
         self.steps += 1
         name = f"ac{self.steps}"
         body = "\n".join(self.held(itune) + ["IIN 0 iin dc 0 ac 1"])

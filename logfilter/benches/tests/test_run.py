@@ -204,3 +204,41 @@ def test_search_does_not_chase_a_valley_crossing():
     except spice.SimError:
         return
     assert it < 1.6 * start
+
+
+@pytest.mark.parametrize("code, primed", [(127, True), (run.CODE_NOMINAL, False), (0, True)])
+def test_first_operating_point_away_from_the_nominal_code_is_primed(bench_env, monkeypatch, code, primed):
+    # from nothing only the nominal code's operating point is solved; the run at the bench's
+    # own code starts from it as nodesets, with the bench's own trim sources
+    decks = []
+    fake = fake_ngspice(["frequency", "i(vm)"])
+
+    def record(deck_text, name, workdir):
+        decks.append((name, deck_text))
+        return fake(deck_text, name, workdir)
+
+    monkeypatch.setattr(spice, "run", record)
+    b = run.Bench("supply")
+    b.code = code
+    b.ac(15e-6)
+    names = [n for n, _ in decks]
+    assert names == (["prime1", "ac2"] if primed else ["ac1"])
+    first, last = decks[0][1], decks[-1][1]
+    assert ".nodeset" not in first and ".options klu" not in first
+    if primed:
+        assert all(line in first for line in run.trim_sources(run.CODE_NOMINAL, 1.5))
+        assert ".nodeset" in last and ".options klu" in last
+    assert all(line in last for line in run.trim_sources(code, 1.5))
+    assert b.code == code
+
+
+def test_a_failed_prime_keeps_the_bench_code_and_fails(bench_env, monkeypatch):
+    def broken(deck_text, name, workdir):
+        raise spice.SimError(f"{name}: ngspice failed (1)")
+
+    monkeypatch.setattr(spice, "run", broken)
+    b = run.Bench("supply")
+    b.code = 127
+    with pytest.raises(spice.SimError, match="prime1"):
+        b.ac(15e-6)
+    assert b.code == 127 and not b.op
