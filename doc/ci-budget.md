@@ -4,15 +4,13 @@
 To leave room for extraction and the LDO, the whole run is kept under about 100 CPU-minutes.
 Each issue that adds runs adds its row here.
 
-The last fresh-clone run was `.ci/run` on commit b0bb76e with an empty HOME and no other
-environment, on this machine kind with 8 cores. It took 1291 s of wall time for `make check`
-and 5376 CPU-seconds in all (90 CPU-minutes, user and system time of the whole run). A
-helper's simulations used about 3 of the 8 cores for all of it, so the wall time is an upper
-bound. The last schematic pass added no run; its larger bias currents and the 50-unit bypass
-left the bench times about where they were, and the filter's sign-off took 683 s of spec and
-89 s of faults (against 500 and 75 s at 974b40e, on an idle machine). On 2 cores that is
-about 45 minutes of parallel work plus the noise study's two transients, which run on one
-core.
+The last fresh-clone run was `.ci/run` on commit f83dadd with an empty HOME and no other
+environment, on this machine kind with 8 cores and nothing else running. It took 1297 s of
+wall time for `make check` and 5543 CPU-seconds in all (92 CPU-minutes, user and system time
+of the whole run). The last schematic pass added no run to CI; the supply bench now solves one
+more operating point (case 12 of the design review), and the filter's sign-off took 571 s of
+spec and 98 s of faults. On 2 cores that is about 46 minutes of parallel work plus the noise
+study's two transients, which run on one core, so about 52 minutes against the 60 allowed.
 
 | step | runs | wall time on 8 cores | measured at |
 |---|---|---|---|
@@ -22,7 +20,7 @@ core.
 | `make xor` (Nx = 1, 2, 4, 8, 10) | 1 KLayout run | 2 s | f515ea4 |
 | `make check-layout` (12 cells) | 12 Magic runs | not timed apart | |
 | `signoff run signoff/tiles.toml` | drc, lvs and pex of 12 cells, 39 ngspice runs, 10 planted faults | drc 11 s, lvs 3 s, pex 5 s, spec 8 s, faults 51 s (signoff's own count) | 974b40e |
-| `signoff run signoff/logfilter.toml` | 13 benches over 5 corners and 3 temperatures, the mask over 40 samples at each temperature, the rail rows at 1.425 and 1.575 V: about 320 bench runs of 1 to 10 ngspice decks each, 5 planted faults | spec 683 s, faults 89 s (signoff's own count, 3 cores taken by other work) | b0bb76e |
+| `signoff run signoff/logfilter.toml` | 13 benches over 5 corners and 3 temperatures, the mask over 40 samples at each temperature, the rail rows at 1.425 and 1.575 V: about 320 bench runs of 1 to 10 ngspice decks each, 5 planted faults | spec 571 s, faults 98 s (signoff's own count) | f83dadd |
 | `signoff run signoff/ldo.toml` | nothing built, no run | 0 s | 974b40e |
 | `make noise-study` | the prediction at 15 corner points (the trim and 5 decks each), 2 transients of 9 us with noise sources on 207 npn13G2 and 94 MOS at tt 27 C | 445 s and 10.6 CPU-minutes (`time make noise-study`, with other runs on the machine); the transients take about 6 minutes on one core | 1de437d |
 

@@ -73,7 +73,8 @@ their own tests on synthetic data with known answers (`benches/tests/test_measur
 
 This table is the filter's datasheet until `datasheet.md` exists, and other documents point
 here. Run: `signoff run signoff/logfilter.toml` at commit 9fd13ab (no layout yet, so every row
-is judged on the schematic and stays open). Worst is over tt, ss, ff, sf and fs at -40, 27 and
+is judged on the schematic and stays open); the fresh-clone CI of f83dadd gave the same
+figures to 0.002 dB. Worst is over tt, ss, ff, sf and fs at -40, 27 and
 85 C, and the mask also over 40 mismatch samples at tt at each temperature. The tt 27 C column
 is the typical point without mismatch. Every die is trimmed as the benches above describe; the
 mask, noise and supply rows hold at the code each run found or at code 127. `study/core.md`
