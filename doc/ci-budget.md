@@ -16,7 +16,7 @@ study's two transients, which run on one core, so about 52 minutes against the 6
 |---|---|---|---|
 | layouts (12 cells, Magic) and units (tclsh) | 12 Magic runs | not timed apart (5 cells: 3 s at f515ea4) | |
 | own tests: `tiles/tests/all.tcl` (66), `check.tcl` (56), `xor_test.sh` (4), `check_test.sh` (4) | 4 KLayout, 5 Magic runs | not timed apart (8 s at f515ea4) | |
-| synthesis, bench and cell, and study tests (118, 103 and 23 pytest cases) | ngspice runs with ideal devices, an RC pole, the out_trim cell in the kit's models, xschem netlists | 35.3, 2.4 and 1.2 s (pytest's own count; synth's capacitor refit doubled its share) | b0bb76e |
+| synthesis, bench and cell, and study tests (118, 107 and 23 pytest cases) | ngspice runs with ideal devices, an RC pole, the out_trim cell in the kit's models, xschem netlists | 34.2, 2.5 and 1.6 s (pytest's own count; synth's capacitor refit doubled its share) | f83dadd |
 | `make xor` (Nx = 1, 2, 4, 8, 10) | 1 KLayout run | 2 s | f515ea4 |
 | `make check-layout` (12 cells) | 12 Magic runs | not timed apart | |
 | `signoff run signoff/tiles.toml` | drc, lvs and pex of 12 cells, 39 ngspice runs, 10 planted faults | drc 11 s, lvs 3 s, pex 5 s, spec 8 s, faults 51 s (signoff's own count) | 974b40e |
