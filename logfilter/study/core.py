@@ -48,7 +48,8 @@ VARIANTS = {
                                                "XP1 dp1 in vdd vdd sg13_lv_pmos w=6u l=0.25u"),
                                               ("XP2 dp2 in vdd vdd sg13_lv_pmos w=3u l=0.13u",
                                                "XP2 dp2 in vdd vdd sg13_lv_pmos w=6u l=0.25u")]}),
-    # the levers of plan section 4.3b, one at a time and together
+    # the levers of plan section 4.3b, one at a time and together: run on copies of 33988df,
+    # whose cells the edits expect
     "lever_base": ({}, {}, LEVER_POINTS),
     "iref_half": ({"tuning.iref_ratio": 0.5}, IREF_HALF, LEVER_POINTS),
     "shift_full": (SHIFT_FULL, {}, LEVER_POINTS),
@@ -62,6 +63,7 @@ VARIANTS = {
                      **SHIFT_FULL}, IREF_HALF, LEVER_POINTS),
     **{f"combo_o{k}": ({"tuning.iref_ratio": 0.5, "tuning.vref_v": 0.40, "bias.state_offset": [0.0, k / 10, 0.0]},
                        {**IREF_HALF, **bypass("CSE se n3 30p")}, LEVER_POINTS) for k in range(4)},
+    # the same on f1e3c52 (whole-unit inverters, even MIM counts)
     **{f"final_o{k}_c30": ({**LEVERS, "bias.state_offset": [0.0, k / 100, 0.0]},
                            {**IREF_HALF, **bypass("CSE se n3 30p")}, FINAL_POINTS) for k in (10, 15, 20)},
     **{f"final_o15_c{c}": ({**LEVERS, "bias.state_offset": [0.0, 0.15, 0.0]},
@@ -69,7 +71,10 @@ VARIANTS = {
     **{f"final_o15_pmos{m}": ({**LEVERS, "bias.state_offset": [0.0, 0.15, 0.0]},
                               {**IREF_HALF, **bypass(f"XCSE se n3 se se sg13_lv_pmos w=10u l=10u ng=1 m={m}")}, FINAL_POINTS)
        for m in (25, 50)},
-    # the committed design with one change
+    "final_o15_mos25": ({**LEVERS, "bias.state_offset": [0.0, 0.15, 0.0]},
+                        {**IREF_HALF, **bypass("XCSE n3 se n3 vss sg13_lv_nmos w=10u l=10u ng=1 m=25")}, FINAL_POINTS),
+    # one change each to the tree they ran on: xcp_hv on 5d72c74, new on the design of c26d938
+    # with 25 bypass units
     **{f"xcp_hv{m}": ({}, {"tune_bias.spice": [("XCP vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=100",
                                                  f"XCP vdd vbp vdd vdd sg13_hv_pmos w=10u l=10u ng=1 m={m}")]},
                       FINAL_POINTS + [("noise", "tt", 27), ("ac", "ff", 85), ("ac", "ss", -40)]) for m in (40, 100)},
@@ -78,8 +83,6 @@ VARIANTS = {
     "new_o15": ({"bias.state_offset": [0.0, 0.15, 0.0]}, {}, FINAL_POINTS),
     # the DR floor: I_t with the capacitors scaled by synth, and the datasheet range with it
     **{f"floor_it{i}": ({"tuning.i_t": float(f"{i}e-6")}, {}, FLOOR_POINTS) for i in (150, 200, 250, 300)},
-    "final_o15_mos25": ({**LEVERS, "bias.state_offset": [0.0, 0.15, 0.0]},
-                        {**IREF_HALF, **bypass("XCSE n3 se n3 vss sg13_lv_nmos w=10u l=10u ng=1 m=25")}, FINAL_POINTS),
 }
 
 
