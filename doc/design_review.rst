@@ -1,13 +1,13 @@
 Design review findings
 ======================
 
-The plan (``../shared/architecture.md``) was reviewed three times. The first round gave DR-1
-to DR-10, the review of the sign-inverter section added DR-11 to DR-15, and the review of the
-DR decision and the layout plan DR-16 to DR-20 (``../shared/design-review.md``). A second
-reading of the plan and the specification gave cases 1 to 5, and the work since then cases 6
-onward. Every finding is listed below with its failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. A finding whose part is not built yet
-stands as rows in ``signoff/pending``, and its fix is written into that part's description.
+The plan's review (``../shared/design-review.md``) has three rounds on ``architecture.md``.
+The first round gave DR-1 to DR-10, the review of the sign-inverter section DR-11 to DR-15,
+and the review of the DR decision and the layout plan DR-16 to DR-20. A second reading of the
+plan and the specification gave cases 1 to 5, and the work since then cases 6 onward. Every
+finding is listed below with its failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. A finding whose part is not built yet stands as rows in
+``signoff/pending``, and its fix is written into that part's description.
 
 The block's figures are not repeated here. The filter's are in the figures table of
 ``logfilter/README.md``, and the library's in ``tiles/README.md``.

@@ -14,8 +14,8 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 PR = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "xschem", "sg13g2_pr")
-KIT = {"npn13g2": "npn13G2", "sg13_lv_nmos": "sg13_lv_nmos", "sg13_lv_pmos": "sg13_lv_pmos", "sg13_hv_pmos": "sg13_hv_pmos",
-       "cap_cmim": "cap_cmim", "rppd": "rppd"}
+KIT = {"npn13g2": "npn13G2", "sg13_lv_nmos": "sg13_lv_nmos", "sg13_lv_pmos": "sg13_lv_pmos",
+       "sg13_hv_pmos": "sg13_hv_pmos", "cap_cmim": "cap_cmim", "rppd": "rppd"}
 HEAD = "v {xschem version=3.4.5 file_version=1.2}\n"
 
 

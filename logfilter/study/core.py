@@ -16,7 +16,7 @@ import sizing  # noqa: E402
 
 JOBS = int(os.environ.get("CORE_JOBS", "1"))   # signoff sim runs at once, one core each
 
-# where the rows bind on the design of issue 21's levers (DR, supply, THD, edges, IM3, mask_100)
+# binding points of the levers' rows (DR, supply, THD, edges, IM3, mask_100)
 LEVER_POINTS = [("noise", "ff", -40), ("noise", "ss", -40), ("supply", "ss", 85), ("thd", "ff", 85),
                 ("tune", "ss", 85), ("tune", "ff", -40), ("twotone", "fs", 85), ("twotone", "tt", 27),
                 ("thd25", "ff", 85), ("ac100", "ff", 85), ("ac", "tt", 27)]

@@ -45,7 +45,7 @@ def main(argv=None):
         f.write(netlist.top(des, rel))
     with open(os.path.join(args.out, "logfilter_core.dict.tcl"), "w") as f:
         f.write(netlist.tcl_dict(des, rel))
-    nom = [g * des.i_t / (2 * 3.141592653589793 * des.f_edge * des.n_ut) for g in des.g]
+    nom = netlist.nominal_caps(des)
     for k, (cn, c, m, t) in enumerate(zip(nom, des.cap, des.cap_count, des.cap_target)):
         print(f"C{k + 1} = {cn * 1e12:.2f} pF, target {t:.2f} units "
               f"(drawn {m} x {des.mim_unit:g} um cap_cmim = {c * 1e12:.2f} pF)")

@@ -598,7 +598,7 @@ them (M3, below) was, in commit 9fd13ab.
 The trim holds the gain found at 27 C and a 50 MHz edge. At ff the held code leaves the gain at
 100 kHz at -0.838 dB with the edge at 100 MHz and 85 C (ac100), -0.279 dB at 50 MHz and 85 C
 (ac) and +0.299 dB at 25 MHz and -40 C (ac25). To find the part that moves, the ac100 run's
-own deck was taken apart by hand (its header and cells, code 77 held, a 0 V source in series
+own deck was rebuilt as scratch decks (its header and cells, code 77 held, a 0 V source in series
 with every bias cell, trim cell and inverter output, an operating point and an AC point at
 100 kHz at the tuning currents of `benches/start_itune.csv`; scratch decks, not committed).
 They reproduce the bench's gain to 0.001 dB. Replacing one family at a time with ideal
