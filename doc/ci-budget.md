@@ -11,6 +11,8 @@ of the whole run). The last schematic pass added no run to CI; the supply bench 
 more operating point (case 12 of the design review), and the filter's sign-off took 571 s of
 spec and 98 s of faults. On 2 cores that is about 46 minutes of parallel work plus the noise
 study's two transients, which run on one core, so about 52 minutes against the 60 allowed.
+The run of c103c4d, the same design, took 1074 s and 65 CPU-minutes with the same figures;
+what made the earlier run a third dearer was not found, so the budget keeps the larger count.
 
 | step | runs | wall time on 8 cores | measured at |
 |---|---|---|---|

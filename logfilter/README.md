@@ -72,9 +72,9 @@ their own tests on synthetic data with known answers (`benches/tests/test_measur
 ## Figures on the schematic
 
 This table is the filter's datasheet until `datasheet.md` exists, and other documents point
-here. Run: `signoff run signoff/logfilter.toml` at commit 9fd13ab (no layout yet, so every row
-is judged on the schematic and stays open); the fresh-clone CI of f83dadd gave the same
-figures to 0.002 dB. Worst is over tt, ss, ff, sf and fs at -40, 27 and
+here. Run: `signoff run signoff/logfilter.toml` in the fresh-clone `.ci/run` of commit c103c4d
+(no layout yet, so every row is judged on the schematic and stays open). The run of 9fd13ab,
+the same design searched from older starting currents, gave the same figures to 0.005 dB. Worst is over tt, ss, ff, sf and fs at -40, 27 and
 85 C, and the mask also over 40 mismatch samples at tt at each temperature. The tt 27 C column
 is the typical point without mismatch. Every die is trimmed as the benches above describe; the
 mask, noise and supply rows hold at the code each run found or at code 127. `study/core.md`
@@ -84,7 +84,7 @@ compares this design with the ones before it.
 |---|---|---|---|---|---|
 | edge_low | at most 25 MHz | 15.7 | 21.9 | ff -40 C | met |
 | edge_high | at least 100 MHz | 148.9 | 105.5 | ss 85 C | met |
-| mask | at most 0.5 dB | 0.00 (trim code 68) | 0.607 | tt -40 C, sample 16 (3 of 120 samples out) | missed |
+| mask | at most 0.5 dB | 0.00 (trim code 68) | 0.609 | tt -40 C, sample 16 (3 of 120 samples out) | missed |
 | mask_25 | at most 0.5 dB | 0.04 | 0.25 | sf -40 C | met |
 | mask_100 | at most 0.5 dB | 0.09 | 0.33 | sf 85 C | met |
 | thd | at most -40 dB | -43.0 | -41.1 | ff 85 C | met |
@@ -110,7 +110,7 @@ or more at every corner point, 0.301 at ff 85 C.
 Over the 40 mismatch samples the gain at 100 kHz before the trim has a sigma of 0.61 dB at
 tt 27 C (mean -0.08 dB, -1.24 to +1.17 dB); the trim brings it to within 0.02 dB at 27 C with
 codes 34 to 100, and it drifts to +0.06 dB (sigma 0.13 dB) at -40 C and -0.10 dB (sigma
-0.08 dB) at 85 C. The mask misses in one sample at each temperature (0.607, 0.590 and 0.581 dB
+0.08 dB) at 85 C. The mask misses in one sample at each temperature (0.609, 0.591 and 0.586 dB
 at -40, 27 and 85 C), each by its passband peak. `make mc` over 200 samples at tt 27 C (tree
 of f5cd4d8, the design of 9fd13ab): untrimmed gain sigma 0.72 dB, codes 23 to 111, no sample
 untrimmable, 15 of 200 outside the mask, 1.01 dB worst (9 of 200 and 0.91 dB on the design of

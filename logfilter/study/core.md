@@ -769,12 +769,13 @@ within these attempts.
 
 ## What is left
 
-Figures from `signoff run signoff/logfilter.toml` at 9fd13ab; the table is in the README.
+Figures from `signoff run signoff/logfilter.toml` in the `.ci/run` of c103c4d; the table is in
+the README.
 
 - DR is 3.3 dB short at ff -40 C (41.75 dB) and short at every point of dr and dr_25, out of
   reach within 3 mA (the DR floor, above): the npn13G2 units alone would allow 46.8 dB, and
   45 dB by current alone needs about 6.6 mA.
-- The mask over mismatch misses in 3 of 120 samples (0.607 dB at tt -40 C), by the passband's
+- The mask over mismatch misses in 3 of 120 samples (0.609 dB at tt -40 C), by the passband's
   peak, which the sign inverters' ratio spread sets (above). The bias balance between the
   sources and the sinks moves that peak too (M3, above), and is the next lever to try.
 - IM3 at 46 MHz misses at 12 of 15 points (-35.1 dB at ff 85 C). The sign inverters' lag and
