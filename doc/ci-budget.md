@@ -11,8 +11,12 @@ of the whole run). The last schematic pass added no run to CI; the supply bench 
 more operating point (case 12 of the design review), and the filter's sign-off took 571 s of
 spec and 98 s of faults. On 2 cores that is about 46 minutes of parallel work plus the noise
 study's two transients, which run on one core, so about 52 minutes against the 60 allowed.
-The run of c103c4d, the same design, took 1074 s and 65 CPU-minutes with the same figures;
-what made the earlier run a third dearer was not found, so the budget keeps the larger count.
+The same design ran three times more with identical figures: c103c4d in 1074 s and 65
+CPU-minutes, d2fe267 in 1239 s and 88, and e3cd1de in 1509 s and 104, over the budget of
+about 100. Nothing of this project ran beside any of them, so the count follows the machine
+(its cores' other load), not the work; what moved it was not found. Taken at its largest, the
+run would need about 55 minutes on 2 cores, and the layout issues must win time back (fewer
+extracted devices, search steps and transient lengths cut by count) before they add runs.
 
 | step | runs | wall time on 8 cores | measured at |
 |---|---|---|---|
