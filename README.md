@@ -29,8 +29,9 @@ so no set-up comes before them.
 | `make crossings` | the filter's ac bench at the crossings of the specification's ranges (slow and cold, fast and hot on the lowest rail, passives against transistors), outside CI |
 | `make inverter` | the filter's sign inverter alone, at tt, ss and ff and -40, 27 and 85 C, outside CI: ratio over the tuning range, lag at the edge, noise |
 
-On this machine kind with 8 cores, `make check` on a fresh clone takes about 22 minutes and 92
-CPU-minutes, so expect about 52 minutes on 2 cores. Most of it is the filter's sign-off, which
+On this machine kind with 8 cores, `make check` on a fresh clone takes 18 to 25 minutes and 65
+to 104 CPU-minutes (the same work, on a machine whose load varies), so expect up to about 55
+minutes on 2 cores. Most of it is the filter's sign-off, which
 `make` runs too, and the noise study. `make mc` takes about 6 minutes
 on 8 cores (36 CPU-minutes). The step-by-step times are in `doc/ci-budget.md`.
 
