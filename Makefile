@@ -10,6 +10,8 @@ BUILD := build
 
 TILE_CELLS := $(basename $(notdir $(wildcard tiles/cells/*.tcl)))
 TILE_GDS := $(TILE_CELLS:%=$(BUILD)/gds/%.gds)
+FILTER_CELLS := $(basename $(notdir $(filter-out %.dict.tcl,$(wildcard logfilter/cells/*.tcl))))
+FILTER_GDS := $(FILTER_CELLS:%=$(BUILD)/gds/%.gds)
 UNITS := $(BUILD)/gds/.units
 LIB := $(wildcard tiles/lib/*.tcl) tiles/build.tcl
 
@@ -30,7 +32,7 @@ deps:
 	@python3 -c "import numpy, scipy, pytest" 2> /dev/null || { echo "deps: installing numpy, scipy and pytest"; \
 	    python3 -m pip install -q $(PY_PACKAGES); }
 
-layout: $(TILE_GDS)
+layout: $(TILE_GDS) $(FILTER_GDS)
 
 units: $(UNITS)
 
@@ -39,6 +41,11 @@ $(UNITS): tiles/units.tcl tiles/lib/gds.tcl tiles/lib/hbt.tcl
 	touch $@
 
 $(BUILD)/gds/%.gds: tiles/cells/%.tcl $(LIB) $(UNITS)
+	$(MAGIC) tiles/build.tcl $< $(BUILD) > $(BUILD)/$*.build.log 2>&1 || { tail -5 $(BUILD)/$*.build.log; exit 1; }
+	@grep '^built ' $(BUILD)/$*.build.log
+
+# The filter's cells: the core from synth's dict (logfilter_core.dict.tcl, `make synth`).
+$(BUILD)/gds/%.gds: logfilter/cells/%.tcl $(wildcard logfilter/cells/*.dict.tcl) $(LIB) $(UNITS)
 	$(MAGIC) tiles/build.tcl $< $(BUILD) > $(BUILD)/$*.build.log 2>&1 || { tail -5 $(BUILD)/$*.build.log; exit 1; }
 	@grep '^built ' $(BUILD)/$*.build.log
 
@@ -54,8 +61,8 @@ xor: $(UNITS)
 # The layout checker (tiles/check) on every built cell: labels, centroids, dummies, rings.
 check-layout: layout
 	@mkdir -p $(BUILD)/check; fail=0; \
-	for c in $(TILE_CELLS); do \
-	    $(MAGIC) tiles/check/check.tcl tiles/cells/$$c.tcl tiles/cells/$$c.spice $(BUILD)/gds/$$c.gds \
+	for f in $(TILE_CELLS:%=tiles/cells/%) $(FILTER_CELLS:%=logfilter/cells/%); do c=$$(basename $$f); \
+	    $(MAGIC) tiles/check/check.tcl $$f.tcl $$f.spice $(BUILD)/gds/$$c.gds \
 	        $(BUILD)/check/$$c > $(BUILD)/check/$$c.log 2>&1 || fail=1; \
 	    grep '^check-layout:' $(BUILD)/check/$$c.log || { echo "check-layout: $$c: error: the checker printed nothing"; fail=1; }; \
 	done; \

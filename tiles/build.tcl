@@ -3,7 +3,7 @@
 #       tiles/build.tcl CELLFILE OUTDIR
 # CELLFILE holds a dict and one generator call; OUTDIR gets mag/CELL.mag and gds/CELL.gds.
 set here [file dirname [file normalize [info script]]]
-foreach f {common gds ring hbt mos mim rppd} {source [file join $here lib $f.tcl]}
+foreach f {common gds ring hbt mos mim rppd route} {source [file join $here lib $f.tcl]}
 set status 0
 if {[catch {
     lassign [lrange $argv end-1 end] cellfile outdir

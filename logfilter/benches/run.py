@@ -113,8 +113,8 @@ class Bench:
         vbp = values.get("xdut.vbp")
         for k in range(TRIM_BITS):
             bit = self.code >> k & 1
-            for name, level in ((f"xdut.xcore.xt.tb{k}", 0.0 if bit else self.vdd),
-                                (f"xdut.xcore.xt.gp{k}", (vbp if bit else self.vdd))):
+            for name, level in ((f"xdut.xt.tb{k}", 0.0 if bit else self.vdd),
+                                (f"xdut.xt.gp{k}", (vbp if bit else self.vdd))):
                 if name in values and level is not None:
                     values[name] = level
         pairs = [f"v({k})={v:.9g}" for k, v in values.items()]
@@ -466,7 +466,7 @@ def bench_twotone(b):
     print(f"tone_ua = {tone * 1e6:.6g}")
 
     # state 2's current over I_ref, from its node against the operating point (t = 0)
-    v2 = np.real(raw["v(xdut.xcore.n2)"])
+    v2 = np.real(raw["v(xdut.n2)"])
     x2 = state_current(np.interp(tu, t, v2), v2[0], STATE2_IDLE, b.temp)
     linear, least = state_swing(tu, x2, STATE2_IDLE, (f1, f2))
     print(f"state2_min_iref = {linear:.6g}")

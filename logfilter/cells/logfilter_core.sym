@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 60 -10 60 370 {}
-L 4 60 370 -60 370 {}
-L 4 -60 370 -60 -10 {}
+L 4 60 -10 60 330 {}
+L 4 60 330 -60 330 {}
+L 4 -60 330 -60 -10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
 L 4 -80 10 -60 10 {}
 T {vdd} -55 4 0 0 0.15 0.15 {}
@@ -32,38 +32,32 @@ T {vbp} -55 104 0 0 0.15 0.15 {}
 B 5 -82.5 127.5 -77.5 132.5 {name=vbn dir=inout}
 L 4 -80 130 -60 130 {}
 T {vbn} -55 124 0 0 0.15 0.15 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=vcp dir=inout}
+B 5 -82.5 147.5 -77.5 152.5 {name=vcl dir=inout}
 L 4 -80 150 -60 150 {}
-T {vcp} -55 144 0 0 0.15 0.15 {}
-B 5 -82.5 167.5 -77.5 172.5 {name=vcn dir=inout}
+T {vcl} -55 144 0 0 0.15 0.15 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=vlead dir=inout}
 L 4 -80 170 -60 170 {}
-T {vcn} -55 164 0 0 0.15 0.15 {}
-B 5 -82.5 187.5 -77.5 192.5 {name=vcl dir=inout}
+T {vlead} -55 164 0 0 0.15 0.15 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=n1 dir=inout}
 L 4 -80 190 -60 190 {}
-T {vcl} -55 184 0 0 0.15 0.15 {}
-B 5 -82.5 207.5 -77.5 212.5 {name=vlead dir=inout}
+T {n1} -55 184 0 0 0.15 0.15 {}
+B 5 -82.5 207.5 -77.5 212.5 {name=n2 dir=inout}
 L 4 -80 210 -60 210 {}
-T {vlead} -55 204 0 0 0.15 0.15 {}
-B 5 -82.5 227.5 -77.5 232.5 {name=trim0 dir=inout}
+T {n2} -55 204 0 0 0.15 0.15 {}
+B 5 -82.5 227.5 -77.5 232.5 {name=n3 dir=inout}
 L 4 -80 230 -60 230 {}
-T {trim0} -55 224 0 0 0.15 0.15 {}
-B 5 -82.5 247.5 -77.5 252.5 {name=trim1 dir=inout}
+T {n3} -55 224 0 0 0.15 0.15 {}
+B 5 -82.5 247.5 -77.5 252.5 {name=se dir=inout}
 L 4 -80 250 -60 250 {}
-T {trim1} -55 244 0 0 0.15 0.15 {}
-B 5 -82.5 267.5 -77.5 272.5 {name=trim2 dir=inout}
+T {se} -55 244 0 0 0.15 0.15 {}
+B 5 -82.5 267.5 -77.5 272.5 {name=m12 dir=inout}
 L 4 -80 270 -60 270 {}
-T {trim2} -55 264 0 0 0.15 0.15 {}
-B 5 -82.5 287.5 -77.5 292.5 {name=trim3 dir=inout}
+T {m12} -55 264 0 0 0.15 0.15 {}
+B 5 -82.5 287.5 -77.5 292.5 {name=m23 dir=inout}
 L 4 -80 290 -60 290 {}
-T {trim3} -55 284 0 0 0.15 0.15 {}
-B 5 -82.5 307.5 -77.5 312.5 {name=trim4 dir=inout}
+T {m23} -55 284 0 0 0.15 0.15 {}
+B 5 -82.5 307.5 -77.5 312.5 {name=mk3 dir=inout}
 L 4 -80 310 -60 310 {}
-T {trim4} -55 304 0 0 0.15 0.15 {}
-B 5 -82.5 327.5 -77.5 332.5 {name=trim5 dir=inout}
-L 4 -80 330 -60 330 {}
-T {trim5} -55 324 0 0 0.15 0.15 {}
-B 5 -82.5 347.5 -77.5 352.5 {name=trim6 dir=inout}
-L 4 -80 350 -60 350 {}
-T {trim6} -55 344 0 0 0.15 0.15 {}
-T {@symname} -50 375 0 0 0.2 0.2 {}
+T {mk3} -55 304 0 0 0.15 0.15 {}
+T {@symname} -50 335 0 0 0.2 0.2 {}
 T {@name} -50 -25 0 0 0.2 0.2 {}

@@ -33,7 +33,7 @@ FLOOR_POINTS = [("noise", "ff", -40), ("noise", "ss", -40), ("supply", "ss", 85)
 
 
 def bypass(line):
-    return {"logfilter_core.spice": [("XT se n3 vdd", line + "\nXT se n3 vdd")]}
+    return {"logfilter.spice": [("XT se n3 vdd", line + "\nXT se n3 vdd")]}
 
 
 POINTS = [("supply", "ss", 85), ("noise", "ss", -40), ("noise", "ff", -40), ("tune", "ss", 85),

@@ -90,11 +90,14 @@ KIND = {"qnpn13g2": "npn", "rt": "npn", "rsub": "npn", "nsg13_lv_nmos": "mos", "
 
 
 def group(path):
-    """Device group of an instance path under the filter (xdut.xcore.xb4.xm1, ...)."""
+    """Device group of an instance path under the filter (xdut.xcore.xb4.xm1, xdut.xt.xa6, ...)."""
     parts = path.split(".")
     if len(parts) > 1 and parts[1] == "xtune":
         return "tune_bias"
-    inst = parts[2] if len(parts) > 2 else ""
+    if len(parts) > 1 and parts[1] == "xcore":
+        inst = parts[2] if len(parts) > 2 else ""
+    else:
+        inst = parts[1] if len(parts) > 1 else ""
     for prefix, name in GROUP_OF:
         if inst.startswith(prefix):
             return name

@@ -44,6 +44,7 @@ namespace eval rules {
 
 namespace eval tiles {
     variable gdsdir build/gds   ;# where unit cells are written; set by tiles/build.tcl
+    variable log {}             ;# every pin drawn: {name type x1 y1 x2 y2}, for a parent's wiring
 }
 
 # Snap a coordinate to the manufacturing grid.
@@ -74,6 +75,8 @@ proc tiles::pin {name type x1 y1 x2 y2} {
     box [tiles::snap $x1]um [tiles::snap $y1]um [tiles::snap $x2]um [tiles::snap $y2]um
     label $name c $type
     port make
+    lappend tiles::log [list $name $type [tiles::snap [expr {min($x1, $x2)}]] [tiles::snap [expr {min($y1, $y2)}]] \
+        [tiles::snap [expr {max($x1, $x2)}]] [tiles::snap [expr {max($y1, $y2)}]]]
 }
 
 # Whether every item of a list is a number.

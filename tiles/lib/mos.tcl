@@ -120,10 +120,10 @@ proc mirror {d} {
         error "mirror: key 'ring' must be well for $dev: its n-well needs its tap, got '$ring'"
     }
     set groups [tiles::groups $d mirror 80 units]
-    if {[dict size $groups] < 2} {
+    set diode [dict get $d diode]
+    if {[dict size $groups] < 2 && $diode ne "none"} {
         error "mirror: key 'groups' must name a diode and at least one output, got '$groups'"
     }
-    set diode [dict get $d diode]
     if {$diode ne "none" && ![dict exists $groups $diode]} {
         error "mirror: key 'diode' must be a group or none, got '$diode'"
     }

@@ -133,9 +133,12 @@ test mirror-odd-fingers {an odd finger count is refused} -body {
 test mirror-pmos-ring {a PMOS without its well ring is refused} -body {
     mirror [mir device sg13_lv_pmos ring none]
 } -returnCodes error -match glob -result {mirror: key 'ring' must be well for sg13_lv_pmos*}
-test mirror-one-group {one group is no mirror} -body {
+test mirror-one-group {one group with its own diode is no mirror} -body {
     mirror [mir groups {A 2}]
 } -returnCodes error -match glob -result {mirror: key 'groups' must name a diode and at least one output*}
+test mirror-one-group-gate {one group with a gate port of its own (a switch, a MOS capacitor) passes the group check} -body {
+    mirror [mir groups {A 2} diode none]
+} -returnCodes error -result {mirror: key 'pins' has no 'g'}
 test mirror-diode {a diode that is no group is refused} -body {
     mirror [mir diode C]
 } -returnCodes error -result {mirror: key 'diode' must be a group or none, got 'C'}

@@ -164,16 +164,16 @@ def test_nodeset_sets_the_trim_logic_at_the_present_code():
     b.vdd = 1.5
     b.op = {}
     assert b.nodeset_lines() == []
-    b.keep_nodeset({"v(xdut.vbp)": np.array([0.9]), "v(xdut.xcore.xt.tb0)": np.array([1.5]),
-                    "v(xdut.xcore.xt.gp0)": np.array([1.5]), "v(xdut.xcore.xt.gp1)": np.array([0.9]),
+    b.keep_nodeset({"v(xdut.vbp)": np.array([0.9]), "v(xdut.xt.tb0)": np.array([1.5]),
+                    "v(xdut.xt.gp0)": np.array([1.5]), "v(xdut.xt.gp1)": np.array([0.9]),
                     "v(n.xdut.xq#int)": np.array([0.7]), "i(vm)": np.array([1e-5])})
     b.code = 1
     text = " ".join(b.nodeset_lines())
-    assert "v(xdut.xcore.xt.tb0)=0 " in text + " " and "v(xdut.xcore.xt.gp0)=0.9" in text
-    assert "v(xdut.xcore.xt.gp1)=1.5" in text and "#" not in text and "i(vm)" not in text
+    assert "v(xdut.xt.tb0)=0 " in text + " " and "v(xdut.xt.gp0)=0.9" in text
+    assert "v(xdut.xt.gp1)=1.5" in text and "#" not in text and "i(vm)" not in text
     b.code = 2
     text = " ".join(b.nodeset_lines())
-    assert "v(xdut.xcore.xt.tb0)=1.5" in text and "v(xdut.xcore.xt.gp0)=1.5" in text and "v(xdut.xcore.xt.gp1)=0.9" in text
+    assert "v(xdut.xt.tb0)=1.5" in text and "v(xdut.xt.gp0)=1.5" in text and "v(xdut.xt.gp1)=0.9" in text
 
 
 def test_klu_only_from_a_nodeset_and_never_for_noise(bench_env):

@@ -77,7 +77,7 @@ def test_split_of_device_totals():
            "v(onoise_total_r.xdut.xcore.xq1_1.rt)": np.array([4.0]),           # same device: 5
            "v(onoise_total_q.xdut.xcore.xq1_1.qnpn13g2_ic)": np.array([9.0]),  # a component: not counted
            "v(onoise_total_n.xdut.xcore.xb1.xm1.nsg13_lv_pmos)": np.array([6.0]),
-           "v(onoise_total_n.xdut.xcore.xn1.xp1.nsg13_lv_pmos)": np.array([2.0]),
+           "v(onoise_total_n.xdut.xn1.xp1.nsg13_lv_pmos)": np.array([2.0]),
            "v(onoise_total_n.xdut.xtune.xrp.nr1)": np.array([1.0])}
     tot = noise.device_totals(raw)
     assert tot["xdut.xcore.xq1_1"] == ("npn", 5.0)
@@ -160,6 +160,8 @@ def test_table_pairs_the_bench_by_corner_and_temperature(tmp_path, capsys):
 
 
 def test_trim_and_lead_switch_groups():
-    assert noise.group("xdut.xcore.xt.xa6") == "bias mirrors"
+    assert noise.group("xdut.xt.xa6") == "bias mirrors"
+    assert noise.group("xdut.xn1.xp1") == "sign inverters"
+    assert noise.group("xdut.xcore.xb1.xm1") == "bias mirrors"
     assert noise.group("xdut.xcore.xsw2") == "other"
     assert noise.group("xdut.xtune.xpl") == "tune_bias"

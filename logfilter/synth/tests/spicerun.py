@@ -20,16 +20,18 @@ def run(des, core_text, freqs, extra="", keep=None, lag=0.0, code=None):
         d = keep or tmp
         os.makedirs(d, exist_ok=True)
         nodes = netlist.dc_point(des, 0.25, IS_U, code)
-        ports = netlist.PORTS.split()
+        ports = netlist.core_ports(des).split()
         full = {k: (k if k in ports else f"xdut.{k}") for k in nodes if k != "vref"}
         nodeset = " ".join(f"v({full[k]})={nodes[k]:.6f}" for k in full)
         flist = " ".join(f"{f:.6e}" for f in freqs)
+        periphery = "\n".join(line.replace(" vss ", " 0 ") for line in netlist.periphery(des))
         trim = "\n".join(f"VT{k} trim{k} 0 {1.5 if code >> k & 1 else 0}" for k in range(netlist.TRIM_BITS))
         deck = f"""synth test bench: ideal devices, AC from iin to iout
 .param it={des.i_t} bu={des.bias_units} is_u={IS_U} nut={des.n_ut} ratio={des.inverter_ratio} lag={lag} tl={des.trim_lsb}
 .include {os.path.normpath(IDEAL)}
 .include core.spice
-Xdut {netlist.PORTS.replace("vss", "0", 1)} logfilter_core
+Xdut {netlist.core_ports(des).replace("vss", "0", 1)} logfilter_core
+{periphery}
 VDD vdd 0 1.5
 VREF vref 0 0.25
 VM vdd iout 0

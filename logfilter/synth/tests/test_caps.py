@@ -39,7 +39,8 @@ def test_every_count_is_even(changes):
     side = f"{des.mim_unit:g}u"
     for k, m in enumerate(des.cap_count):
         assert f"cap_cmim w={side} l={side} m={m}\n" in text.split(f"XC{k + 1} ")[1]
-    assert "caps {" + " ".join(f"C{k + 1} {m}" for k, m in enumerate(des.cap_count)) + "}" in netlist.tcl_dict(des, "test")
+    groups = " ".join(f"{g} {m}" for g, m in zip("ABC", des.cap_count))
+    assert f"groups {{{groups}}}" in netlist.tcl_dict(des, "test")
 
 
 def test_refit_takes_the_best_neighbours():

@@ -177,10 +177,14 @@ def test_bypass_sits_across_the_output_level_shift(units):
     tcl = netlist.tcl_dict(des, "test")
     if not units:
         assert lines == []
-        assert "    bypass {}\n" in tcl
+        assert "bypass {" not in tcl
         return
     assert lines == [f"XCSE se n3 se se sg13_lv_pmos w=10u l=10u ng=1 m={units}"]
-    assert f"    bypass {{CSE {{w 10 l 10 m {units} g n3 sd se}}}}\n" in tcl
+    bypass = [l.split() for l in tcl.splitlines() if l.strip().startswith("bypass {")]
+    assert len(bypass) == 1 and "n3" in bypass[0] and "se" in bypass[0]
+    w = float(bypass[0][bypass[0].index("w") + 1])
+    fingers = 2 * int(bypass[0][bypass[0].index("{A") + 1].rstrip("}"))
+    assert w * fingers == pytest.approx(10.0 * units) and w <= 50
 
 
 @pytest.mark.parametrize("new", ["bypass_m = -1", "bypass_m = 2.5", "bypass_m = \"some\"", "bypass_m = true"])

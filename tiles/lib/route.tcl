@@ -1,0 +1,92 @@
+# Wiring between placed cells: a channel of Metal3 tracks, Metal4 stubs onto it, Metal2
+# tracks beside rows of arrays and Metal3 jumpers from their buses.
+#
+# A placed cell's pins come from tiles::log (tiles::pin records every pin it draws), moved
+# into the parent's frame by route::place.
+
+namespace eval route {
+    variable via 0.29       ;# a via region: one cut and its endcap enclosure (Vn.c1)
+}
+
+# Place a built cell with the lower-left corner of its box at (x, y), mirrored in y if flip;
+# returns its pins in the parent's frame. info: {box pins} as route::build returns.
+proc route::place {cell info x y {flip 0}} {
+    lassign [lindex $info 0] bx1 by1 bx2 by2
+    set X [expr {$x - $bx1}]
+    set Y [expr {$flip ? $y + $by2 : $y - $by1}]
+    box [tiles::snap $X]um [tiles::snap $Y]um [tiles::snap $X]um [tiles::snap $Y]um
+    if {$flip} {getcell $cell v child 0 0} else {getcell $cell child 0 0}
+    set out {}
+    foreach p [lindex $info 1] {
+        lassign $p name type px1 py1 px2 py2
+        if {$flip} {
+            lappend out [list $name $type [expr {$X + $px1}] [expr {$Y - $py2}] [expr {$X + $px2}] [expr {$Y - $py1}]]
+        } else {
+            lappend out [list $name $type [expr {$X + $px1}] [expr {$Y + $py1}] [expr {$X + $px2}] [expr {$Y + $py2}]]
+        }
+    }
+    return $out
+}
+
+# Build a cell with one generator call; returns {box pins} in its own frame.
+proc route::build {generator d} {
+    set tiles::log {}
+    $generator $d
+    select top cell
+    set b [box values]
+    select clear
+    return [list $b $tiles::log]
+}
+
+# Vertical tracks from y1 to y2, left to right from x0: nets {name width ...}, gap between
+# them. Ports get a label on their track. Returns dict net -> {x width}.
+proc route::channel {x0 y1 y2 nets gap ports} {
+    set x $x0
+    set out [dict create]
+    foreach {net w} $nets {
+        set xc [expr {$x + $w / 2.0}]
+        if {$net in $ports} {
+            tiles::pin $net m3 $x $y1 [expr {$x + $w}] $y2
+        } else {
+            tiles::rect m3 $x $y1 [expr {$x + $w}] $y2
+        }
+        dict set out $net [list $xc $w]
+        set x [expr {$x + $w + $gap}]
+    }
+    return $out
+}
+
+# A via array filling the overlap of two rectangles, inset by the endcap enclosure.
+proc route::vias {type a b} {
+    lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+    set x1 [expr {max($ax1, $bx1) + 0.05}]; set x2 [expr {min($ax2, $bx2) - 0.05}]
+    set y1 [expr {max($ay1, $by1) + 0.05}]; set y2 [expr {min($ay2, $by2) - 0.05}]
+    if {$x2 - $x1 < $route::via - 0.1 - 1e-9 || $y2 - $y1 < $route::via - 0.1 - 1e-9} {
+        error "route: $type overlap of {$a} and {$b} is too small for a cut"
+    }
+    tiles::rect $type $x1 $y1 $x2 $y2
+}
+
+# A Metal4 stub at height y (h tall) from the track of net over x1 to x2, with vias onto the
+# track.
+proc route::stub {tracks net y h x1 x2} {
+    lassign [dict get $tracks $net] xt wt
+    set a [expr {min($x1, $xt - $wt / 2.0)}]; set b [expr {max($x2, $xt + $wt / 2.0)}]
+    set s [list $a [expr {$y - $h / 2.0}] $b [expr {$y + $h / 2.0}]]
+    tiles::rect m4 {*}$s
+    route::vias via3 $s [list [expr {$xt - $wt / 2.0}] [expr {$y - $h / 2.0}] [expr {$xt + $wt / 2.0}] [expr {$y + $h / 2.0}]]
+}
+
+# A via stack at (x, y) from layer `from` (m1 to m5) up to Metal4 or Metal5, pads of minimum
+# area between. to: m4 or m5.
+proc route::stack {x y from {to m4}} {
+    set order {m1 via1 m2 via2 m3 via3 m4 via4 m5}
+    set i [lsearch $order $from]; set j [lsearch $order $to]
+    set hv [expr {$route::via / 2.0}]
+    for {set k $i} {$k < $j} {incr k 2} {
+        set v [lindex $order [expr {$k + 1}]]
+        tiles::rect $v [expr {$x - $hv}] [expr {$y - $hv}] [expr {$x + $hv}] [expr {$y + $hv}]
+        set m [lindex $order [expr {$k + 2}]]
+        if {$m ne $to} {tiles::rect $m [expr {$x - $hv}] [expr {$y - 0.25}] [expr {$x + $hv}] [expr {$y + 0.25}]}
+    }
+}
