@@ -5,7 +5,8 @@
 BENCH: tune ac ac25 ac100 thd thd25 thd100 noise noise25 noise100 supply startup twotone
 
 Run by signoff once per corner, temperature and sample, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
-$SIGNOFF_DIR and $SIGNOFF_VDD set.
+$SIGNOFF_DIR and $SIGNOFF_VDD set. Exits 1 when a simulation or a measurement fails; a search
+that runs out of its range is held at its end, and the bench prints its figures there and exits 0.
 """
 import csv
 import math
@@ -44,6 +45,10 @@ TRIM_EDGE, TRIM_TEMP, TRIM_TARGET_DB = 50e6, 27.0, 0.0
 NOISE_PROBE = ["IIN 0 iin dc 0 ac 1", "HOUT nout 0 VM 1"]
 
 
+class NoEdge(spice.SimError):
+    pass
+
+
 class Bench:
     def __init__(self, name):
         self.name = name
@@ -63,6 +68,7 @@ class Bench:
         self.vce_at, self.veb_at = "", ""
         self.steps = 0
         self.code = CODE_NOMINAL
+        self.trim_held = ""
         self.temp_override = None
         self.op = {}
         self.tuned = {}
@@ -178,7 +184,12 @@ class Bench:
         return iref_from_sweep(np.real(raw[sweep[0]]), np.real(raw["v(iin)"]), self.temp)
 
     def edge(self, f, g):
-        return edge(f, g)
+        """The edge, or the sweep's top where the gain never falls through -1 dB below its DC
+        point: the edge then lies past the sweep, and a search steps down toward it."""
+        try:
+            return edge(f, g)
+        except NoEdge:
+            return float(f[-1])
 
     def at(self):
         return self.temp if self.temp_override is None else self.temp_override
@@ -190,7 +201,9 @@ class Bench:
 
     def tune(self, target, steps=12, tol=0.002):
         """Secant search on itune for the edge at target (Hz); at most `steps` AC runs, every
-        one inside the datasheet's tuning range."""
+        one inside the datasheet's tuning range. A search that asks to pass a bound of the
+        range is held at that bound, says so, and returns the sweep there, so the bench
+        measures a filter that cannot be tuned instead of failing."""
         lo, hi = RANGE[0] * X_NOMINAL, RANGE[1] * X_NOMINAL
         x0 = clamp(self.start(target), lo, hi)
         f, g, idc = self.ac(x0)
@@ -200,6 +213,8 @@ class Bench:
             self.tuned[(self.at(), target)] = x0
             return x0, f, g, e0, idc
         x1 = clamp(x0 * target / e0, lo, hi)
+        if x1 == x0 and x0 in (lo, hi):
+            return self.hold(target, x0, f, g, e0, idc)
         for _ in range(steps - 1):
             f, g, idc = self.ac(x1)
             e1 = self.edge(f, g)
@@ -207,18 +222,23 @@ class Bench:
             if abs(e1 / target - 1) < tol:
                 self.tuned[(self.at(), target)] = x1
                 return x1, f, g, e1, idc
-            if e1 == e0:
-                break
-            x2 = x1 + (target - e1) * (x1 - x0) / (e1 - e0)
+            # an edge that did not move gives the secant no slope: step in proportion instead
+            x2 = x1 + (target - e1) * (x1 - x0) / (e1 - e0) if e1 != e0 else 0.0
             if not x2 > 0:
                 x2 = x1 * target / e1
             x2 = clamp(x2, lo, hi)
-            # stop at a bound that the edge asks to pass: the range cannot reach it
             if x2 == x1 and x1 in (lo, hi):
-                raise spice.SimError(f"no tuning current in the datasheet range ({lo * 1e6:g} to {hi * 1e6:g} uA) "
-                                     f"gives a {target / 1e6:g} MHz edge ({e1 / 1e6:.3f} MHz at {x1 * 1e6:g} uA)")
+                return self.hold(target, x1, f, g, e1, idc)
             x0, e0, x1 = x1, e1, x2
         raise spice.SimError(f"no tuning current gives a {target / 1e6:g} MHz edge in {steps} steps (last {e1 / 1e6:.3f} MHz)")
+
+    def hold(self, target, itune, f, g, e, idc):
+        """The search held at a bound of the range that the edge asks to pass."""
+        side = "bottom" if itune == RANGE[0] * X_NOMINAL else "top"
+        print(f"# the edge search ran out of the tuning range: {target / 1e6:g} MHz sought, held at its {side}, "
+              f"itune = {itune * 1e6:.6g} uA, where the edge is {e / 1e6:.6g} MHz", flush=True)
+        self.tuned[(self.at(), target)] = itune
+        return itune, f, g, e, idc
 
     def progress(self, itune, edge):
         print(f"{self.name}: itune {itune * 1e6:.1f} uA, edge {edge / 1e6:.2f} MHz", flush=True)
@@ -243,7 +263,9 @@ class Bench:
         self.temp_override = TRIM_TEMP
         it, f, g, _, _ = self.tune(TRIM_EDGE)
         self.untrimmed = g[0]
-        self.code, gain = search_code(lambda codes: self.gains(it, codes), self.code, g[0])
+        self.code, gain, self.trim_held = search_code(lambda codes: self.gains(it, codes), self.code, g[0])
+        if self.trim_held:
+            print(f"# {self.trim_held}", flush=True)
         self.temp_override = None
         print(f"{self.name}: trim code {self.code}, {gain:.3f} dB at 27 C", flush=True)
         return gain
@@ -269,8 +291,8 @@ def trim_sources(code, vdd):
 def search_code(measure, start, start_gain, lo=0, hi=CODE_MAX, target=TRIM_TARGET_DB):
     """The code whose gain lies nearest target (dB). measure takes a list of codes and returns
     their gains; start_gain is the gain at start, already known. The gain must rise with the
-    code. Returns (code, gain); a target beyond either end of the range by more than half a
-    step there fails."""
+    code. Returns (code, gain, held): held is empty, or says that the target lies beyond an end
+    of the range by more than half a step there and the search was held at that end."""
     seen = {start: start_gain}
 
     def get(codes):
@@ -306,9 +328,9 @@ def search_code(measure, start, start_gain, lo=0, hi=CODE_MAX, target=TRIM_TARGE
     for end, side in ((lo, best + 1), (hi, best - 1)):
         beyond = seen[best] - target if end == lo else target - seen[best]
         if best == end and side in seen and beyond > abs(seen[side] - seen[best]) / 2:
-            raise spice.SimError(f"the trim cannot bring the gain at 100 kHz to {target:g} dB: "
-                                 f"code {best} gives {seen[best]:.3f} dB")
-    return best, seen[best]
+            return best, seen[best], (f"the trim cannot bring the gain at 100 kHz to {target:g} dB: "
+                                      f"held at code {best}, which gives {seen[best]:.3f} dB")
+    return best, seen[best], ""
 
 
 def start_current(corner, temp, target):
@@ -365,10 +387,12 @@ def edge(f, g):
     f, g = np.asarray(f, dtype=float), np.asarray(g, dtype=float)
     if len(f) < 2 or len(f) != len(g) or np.any(np.diff(f) <= 0):
         raise spice.SimError("the AC sweep is empty, uneven or not rising")
+    if not np.all(np.isfinite(g)):
+        raise spice.SimError("the AC sweep holds a gain that is not a number")
     ref = g[0] - 1.0
     below = np.where((g[:-1] >= ref) & (g[1:] < ref))[0]
     if not len(below):
-        raise spice.SimError("the gain never falls through -1 dB below DC")
+        raise NoEdge("the gain never falls through -1 dB below DC")
     k = below[-1]
     x = (ref - g[k]) / (g[k + 1] - g[k])
     return float(10 ** (math.log10(f[k]) + x * (math.log10(f[k + 1]) - math.log10(f[k]))))
@@ -385,6 +409,8 @@ def mask_dev(f, g, f_edge):
 def bench_ac(b, target):
     trimmed = b.trim()
     it, f, g, e, _ = b.tune(target)
+    if e == f[-1]:
+        print("# no -1 dB crossing below the sweep's top: fedge_mhz is that top, and the mask spans the sweep")
     print(f"mask_dev_db = {mask_dev(f, g, e):.6g}")
     print(f"fedge_mhz = {e / 1e6:.6g}")
     print(f"itune_ua = {it * 1e6:.6g}")
@@ -398,8 +424,14 @@ def bench_tune(b):
     for label, r in (("lo", RANGE[0]), ("hi", RANGE[1])):
         f, g, _ = b.ac(r * X_NOMINAL, f_lo=1e5, f_hi=5e9)
         e = b.edge(f, g)
+        # an edge outside 5 to 500 MHz, or none below the sweep's top, is not the filter's own:
+        # the figure is printed as the end of the sweep that fails its row (edge_low is a
+        # maximum, edge_high a minimum)
         if not 5e6 <= e <= 500e6:
-            raise spice.SimError(f"the {label} edge {e / 1e6:.3f} MHz is outside 5 to 500 MHz")
+            found = "no -1 dB crossing" if e == f[-1] else f"an edge at {e / 1e6:.6g} MHz"
+            print(f"# the {label} end of the range gives {found}, outside 5 to 500 MHz: "
+                  f"fedge_{label}_mhz is the sweep's {'top' if label == 'lo' else 'bottom'}")
+            e = f[-1] if label == "lo" else f[0]
         print(f"fedge_{label}_mhz = {e / 1e6:.6g}")
     print(f"itune_lo_ua = {RANGE[0] * X_NOMINAL * 1e6:.6g}")
     print(f"itune_hi_ua = {RANGE[1] * X_NOMINAL * 1e6:.6g}")
@@ -475,8 +507,10 @@ def bench_twotone(b):
 
 def bench_noise(b, target=50e6):
     """Output noise integrated from 1 kHz to twice the edge, against the full scale I_ref / (2
-    sqrt 2) rms, with the output trimmed to 0 dB as a die is."""
-    b.trim()
+    sqrt 2) rms, with the output trimmed to 0 dB as a die is. A trim held at an end of its
+    range leaves the gain off 0 dB, so the full scale is then taken through the gain it left:
+    without it a filter with no signal path would show the DR of its quiet output."""
+    trimmed = b.trim()
     it, _, _, _, idc = b.tune(target)
     iref = b.iref(it)
     body = "\n".join(b.held(it) + NOISE_PROBE)
@@ -489,7 +523,8 @@ def bench_noise(b, target=50e6):
         raise spice.SimError("the noise run wrote no onoise_total")
     n_rms = float(np.real(raw[key[0]])[0])
     fs = iref / (2 * math.sqrt(2))
-    print(f"dr_db = {20 * math.log10(fs / n_rms):.6g}")
+    gain_db = trimmed if b.trim_held else 0.0
+    print(f"dr_db = {20 * math.log10(fs / n_rms) + gain_db:.6g}")
     print(f"inoise_na = {n_rms * 1e9:.6g}")
     print(f"iref_ua = {iref * 1e6:.6g}")
     print(f"iout_dc_ua = {idc * 1e6:.6g}")

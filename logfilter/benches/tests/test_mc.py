@@ -62,7 +62,8 @@ def test_a_sample_without_its_figure_fails(tmp_path):
 
 def test_untrimmable_samples_are_counted_apart(tmp_path):
     write_sample(tmp_path, 1, "untrimmed_gain_db = 0.3\nmask_dev_db = 0.3\ntrim_code = 50\n")
-    write_sample(tmp_path, 2, "run.py ac: the trim cannot bring the gain at 100 kHz to 0 dB: code 127 gives -0.2 dB\n")
+    write_sample(tmp_path, 2, "# the trim cannot bring the gain at 100 kHz to 0 dB: held at code 127, which gives -0.200 dB\n"
+                              "untrimmed_gain_db = -1.9\nmask_dev_db = 0.2\ntrim_code = 127\n")
     write_sample(tmp_path, 3, "untrimmed_gain_db = -0.2\nmask_dev_db = 0.6\ntrim_code = 70\n")
     gains, devs, codes, untrimmable = mc.collect(str(tmp_path), 3)
     assert (gains, devs, codes, untrimmable) == ([0.3, -0.2], [0.3, 0.6], [50, 70], 1)

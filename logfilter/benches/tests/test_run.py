@@ -36,9 +36,9 @@ def bench_env(tmp_path, monkeypatch):
     return tmp_path
 
 
-def fake_ngspice(ac_vectors):
+def fake_ngspice(ac_vectors, pole=50e6):
     """A stand-in for spice.run: an operating point with every scanned net at 0.5 V, and an
-    AC sweep with the vectors given (a one-pole roll-off at 50 MHz)."""
+    AC sweep from 100 kHz to 1 GHz with the vectors given (a one-pole roll-off at pole, in Hz)."""
     def write(deck_text, name, workdir):
         bench = run.Bench("probe")
         nets = [f"v({n})" for n in bench.nets]
@@ -47,7 +47,7 @@ def fake_ngspice(ac_vectors):
         freqs = [1e5 * 10 ** (k / 10) for k in range(41)]
         rows = []
         for fr in freqs:
-            h = 1 / complex(1, fr / 50e6)
+            h = 1 / complex(1, fr / pole)
             rows.append([f"{fr},0"] + [f"{h.real},{h.imag}"] * (len(ac_vectors) - 1))
         with open(os.path.join(workdir, f"{name}_ac.raw"), "w") as f:
             f.write(raw_text("AC Analysis", "complex", ac_vectors, rows))
@@ -67,6 +67,28 @@ def test_tune_runs_on_complete_vectors(bench_env, monkeypatch, capsys):
     assert "fedge_lo_mhz = 25.39" in out and "npn13g2_scanned = 207" in out
 
 
+@pytest.mark.parametrize("pole, found", [(1e12, "no -1 dB crossing"), (9.7e6, "an edge at 4.92"),
+                                         (990e6, "an edge at 503.3")])
+def test_tune_prints_a_failing_edge_where_it_finds_none_of_its_own(bench_env, monkeypatch, capsys, pole, found):
+    # no crossing below the sweep's top, or one just outside 5 to 500 MHz: each row gets the
+    # end of the sweep that fails it, 1 GHz for edge_low (at most 25 MHz) and 100 kHz for
+    # edge_high (at least 100 MHz)
+    monkeypatch.setattr(spice, "run", fake_ngspice(["frequency", "i(vm)"], pole))
+    run.main(["tune"])
+    out = capsys.readouterr().out
+    assert "fedge_lo_mhz = 1000\n" in out and "fedge_hi_mhz = 0.1\n" in out
+    assert f"# the lo end of the range gives {found}" in out and f"# the hi end of the range gives {found}" in out
+
+
+@pytest.mark.parametrize("pole, printed", [(9.9e6, "5.03"), (970e6, "492.1")])
+def test_tune_keeps_an_edge_just_inside_5_to_500_mhz(bench_env, monkeypatch, capsys, pole, printed):
+    monkeypatch.setattr(spice, "run", fake_ngspice(["frequency", "i(vm)"], pole))
+    run.main(["tune"])
+    out = capsys.readouterr().out
+    assert f"fedge_lo_mhz = {printed}" in out and f"fedge_hi_mhz = {printed}" in out
+    assert "end of the range gives" not in out
+
+
 def test_missing_vector_fails_with_its_own_message(bench_env, monkeypatch, capsys):
     monkeypatch.setattr(spice, "run", fake_ngspice(["frequency"]))
     with pytest.raises(SystemExit) as exc:
@@ -75,6 +97,14 @@ def test_missing_vector_fails_with_its_own_message(bench_env, monkeypatch, capsy
     err = capsys.readouterr().err
     assert "has no vector i(vm)" in err
     assert "no bench" not in err
+
+
+def test_missing_raw_file_still_exits_non_zero(bench_env, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "run", lambda deck_text, name, workdir: "")
+    with pytest.raises(SystemExit) as exc:
+        run.main(["ac"])
+    assert exc.value.code == 1
+    assert "ac1_op.raw was not written" in capsys.readouterr().err
 
 
 class FakeSearch(run.Bench):
@@ -109,14 +139,68 @@ def test_search_finds_an_edge_inside_the_range():
     assert it == pytest.approx(2 * run.X_NOMINAL, rel=0.003) and e == pytest.approx(100e6, rel=0.003)
 
 
-def test_search_stops_at_the_range_instead_of_leaving_it():
-    # an edge that needs 4.4 times the design point's input, just past the range's top (4.0
-    # times): the search fails at the bound
-    assert run.RANGE[1] == 4.0
-    b = FakeSearch(50 / (2.2 * X_UA))
-    with pytest.raises(spice.SimError, match="datasheet range"):
-        b.tune(100e6)
-    assert max(b.currents) <= run.RANGE[1] * run.X_NOMINAL * (1 + 1e-12)
+@pytest.mark.parametrize("end, side", [(0, "bottom"), (1, "top")])
+def test_search_just_past_a_bound_is_held_there_and_says_so(end, side, capsys):
+    # a 50 MHz edge that needs 1 % more input than the range's top, or 1 % less than its bottom
+    bound = run.RANGE[end] * run.X_NOMINAL
+    need = bound * (1.01 if end else 0.99)
+    b = FakeSearch(50 / (need * 1e6))
+    it, _, _, e, _ = b.tune(50e6)
+    out = capsys.readouterr().out
+    assert it == bound and e == pytest.approx(50e6 * bound / need)
+    assert f"# the edge search ran out of the tuning range: 50 MHz sought, held at its {side}," in out
+    assert run.RANGE[0] * run.X_NOMINAL <= min(b.currents) and max(b.currents) <= run.RANGE[1] * run.X_NOMINAL
+
+    # a second search at the same edge starts from the bound and holds there after one run
+    runs = len(b.currents)
+    assert b.tune(50e6)[0] == bound and len(b.currents) == runs + 1
+    assert "ran out" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("end", [0, 1])
+def test_search_just_inside_a_bound_reaches_the_edge(end, capsys):
+    bound = run.RANGE[end] * run.X_NOMINAL
+    need = bound * (0.99 if end else 1.01)
+    b = FakeSearch(50 / (need * 1e6))
+    it, _, _, e, _ = b.tune(50e6)
+    assert it == pytest.approx(need, rel=0.003) and e == pytest.approx(50e6, rel=0.003)
+    assert "ran out" not in capsys.readouterr().out
+
+
+class FakeDead(FakeSearch):
+    """A filter with no signal path, as the layout fault of one QS1 unit with its base on its
+    emitter leaves it: the gain rises from -139 dB at 100 kHz to -104 dB and never falls."""
+
+    def ac(self, itune, **_):
+        self.currents.append(itune)
+        f = np.logspace(5, np.log10(5e8), 93)
+        return f, np.interp(np.log10(f), [5, 7.5, 8.7], [-139.0, -104.0, -104.0]), None
+
+    edge = run.Bench.edge
+
+
+def test_search_on_a_filter_without_an_edge_is_held_at_the_bottom(capsys):
+    b = FakeDead(1.0)
+    it, f, _, e, _ = b.tune(50e6)
+    assert it == run.RANGE[0] * run.X_NOMINAL and e == f[-1] == pytest.approx(500e6)
+    assert "held at its bottom" in capsys.readouterr().out
+
+
+class FakeGarbled(FakeSearch):
+    """A sweep whose gains are not numbers."""
+
+    def ac(self, itune, **_):
+        self.currents.append(itune)
+        f = np.logspace(5, np.log10(5e8), 93)
+        return f, np.full(f.size, np.nan), None
+
+    edge = run.Bench.edge
+
+
+def test_search_on_gains_that_are_not_numbers_fails_instead_of_holding(capsys):
+    with pytest.raises(spice.SimError, match="not a number"):
+        FakeGarbled(1.0).tune(50e6)
+    assert "ran out" not in capsys.readouterr().out
 
 
 def deck_of(bench_name, bench_env, monkeypatch):
@@ -149,6 +233,26 @@ def test_thd_at_a_fifth_of_the_edge(bench, f0, bench_env, monkeypatch):
 def test_noise_integrated_to_twice_the_edge(bench, top, bench_env, monkeypatch):
     deck = deck_of(bench, bench_env, monkeypatch)
     assert f"noise v(nout) IIN dec 20 1e3 {top:g}" in deck
+
+
+@pytest.mark.parametrize("held, dr", [("", 83.0103), ("the trim cannot bring the gain", 53.0103)])
+def test_noise_takes_the_full_scale_through_a_held_trim(bench_env, monkeypatch, capsys, held, dr):
+    # I_ref 40 uA, 1 nA rms of noise: 20 log10(40 uA / (2 sqrt 2) / 1 nA) = 83.01 dB, and 30 dB
+    # less where the trim was held with the gain at -30 dB
+    def trim(self):
+        self.trim_held = held
+        return -30.0
+
+    def noise(deck_text, name, workdir):
+        with open(os.path.join(workdir, "noise_tot.raw"), "w") as f:
+            f.write(raw_text("Integrated Noise", "real", ["onoise_total", "inoise_total"], [[1e-9, 1e-9]]))
+
+    monkeypatch.setattr(run.Bench, "tune", lambda self, target: (150e-6, None, None, target, 40e-6))
+    monkeypatch.setattr(run.Bench, "iref", lambda self, it: 40e-6)
+    monkeypatch.setattr(run.Bench, "trim", trim)
+    monkeypatch.setattr(spice, "run", noise)
+    run.main(["noise"])
+    assert f"dr_db = {dr}\n" in capsys.readouterr().out
 
 
 def test_search_takes_a_first_step_already_on_the_edge():

@@ -39,10 +39,10 @@ def exhaustive(gain):
 @pytest.mark.parametrize("offset_db", [-1.6, -0.52, 0.0, 0.013, 0.37, 1.3, 2.1])
 def test_code_is_the_nearest_of_all(offset_db):
     log = []
-    (code, value), gain = search(offset_db, log=log)
+    (code, value, held), gain = search(offset_db, log=log)
     assert code == exhaustive(gain)
     assert value == pytest.approx(gain(code))
-    assert abs(value) <= 0.03
+    assert abs(value) <= 0.03 and held == ""
     assert len(set(log)) <= 6
 
 
@@ -50,7 +50,7 @@ def test_unequal_weights_still_give_the_nearest():
     # the most significant bit 3 % heavy, bit 3 5 % light
     weights = [1, 2, 4, 8 * 0.95, 16, 32, 64 * 1.03]
     for offset_db in (-1.2, -0.05, 0.4, 1.1):
-        (code, _), gain = search(offset_db, weights)
+        (code, _, _), gain = search(offset_db, weights)
         assert code == exhaustive(gain)
 
 
@@ -60,29 +60,32 @@ def test_best_code_at_either_end():
     for end, nxt in ((0, 1), (run.CODE_MAX, run.CODE_MAX - 1)):
         step = gain(nxt) - gain(end)
         offset = -gain(end) + step / 3
-        (code, value), g = search(offset)
-        assert code == end
+        (code, value, held), g = search(offset)
+        assert code == end and held == ""
         assert abs(value) < abs(step) / 2
 
 
-@pytest.mark.parametrize("end", [0, run.CODE_MAX])
-def test_untrimmable_sample_fails(end):
+def beyond(end, steps):
+    """The offset that puts 0 dB `steps` of the end code's own step past that end."""
     gain, _ = linear(0.0)
     nxt = 1 if end == 0 else run.CODE_MAX - 1
-    step = gain(nxt) - gain(end)
-    # 0 dB lies a step and a half beyond the end
-    offset = -gain(end) + 1.5 * step
-    with pytest.raises(spice.SimError, match="cannot bring"):
-        search(offset)
+    return -gain(end) + steps * (gain(nxt) - gain(end))
 
 
-def test_just_inside_half_a_step_passes_and_just_past_fails():
-    gain, _ = linear(0.0)
-    step = gain(run.CODE_MAX) - gain(run.CODE_MAX - 1)
-    (code, _), _ = search(-gain(run.CODE_MAX) - 0.49 * step)
-    assert code == run.CODE_MAX
-    with pytest.raises(spice.SimError, match="cannot bring"):
-        search(-gain(run.CODE_MAX) - 0.51 * step)
+@pytest.mark.parametrize("end", [0, run.CODE_MAX])
+def test_untrimmable_sample_is_held_at_the_end(end):
+    # 0 dB a step and a half beyond the end
+    (code, value, held), gain = search(beyond(end, 1.5))
+    assert code == end and value == pytest.approx(gain(end))
+    assert held.startswith("the trim cannot bring") and f"held at code {end}," in held
+
+
+@pytest.mark.parametrize("end", [0, run.CODE_MAX])
+def test_just_inside_half_a_step_passes_and_just_past_is_held(end):
+    (code, _, held), _ = search(beyond(end, 0.49))
+    assert code == end and held == ""
+    (code, _, held), _ = search(beyond(end, 0.51))
+    assert code == end and f"held at code {end}," in held
 
 
 @pytest.mark.parametrize("below, above, want", [(-0.010, 0.015, 40), (-0.015, 0.010, 41)])
@@ -91,8 +94,8 @@ def test_nearer_of_two_codes_in_both_orders(below, above, want):
     def gain(c):
         return below if c == 40 else above if c == 41 else (below if c < 40 else above) + 0.03 * (c - (40 if c < 40 else 41))
 
-    code, value = run.search_code(lambda codes: [gain(c) for c in codes], 40, gain(40))
-    assert (code, value) == (want, gain(want))
+    code, value, held = run.search_code(lambda codes: [gain(c) for c in codes], 40, gain(40))
+    assert (code, value, held) == (want, gain(want), "")
 
 
 def test_garbled_gain_fails():
@@ -102,6 +105,17 @@ def test_garbled_gain_fails():
         run.search_code(lambda codes: [0.0] * len(codes), run.CODE_NOMINAL, float("nan"))
     with pytest.raises(spice.SimError, match="measured 0 gains"):
         run.search_code(lambda codes: [], run.CODE_NOMINAL, 0.3)
+
+
+def test_garbled_gain_at_the_end_fails_instead_of_holding():
+    # 0 dB past the top, and no number at code 127 itself
+    gain, _ = linear(beyond(run.CODE_MAX, 1.5))
+
+    def measure(codes):
+        return [float("nan") if c == run.CODE_MAX else gain(c) for c in codes]
+
+    with pytest.raises(spice.SimError, match="code 127 is nan"):
+        run.search_code(measure, run.CODE_NOMINAL, gain(run.CODE_NOMINAL))
 
 
 def test_gain_that_falls_with_the_code_fails():

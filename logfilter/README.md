@@ -69,6 +69,21 @@ their own tests on synthetic data with known answers (`benches/tests/test_measur
 | noisepred, noisetran (`study/noise.py`, `make noise-study`, no row) | the specification's study: the noise and DR predicted from .noise at every corner and temperature, split by device group, and the SNDR against amplitude; a transient with explicit noise sources at tt 27 C against the prediction, and the noise rise at full scale (`study/noise.md`) |
 | inverter (`benches/inverter.py`, `make inverter`, no row) | the sign inverter with tune_bias's lines and the core's injector and level shift: static and 1 MHz ratio at eight currents over the range, lag at the 25, 50 and 100 MHz edges and what the lead leaves of it, output noise at 10 MHz over the mirrored shot noise |
 
+A search that runs out of its range is held at its end, so a filter that cannot be tuned or
+trimmed is judged on the figures it gives there instead of on a crashed run. The edge search
+held at a bound of the tuning range, or the trim held at code 0 or 127, prints a `#` line that
+names the search and where it was held, and the bench measures there, prints its figures and
+exits 0. A failed simulation (an ngspice error, a raw file or vector that is missing) still
+exits non-zero, as do a trim whose gain does not rise with the code and an edge search that
+does not settle in 12 AC runs. A sweep
+with no -1 dB crossing below its top has its edge taken as that top (500 MHz in the ac
+benches, so the mask spans the whole sweep). The tune bench prints an edge outside 5 to
+500 MHz, or none, as the end of its sweep that fails the row (5000 MHz for edge_low, 0.1 MHz
+for edge_high). A held trim leaves the gain off 0 dB, so the noise benches then take the full
+scale through that gain. With one QS1 unit's base tied to its emitter, which leaves no signal
+path, the ac bench at tt 27 C holds both searches and prints a mask_dev_db of 123 dB
+(`benches/tests/test_fault_bench.py`).
+
 ## Figures on the schematic
 
 This table is the filter's datasheet until `datasheet.md` exists, and other documents point
