@@ -21,7 +21,7 @@ so no set-up comes before them.
 | `make deps` | only the installs above |
 | `make layout` | only the layouts (`build/gds/CELL.gds`, `build/mag/CELL.mag`) |
 | `make xor` | the library's npn13G2 unit against the kit's SG13_dev PCell, Nx = 1, 2, 4, 8, 10 |
-| `make check-layout` | the layout checker on every built cell: labels, centroids, dummies, substrate and well rings |
+| `make check-layout` | the layout checker on every built cell: labels, centroids and dummies (per child array in a composite cell), substrate and well rings, nothing but connecting metal over TRANS and MIM and the top metals 4.9 um from it |
 | `make synth` | the filter's synthesis: its netlists, layout sizes and xschem views |
 | `make signoff-tiles` | `signoff run signoff/tiles.toml` (likewise `signoff-logfilter`, `signoff-ldo`) |
 | `make mc` | the filter's ac bench over 200 mismatch samples at tt 27 C, outside CI: the DC gain's mean, sigma, least and greatest value, and the count outside the mask |
@@ -70,10 +70,10 @@ run`, compares them with `../shared/lock`.
 tiles/lib/      generators (Magic Tcl): common (rules, helpers), gds (GDSII writer), ring, hbt, mos, mim, rppd
 tiles/cells/    showcase cells: CELL.tcl (a dict and one call) + CELL.spice (schematic)
 tiles/benches/  ngspice decks of the tiles rows (quad, ratio)
-tiles/check/    the layout checker (Magic Tcl): labels, centroids, dummies, rings
+tiles/check/    the layout checker (Magic Tcl): labels, centroids, dummies, rings, TRANS
 tiles/xor/      KLayout Python: the library's npn13G2 unit against the kit's PCell
-tiles/tests/    tcltest cases of the generators and the checker, XOR and checker tests
-tests/faults/   planted faults (patches) that signoff plants in a copy, the XOR's included
+tiles/tests/    tcltest cases of the generators and the checker, XOR and checker tests, the composite case
+tests/faults/   planted faults (patches) that signoff or a test plants in a copy, the XOR's included
 tests/cases/    test inputs the project writes itself (checker, Vce scan, synthesis)
 signoff/        configurations, locked limits, pending
 doc/            design_review.rst (every review finding and what covers it), ci-budget.md
