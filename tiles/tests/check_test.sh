@@ -2,8 +2,8 @@
 # Own tests of the layout checker's Magic stage (tiles/check/check.tcl): inputs that must
 # fail with a message, never pass (a cell with no device, a cell the GDS does not hold, a
 # missing GDS), and the composite case (tiles/tests/composite): it passes, one array drawn
-# AABB fails centroid in that array only, TopMetal1 and TopMetal2 4.85 um from a TRANS fail
-# trans, at 4.95 um they pass. Prints 'N passed, N failed'; exit 1 if any case fails.
+# AABB fails centroid in that array only, TopMetal1, TopMetal2 and a MIM 4.85 um from a TRANS
+# fail trans, at 4.95 um they pass it. Prints 'N passed, N failed'; exit 1 if any case fails.
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 tmp=$(mktemp -d)
@@ -78,6 +78,19 @@ expect "TopMetal1 and TopMetal2 4.85 um from a TRANS fail trans" $? "no trans fa
 
 composite "clear of TRANS" "$root/tiles/tests/composite/clear_of_trans.patch" "$tmp/k3"; code=$?
 expect "TopMetal1 and TopMetal2 4.95 um from a TRANS pass" "$code" "the checker failed" "$tmp/k3/lines.txt"
+
+# a MIM is a device of its own: alone in the top cell it also fails its ring
+composite "MIM near TRANS" "$root/tests/faults/composite_mim_near_trans.patch" "$tmp/k4"; code=$?
+grep -q ': trans: MIM at 4.85 um from TRANS at (50.800, -25.910) um' "$tmp/k4/lines.txt"; mim=$?
+others=$(grep -v ': trans: \(MIM\|Metal5\) at 4.85 um\|: ring: ring open: device cap_cmim' "$tmp/k4/lines.txt" | grep -c .)
+[ "$code" -ne 0 ] && [ $mim -eq 0 ] && [ "$others" -eq 0 ]
+expect "a MIM 4.85 um from a TRANS fails trans" $? "no trans failure for the MIM, or $others other lines" "$tmp/k4/lines.txt"
+
+composite "MIM clear of TRANS" "$root/tiles/tests/composite/mim_clear_of_trans.patch" "$tmp/k5"; code=$?
+trans=$(grep -c ': trans: ' "$tmp/k5/lines.txt")
+others=$(grep -vc ': ring: ring open: device cap_cmim' "$tmp/k5/lines.txt")
+[ "$code" -ne 0 ] && [ "$trans" -eq 0 ] && [ "$others" -eq 0 ]
+expect "a MIM 4.95 um from a TRANS passes trans (and fails its missing ring)" $? "$trans trans lines, $others other lines" "$tmp/k5/lines.txt"
 
 echo "check-layout tests: $pass passed, $fail failed"
 [ "$fail" -eq 0 ]

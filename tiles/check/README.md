@@ -98,7 +98,9 @@ builds it with `tiles/build.tcl`, as a tiles cell is built, and requires that it
 a copy with one array's pattern drawn AABB (`tests/faults/composite_qa_aabb.patch`) fails
 centroid in that array only, that TopMetal1 and TopMetal2 4.85 um from a TRANS
 (`tests/faults/composite_near_trans.patch`) fail trans, and that the same shapes at 4.95 um
-(`clear_of_trans.patch`) pass.
+(`clear_of_trans.patch`) pass. A MIM drawn alone is a device (cap_cmim) in no ring, so its
+cases (`tests/faults/composite_mim_near_trans.patch`, `mim_clear_of_trans.patch`) require
+the trans failure at 4.85 um, none at 4.95 um, and `ring open` for the MIM in both.
 
 The checker's time grows with the nets it selects, not with the devices: each net is selected
 once (a large array's tie mesh takes about a second) and its shapes are kept, so a later
