@@ -49,6 +49,27 @@ class NoEdge(spice.SimError):
     pass
 
 
+def without_dummies(text):
+    """The netlist less its dummy npn13G2: instances whose every terminal lies on one net
+    (NET, or the pieces NET__* of an RC extraction). They carry no current, and the kit's
+    model, whose self-heating divides by a dissipation of zero, sends every operating point
+    that holds one to gmin stepping (19 s against 0.3 s for the extracted core). Returns the
+    text and the number left out."""
+    out, dropped, skip = [], 0, False
+    for line in text.splitlines():
+        if skip and line.startswith("+"):
+            continue
+        skip = False
+        f = line.split()
+        if len(f) >= 6 and f[0][:1] in "Xx" and f[5].lower() == "npn13g2":
+            if len({n.split("__")[0] for n in f[1:5]}) == 1:
+                dropped += 1
+                skip = True
+                continue
+        out.append(line)
+    return "\n".join(out) + "\n", dropped
+
+
 class Bench:
     def __init__(self, name):
         self.name = name
@@ -56,8 +77,14 @@ class Bench:
             if not os.environ.get(key):
                 raise SystemExit(f"run.py: {key} is not set (signoff sets it)")
         self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.dir = os.environ["SIGNOFF_DIR"]
+        self.netlist = os.path.join(self.dir, "netlist.spice")
+        with open(os.environ["SIGNOFF_NETLIST"]) as f:
+            text, dropped = without_dummies(f.read())
+        with open(self.netlist, "w") as f:
+            f.write(text)
+        if dropped:
+            print(f"# {dropped} dummy npn13G2 left out of the netlist (every terminal on one net)")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
         self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))

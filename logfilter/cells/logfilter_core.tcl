@@ -1,25 +1,32 @@
 # logfilter_core: npn13G2 pairs, the MIM array, bias mirrors, lead resistor and switch
 #
 # Floorplan, bottom to top: rows of npn13G2 arrays in pairs, each pair facing a channel of
-# Metal2 tracks; 6 um of clearance; the MIM array, with the MOS arrays and the lead resistor
+# Metal2 tracks; 3 um of clearance; the MIM array, with the MOS arrays and the lead resistor
 # under it. A channel of Metal3 tracks, one per net, runs up the left side under the MIM's
 # left edge; every array reaches it on Metal4 (MOS, MIM) or through its row's Metal2 tracks
 # (npn13G2). No MIM, Metal5 or top metal comes within 4.9 um of a TRANS region (npnG2.b and
 # the kit's fill rules TM1Fil.d, TM2Fil.d).
+#
+# The state nodes and vref carry the emitter currents of several arrays and the state
+# capacitors' current, so their tracks, jumpers and vias are wide: 1 mV between two emitters
+# on one node is 4 % of a coefficient, and 1 ohm in series with C1 (44 pF) a lead of 44 ps.
 source [file join [file dirname [file normalize [info script]]] logfilter_core.dict.tcl]
 
 namespace eval core {
-    variable keepout 3.0    ;# MIM cell's box to the nearest array's: TRANS 5.5 um from top metal
+    variable keepout 3.0    ;# MIM cell's box over the top array's: Metal5 5.3 um from TRANS
     variable gap 0.6        ;# between tracks
-    variable jog 0.8        ;# jumper pitch beside an array
-    variable wide {vss vdd vref n1 n2 n3}
+    variable jog 1.4        ;# jumper pitch beside an array
+    variable emitters {n1 n2 n3 vref}
+    variable supplies {vss vdd}
+    variable margin 2.0     ;# between arrays under the MIM
 }
 
-# Channel nets and widths: emitter nodes and supplies 2 um, the rest 0.8 um.
-proc core::nets {d} {
-    set nets {vss vdd vref n1 n2 n3 s1 s2 s3 kc iin se iout m12 m23 mk3 vcl vlead vbp vbn p2 q2}
+# Channel nets and widths.
+proc core::nets {} {
     set out {}
-    foreach n $nets {lappend out $n [expr {$n in $core::wide ? 2.0 : 0.8}]}
+    foreach n {vss vdd vref n1 n2 n3 s1 s2 s3 kc iin se iout m12 m23 mk3 vcl vlead vbp vbn p2 q2} {
+        lappend out $n [expr {$n in $core::emitters ? 6.0 : ($n in $core::supplies ? 3.0 : 0.8)}]
+    }
     return $out
 }
 
@@ -35,7 +42,8 @@ proc core::children {d} {
     dict for {name m} [dict get $d mos] {
         set ring [dict get $m ring]
         set md [dict create name core_$name device [dict get $m device] w [dict get $m w] l [dict get $m l] \
-            fingers 2 rows 1 dummies 1 ring $ring groups [dict get $m groups] diode none pins [dict get $m pins]]
+            fingers 2 rows [dict get $m rows] dummies 1 ring $ring groups [dict get $m groups] diode none \
+            pins [dict get $m pins]]
         if {$ring eq "none"} {
             # a switch whose source is no supply: the substrate ring is drawn around it
             set info [route::build mirror $md]
@@ -65,7 +73,7 @@ proc core::rows {hbt width} {
     set items {}
     dict for {name info} $hbt {
         lassign [lindex $info 0] x1 y1 x2 y2
-        lappend items [list $name [expr {$x2 - $x1 + 8 * $core::jog}]]
+        lappend items [list $name [expr {$x2 - $x1 + 7 * $core::jog}]]
     }
     set rows {}
     foreach it [lsort -real -decreasing -index 1 $items] {
@@ -83,11 +91,18 @@ proc core::rows {hbt width} {
     return [lmap r $rows {lindex $r 1}]
 }
 
+# Heights of a row channel's tracks: wide for the emitter nodes.
+proc core::track_h {net} {
+    expr {$net in $core::emitters ? 2.0 : 0.6}
+}
+
 proc core::draw {d} {
     lassign [core::children $d] hbt mos mim
+    # the layout checker reads this file with its generators stubbed: nothing to wire
+    if {![llength [lindex $mim 1]]} return
     load logfilter_core -silent
     set ports [dict get $d ports]
-    set nets [core::nets $d]
+    set nets [core::nets]
     set wc 0.0
     foreach {n w} $nets {set wc [expr {$wc + $w + $core::gap}]}
     lassign [lindex $mim 0] mx1 my1 mx2 my2
@@ -97,7 +112,6 @@ proc core::draw {d} {
     # npn13G2 rows in pairs around their Metal2 channels
     set rows [core::rows $hbt $width]
     set y 0.0
-    set hbt_pins {}
     set row_info {}
     for {set r 0} {$r < [llength $rows]} {incr r 2} {
         set low [lindex $rows $r]
@@ -107,119 +121,195 @@ proc core::draw {d} {
         foreach n $low {lassign [lindex [dict get $hbt $n] 0] - a - b; set hlow [expr {max($hlow, $b - $a)}]}
         set hhigh 0.0
         foreach n $high {lassign [lindex [dict get $hbt $n] 0] - a - b; set hhigh [expr {max($hhigh, $b - $a)}]}
-        # the channel's nets: every bus of either row
-        set cnets {}
+        # the channel's tracks: every bus of either row, from 0.8 um above the low row
+        set ty [dict create]
+        set yt [expr {$y + $hlow + 0.8}]
         foreach n [concat $low $high] {
             foreach p [lindex [dict get $hbt $n] 1] {
                 lassign $p name type
-                if {$type eq "m4" && $name ni $cnets} {lappend cnets $name}
+                if {$type ne "m4" || [dict exists $ty $name]} continue
+                set h [core::track_h $name]
+                dict set ty $name [expr {$yt + $h / 2.0}]
+                set yt [expr {$yt + $h + $core::gap}]
             }
         }
-        set ch [expr {[llength $cnets] * 1.6 + 1.6}]
-        lappend row_info [list $low $high $y [expr {$y + $hlow + $ch}] $cnets [expr {$y + $hlow + 0.8}]]
-        set y [expr {$y + $hlow + $ch + $hhigh + 2.0}]
+        set yhigh [expr {$yt + 1.0}]
+        lappend row_info [list $low $high $y $yhigh $ty]
+        set yrows [expr {$yhigh + $hhigh}]
+        set y [expr {$yrows + 2.0}]
     }
-    set ytop_hbt $y
-    set ym [expr {$ytop_hbt + $core::keepout}]
-    set yc1 0.0; set yc2 [expr {$ym + $my2 - $my1}]
+    set ym [expr {$yrows + $core::keepout}]
+    set yc2 [expr {$ym + $my2 - $my1}]
 
     # the channel of Metal3 tracks
-    set tracks [route::channel 0.0 $yc1 $yc2 $nets $core::gap $ports]
+    set tracks [route::channel 0.0 0.0 $yc2 $nets $core::gap $ports]
 
-    # MIM array and its pins
+    # MIM array: its buses join the channel near their lower ends, nearest the npn13G2 rows
     set mim_pins [route::place core_mim $mim 0.0 $ym]
-    core::mim_wires $tracks $mim_pins
+    set used [core::mim_wires $tracks $mim_pins]
 
-    # MOS arrays and the lead resistor under the MIM, one band each
-    set yb [expr {$ym + 8.0}]
-    foreach name [dict keys $mos] {
+    # MOS arrays and the lead resistor under the MIM, in two columns, each where its boxes
+    # and its Metal4 stubs clear those placed before
+    set ytop [expr {$ym + $my2 - $my1 - 6.0}]
+    set boxes {}
+    foreach name [lsort -command [list core::by_area $mos] [dict keys $mos]] {
         set info [dict get $mos $name]
+        lassign [core::place_mos $info $xa [expr {$ym + 6.0}] [expr {$mx2 - $mx1 - 14.0}] $ytop $boxes $used] x yb
+        set pins [route::place core_$name $info $x $yb]
         lassign [lindex $info 0] bx1 by1 bx2 by2
-        set pins [route::place core_$name $info $xa $yb]
-        core::stubs $tracks $pins
-        set yb [expr {$yb + $by2 - $by1 + 2.0}]
+        lappend boxes [list $x $yb [expr {$x + $bx2 - $bx1}] [expr {$yb + $by2 - $by1}]]
+        lappend used {*}[core::stubs $tracks $pins $x [expr {$x + $bx2 - $bx1}]]
     }
-    set ywire [tcl::mathfunc::min {*}[lmap p [lsearch -all -inline -index 1 $mim_pins m6] {expr {[lindex $p 5] - 8.0}}]]
-    if {$yb > $ywire} {error "logfilter_core: the MOS arrays reach the MIM's wiring at y $yb (above $ywire)"}
 
     # npn13G2 rows in pairs and the Metal2 tracks between them, each from the Metal3
     # channel to its last jumper
     foreach ri $row_info {
-        lassign $ri low high ylow yhigh cnets ych
-        set ty [dict create]
-        set k 0
-        foreach n $cnets {dict set ty $n [expr {$ych + 0.4 + $k * 1.6}]; incr k}
+        lassign $ri low high ylow yhigh ty
         set reach [core::hbt_row $tracks $hbt $low $xa $ylow 0 $ty]
         if {[llength $high]} {
             dict for {n xs} [core::hbt_row $tracks $hbt $high $xa $yhigh 1 $ty] {dict lappend reach $n {*}$xs}
         }
         dict for {net yt} $ty {
             lassign [dict get $tracks $net] xt wt
+            set h [core::track_h $net]
             set xe [tcl::mathfunc::max {*}[dict get $reach $net]]
-            set t [list [expr {$xt - $wt / 2.0}] [expr {$yt - 0.4}] $xe [expr {$yt + 0.4}]]
+            set t [list [expr {$xt - $wt / 2.0}] [expr {$yt - $h / 2.0}] $xe [expr {$yt + $h / 2.0}]]
             tiles::rect m2 {*}$t
-            route::vias via2 $t [list [expr {$xt - $wt / 2.0}] [expr {$yt - 0.4}] [expr {$xt + $wt / 2.0}] [expr {$yt + 0.4}]]
+            route::vias via2 $t [list [expr {$xt - $wt / 2.0}] [expr {$yt - $h / 2.0}] [expr {$xt + $wt / 2.0}] [expr {$yt + $h / 2.0}]]
         }
     }
 }
 
-# Stubs from a MOS array's pins: Metal3 buses from their left end, Metal1 ring or source pins
-# through a via stack at their middle.
-proc core::stubs {tracks pins} {
+# Larger arrays first.
+proc core::by_area {mos a b} {
+    lassign [lindex [dict get $mos $a] 0] ax1 ay1 ax2 ay2
+    lassign [lindex [dict get $mos $b] 0] bx1 by1 bx2 by2
+    set d [expr {($bx2 - $bx1) * ($by2 - $by1) - ($ax2 - $ax1) * ($ay2 - $ay1)}]
+    expr {$d > 0 ? 1 : ($d < 0 ? -1 : 0)}
+}
+
+# The lowest place, at x0 or beside an array already there, where a MOS array's box clears
+# the boxes placed and its stubs (its pins' heights) clear the heights used.
+proc core::place_mos {info x0 y0 x1 y1 boxes used} {
+    lassign [lindex $info 0] bx1 by1 bx2 by2
+    set w [expr {$bx2 - $bx1}]; set h [expr {$by2 - $by1}]
+    set xs [list $x0]
+    foreach b $boxes {lappend xs [expr {[lindex $b 2] + $core::margin}]}
+    for {set y $y0} {$y + $h <= $y1} {set y [expr {$y + 0.5}]} {
+        foreach x [lsort -real $xs] {
+            if {$x + $w > $x1} continue
+            set box [list $x $y [expr {$x + $w}] [expr {$y + $h}]]
+            set clear 1
+            foreach b $boxes {if {[core::overlap $box $b $core::margin]} {set clear 0; break}}
+            if {!$clear} continue
+            foreach yy [core::stub_heights [lindex $info 1] [expr {$y - $by1}]] {
+                foreach u $used {
+                    if {[lindex $yy 0] < [lindex $u 1] + 0.4 && [lindex $yy 1] > [lindex $u 0] - 0.4} {set clear 0; break}
+                }
+                if {!$clear} break
+            }
+            if {$clear} {return [list $x $y]}
+        }
+    }
+    error "logfilter_core: no room under the MIM for an array of $w x $h um"
+}
+
+proc core::overlap {a b m} {
+    lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+    expr {$ax1 < $bx2 + $m && $bx1 < $ax2 + $m && $ay1 < $by2 + $m && $ay2 > $by1 - $m}
+}
+
+# The height ranges of a MOS array's stubs, its pins moved up by dy: a Metal3 bus's own, a
+# ring's bottom side's (1 um).
+proc core::stub_heights {pins dy} {
+    set out {}
+    foreach p $pins {
+        lassign $p net type x1 y1 x2 y2
+        if {$type eq "m3"} {
+            lappend out [list [expr {$y1 + $dy}] [expr {$y2 + $dy}]]
+        } else {
+            set yr [expr {$y1 + $dy - 0.25}]
+            lappend out [list [expr {$yr - 0.5}] [expr {$yr + 0.5}]]
+        }
+    }
+    return $out
+}
+
+# Stubs from a MOS array's pins: Metal3 buses from their left end; a ring (or a switch's source)
+# from a stack of via arrays along its bottom side, which carries the array's whole supply
+# current. Returns the height ranges used.
+proc core::stubs {tracks pins xl xr} {
+    set used {}
     foreach p $pins {
         lassign $p net type x1 y1 x2 y2
         if {$type eq "m3"} {
             set yc [expr {($y1 + $y2) / 2.0}]
-            set xe [expr {$x1 + 0.5}]
+            set xe [expr {$x1 + 0.6}]
             route::stub $tracks $net $yc [expr {$y2 - $y1}] $x1 $xe
             route::vias via3 [list $x1 $y1 $xe $y2] [list $x1 $y1 $x2 $y2]
+            lappend used [list $y1 $y2]
         } elseif {$type eq "m1"} {
-            # a ring's side at its middle, clear of the buses at its ends
-            set xc [expr {($x1 + $x2) / 2.0}]
-            set yc [expr {($y1 + $y2) / 2.0}]
-            route::stack $xc $yc m1
-            route::stub $tracks $net $yc 0.5 [expr {$xc - 0.15}] [expr {$xc + 0.15}]
+            if {$y2 - $y1 < 2.0} {
+                # a switch's source: the bus's end
+                set yr [expr {($y1 + $y2) / 2.0}]
+                set xa [expr {$x1 + 0.05}]; set xb [expr {$x2 - 0.05}]
+            } else {
+                # a ring's bottom side, 0.5 um wide below its left side's pin
+                set yr [expr {$y1 - 0.25}]
+                set xa [expr {$x1 + 0.1}]; set xb [expr {min($x1 + 40.0, ($xl + $xr) / 2.0)}]
+            }
+            route::bar $xa $yr $xb
+            route::stub $tracks $net $yr 1.0 $xa $xb
+            lappend used [list [expr {$yr - 0.5}] [expr {$yr + 0.5}]]
         } else {
             error "logfilter_core: pin $net on $type has no stub"
         }
     }
+    return $used
 }
 
-# The MIM's pins: each left TopMetal1 bus down a stack at a height of its own near its top;
-# the bottom plate and the ring to vss.
+# The MIM's pins: each left TopMetal1 bus down a column of TopVia1 and Via4 arrays near its
+# lower end onto a Metal4 stub 4 um tall; the bottom plate and the ring to vss. Returns the
+# height ranges used.
 proc core::mim_wires {tracks pins} {
+    set used {}
     set k 0
-    foreach p $pins {
+    foreach p [lsort -index 2 -real $pins] {
         lassign $p net type x1 y1 x2 y2
         set xc [expr {($x1 + $x2) / 2.0}]
         switch -- $type {
             m6 {
-                set yc [expr {$y2 - 1.5 - $k * 2.0}]
-                tiles::rect via5 [expr {$xc - 0.31}] [expr {$yc - 0.31}] [expr {$xc + 0.31}] [expr {$yc + 0.31}]
-                tiles::rect m5 [expr {$xc - 0.6}] [expr {$yc - 0.6}] [expr {$xc + 0.6}] [expr {$yc + 0.6}]
-                tiles::rect via4 [expr {$xc - 0.145}] [expr {$yc - 0.145}] [expr {$xc + 0.145}] [expr {$yc + 0.145}]
-                route::stub $tracks $net $yc 0.5 [expr {$xc - 0.15}] [expr {$xc + 0.15}]
+                set ya [expr {$y1 + 1.0 + $k * 5.0}]; set yb [expr {$ya + 4.0}]
+                tiles::rect via5 [expr {$xc - 0.31}] [expr {$ya + 0.1}] [expr {$xc + 0.31}] [expr {$yb - 0.1}]
+                tiles::rect m5 [expr {$xc - 0.5}] $ya [expr {$xc + 0.5}] $yb
+                tiles::rect via4 [expr {$xc - 0.4}] [expr {$ya + 0.05}] [expr {$xc + 0.4}] [expr {$yb - 0.05}]
+                route::stub $tracks $net [expr {($ya + $yb) / 2.0}] 4.0 [expr {$xc - 0.5}] [expr {$xc + 0.5}]
+                lappend used [list $ya $yb]
                 incr k
             }
             m5 {
                 set yc [expr {($y1 + $y2) / 2.0}]
-                set xe [expr {$x1 + 1.0}]
+                set xe [expr {$x1 + 4.0}]
                 route::stub $tracks $net $yc [expr {$y2 - $y1}] $x1 $xe
                 route::vias via4 [list $x1 $y1 $xe $y2] [list $x1 $y1 $x2 $y2]
+                lappend used [list $y1 $y2]
             }
             m1 {
                 set yc [expr {$y1 + 0.4}]
                 route::stack $xc $yc m1
                 route::stub $tracks $net $yc 0.5 [expr {$xc - 0.15}] [expr {$xc + 0.15}]
+                lappend used [list [expr {$yc - 0.25}] [expr {$yc + 0.25}]]
             }
         }
     }
+    return $used
 }
 
 # One row of npn13G2 arrays from x0 with their boxes' bottoms at y, flipped (buses down) if
 # flip: each bus runs out to a jumper beside its array, which lands on the bus's track (ty:
-# net -> y) in the channel that the row faces; the rings join one Metal4 line to vss at a
-# height that every ring's left side spans. Returns net -> the x of its jumpers.
+# net -> y) in the channel that the row faces; an emitter bus's jumper is 0.9 um wide with via
+# arrays at both ends. The rings join one Metal4 line to vss at a height that every ring's
+# left side spans. Returns net -> the x of its jumpers.
 proc core::hbt_row {tracks hbt names x0 y flip ty} {
     set x $x0
     set reach [dict create]
@@ -235,18 +325,27 @@ proc core::hbt_row {tracks hbt names x0 y flip ty} {
         set j 0
         foreach p $buses {
             lassign $p net - px1 py1 px2 py2
-            set xj [expr {$right + 0.8 + $j * $core::jog}]
+            set xj [expr {$right + 1.0 + $j * $core::jog}]
             set yb [expr {($py1 + $py2) / 2.0}]
             set yt [dict get $ty $net]
-            tiles::rect m4 $px2 $py1 [expr {$xj + 0.2}] $py2
-            tiles::via via3 $xj $yb
-            tiles::rect m3 [expr {$xj - 0.15}] [expr {min($yb, $yt) - 0.145}] [expr {$xj + 0.15}] [expr {max($yb, $yt) + 0.145}]
-            tiles::via via2 $xj $yt
-            dict lappend reach $net [expr {$xj + 0.3}]
+            set ht [core::track_h $net]
+            set hw [expr {$net in $core::emitters ? 0.45 : 0.15}]
+            tiles::rect m4 $px2 $py1 [expr {$xj + $hw}] $py2
+            set jumper [list [expr {$xj - $hw}] [expr {min($yb, $yt) - $ht / 2.0}] [expr {$xj + $hw}] [expr {max($yb, $yt) + $ht / 2.0}]]
+            if {$net in $core::emitters} {
+                tiles::rect m3 {*}$jumper
+                route::vias via3 $jumper [list $px1 $py1 [expr {$xj + $hw}] $py2]
+                route::vias via2 $jumper [list [expr {$xj - $hw}] [expr {$yt - $ht / 2.0}] [expr {$xj + $hw}] [expr {$yt + $ht / 2.0}]]
+            } else {
+                tiles::via via3 $xj $yb
+                tiles::rect m3 [expr {$xj - 0.15}] [expr {min($yb, $yt) - 0.145}] [expr {$xj + 0.15}] [expr {max($yb, $yt) + 0.145}]
+                tiles::via via2 $xj $yt
+            }
+            dict lappend reach $net [expr {$xj + $hw + 0.1}]
             incr j
         }
         lappend rings [lsearch -inline -index 0 [lsearch -all -inline -index 1 $pins m1] vss]
-        set x [expr {$right + 8 * $core::jog}]
+        set x [expr {$right + 7 * $core::jog}]
     }
     # the rings' left sides: a stack on each at a common height, one Metal4 line to vss
     set lo [tcl::mathfunc::max {*}[lmap r $rings {lindex $r 3}]]

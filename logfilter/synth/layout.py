@@ -8,7 +8,8 @@ from dataclasses import dataclass, field
 HBT_ROW_MAX = 48        # units in one array row (one row of about 290 um at 5.8 um)
 BIAS_UNIT_UM = 8.0      # W of one bias_src or bias_snk cell (L 4 um)
 BIAS_L_UM = 4.0
-FINGER_MAX_UM = 20.0    # widest finger of the bias mirrors and the lead switch
+BIAS_ROW_MAX = 37       # units of two fingers in one row of a bias array (about 330 um)
+FINGER_MAX_UM = 20.0    # widest finger of the lead switch
 BYPASS_FINGER_UM = 25.0  # finger of the bypass capacitor (L 10 um): LU.a holds p+ within 20 um of its tie
 SWITCH_L_UM = 0.13
 
@@ -30,6 +31,7 @@ class MosArray:
     groups: dict                                   # letter -> units of two fingers
     pins: dict                                     # letter -> drain net; g, s
     ring: str
+    rows: int = 1
 
 
 def spread(groups):
@@ -106,28 +108,46 @@ def finger(total_um, w_max, fingers=2):
     raise ValueError(f"layout: {total_um:g} um draws as no whole finger")
 
 
-def bias_arrays(name, device, gate, supply, ring, loads, w_max=FINGER_MAX_UM):
-    """Bias mirror outputs (node -> unit cells) merged by node, drawn in one array at the widest
-    finger that every node's width divides into; nodes that would force a narrower finger
-    go to a side array of their own."""
-    widths = {}
+def bias_arrays(name, device, gate, supply, ring, loads, row_max=BIAS_ROW_MAX):
+    """Bias mirror outputs (node -> unit cells), merged by node, drawn in fingers of the unit
+    cell itself: the kit's lv MOS carry a current per um that moves with W (an NMOS finger of
+    20 um about 40 % more than 2.5 of 8 um, at the unit's gate voltage), so only the reference's
+    own finger copies it. A unit of the array is two fingers; a node of an odd cell count puts
+    its last cell in a side array as two fingers of half the width. Nodes are packed, largest
+    first, into one-row arrays of at most row_max units (a node larger than that in equal
+    parts), at most one odd count an array."""
+    cells = {}
     for node, m in loads:
-        widths[node] = widths.get(node, 0.0) + m * BIAS_UNIT_UM
-    # the main finger: the widest that divides most of the width
-    best = None
-    for node, total in widths.items():
-        w, _ = finger(total, w_max)
-        fits = sum(t for t in widths.values() if abs(t / (2 * w) - round(t / (2 * w))) < 1e-9)
-        if best is None or fits > best[1] or (fits == best[1] and w > best[0]):
-            best = (w, fits)
-    w = best[0]
-    main = {n: t for n, t in widths.items() if abs(t / (2 * w) - round(t / (2 * w))) < 1e-9}
-    side = {n: t for n, t in widths.items() if n not in main}
-    out = [mos_array(name, device, w, BIAS_L_UM, main, gate, supply, ring)]
-    for k, (node, total) in enumerate(side.items()):
-        ws, _ = finger(total, w_max)
-        out.append(mos_array(f"{name}_{node}", device, ws, BIAS_L_UM, {node: total}, gate, supply, ring))
+        cells[node] = cells.get(node, 0) + m
+    parts = []
+    for node, c in cells.items():
+        n = c // 2
+        k = -(-n // row_max)
+        parts += [(node, n // k + (1 if i < n % k else 0)) for i in range(k)] if n else []
+    bins = []
+    for node, n in sorted(parts, key=lambda kv: -kv[1]):
+        for b in bins:
+            if node not in b and drawable(dict(b, **{node: n}), row_max):
+                b[node] = n
+                break
+        else:
+            bins.append({node: n})
+    out = []
+    for k, b in enumerate(bins):
+        label = name if k == 0 else f"{name}{k + 1}"
+        out.append(mos_array(label, device, BIAS_UNIT_UM, BIAS_L_UM, {n: u * 2 * BIAS_UNIT_UM for n, u in b.items()},
+                             gate, supply, ring))
+    half = {n: BIAS_UNIT_UM for n, c in cells.items() if c % 2}
+    if half:
+        out.append(mos_array(f"{name}_half", device, BIAS_UNIT_UM / 2, BIAS_L_UM, half, gate, supply, ring))
     return out
+
+
+def drawable(groups, row_max):
+    """Whether the mirror generator draws these unit counts in one row of at most row_max
+    units: one row, since a second row's Metal4 links at the array's ends would cross the
+    core's Metal4 stubs."""
+    return sum(groups.values()) <= row_max and sum(n % 2 for n in groups.values()) <= 1
 
 
 def mos_array(name, device, w, l, widths, gate, source, ring):

@@ -128,7 +128,7 @@ if {[catch {
     foreach u [dict get $top uses] {
         if {[lindex $u 0] in [dict get $asked cells] && [lindex $u 0] ne $cell} {lappend children $u}
     }
-    set groups [lc::assign $devs $children]
+    set groups [lc::assign $devs $children [dict get $asked kinds]]
 
     set fails {}
     lappend fails {*}[lc::check_labels $ports [dict get $top labels] $rects]

@@ -50,6 +50,7 @@ namespace eval lc {
     }
     # the library's own helpers (tiles::rect, tiles::pin, rules::), which a cell file may use
     variable common [file normalize [file join [file dirname [info script]] .. lib common.tcl]]
+    variable route [file normalize [file join [file dirname [info script]] .. lib route.tcl]]
 }
 
 # A .mag file: {scale U rects {type {{x1 y1 x2 y2} ...}} labels {{text type x1 y1 x2 y2} ...}
@@ -921,9 +922,10 @@ proc lc::nearest {a1 a2 b1 b2} {
 
 # What a cell file asks for, read by running it in a safe interpreter: the generators only
 # record their dicts, Magic's commands draw nothing and answer as on an empty layout, the
-# library's helpers (lib/common.tcl) are there, and `source` and the path commands of `file`
-# work. top: the cell the file builds. Returns {cells {...} rings {cell {kind {supply ...}}}}:
-# the cells that generators draw (their key name), and per cell the supply ports of each ring
+# library's helpers (lib/common.tcl, lib/route.tcl) are there, and `source` and the path commands of `file`
+# work. top: the cell the file builds. Returns {cells {...} rings {cell {kind {supply ...}}}
+# kinds {cell generator}}: the cells that generators draw (their key name), the generator of
+# each, and per cell the supply ports of each ring
 # kind asked for (sub, well). A generator call without a cell of its own (ring, mos_unit)
 # draws into the cell loaded last, as in Magic.
 proc lc::dict_of {cellfile top} {
@@ -937,13 +939,14 @@ proc lc::dict_of {cellfile top} {
     interp alias $i file {} lc::path
     set code [catch {
         lc::source_in $i $lc::common
+        lc::source_in $i $lc::route
         lc::source_in $i [file normalize $cellfile]
     } msg]
     interp delete $i
     if {$code} {error "$cellfile stops when read with the generators stubbed: $msg"}
     if {![llength $::lc::recorded]} {error "$cellfile calls no generator"}
 
-    set cells {}; set rings [dict create]
+    set cells {}; set rings [dict create]; set kinds [dict create]
     foreach call $::lc::recorded {
         lassign $call p d cell
         if {[catch {dict size $d}]} {error "$cellfile: $p takes no dict: '$d'"}
@@ -951,6 +954,7 @@ proc lc::dict_of {cellfile top} {
             if {![dict exists $d name]} {error "$cellfile: $p has no key name"}
             set cell [dict get $d name]
             lappend cells $cell
+            dict set kinds $cell $p
         }
         set kind ""
         if {$p eq "mirror"} {
@@ -968,7 +972,7 @@ proc lc::dict_of {cellfile top} {
         set have [expr {[dict exists $rings $cell $kind] ? [dict get $rings $cell $kind] : {}}]
         dict set rings $cell $kind [lsort -unique [concat $have [list $supply]]]
     }
-    return [dict create cells [lsort -unique $cells] rings $rings]
+    return [dict create cells [lsort -unique $cells] rings $rings kinds $kinds]
 }
 
 proc lc::pin {d key} {
@@ -1024,13 +1028,16 @@ proc lc::path {command args} {
 # Devices by child array: each device goes to the smallest child box that holds it, the rest
 # to the top cell. children: {{cell id box} ...}. Returns {{id box devices} ...}, the top cell
 # first (id "", box ""), then the children in their order.
-proc lc::assign {devs children} {
+proc lc::assign {devs children {kinds {}}} {
     set by [dict create "" {}]
     foreach c $children {dict set by [lindex $c 1] {}}
     foreach d $devs {
-        lassign $d - x y
+        lassign $d model x y
         set best ""; set area ""
         foreach c $children {
+            # a child drawn by a known generator takes only its own kind of device, since
+            # arrays may overlap (MOS under a MIM array)
+            if {[dict exists $kinds [lindex $c 0]] && ![lc::draws [dict get $kinds [lindex $c 0]] $model]} continue
             lassign [lindex $c 2] x1 y1 x2 y2
             if {$x < $x1 - 1e-6 || $x > $x2 + 1e-6 || $y < $y1 - 1e-6 || $y > $y2 + 1e-6} continue
             set a [expr {($x2 - $x1) * ($y2 - $y1)}]
@@ -1041,6 +1048,17 @@ proc lc::assign {devs children} {
     set out [list [list "" "" [dict get $by ""]]]
     foreach c $children {lappend out [list [lindex $c 1] [lindex $c 2] [dict get $by [lindex $c 1]]]}
     return $out
+}
+
+# Whether a generator draws devices of a model.
+proc lc::draws {generator model} {
+    switch -- $generator {
+        hbt_unit - hbt_array {return [string match -nocase npn13g2* $model]}
+        mirror {return [string match *mos* $model]}
+        mim_array {return [string match -nocase cap_cmim* $model]}
+        rppd_string {return [lc::is_res $model]}
+    }
+    return 1
 }
 
 # Rectangles of each type in bins, for lc::hit: {type {bin {rects}}}.

@@ -90,3 +90,13 @@ proc route::stack {x y from {to m4}} {
         if {$m ne $to} {tiles::rect $m [expr {$x - $hv}] [expr {$y - 0.25}] [expr {$x + $hv}] [expr {$y + 0.25}]}
     }
 }
+
+# A stack of via arrays from a Metal1 strip up to Metal4 along x1..x2 at height y: a supply's
+# way into a ring, many cuts in parallel.
+proc route::bar {x1 y x2} {
+    set hv [expr {$route::via / 2.0}]
+    foreach {v m} {via1 m2 via2 m3 via3 {}} {
+        tiles::rect $v $x1 [expr {$y - $hv}] $x2 [expr {$y + $hv}]
+        if {$m ne ""} {tiles::rect $m $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]}
+    }
+}

@@ -448,6 +448,18 @@ test assign-boxes {devices go to the array that holds them, the smallest of nest
         list [lindex $g 0] [lmap d [lindex $g 2] {lindex $d 1}]
     }
 } -result {{{} 15} {qa_0 1} {qb_0 21} {qn_0 25}}
+test assign-kinds {a MIM unit over a smaller MOS array goes to the MIM array, the MOS finger to the mirror} -body {
+    set k {{cm cm_0 {0 0 100 100}} {mn mn_0 {10 10 30 20}}}
+    set d [list [dev 15 15 {t b} cap_cmim] [dev 16 15 {g s d} sg13_lv_nmos] [dev 50 50 {t b} cap_cmim]]
+    lmap g [lc::assign $d $k {cm mim_array mn mirror}] {
+        list [lindex $g 0] [lmap d [lindex $g 2] {lindex $d 0}]
+    }
+} -result {{{} {}} {cm_0 {cap_cmim cap_cmim}} {mn_0 sg13_lv_nmos}}
+test assign-kinds-unknown {a child of no known generator takes any device, as without kinds} -body {
+    set k {{cm cm_0 {0 0 100 100}} {mn mn_0 {10 10 30 20}}}
+    set d [list [dev 15 15 {t b} cap_cmim]]
+    lmap g [lc::assign $d $k {cm mim_array}] {llength [lindex $g 2]}
+} -result {0 0 1}
 test assign-flat {no child array: every device in the top cell, as before} -body {
     set d [list [dev 0 0 $A] [dev 1 0 $B]]
     expr {[lc::assign $d {}] eq [list [list "" "" $d]]}
@@ -545,13 +557,13 @@ set cells [file join $here .. cells]
 set comp [file join $here composite composite.tcl]
 test dict-flat {a flat cell: its own cell and ring, as before} -body {
     list [lc::dict_of [file join $cells hbt_pair.tcl] hbt_pair] [lc::dict_of [file join $cells mirror_hvp.tcl] mirror_hvp]
-} -result {{cells hbt_pair rings {hbt_pair {sub sub}}} {cells mirror_hvp rings {mirror_hvp {well vdd}}}}
+} -result {{cells hbt_pair rings {hbt_pair {sub sub}} kinds {hbt_pair hbt_array}} {cells mirror_hvp rings {mirror_hvp {well vdd}} kinds {mirror_hvp mirror}}}
 test dict-load {ring and mos_unit draw into the cell loaded last} -body {
     lc::dict_of [file join $cells ring_well.tcl] ring_well
-} -result {cells {} rings {ring_well {well well}}}
+} -result {cells {} rings {ring_well {well well}} kinds {}}
 test dict-composite {the composite case: source of its dict file, Magic's commands, its own loops; four arrays} -body {
     lc::dict_of $comp composite
-} -result {cells {composite_mn composite_mp composite_qa composite_qb} rings {composite_qa {sub sub} composite_qb {sub sub} composite_mn {sub vss} composite_mp {well vdd}}}
+} -result {cells {composite_mn composite_mp composite_qa composite_qb} rings {composite_qa {sub sub} composite_qb {sub sub} composite_mn {sub vss} composite_mp {well vdd}} kinds {composite_qa hbt_array composite_qb hbt_array composite_mn mirror composite_mp mirror}}
 test dict-relative {a cell file named by a relative path from another folder} -body {
     set here0 [pwd]
     cd [file join $here .. ..]
@@ -573,7 +585,7 @@ test dict-top-ring {a ring drawn after the top cell is loaded is the top cell's}
         ring {name r kind sub width 0.5 enclose {0 0 4 4} pins {sub gnd}}
         tiles::rect m1 0 0 1 1
     }] top1
-} -result {cells m1 rings {m1 {sub vss} top1 {sub gnd}}}
+} -result {cells m1 rings {m1 {sub vss} top1 {sub gnd}} kinds {m1 mirror}}
 test dict-magic-answer {a cell file that divides by a Magic answer stops, named} -body {
     lc::dict_of [cellfile bad1 {
         hbt_array {name q ring sub pins {sub sub}}

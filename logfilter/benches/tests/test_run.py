@@ -346,3 +346,26 @@ def test_a_failed_prime_keeps_the_bench_code_and_fails(bench_env, monkeypatch):
     with pytest.raises(spice.SimError, match="prime1"):
         b.ac(15e-6)
     assert b.code == 127 and not b.op
+
+
+def test_dummy_npn_left_out():
+    text = "\n".join([
+        ".subckt core a b e vss",
+        "X1 vss vss vss vss npn13g2 nx=1",                               # a dummy
+        "X2 vss__label0xt4 vss__label0xt5 vss vss__n9 npn13g2 nx=1",     # one on pieces of vss
+        "X3 a b e vss npn13g2 nx=1",                                     # a device
+        "X4 vss vss e vss npn13g2 nx=1",                                 # emitter on another net
+        "X5 vss vss vss vss sg13_lv_nmos w=1u l=1u",                     # no npn13G2
+        ".ends core"])
+    kept, dropped = run.without_dummies(text)
+    print(kept)
+    assert dropped == 2
+    assert "X1 " not in kept and "X2 " not in kept
+    assert "X3 " in kept and "X4 " in kept and "X5 " in kept
+
+
+def test_netlist_without_dummies_keeps_everything_else():
+    # a dummy's continuation line goes with it; a kept device keeps its own
+    text = "* title\nX1 vss vss vss vss npn13G2 Nx=1\n+ le=1u\nX2 a b e vss npn13G2\n+ le=1u\nR1 a b 1\n"
+    kept, dropped = run.without_dummies(text)
+    assert dropped == 1 and kept == "* title\nX2 a b e vss npn13G2\n+ le=1u\nR1 a b 1\n"

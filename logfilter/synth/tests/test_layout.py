@@ -85,14 +85,39 @@ def test_mos_arrays_draw_the_netlists_widths():
         assert drawn[k] == pytest.approx(want[k])
 
 
-def test_fingers_are_wide():
+def test_bias_fingers_are_the_unit_cell():
+    # a bias finger is the reference's own (8 um at L 4 um); an odd node's last cell is two
+    # fingers of half that, in a side array
+    des = design()
+    _, mos = layout.plan(des, netlist.BYPASS_UM)
+    bias = [m for m in mos if m.name.startswith("bias")]
+    for m in bias:
+        assert m.l == layout.BIAS_L_UM
+        if m.name.endswith("_half"):
+            assert m.w == layout.BIAS_UNIT_UM / 2 and set(m.groups.values()) == {1}
+        else:
+            assert m.w == layout.BIAS_UNIT_UM
+    fingers = sum(2 * n for m in bias for n in m.groups.values())
+    print(f"{len(bias)} bias arrays, {fingers} fingers")
+
+
+def test_arrays_fit_one_row():
     des = design()
     _, mos = layout.plan(des, netlist.BYPASS_UM)
     for m in mos:
-        assert m.w <= max(layout.FINGER_MAX_UM, layout.BYPASS_FINGER_UM)
+        assert sum(m.groups.values()) <= layout.BIAS_ROW_MAX
         assert sum(n % 2 for n in m.groups.values()) <= 1
-    bias = [m for m in mos if m.name.startswith("bias")]
-    assert sum(2 * n for m in bias for n in m.groups.values()) < 150
+
+
+@pytest.mark.parametrize("loads, arrays", [
+    ([("a", 74)], [{"a": 37}]),                       # one row's worth
+    ([("a", 76)], [{"a": 19}, {"a": 19}]),            # just past: two equal parts
+    ([("a", 15), ("b", 40)], [{"b": 20, "a": 7}, {"a": 1}]),
+])
+def test_bias_packing(loads, arrays):
+    got = layout.bias_arrays("t", "sg13_lv_nmos", "g", "vss", "sub", loads)
+    drawn = [{m.pins[g]: n for g, n in m.groups.items()} for m in got]
+    assert drawn == arrays
 
 
 @pytest.mark.parametrize("groups, row", [
