@@ -186,17 +186,29 @@ The block's figures are not repeated here. The filter's are in the figures table
        signoff counts as a crash, not a catch.
      - high
      - A search that reaches an end code or a range bound holds there, the bench measures
-       and prints the failing figure and exits 0; one ``[[fault]]`` entry each for lvs and
-       spec:mask. Part of the core's layout (plan §4.6), not built in the schematic pass.
-     - None yet: ``faults:logfilter:translinear_be_short`` in ``signoff/pending``.
+       and prints the failing figure and exits 0, and a simulator error still exits 1
+       (``logfilter/benches/run.py``). The short is planted in the core's layout
+       (``tests/faults/be_short.patch``), with ``[[fault]]`` entries ``be_short_lvs`` and
+       ``be_short_mask``.
+     - ``test_fault_bench.py`` (one QS1 unit's base on its emitter: exit 0, mask_dev_db
+       123 dB), the held-search tests in ``test_run.py`` and ``test_trim.py`` (just inside and
+       just past each end, garbled gains fail). ``be_short_lvs`` is caught; ``be_short_mask``
+       stands in ``signoff/pending`` until the top cell is drawn, since signoff simulates the
+       top cell's schematic.
    * - DR-17
      - MIM, its Metal5 plate or a top metal over a TRANS region breaks rule npnG2.b, and no
        deck rule or checker invariant sees it.
      - high
-     - MIM over MOS devices, resistors and routing only, 4.9 um from every TRANS, and a
-       layout-checker invariant with a planted fault. The output bypass's 50 PMOS units
-       (5000 um2) are meant to sit under the MIM.
-     - None yet: the filter's layout is not drawn (``layoutcheck:logfilter:*``).
+     - MIM over MOS devices, resistors and routing only, 4.9 um from every TRANS: the core's
+       MIM sits 3 um above its npn13G2 rows (Metal5 5.3 um from the nearest TRANS) with the
+       bias mirrors, the bypass and the lead under it. The layout checker's invariant
+       ``trans`` (``tiles/check``) allows only the unit's own layers and Metal1 to Metal4 over
+       a TRANS and keeps MIM, Metal5 and the top metals 4.9 um away.
+     - ``tests/faults/mim_near_trans.patch`` (the MIM 1 um above the rows: "Metal5 at 3.33 um
+       from TRANS"), ``[[fault]] mim_near_trans`` in ``signoff/logfilter.toml``, and
+       ``hbt_pair``'s ``mim_over_trans`` in ``signoff/tiles.toml``; the checker's own cases
+       just inside and just past 4.9 um in x and y (``tiles/tests/check.tcl``,
+       ``check_test.sh``). Fixed.
    * - DR-18
      - ``mim_array`` takes one odd-count group, and synth's C1 73, C2 30, C3 49 had two.
      - high
@@ -206,7 +218,10 @@ The block's figures are not repeated here. The filter's are in the figures table
      - ``logfilter/synth/tests/test_caps.py`` (every count even, the best of the neighbours
        scored on their own, the side on the grid, the pick in both orders and past its tie,
        refusals) and ``test_written_capacitors_keep_the_shape`` with and without
-       pre-distortion.
+       pre-distortion. The matched sets are one-row pairs, each diode-connected device with
+       the devices its base drives, every unit in exactly one array
+       (``logfilter/synth/tests/test_layout.py``); the core's one MIM array and its 11 npn13G2
+       arrays pass DRC, LVS and the layout checker.
    * - DR-19
      - The inverters' 2.94:1 NMOS pair (5 um against 3 x 4.9 um) cannot be drawn from whole
        units within LVS's 1 %.
@@ -221,10 +236,12 @@ The block's figures are not repeated here. The filter's are in the figures table
      - The block's MOS lines expand to about 1,160 extracted units, which would take the
        sign-off to about 290 CPU-minutes.
      - medium
-     - The fewest and widest fingers per output, line capacitors, the trim and the output
-       bypass as few large devices, a budget of about 450 extracted devices, the core
-       extracted and timed first. Part of the layout issues.
-     - None yet (``doc/ci-budget.md`` holds the schematic's count).
+     - The core is extracted and timed: 864 devices (225 npn13G2, 416 MOS, 220 cap_cmim,
+       3 rppd, 100 of them dummies), about twice the block's budget on its own. The widest
+       finger that matching allows is the unit cell's own 8 um (case 13), so the bias mirrors
+       take 344 fingers. Open: ``budget:logfilter:extracted_devices``.
+     - ``logfilter/benches/exttime.py`` at tt 27 C: ac 56.3 against 6.5 CPU-s, thd 86.0
+       against 11.8 (``doc/ci-budget.md``).
    * - case 1
      - One hbt_ratio8 is too few HBTs for the LDO's reference: the kit's per-instance spread
        moves dVbe by several mV, tens of mV at vout, against +-45 mV.
@@ -358,6 +375,60 @@ The block's figures are not repeated here. The filter's are in the figures table
        ``test_a_failed_prime_keeps_the_bench_code_and_fails``; the supply bench at ss -40 C
        (1.683 mA, against 1.682 mA from 14.812 uA in the run of 9fd13ab) and the fresh-clone
        run that failed there (``.ci/run`` of 58b686e) and the one after the fix. Fixed.
+
+   * - case 13
+     - The core's first layout drew the bias mirrors in fingers of 20 um against their 8 um
+       reference cell: at the unit's gate voltage the kit's lv NMOS carries 40 % more per um at
+       20 um than at 8 um and the PMOS 8 % less, so the extracted core's gain fell to -7.5 dB
+       and it needed twice the tuning current. The same fingers in the schematic gave the
+       same -7.4 dB.
+     - high
+     - Every bias finger is the unit cell's own 8 um at 4 um; a node of an odd cell count
+       draws its last cell as two fingers of 4 um in a side array (``logfilter/synth/layout.py``).
+       The untrimmed gain of the extracted core is -0.43 dB.
+     - ``test_bias_fingers_are_the_unit_cell``, ``test_bias_packing`` and
+       ``test_mos_arrays_draw_the_netlists_widths`` (``logfilter/synth/tests/test_layout.py``);
+       ``exttime.py`` on the extraction. Fixed.
+
+   * - case 14
+     - The extracted netlist keeps the arrays' dummy npn13G2, every terminal on one net. The
+       kit's self-heating model sees no dissipation in them, and every operating point that
+       holds one falls back to gmin stepping: 869 iterations and 19 s instead of 11 and 0.3 s.
+     - medium
+     - The benches leave out every npn13G2 whose terminals lie on one net (and the pieces
+       NET__* of an RC extraction), with the line's continuations, and print how many
+       (``without_dummies`` in ``logfilter/benches/run.py``).
+     - ``test_dummy_npn_left_out`` and ``test_netlist_without_dummies_keeps_everything_else``
+       (``logfilter/benches/tests/test_run.py``); the ac bench on the extraction, 143 CPU-s
+       with the dummies and 19.5 without, the same figures. Fixed.
+
+   * - case 15
+     - On the extracted core the lead path's wiring adds 13.8 ohm to R2's 12.9 ohm (q2 4.7,
+       p2 3.1, n2 6.0), and the edge reaches only 38.1 MHz at the range's top at tt 27 C.
+       Left out, those three nets' resistance lets it tune to 50 MHz at 20.6 uA with a mask of
+       0.30 dB. A first layout with the lead on 0.8 um channel tracks and single vias had
+       reached 27 MHz.
+     - high
+     - Not fixed yet: R2 and SW2 sit beside the channel and join each other and C2's bus on
+       Metal4 plates, which halved the path. What is left is R2's own heads and dummies (16 um
+       wide each) and the n2 stub to the node's track. Next: SW2 and R2 where C2's bus and the
+       n2 strap meet, on TopMetal where the clearance from TRANS allows it, or R2 drawn short by
+       the wiring's share of the lead.
+     - ``logfilter/benches/exttime.py`` on the extraction and its variants without the three
+       nets' resistance; ``layout:logfilter:lead_wiring`` in ``signoff/pending``.
+
+   * - case 16
+     - The extraction gives the wires to an npn13G2 no resistance, so the emitter paths are in
+       no simulated figure. By hand (RSMET2 to RSMET4 88 mohm/sq, RVIA2 and RVIA3 9 ohm a cut,
+       *SG13G2 Process Specification*): an array's Metal4 emitter bus, 0.9 um tall and up to
+       291 um long, drops a third of its group current times 28 ohm on average, about 1 mV at
+       75 uA; a jumper's four Via3 and the rows' 2 um Metal2 tracks (up to 13 ohm) add 0.3 to
+       2 mV. Arrays on one state node then sit 1 to 3 mV apart, 4 to 12 % of a coefficient.
+     - high
+     - Not fixed yet: emitter buses and row tracks wide enough for a tenth of that (TopMetal
+       tracks in the rows' channels, which sit 8 um from TRANS, and via arrays at the buses),
+       or shorter arrays.
+     - Hand estimate only; ``layout:logfilter:emitter_paths`` in ``signoff/pending``.
 
 The library's arrays keep every group's collector, base and emitter on nets of their own
 (``tiles/lib/hbt.tcl``). The filter's arrays, whose injectors share vdd, are what case 5

@@ -25,7 +25,7 @@ set logfilter_core {
         bias_n3 {device sg13_lv_nmos w 8 l 4 rows 1 groups {A 20} ring sub pins {A n1 g vbn s vss}}
         bias_n4 {device sg13_lv_nmos w 8 l 4 rows 1 groups {A 20} ring sub pins {A n2 g vbn s vss}}
         bias_n_half {device sg13_lv_nmos w 4 l 4 rows 1 groups {A 1} ring sub pins {A n3 g vbn s vss}}
-        sw2 {device sg13_lv_nmos w 20 l 0.13 rows 1 groups {A 5} ring none pins {A q2 g vlead s p2}}
+        sw2 {device sg13_lv_nmos w 5 l 0.13 rows 1 groups {A 20} ring none pins {A q2 g vlead s p2}}
         bypass {device sg13_lv_pmos w 25 l 10 rows 1 groups {A 10} ring well pins {A se g n3 s se}}
     }
     rppd {R2 {seg {16 0.525} pins {n2 q2}}}

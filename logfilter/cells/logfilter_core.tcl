@@ -21,13 +21,50 @@ namespace eval core {
     variable margin 2.0     ;# between arrays under the MIM
 }
 
-# Channel nets and widths.
+# Channel nets and widths, left to right: vss under the MIM's ring, n3 and n1 near the MIM's
+# buses of C3 and C1.
 proc core::nets {} {
     set out {}
-    foreach n {vss vdd vref n1 n2 n3 s1 s2 s3 kc iin se iout m12 m23 mk3 vcl vlead vbp vbn p2 q2} {
-        lappend out $n [expr {$n in $core::emitters ? 6.0 : ($n in $core::supplies ? 3.0 : 0.8)}]
+    foreach n {vss n3 s1 s2 s3 n1 kc iin se n2 iout m12 vref m23 mk3 vcl vlead vbp vbn vdd} {
+        lappend out $n [expr {$n in $core::emitters ? 2.0 : ($n in $core::supplies ? 3.0 : 0.8)}]
     }
     return $out
+}
+
+# The state nodes: a TopMetal2 strap each runs down the channel to the npn13G2 rows, where the
+# node's port is labelled, and a stack of via arrays in the clearance below the MIM joins it
+# to the node's Metal3 track. C1's and C3's TopMetal1 buses run on below the MIM and land on
+# their straps through a column of TopVia2. C1 (44 pF) would take a lead of 44 ps from each
+# ohm between it and the emitters (R2 gives the loop 232 ps on purpose).
+proc core::straps {tracks mim_pins ym yk ybottom ports} {
+    foreach net {n3 n1 n2} {
+        lassign [dict get $tracks $net] xt wt
+        set x1 [expr {$xt - $wt / 2.0 - 1.0}]; set x2 [expr {$xt + $wt / 2.0 + 1.0}]
+        set ytop [expr {$yk + 1.5}]
+        set bus [lsearch -inline -index 0 [lsearch -all -inline -index 1 $mim_pins m6] $net]
+        if {$bus ne ""} {
+            lassign $bus - - bx1 by1 bx2 by2
+            set x1 [expr {min($x1, $bx1)}]; set x2 [expr {max($x2, $bx2)}]
+            set ytop [expr {$by1 - 2.0}]
+            tiles::rect m6 $bx1 [expr {$ym - 4.0}] $bx2 $by1
+            # a TopVia2 region holds its cuts' enclosure (0.5 um, TV2.c): 1.9 um for one cut
+            tiles::rect via6 $bx1 [expr {$ym - 3.5}] $bx2 [expr {$ytop - 0.5}]
+        }
+        # wide only near the top: TopMetal2 wider than 2.5 um keeps 5 um from a neighbour
+        # over a parallel run of 50 um (TM2.bR)
+        tiles::rect m7 $x1 [expr {$yk - 2.0}] $x2 $ytop
+        tiles::rect m7 [expr {$xt - 1.25}] $ybottom [expr {$xt + 1.25}] [expr {$yk - 2.0}]
+        # the strap onto the Metal3 track
+        set xa [expr {$xt - $wt / 2.0 + 0.05}]; set xb [expr {$xt + $wt / 2.0 - 0.05}]
+        tiles::rect via3 $xa [expr {$yk - 0.9}] $xb [expr {$yk + 0.9}]
+        tiles::rect m4 [expr {$xa - 0.05}] [expr {$yk - 1.0}] [expr {$xb + 0.05}] [expr {$yk + 1.0}]
+        tiles::rect via4 $xa [expr {$yk - 0.9}] $xb [expr {$yk + 0.9}]
+        tiles::rect m5 [expr {$xt - 1.3}] [expr {$yk - 1.3}] [expr {$xt + 1.3}] [expr {$yk + 1.3}]
+        tiles::rect via5 [expr {$xt - 0.9}] [expr {$yk - 0.9}] [expr {$xt + 0.9}] [expr {$yk + 0.9}]
+        tiles::rect m6 [expr {$xt - 1.5}] [expr {$yk - 1.5}] [expr {$xt + 1.5}] [expr {$yk + 1.5}]
+        tiles::rect via6 [expr {$xt - 0.95}] [expr {$yk - 0.95}] [expr {$xt + 0.95}] [expr {$yk + 0.95}]
+        if {$net in $ports} {tiles::pin $net m7 [expr {$xt - 1.25}] $ybottom [expr {$xt + 1.25}] [expr {$ybottom + 5.0}]}
+    }
 }
 
 # Children: one cell per array, built before the core.
@@ -142,17 +179,19 @@ proc core::draw {d} {
     set yc2 [expr {$ym + $my2 - $my1}]
 
     # the channel of Metal3 tracks
-    set tracks [route::channel 0.0 0.0 $yc2 $nets $core::gap $ports]
+    set tracks [route::channel 0.0 0.0 $yc2 $nets $core::gap [lsearch -all -inline -not -regexp $ports {^n[13]$}]]
 
     # MIM array: its buses join the channel near their lower ends, nearest the npn13G2 rows
     set mim_pins [route::place core_mim $mim 0.0 $ym]
     set used [core::mim_wires $tracks $mim_pins]
+    core::straps $tracks $mim_pins $ym [expr {($yrows + $ym) / 2.0}] 0.0 $ports
 
     # MOS arrays and the lead resistor under the MIM, in two columns, each where its boxes
     # and its Metal4 stubs clear those placed before
     set ytop [expr {$ym + $my2 - $my1 - 6.0}]
-    set boxes {}
-    foreach name [lsort -command [list core::by_area $mos] [dict keys $mos]] {
+    lassign [core::lead $tracks $mos $mim_pins $xa [expr {$ym + 9.0}]] boxes lead_used
+    lappend used {*}$lead_used
+    foreach name [lsort -command [list core::by_area $mos] [dict keys [dict remove $mos sw2 R2]]] {
         set info [dict get $mos $name]
         lassign [core::place_mos $info $xa [expr {$ym + 6.0}] [expr {$mx2 - $mx1 - 14.0}] $ytop $boxes $used] x yb
         set pins [route::place core_$name $info $x $yb]
@@ -178,6 +217,83 @@ proc core::draw {d} {
             route::vias via2 $t [list [expr {$xt - $wt / 2.0}] [expr {$yt - $h / 2.0}] [expr {$xt + $wt / 2.0}] [expr {$yt + $h / 2.0}]]
         }
     }
+}
+
+# The lead: R2 at (x, y) and SW2 right of it, R2's q2 head level with SW2's drain bus, wired
+# without the channel, since every ohm on the way adds to R2's 12.9 ohm: R2's heads and SW2's
+# source bus through via bars to Metal4; q2 a Metal4 plate from R2's head over SW2's drain
+# bus; p2 a Metal4 plate 8.7 um tall under both to C2's TopMetal1 bus, run on below the MIM;
+# n2 a stub 2 um tall to its track. Both substrate rings join one vss line. Returns {boxes
+# used}.
+proc core::lead {tracks mos mim_pins x y} {
+    set sw [dict get $mos sw2]; set r2 [dict get $mos R2]
+    lassign [lindex $sw 0] sx1 sy1 sx2 sy2
+    lassign [lindex $r2 0] rx1 ry1 rx2 ry2
+    lassign [dict get [dict get $::logfilter_core rppd] R2 seg] w l
+    set xs [expr {$x + $rx2 - $rx1 + 3.0}]
+    set swp [route::place core_sw2 $sw $xs $y]
+    set drain [lsearch -inline -index 0 [lsearch -all -inline -index 1 $swp m3] q2]
+    set gate [lsearch -inline -index 0 [lsearch -all -inline -index 1 $swp m3] vlead]
+    set src [lsearch -inline -index 0 $swp p2]
+    set ring [lsearch -inline -index 0 [lsearch -all -inline -index 1 $swp m1] vss]
+    lassign $drain - - dx1 dy1 dx2 dy2
+    set yd [expr {($dy1 + $dy2) / 2.0}]
+    set ys [expr {([lindex $src 3] + [lindex $src 5]) / 2.0}]
+    # R2: a head's Metal1 pad is centred 0.3475 um beyond the body's end, the signal segment
+    # the second of the row, its own Via1 at the pad's middle (rppd.tcl)
+    set r2x [expr {$x - $rx1}]; set r2y [expr {$yd - $l - 0.3475}]
+    set rp [route::place core_R2 $r2 $x [expr {$r2y + $ry1}]]
+    set sa [expr {$r2x + $w + 0.6 + 0.05}]; set sb [expr {$r2x + 2 * $w + 0.6 - 0.05}]
+    set sc [expr {$r2x + 1.5 * $w + 0.6}]
+    set yn [expr {$r2y - 0.3475}]
+    foreach yh [list $yd $yn] {
+        route::bar $sa $yh [expr {$sc - 0.5}]
+        route::bar [expr {$sc + 0.5}] $yh $sb
+        tiles::rect m4 $sa [expr {$yh - 0.25}] $sb [expr {$yh + 0.25}]
+    }
+    # q2: R2's head to SW2's drain bus, over SW2 down to clear the vss line
+    tiles::rect m4 $sa [expr {$yd - 0.25}] $dx2 [expr {$yd + 0.25}]
+    tiles::rect m4 [expr {$sb + 0.5}] [expr {$yd - 2.7}] $dx2 [expr {$yd + 0.25}]
+    route::vias via3 [list $dx1 $dy1 $dx2 $dy2] [list $dx1 $dy1 $dx2 $dy2]
+    # n2: R2's other head to the n2 track
+    route::stub $tracks n2 [expr {$yn - 0.5}] 2.0 $sa $sb
+    # vlead: the gate bus to its track
+    lassign $gate - - gx1 gy1 gx2 gy2
+    route::stub $tracks vlead [expr {($gy1 + $gy2) / 2.0}] [expr {$gy2 - $gy1}] $gx1 [expr {$gx1 + 0.6}]
+    route::vias via3 [list $gx1 $gy1 [expr {$gx1 + 0.6}] $gy2] [list $gx1 $gy1 $gx2 $gy2]
+    # p2: SW2's source bus, the length of its drain bus, to C2's bus
+    set bus [lsearch -inline -index 0 [lsearch -all -inline -index 1 $mim_pins m6] p2]
+    lassign $bus - - bx1 by1 bx2 by2
+    set pa [expr {$ys - 5.5}]; set pb [expr {$ys + 3.2}]
+    route::bar [expr {$dx1 - 0.5}] $ys [expr {$dx2 + 0.5}]
+    tiles::rect m4 $bx1 $pa [expr {$dx2 + 0.5}] $pb
+    tiles::rect m6 $bx1 $pa $bx2 $by1
+    tiles::rect via4 [expr {$bx1 + 0.1}] [expr {$pa + 0.1}] [expr {$bx2 - 0.1}] [expr {$pb - 0.1}]
+    tiles::rect m5 $bx1 $pa $bx2 $pb
+    tiles::rect via5 [expr {$bx1 + 0.32}] [expr {$pa + 0.32}] [expr {$bx2 - 0.32}] [expr {$pb - 0.1}]
+    # the rings: one vss line along R2's bottom side and across SW2's left side
+    set rring [lsearch -inline -index 0 [lsearch -all -inline -index 1 $rp m1] vss]
+    lassign $rring - - rqx1 rqy1 rqx2 rqy2
+    set yv [expr {$rqy1 - 0.25}]
+    lassign $ring - - qx1 qy1 qx2 qy2
+    if {$yv < $qy1 + 0.3 || $yv > $qy2 - 0.3} {error "logfilter_core: SW2's ring side misses R2's at $yv"}
+    route::stack [expr {$rqx1 + 0.25}] $yv m1
+    route::stack [expr {($qx1 + $qx2) / 2.0}] $yv m1
+    route::stub $tracks vss $yv 0.5 [expr {$rqx1 + 0.1}] [expr {($qx1 + $qx2) / 2.0 + 0.15}]
+    set boxes [list [list $xs $y [expr {$xs + $sx2 - $sx1}] [expr {$y + $sy2 - $sy1}]] \
+        [list $x [expr {$r2y + $ry1}] [expr {$x + $rx2 - $rx1}] [expr {$r2y + $ry2}]]]
+    set used [list [list $pa $pb] [list [expr {$yd - 2.7}] [expr {$yd + 0.25}]] \
+        [list [expr {$yn - 1.5}] [expr {$yn + 0.5}]] [list $gy1 $gy2] [list [expr {$yv - 0.25}] [expr {$yv + 0.25}]]]
+    # the Metal4 heights left of R2, where every piece runs to the channel, may not touch
+    set left [list [list $pa $pb] [list [expr {$yn - 1.5}] [expr {$yn + 0.5}]] [list $gy1 $gy2] \
+        [list [expr {$yv - 0.25}] [expr {$yv + 0.25}]] [list [expr {$yd - 0.25}] [expr {$yd + 0.25}]]]
+    set sorted [lsort -real -index 0 $left]
+    for {set i 1} {$i < [llength $sorted]} {incr i} {
+        if {[lindex $sorted $i 0] < [lindex $sorted [expr {$i - 1}] 1] + 0.21} {
+            error "logfilter_core: the lead's Metal4 at [lindex $sorted $i] meets [lindex $sorted [expr {$i - 1}]]"
+        }
+    }
+    return [list $boxes $used]
 }
 
 # Larger arrays first.
@@ -279,6 +395,7 @@ proc core::mim_wires {tracks pins} {
         set xc [expr {($x1 + $x2) / 2.0}]
         switch -- $type {
             m6 {
+                if {$net in {n1 n3 p2}} continue
                 set ya [expr {$y1 + 1.0 + $k * 5.0}]; set yb [expr {$ya + 4.0}]
                 tiles::rect via5 [expr {$xc - 0.31}] [expr {$ya + 0.1}] [expr {$xc + 0.31}] [expr {$yb - 0.1}]
                 tiles::rect m5 [expr {$xc - 0.5}] $ya [expr {$xc + 0.5}] $yb

@@ -12,6 +12,7 @@ BIAS_ROW_MAX = 37       # units of two fingers in one row of a bias array (about
 FINGER_MAX_UM = 20.0    # widest finger of the lead switch
 BYPASS_FINGER_UM = 25.0  # finger of the bypass capacitor (L 10 um): LU.a holds p+ within 20 um of its tie
 SWITCH_L_UM = 0.13
+SWITCH_FINGER_UM = 5.0  # the lead switch: many drains, so many Via1 and Via2 in parallel on its lead path
 
 
 @dataclass
@@ -172,7 +173,7 @@ def plan(des, bypass_um):
     mos += bias_arrays("bias_n", "sg13_lv_nmos", "vbn", "vss", "sub", snk)
     for r in des.leads if des.lead_switch_w else []:
         k = r.state + 1
-        w, _ = finger(des.lead_switch_w, FINGER_MAX_UM)
+        w, _ = finger(des.lead_switch_w, SWITCH_FINGER_UM)
         mos.append(mos_array(f"sw{k}", "sg13_lv_nmos", w, SWITCH_L_UM, {f"q{k}": des.lead_switch_w},
                              "vlead", f"p{k}", "none"))
     if des.bypass_m:

@@ -60,8 +60,8 @@ run`, compares them with `../shared/lock`.
 
 | configuration | deliverable | state |
 |---|---|---|
-| `signoff/tiles.toml` | the library's showcase cells | HBT unit, pair, quad and 1:8, both rings, the lv NMOS, lv PMOS and hv PMOS mirrors, the inverter's NMOS pair, a cap_cmim array and an rppd string built, drc, lvs and pex clean, every row met, ten planted faults caught: SIGNOFF PASS (figures in `tiles/README.md`) |
-| `signoff/logfilter.toml` | the log-domain filter | synthesis with even MIM unit counts, transistor-level schematic with whole-unit 3:1 sign inverters, the tuning input at I_t / 10, xschem views, benches (THD and DR also at the 25 and 100 MHz edges) and the Vce scan; every row measured on the schematic over corners: supply, tuning range, THD at every edge and the mask at 25 and 100 MHz met, DR missed and out of reach within the supply, the mask over mismatch and IM3 missed (figures table in `logfilter/README.md`); no layout yet |
+| `signoff/tiles.toml` | the library's showcase cells | HBT unit, pair, quad and 1:8, both rings, the lv NMOS, lv PMOS and hv PMOS mirrors, the inverter's NMOS pair, a cap_cmim array and an rppd string built, drc, lvs and pex clean, every row met, the planted faults caught: SIGNOFF PASS (figures in `tiles/README.md`) |
+| `signoff/logfilter.toml` | the log-domain filter | synthesis with even MIM unit counts, transistor-level schematic with whole-unit 3:1 sign inverters, the tuning input at I_t / 10, xschem views, benches (THD and DR also at the 25 and 100 MHz edges) and the Vce scan; every row measured on the schematic over corners: supply, tuning range, THD at every edge and the mask at 25 and 100 MHz met, DR missed and out of reach within the supply, the mask over mismatch and IM3 missed (figures table in `logfilter/README.md`); the core drawn from synth's dict, drc, lvs and pex clean and the layout checker passing, its extraction measured but not yet working as the schematic does (lead path, `logfilter/README.md`); the periphery and the top cell not drawn yet |
 | `signoff/ldo.toml` | the LDO | not built yet |
 
 ## Layout

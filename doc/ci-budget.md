@@ -47,3 +47,34 @@ CPU-minutes above, well under the 100 allowed.
 tree of 5194aff it took 360 s on 8 cores and 36 CPU-minutes, with other work on the machine. `make crossings` took 61 s on 8
 cores and 3.6 CPU-minutes. `make inverter` (9 runs of the inverter bench) is also kept out of
 CI: 31 s on 8 cores, 2 CPU-minutes, at 49779a4.
+
+## The core's extraction
+
+The core's layout (commit 3596c3f onward) adds to CI its build (one Magic run, about 10 s),
+the layout checker on it (about 10 s), drc, lvs and pex in the filter's sign-off (20, 10 and
+120 s, signoff's own count at 3596c3f) and two planted faults: `be_short_lvs` (a layout
+build and lvs, about 30 s) and `be_short_mask` (the mask row over its 5 corners and 40
+samples, 45 ac runs on the schematic, about 6 CPU-minutes, until the top cell is drawn), and
+`mim_near_trans` (a build and the layout checker, about 40 s). `signoff run
+signoff/logfilter.toml` at 3596c3f took 663 s on 8 cores and 69 CPU-minutes in all, before
+the `be_short_mask` entry.
+
+The rows are still judged on the schematic, since the top cell is not drawn. What they will
+cost once it is, measured by `logfilter/benches/exttime.py` (the schematic top cell with its
+core's subcircuit from `signoff extract`, at tt 27 C, one thread):
+
+| bench | schematic | extracted core | ratio per AC or transient step |
+|---|---|---|---|
+| ac | 6.5 CPU-s, 7 steps | 56.3 CPU-s, 11 steps | 5.5 |
+| thd | 11.8 CPU-s, 3 steps | 86.0 CPU-s, 8 steps | 2.7 |
+
+The extracted core holds 864 devices (225 npn13G2, 416 MOS, 220 cap_cmim, 3 rppd; 100 of
+them dummies), 3,432 resistors and 680 capacitors; the benches leave its 22 dummy npn13G2
+out, without which an operating point took 19 s instead of 0.3 s (design review, case 14).
+The extracted core still runs more steps, since its edge search ends at the tuning range's top
+(case 15), and its periphery is still the schematic's. At about 4 times the schematic's cost
+per step, the filter's 69 CPU-minutes become about 280, and with the periphery's devices more:
+far over the budget of about 100. The layout issue that draws the periphery must bring the
+count down (the bias mirrors' 344 fingers of 8 um are set by the kit's W dependence, case 13,
+so the cut must come from the reference cells' finger, the trim and the line capacitors) and
+cut search steps and transient lengths by count, never corners, temperatures or samples.

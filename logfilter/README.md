@@ -8,8 +8,10 @@ state node replica, keep-alive and the start-up clamp's line), `bias_src`, `bias
 `out_trim` (the output trim, below); the
 benches (`benches/`); xschem views of every cell (`cells/CELL.sch`, and `CELL.sym` for the
 cells others instantiate), generated from the SPICE by `cells/sch.py` and netlisted back to
-the same devices by `cells/tests/test_sch.py`. Not built yet: the layout, the model, the
-block's own symbol. `study/core.md` records the inverter, the phase lead, the bias
+the same devices by `cells/tests/test_sch.py`; the core's layout `cells/logfilter_core.tcl`
+(below). The top cell holds the core, `tune_bias`, the output trim and the three sign
+inverters. Not built yet: the periphery's layout and the top cell's, the model, the block's
+own symbol. `study/core.md` records the inverter, the phase lead, the bias
 references, the tuning input and the noise and supply variants, variant by variant;
 `study/noise.md` is the specification's noise and DR study.
 
@@ -84,12 +86,76 @@ scale through that gain. With one QS1 unit's base tied to its emitter, which lea
 path, the ac bench at tt 27 C holds both searches and prints a mask_dev_db of 123 dB
 (`benches/tests/test_fault_bench.py`).
 
+## Layout of the core
+
+`make layout` builds `logfilter_core` from synth's dict (`cells/logfilter_core.dict.tcl`,
+written with the netlist by one run of `make synth`) with the library's generators, each
+array a cell of its own. Synth pairs every diode-connected npn13G2 with the devices its base
+drives (QS1 with Q21, QS2 with Q12 and Q32, QC with QIN, QSE with QE, QK with QK1 and QK3),
+each pair a one-row palindrome in `hbt_array`, and gives each npn13G2 unit exactly one array
+(`synth/tests/test_layout.py`). The bias mirrors are drawn in fingers of their unit cell,
+8 um at L 4 um: the kit's lv MOS carry a current per um that moves with W (at the unit's gate
+voltage an NMOS finger of 20 um carries 40 % more than 2.5 fingers of 8 um, a PMOS one 8 %
+less), and a first layout in 20 um fingers put the untrimmed gain at -7.5 dB on the extracted
+core. A node of an odd cell count (se's and n3's 0.375 I_t) draws its last cell as two fingers
+of 4 um in a side array.
+
+| part | where | area (um2) |
+|---|---|---|
+| MIM array: C1 to C3, 162 units of 19.38 um, 58 dummies in one ring, one bottom plate | top, 442.8 x 237.0 um | 104,966 |
+| npn13G2 arrays: 11 one-row arrays, 203 units and 22 end dummies, each in its substrate ring | four rows below the MIM, in pairs facing a channel of Metal2 tracks; 3 um below the MIM's box, so its Metal5 plate stays 5.3 um from the nearest TRANS | 17,079 in the arrays; 42,100 for the rows, their channels and jumpers (95.3 x 442.8 um) |
+| bias mirrors: 8 arrays, 340 fingers of 8 um (4 of 4 um) and 16 dummies | under the MIM | 24,256 |
+| output bypass CSE: 20 fingers of 25 x 10 um | under the MIM | 7,460 |
+| lead resistor R2 and switch SW2 | under the MIM, beside the channel | 632 |
+| channel: 20 Metal3 tracks and the state nodes' TopMetal2 straps | the left 40 um, under the MIM's buses | inside the boxes above |
+| free under the MIM for tune_bias's MOS (its line capacitors 2 x 10,000 um2 of gate), the trim (about 7,600 um2 of gate) and the inverters | under the MIM, right of the channel | about 63,000 |
+| the core's box (`logfilter_core.area_um2`) | | 148,540 |
+| the block's limit (row `area`) | | 150,000 |
+
+Figures from `make layout` and `signoff run signoff/logfilter.toml` at commit 3596c3f; the
+core's box is the same after the lead's rework. Nothing but connecting metal lies over a
+TRANS region, and MIM, Metal5 and the top metals keep 4.9 um from every TRANS: the layout
+checker's invariant `trans` (DR-17) holds it, with a planted fault
+(`tests/faults/mim_near_trans.patch`, the MIM 1 um above the rows, caught as "Metal5 at
+3.33 um from TRANS"). The periphery's MOS fit under the MIM with about 20 % to spare, and its
+npn13G2 (tune_bias's four units) in the free ends of the first and fourth rows, so the
+block's box can stay the core's: the margin against 150,000 um2 is then about 1 %. Narrow
+dummy MIM units at the array's edge would win about 15,000 um2 and are the first reserve.
+
+The core passes DRC with the kit's full deck, LVS with pins and sizes and pex (`rc`) in
+`signoff run signoff/logfilter.toml`, and the layout checker (`make check-layout`). Magic
+extracts 225 npn13G2 (22 of them dummies), 416 MOS (18 dummies), 220 cap_cmim (58 dummies),
+3 rppd (2 dummies), 3,432 resistors and 680 capacitors. The benches leave the dummy npn13G2
+out of the netlist they simulate (their every terminal lies on one net, and the kit's
+self-heating model sends every operating point that holds one to gmin stepping: 19 s against
+0.3 s).
+
+The extracted core does not yet work as the schematic does. `benches/exttime.py` runs the ac
+and thd benches at tt 27 C on the schematic top cell with its core's subcircuit taken from
+the extraction (the top cell is not drawn, so signoff itself still simulates the schematic):
+
+| bench | schematic | extracted core | CPU time, schematic / extracted |
+|---|---|---|---|
+| ac | edge 50.0 MHz at 15.5 uA, trim code 68 | edge 38.1 MHz at 60 uA, the range's top (held there) | 6.5 / 56.3 s (7 and 11 steps) |
+| thd | -43.0 dB | -40.0 dB, at 60 uA | 11.8 / 86.0 s (3 and 8 steps) |
+
+The wiring of the lead path slows it: between R2 and SW2's drains (q2) 4.7 ohm, between SW2's
+sources and C2's plates (p2) 3.1 ohm, and between R2 and the n2 port 6.0 ohm, against R2's
+12.9 ohm; with those three nets' resistance left out, the extracted core tunes to 50 MHz at
+20.6 uA with a mask of 0.30 dB. C1 and C3 each see 1.3 ohm in series. `doc/design_review.rst`
+(case 15) records the rework these ask for. The extraction gives no resistance to the wires
+of an npn13G2 (signoff's note), so the emitter paths inside the arrays, whose Metal4 buses run
+up to 290 um, are not in these figures; case 16 holds their hand estimate.
+
 ## Figures on the schematic
 
 This table is the filter's datasheet until `datasheet.md` exists, and other documents point
-here. Run: `signoff run signoff/logfilter.toml` in the fresh-clone `.ci/run` of commit c103c4d
-(no layout yet, so every row is judged on the schematic and stays open). The run of 9fd13ab,
-the same design searched from older starting currents, gave the same figures to 0.005 dB. Worst is over tt, ss, ff, sf and fs at -40, 27 and
+here. Run: `signoff run signoff/logfilter.toml` at commit 3596c3f (the top cell is not
+drawn, so every row is judged on the schematic and stays open). Every row without mismatch
+is the same as in the fresh-clone `.ci/run` of c103c4d; the mask over mismatch is not, since
+the trim and the inverters moved from the core to the top cell, and ngspice draws each
+device's mismatch in the order of the netlist, so every sample is a new die (c103c4d: 0.609 dB,
+3 of 120 out). Worst is over tt, ss, ff, sf and fs at -40, 27 and
 85 C, and the mask also over 40 mismatch samples at tt at each temperature. The tt 27 C column
 is the typical point without mismatch. Every die is trimmed as the benches above describe; the
 mask, noise and supply rows hold at the code each run found or at code 127. `study/core.md`
@@ -99,7 +165,7 @@ compares this design with the ones before it.
 |---|---|---|---|---|---|
 | edge_low | at most 25 MHz | 15.7 | 21.9 | ff -40 C | met |
 | edge_high | at least 100 MHz | 148.9 | 105.5 | ss 85 C | met |
-| mask | at most 0.5 dB | 0.00 (trim code 68) | 0.609 | tt -40 C, sample 16 (3 of 120 samples out) | missed |
+| mask | at most 0.5 dB | 0.00 (trim code 68) | 0.951 | tt -40 C, sample 32 (14 of 120 samples out) | missed |
 | mask_25 | at most 0.5 dB | 0.04 | 0.25 | sf -40 C | met |
 | mask_100 | at most 0.5 dB | 0.09 | 0.33 | sf 85 C | met |
 | thd | at most -40 dB | -43.0 | -41.1 | ff 85 C | met |
@@ -123,10 +189,9 @@ The two-tone bench also prints state 2's least current over I_ref (case 3 below)
 or more at every corner point, 0.301 at ff 85 C.
 
 Over the 40 mismatch samples the gain at 100 kHz before the trim has a sigma of 0.61 dB at
-tt 27 C (mean -0.08 dB, -1.24 to +1.17 dB); the trim brings it to within 0.02 dB at 27 C with
-codes 34 to 100, and it drifts to +0.06 dB (sigma 0.13 dB) at -40 C and -0.10 dB (sigma
-0.08 dB) at 85 C. The mask misses in one sample at each temperature (0.609, 0.591 and 0.586 dB
-at -40, 27 and 85 C), each by its passband peak. `make mc` over 200 samples at tt 27 C (tree
+tt 27 C (mean -0.04 dB, -1.37 to +1.28 dB), trimmed with codes 32 to 104 (run 3596c3f). The
+mask misses in 6, 5 and 3 samples at -40, 27 and 85 C (worst 0.951, 0.906 and 0.859 dB), each
+by its passband peak. `make mc` over 200 samples at tt 27 C (tree
 of f5cd4d8, the design of 9fd13ab): untrimmed gain sigma 0.72 dB, codes 23 to 111, no sample
 untrimmable, 15 of 200 outside the mask, 1.01 dB worst (9 of 200 and 0.91 dB on the design of
 c26d938, before vbp's line capacitor went to thick oxide).
@@ -137,8 +202,8 @@ trimmed mask there is 0.00 dB.
 
 Both ends of the tuning range, the supply, THD at every edge, the mask at 25 and 100 MHz and
 the mask on the 1.425 and 1.575 V rails are met. DR is 3.3 dB short at ff -40 C and short at
-most points, out of reach within the supply; the mask over mismatch misses in 3 samples of
-120 by up to 0.11 dB; IM3 misses by up to 4.9 dB. `study/core.md` lists what is left.
+most points, out of reach within the supply; the mask over mismatch misses in 14 samples of
+120 by up to 0.45 dB; IM3 misses by up to 4.9 dB. `study/core.md` lists what is left.
 
 Checks by a second route, made on the design before the redesign (run 4ab8209): Vce at the
 typical operating point, 1.185 V from the scan, is the rail (1.5 V) less state node 3 (0.315 V in the same operating point): the

@@ -12,6 +12,7 @@ once in `lib/common.tcl` by their rule in the *SG13G2 Layout Rules*.
 | `lib/mos.tcl` | `mos_unit`, `mirror` | one lv MOS finger; MOS mirrors in common centroid with end dummies |
 | `lib/mim.tcl` | `mim_array` | cap_cmim unit arrays: one to three groups in common centroid, rings of dummy units, one bottom plate |
 | `lib/rppd.tcl` | `rppd_string` | rppd segments of two or more groups interdigitated in one row, each group in series, end dummies |
+| `lib/route.tcl` | `route::build`, `route::place`, `route::channel`, `route::stub`, `route::stack`, `route::bar`, `route::vias` | wiring between placed cells: a cell's pins (every `tiles::pin` is logged) moved into its parent, a channel of Metal3 tracks, Metal4 stubs onto it, via stacks and bars of via arrays |
 | `units.tcl` | | writes `npn13G2_nx1` to `npn13G2_nx10` (plain tclsh) |
 | `build.tcl` | | builds one `cells/CELL.tcl` in Magic into `build/gds` and `build/mag` |
 
@@ -71,7 +72,8 @@ Per row: the sources run down to a Metal1 bus (0.5 um, M1.e from the drains) tha
 ring on both sides; the gates join on a poly bar above the diffusion (Gat.b above the dummies'
 endcaps) with a contact beyond each end; every drain column rises on Metal1 to a Via1 and on a
 Metal2 strap to its group's Metal3 bus. With `diode A` the gate lands on A's bus; with `diode
-none` it has a bus and port of its own (`g`). A second row is the first mirrored about a line
+none` it has a bus and port of its own (`g`), and one group is enough (a switch, a MOS
+capacitor). A second row is the first mirrored about a line
 above its buses, with buses of its own, joined to the first row's at both ends by Metal4 links.
 NMOS takes `ring sub` (or none); a PMOS needs `ring well`, an ntap ring in an n-well that is
 also its bulk and its source (for `sg13_hv_pmos` the thick-oxide ntap, the well NW.e1 beyond
@@ -79,7 +81,8 @@ it; Magic adds ThickGateOx around the hv diffusion). Rule values come from `lib/
 (Gat.a4 is the hv PMOS's least L). A dict with a missing or unknown key, zero units, an unknown
 device, an odd finger count, a finger narrower than one contact (0.30 um), an L below the
 device's least, a PMOS without its well ring, or counts that cannot share a centroid stops
-with a message naming it (`tests/all.tcl`, 20 cases).
+with a message naming it (`tests/all.tcl`, 21 cases; one group with its own diode is refused,
+one with a gate port of its own is not).
 
 ## cap_cmim arrays
 

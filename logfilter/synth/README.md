@@ -2,13 +2,15 @@
 
 `make synth` (`python3 logfilter/synth/synth.py`, then `python3 logfilter/cells/sch.py`)
 reads `design.toml` and writes `logfilter/cells/logfilter_core.spice` (the core's netlist),
-`logfilter/cells/logfilter.spice` (the top cell) and `logfilter/cells/logfilter_core.dict.tcl`
-(capacitor, array and resistor sizes for the layout), all committed, and the xschem views.
+`logfilter/cells/logfilter.spice` (the top cell: the core, `tune_bias`, the output trim and
+the sign inverters) and `logfilter/cells/logfilter_core.dict.tcl` (the core's arrays for the
+layout, from `layout.py`), all committed, and the xschem views.
 `test_synth_writes_what_is_committed` fails if the three files differ from what synth writes.
 
 | file | what |
 |---|---|
 | `ladder.py` | Chebyshev g-values (closed form), the leapfrog state space of *Low-Voltage Wide-Dynamic Range CMOS Log Domain Filter Using Companding Technique* App. A.1 scaled to 0 dB DC gain, the response with each shifted node's pole and load (DR-5), per-state leads and lagging couplings, capacitor pre-distortion |
+| `layout.py` | the core's arrays: npn13G2 pairs by base net (each diode-connected device shared among the devices its base drives, halved until a row of 48 holds it), the bias mirrors in fingers of the unit cell packed into one-row arrays, the lead switch, the bypass, the MIM groups and R2 |
 | `netlist.py` | the exponential state-space mapping of plan §4.1 (*Exact Design of All-MOS Log Filters*, "Integrators"): level shift per state with its sink from the same mirror (DR-1), injectors, k:1 sign inverters, diagonal sinks, compressor and expander against `vref`, constant terms for state offsets (second review, case 3), the lead resistors; the model of the written netlist, with or without lagging inverters; the SPICE and Tcl writers |
 | `synth.py` | the command |
 | `tests/` | pytest cases; `tests/cases/synth/ideal.lib` (at the project's root) holds the ideal stand-ins (exponential npn, ideal sources, a sign inverter of ratio `ratio` behind a pole of `lag` seconds, a plain rppd) that the ngspice tests swap in for the kit's and the project's cells |
@@ -101,7 +103,7 @@ The lead is right only for the delay it was sized for. Where the inverter is fas
 `inverter_delay_ps` (other corners, higher tuning current), R2 over-compensates, so the
 delay entered should be the one the filter sees where its mask is tightest.
 
-## Tests (`make test-synth`, 106 cases)
+## Tests (`make test-synth`, 136 cases)
 
 | test | shows |
 |---|---|
@@ -109,6 +111,7 @@ delay entered should be the one the filter sees where its mask is tightest.
 | poles | eigenvalues of A against scipy's `cheb1ap` to 1e-6, N = 2 to 7 |
 | netlist in ngspice | the written netlist with ideal exponential devices, shift sinks, state offsets and R2 included, against the linear model of the same capacitors and lead to 0.05 dB, 1 to 100 MHz; the drawn units keep the exact shape to 0.05 dB up to twice the edge once their mean scale is taken out. With pre-distortion and without it this holds |
 | even counts | every count even and within 2 units of its target (the design, pre-distortion off, I_t of 125 and 200 uA), in the netlist and the layout dict; the refit keeps the best of the eight combinations at its side scored on their own (78/32/52), the side stays on the grid within 5 %, the shortlist puts first the counts whose errors spread least; the pick takes the least error in every order, breaks a tie within 0.002 dB by the factor on I_t (0.0001 dB inside and past the tie, both orders), and refuses a NaN, negative or infinite score, no combination, and a missing or garbled target |
+| layout plan | every npn13G2 unit in exactly one array, each pair on one base with both centroids at the row's centre and the netlist's terminals; the MOS arrays draw the netlist's widths per gate, source and drain; bias fingers are the unit cell's 8 um (a pair of 4 um for an odd node's last cell); packing just inside and just past a row of 37 units; refusals: two odd counts in a row, a diode that does not split into even shares, a pair that cannot halve, a width that draws as no finger (`test_layout.py`) |
 | ratio | 3:1 halves the units of Q12, Q23 and QK3 against 2:1 and leaves the others. At 2:1 and 3:1 without lead, ngspice agrees with the model to 0.05 dB and holds the state offsets to 0.1 % |
 | lead, model | with the net negative paths 375 ps late (pure delay or pole) the shape is more than 0.5 dB off the Chebyshev up to the edge without R2 and within 0.1 dB with it (0.072 and 0.062 dB), and a lead for 250 ps alone leaves more than 0.5 dB |
 | lead, ngspice | ideal inverters behind a 250 ps pole, with and without R2, agree with the lagging model to 0.05 dB. With I_t retuned to the 50 MHz edge (held to 0.02 dB in ngspice) the shape is more than 0.5 dB off the lag-free one without R2 (1.57 dB) and within 0.1 dB with it (0.078 dB) |

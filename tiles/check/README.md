@@ -66,8 +66,10 @@ A block's core places several arrays, each the cell of one generator call, as ch
 one top cell and wires them. The checker runs its centroid and dummy checks on each child
 array on its own: a child array is a use in the top cell of a cell that a generator call of
 the cell file draws (its key `name`); each extracted device belongs to the child whose box
-holds it (the smallest, where boxes nest), and the devices of no child form one more group,
-the top cell's. Rings are checked over the whole cell: every device lies in a hole of its
+holds it (the smallest, where boxes nest) among the children whose generator draws its kind
+of device (npn13G2 for `hbt_array` and `hbt_unit`, MOS for `mirror`, cap_cmim for `mim_array`,
+rppd for `rppd_string`), since arrays may overlap (MOS under a MIM array), and the devices of
+no child form one more group, the top cell's. Rings are checked over the whole cell: every device lies in a hole of its
 tap plane, and each loop reaches the supply of the child whose box holds it, or of the top
 cell's own `ring` calls, or of any child whose box it overlaps. A child's labels come back
 in the flattened cell prefixed with its instance (`composite_qa_0.sub`); either name counts.
@@ -83,13 +85,16 @@ interpreter, so a composite cell file must keep to these rules:
 - The dicts may come from a file read with `source`; `info script` and the path commands of
   `file` (join, dirname, tail, rootname, extension, split, normalize, exists, isfile) work.
   The helpers and rule values of `tiles/lib/common.tcl` (`tiles::rect`, `tiles::pin`,
-  `rules::`) are there; the procs of the other library files are not.
+  `rules::`) and the wiring procs of `tiles/lib/route.tcl` are there; the procs of the other
+  library files are not. Generators called through `route::build` are recorded as well, and
+  return an empty box with no pins: `logfilter/cells/logfilter_core.tcl` stops there.
 - Magic's commands draw nothing and answer as on an empty layout: `box values` gives
   `0 0 0 0`, every other query an empty string. The file must run to its end on those
   answers, so positions come from its dicts, and what it asks Magic (a child's bounding box,
   a label's place) may only feed Magic's own commands. A file that stops fails the check with
   `stops when read with the generators stubbed`.
-- Children are placed side by side, each device inside its own child's box.
+- Children are placed side by side, each device inside its own child's box, or overlapping
+  where their kinds of device differ.
 
 `tiles/tests/composite` is such a cell: two `hbt_array` children (ABBA and AB/BA), an NMOS
 mirror in a ptap ring on vss and a PMOS mirror in an ntap ring on vdd, placed by
