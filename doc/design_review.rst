@@ -188,13 +188,13 @@ The block's figures are not repeated here. The filter's are in the figures table
      - A search that reaches an end code or a range bound holds there, the bench measures
        and prints the failing figure and exits 0, and a simulator error still exits 1
        (``logfilter/benches/run.py``). The short is planted in the core's layout
-       (``tests/faults/be_short.patch``), with ``[[fault]]`` entries ``be_short_lvs`` and
-       ``be_short_mask``.
+       (``tests/faults/be_short.patch``), with the ``[[fault]]`` entry ``be_short_lvs``; the
+       entry for spec:mask waits for the top cell's layout and for the mask row to pass on the
+       clean design, since until then it can catch nothing (signoff said so of a first entry).
      - ``test_fault_bench.py`` (one QS1 unit's base on its emitter: exit 0, mask_dev_db
        123 dB), the held-search tests in ``test_run.py`` and ``test_trim.py`` (just inside and
-       just past each end, garbled gains fail). ``be_short_lvs`` is caught; ``be_short_mask``
-       stands in ``signoff/pending`` until the top cell is drawn, since signoff simulates the
-       top cell's schematic.
+       just past each end, garbled gains fail). ``be_short_lvs`` is caught; the mask's part
+       stands as ``faults:logfilter:translinear_be_short`` in ``signoff/pending``.
    * - DR-17
      - MIM, its Metal5 plate or a top metal over a TRANS region breaks rule npnG2.b, and no
        deck rule or checker invariant sees it.

@@ -51,13 +51,17 @@ CI: 31 s on 8 cores, 2 CPU-minutes, at 49779a4.
 ## The core's extraction
 
 The core's layout (commit 3596c3f onward) adds to CI its build (one Magic run, about 10 s),
-the layout checker on it (about 10 s), drc, lvs and pex in the filter's sign-off (20, 10 and
-120 s, signoff's own count at 3596c3f) and two planted faults: `be_short_lvs` (a layout
-build and lvs, about 30 s) and `be_short_mask` (the mask row over its 5 corners and 40
-samples, 45 ac runs on the schematic, about 6 CPU-minutes, until the top cell is drawn), and
-`mim_near_trans` (a build and the layout checker, about 40 s). `signoff run
-signoff/logfilter.toml` at 3596c3f took 663 s on 8 cores and 69 CPU-minutes in all, before
-the `be_short_mask` entry.
+the layout checker on it (about 10 s), drc, lvs and pex in the filter's sign-off (16, 9 and
+111 s, signoff's own count) and two planted faults, `be_short_lvs` (a layout build and lvs,
+about 10 s) and `mim_near_trans` (a build and the layout checker, about 25 s). `signoff run
+signoff/logfilter.toml` at 3596c3f took 663 s on 8 cores and 69 CPU-minutes in all.
+
+The fresh-clone `.ci/run` of b35b2d5 passed in 2402 s and 109 CPU-minutes. It held one
+more entry, `be_short_mask` (the base-emitter short on the mask row), whose 45 runs ran on
+one core for 22 minutes, each holding its searches at the range's end, and which could catch
+nothing (the mask row fails on the clean design, and signoff simulates the top cell's
+schematic). The entry waits in `signoff/pending` for the top cell's layout; without it the
+run is about 18 minutes and 87 CPU-minutes.
 
 The rows are still judged on the schematic, since the top cell is not drawn. What they will
 cost once it is, measured by `logfilter/benches/exttime.py` (the schematic top cell with its

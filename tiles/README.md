@@ -147,7 +147,8 @@ Areas from `signoff run signoff/tiles.toml` at commit 7b1caa2.
 
 Run: `signoff run signoff/tiles.toml` at commit 7b1caa2, corners tt, ss, ff (27 C; the HBT rows
 also at -40 and 85 C, the hv mirror at 3.3 V). Verdict SIGNOFF PASS: drc, lvs and pex pass on
-all twelve cells, every row is met and the ten planted faults are caught. The two HBT rows are
+all twelve cells, every row is met and the ten planted faults are caught (the fresh-clone
+`.ci/run` of b35b2d5: SIGNOFF PASS with the eleventh, the layout checker's `mim_over_trans`). The two HBT rows are
 the same as at commit cff3cbb, the mirror rows the same as at e72f432.
 
 | row | condition | figure (worst) | limit | note |

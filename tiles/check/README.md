@@ -137,8 +137,9 @@ signoff/tiles.toml` plants each in a copy and requires the command to fail with 
 The specification's fault of the MIM generator, `mim_spacing` (units 0.5 um apart, below
 MIM.b), is judged by the kit's DRC, not by this checker (`fails = "drc:mim_array"`).
 
-Result (`signoff run signoff/tiles.toml`, commit 7b1caa2): all ten faults of tiles.toml caught
-(the first eight above, the XOR's `unit_layer_shifted` and `mim_spacing`). `mim_over_trans`
-came later and has not been through a sign-off run: `make check-layout` on a copy with the
-patch applied prints `check-layout: hbt_pair: trans: TopMetal1 over TRANS at (5.800, 0.000)
-um`, with the TopMetal1 2.35 um from the two neighbouring units' TRANS, and exits 2.
+Result (`signoff run signoff/tiles.toml` in the fresh-clone `.ci/run` of b35b2d5): all
+eleven faults of tiles.toml caught, the nine above, the XOR's `unit_layer_shifted` and
+`mim_spacing`. On `mim_over_trans`, `make check-layout` prints `check-layout: hbt_pair:
+trans: TopMetal1 over TRANS at (5.800, 0.000) um`, with the TopMetal1 2.35 um from the two
+neighbouring units' TRANS. The filter's core has a fault of its own for this invariant
+(`mim_near_trans` in `signoff/logfilter.toml`).
