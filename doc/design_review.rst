@@ -430,6 +430,19 @@ The block's figures are not repeated here. The filter's are in the figures table
        or shorter arrays.
      - Hand estimate only; ``layout:logfilter:emitter_paths`` in ``signoff/pending``.
 
+   * - case 17
+     - A planted fault on row ``mask`` can catch nothing while that row fails on the clean
+       design: the mask over the 40 mismatch samples misses (14 of 120 samples in the run of
+       3596c3f), so signoff refuses the entry ("spec:mask fails without the fault too"). The
+       specification's base-emitter short and C2 cut both name spec:mask.
+     - medium
+     - Not fixed: the two entries wait until the mask row passes on the clean design and the
+       top cell is drawn. Rows ``mask_25`` and ``mask_100``, met, would catch both faults
+       today, but the specification names ``mask``.
+     - ``faults:logfilter:translinear_be_short`` and ``faults:logfilter:c2_cut`` in
+       ``signoff/pending``; signoff's answer to the entry in the fresh-clone ``.ci/run`` of
+       b35b2d5.
+
 The library's arrays keep every group's collector, base and emitter on nets of their own
 (``tiles/lib/hbt.tcl``). The filter's arrays, whose injectors share vdd, are what case 5
 guards.
