@@ -419,7 +419,7 @@ The block's figures are not repeated here. The filter's are in the figures table
 
    * - case 16
      - The extraction gives the wires to an npn13G2 no resistance, so the emitter paths are in
-       no simulated figure. By hand (RSMET2 to RSMET4 88 mohm/sq, RVIA2 and RVIA3 9 ohm a cut,
+       no simulated figure. Estimated from RSMET2 to RSMET4 (88 mohm/sq) and RVIA2 and RVIA3 (9 ohm a cut,
        *SG13G2 Process Specification*): an array's Metal4 emitter bus, 0.9 um tall and up to
        291 um long, drops a third of its group current times 28 ohm on average, about 1 mV at
        75 uA; a jumper's four Via3 and the rows' 2 um Metal2 tracks (up to 13 ohm) add 0.3 to
@@ -428,7 +428,7 @@ The block's figures are not repeated here. The filter's are in the figures table
      - Not fixed yet: emitter buses and row tracks wide enough for a tenth of that (TopMetal
        tracks in the rows' channels, which sit 8 um from TRANS, and via arrays at the buses),
        or shorter arrays.
-     - Hand estimate only; ``layout:logfilter:emitter_paths`` in ``signoff/pending``.
+     - The estimate only; ``layout:logfilter:emitter_paths`` in ``signoff/pending``.
 
    * - case 17
      - A planted fault on row ``mask`` can catch nothing while that row fails on the clean

@@ -145,7 +145,7 @@ sources and C2's plates (p2) 3.1 ohm, and between R2 and the n2 port 6.0 ohm, ag
 20.6 uA with a mask of 0.30 dB. C1 and C3 each see 1.3 ohm in series. `doc/design_review.rst`
 (case 15) records the rework these ask for. The extraction gives no resistance to the wires
 of an npn13G2 (signoff's note), so the emitter paths inside the arrays, whose Metal4 buses run
-up to 290 um, are not in these figures; case 16 holds their hand estimate.
+up to 290 um, are not in these figures; case 16 holds an estimate of them.
 
 ## Figures on the schematic
 
