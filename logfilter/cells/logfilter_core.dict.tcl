@@ -17,16 +17,16 @@ set logfilter_core {
         QCL3 {pattern A pins {A {c vdd b vcl e n3}} units {A {QCL3 1 1}}}
     }
     mos {
-        bias_p {device sg13_lv_pmos w 8 l 4 rows 1 groups {A 20 B 10 C 7} ring well pins {A s1 B s3 C se g vbp s vdd}}
-        bias_p2 {device sg13_lv_pmos w 8 l 4 rows 1 groups {A 20 B 10 C 2} ring well pins {A s2 B iin C kc g vbp s vdd}}
-        bias_p_half {device sg13_lv_pmos w 4 l 4 rows 1 groups {A 1} ring well pins {A se g vbp s vdd}}
-        bias_n {device sg13_lv_nmos w 8 l 4 rows 1 groups {A 37} ring sub pins {A n3 g vbn s vss}}
-        bias_n2 {device sg13_lv_nmos w 8 l 4 rows 1 groups {A 20} ring sub pins {A n1 g vbn s vss}}
-        bias_n3 {device sg13_lv_nmos w 8 l 4 rows 1 groups {A 20} ring sub pins {A n1 g vbn s vss}}
-        bias_n4 {device sg13_lv_nmos w 8 l 4 rows 1 groups {A 20} ring sub pins {A n2 g vbn s vss}}
-        bias_n_half {device sg13_lv_nmos w 4 l 4 rows 1 groups {A 1} ring sub pins {A n3 g vbn s vss}}
-        sw2 {device sg13_lv_nmos w 5 l 0.13 rows 1 groups {A 20} ring none pins {A q2 g vlead s p2}}
-        bypass {device sg13_lv_pmos w 25 l 10 rows 1 groups {A 10} ring well pins {A se g n3 s se}}
+        bias_p {device sg13_lv_pmos w 8 l 4 groups {A 20 B 10 C 7} ring well pins {A s1 B s3 C se g vbp s vdd}}
+        bias_p2 {device sg13_lv_pmos w 8 l 4 groups {A 20 B 10 C 2} ring well pins {A s2 B iin C kc g vbp s vdd}}
+        bias_p_half {device sg13_lv_pmos w 4 l 4 groups {A 1} ring well pins {A se g vbp s vdd}}
+        bias_n {device sg13_lv_nmos w 8 l 4 groups {A 37} ring sub pins {A n3 g vbn s vss}}
+        bias_n2 {device sg13_lv_nmos w 8 l 4 groups {A 20} ring sub pins {A n1 g vbn s vss}}
+        bias_n3 {device sg13_lv_nmos w 8 l 4 groups {A 20} ring sub pins {A n1 g vbn s vss}}
+        bias_n4 {device sg13_lv_nmos w 8 l 4 groups {A 20} ring sub pins {A n2 g vbn s vss}}
+        bias_n_half {device sg13_lv_nmos w 4 l 4 groups {A 1} ring sub pins {A n3 g vbn s vss}}
+        sw2 {device sg13_lv_nmos w 5 l 0.13 groups {A 20} ring none pins {A q2 g vlead s p2}}
+        bypass {device sg13_lv_pmos w 25 l 10 groups {A 10} ring well pins {A se g n3 s se}}
     }
     rppd {R2 {seg {16 0.525} pins {n2 q2}}}
 }

@@ -79,21 +79,17 @@ proc core::children {d} {
     dict for {name m} [dict get $d mos] {
         set ring [dict get $m ring]
         set md [dict create name core_$name device [dict get $m device] w [dict get $m w] l [dict get $m l] \
-            fingers 2 rows [dict get $m rows] dummies 1 ring $ring groups [dict get $m groups] diode none \
+            fingers 2 rows 1 dummies 1 ring $ring groups [dict get $m groups] diode none \
             pins [dict get $m pins]]
+        set info [route::build mirror $md]
         if {$ring eq "none"} {
             # a switch whose source is no supply: the substrate ring is drawn around it
-            set info [route::build mirror $md]
             lassign [lindex $info 0] x1 y1 x2 y2
-            set tiles::log [lindex $info 1]
             ring [dict create name ring kind sub width 0.5 pins {sub vss} \
                 enclose [list [expr {$x1 - 0.8}] [expr {$y1 - 0.8}] [expr {$x2 + 0.8}] [expr {$y2 + 0.8}]]]
-            select top cell
-            dict set mos $name [list [box values] $tiles::log]
-            select clear
-        } else {
-            dict set mos $name [route::build mirror $md]
+            set info [route::info]
         }
+        dict set mos $name $info
     }
     dict for {name r} [dict get $d rppd] {
         dict set mos $name [route::build rppd_string [dict create name core_$name seg [dict get $r seg] \
@@ -277,8 +273,8 @@ proc core::lead {tracks mos mim_pins x y} {
     set yv [expr {$rqy1 - 0.25}]
     lassign $ring - - qx1 qy1 qx2 qy2
     if {$yv < $qy1 + 0.3 || $yv > $qy2 - 0.3} {error "logfilter_core: SW2's ring side misses R2's at $yv"}
-    route::stack [expr {$rqx1 + 0.25}] $yv m1
-    route::stack [expr {($qx1 + $qx2) / 2.0}] $yv m1
+    route::cut [expr {$rqx1 + 0.25}] $yv
+    route::cut [expr {($qx1 + $qx2) / 2.0}] $yv
     route::stub $tracks vss $yv 0.5 [expr {$rqx1 + 0.1}] [expr {($qx1 + $qx2) / 2.0 + 0.15}]
     set boxes [list [list $xs $y [expr {$xs + $sx2 - $sx1}] [expr {$y + $sy2 - $sy1}]] \
         [list $x [expr {$r2y + $ry1}] [expr {$x + $rx2 - $rx1}] [expr {$r2y + $ry2}]]]
@@ -413,7 +409,7 @@ proc core::mim_wires {tracks pins} {
             }
             m1 {
                 set yc [expr {$y1 + 0.4}]
-                route::stack $xc $yc m1
+                route::cut $xc $yc
                 route::stub $tracks $net $yc 0.5 [expr {$xc - 0.15}] [expr {$xc + 0.15}]
                 lappend used [list [expr {$yc - 0.25}] [expr {$yc + 0.25}]]
             }
@@ -471,7 +467,7 @@ proc core::hbt_row {tracks hbt names x0 y flip ty} {
     set yr [expr {($lo + $hi) / 2.0}]
     foreach r $rings {
         lassign $r - - sx1 - sx2 -
-        route::stack [expr {($sx1 + $sx2) / 2.0}] $yr m1
+        route::cut [expr {($sx1 + $sx2) / 2.0}] $yr
         set xr [expr {($sx1 + $sx2) / 2.0 + 0.15}]
     }
     route::stub $tracks vss $yr 0.5 $xr $xr

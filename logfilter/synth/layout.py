@@ -9,7 +9,6 @@ HBT_ROW_MAX = 48        # units in one array row (one row of about 290 um at 5.8
 BIAS_UNIT_UM = 8.0      # W of one bias_src or bias_snk cell (L 4 um)
 BIAS_L_UM = 4.0
 BIAS_ROW_MAX = 37       # units of two fingers in one row of a bias array (about 330 um)
-FINGER_MAX_UM = 20.0    # widest finger of the lead switch
 BYPASS_FINGER_UM = 25.0  # finger of the bypass capacitor (L 10 um): LU.a holds p+ within 20 um of its tie
 SWITCH_L_UM = 0.13
 SWITCH_FINGER_UM = 5.0  # the lead switch: many drains, so many Via1 and Via2 in parallel on its lead path
@@ -32,7 +31,6 @@ class MosArray:
     groups: dict                                   # letter -> units of two fingers
     pins: dict                                     # letter -> drain net; g, s
     ring: str
-    rows: int = 1
 
 
 def spread(groups):
@@ -105,7 +103,7 @@ def finger(total_um, w_max, fingers=2):
     for k in range(1, steps + 1):
         w = total_um / fingers / k
         if w <= w_max + 1e-9 and abs(w / 0.005 - round(w / 0.005)) < 1e-6:
-            return round(w, 3), k
+            return round(w, 3)
     raise ValueError(f"layout: {total_um:g} um draws as no whole finger")
 
 
@@ -173,11 +171,11 @@ def plan(des, bypass_um):
     mos += bias_arrays("bias_n", "sg13_lv_nmos", "vbn", "vss", "sub", snk)
     for r in des.leads if des.lead_switch_w else []:
         k = r.state + 1
-        w, _ = finger(des.lead_switch_w, SWITCH_FINGER_UM)
+        w = finger(des.lead_switch_w, SWITCH_FINGER_UM)
         mos.append(mos_array(f"sw{k}", "sg13_lv_nmos", w, SWITCH_L_UM, {f"q{k}": des.lead_switch_w},
                              "vlead", f"p{k}", "none"))
     if des.bypass_m:
         total = des.bypass_m * bypass_um
-        w, _ = finger(total, BYPASS_FINGER_UM)
+        w = finger(total, BYPASS_FINGER_UM)
         mos.append(mos_array("bypass", "sg13_lv_pmos", w, bypass_um, {"se": total}, f"n{des.order}", "se", "well"))
     return hbt, mos

@@ -683,7 +683,7 @@ def tcl_dict(des, inputs):
     for m in mos:
         groups = " ".join(f"{g} {n}" for g, n in m.groups.items())
         pins = " ".join(f"{k} {v}" for k, v in m.pins.items())
-        lines.append(f"        {m.name} {{device {m.device} w {m.w:g} l {m.l:g} rows {m.rows} groups {{{groups}}} "
+        lines.append(f"        {m.name} {{device {m.device} w {m.w:g} l {m.l:g} groups {{{groups}}} "
                      f"ring {m.ring} pins {{{pins}}}}}")
     lines.append("    }")
     minus = "q" if des.lead_switch_w else "p"

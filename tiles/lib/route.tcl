@@ -32,6 +32,11 @@ proc route::place {cell info x y {flip 0}} {
 proc route::build {generator d} {
     set tiles::log {}
     $generator $d
+    return [route::info]
+}
+
+# The loaded cell's box and the pins drawn since its build began.
+proc route::info {} {
     select top cell
     set b [box values]
     select clear
@@ -77,18 +82,10 @@ proc route::stub {tracks net y h x1 x2} {
     route::vias via3 $s [list [expr {$xt - $wt / 2.0}] [expr {$y - $h / 2.0}] [expr {$xt + $wt / 2.0}] [expr {$y + $h / 2.0}]]
 }
 
-# A via stack at (x, y) from layer `from` (m1 to m5) up to Metal4 or Metal5, pads of minimum
-# area between. to: m4 or m5.
-proc route::stack {x y from {to m4}} {
-    set order {m1 via1 m2 via2 m3 via3 m4 via4 m5}
-    set i [lsearch $order $from]; set j [lsearch $order $to]
+# One cut of each of Via1 to Via3 at (x, y), from Metal1 up to Metal4.
+proc route::cut {x y} {
     set hv [expr {$route::via / 2.0}]
-    for {set k $i} {$k < $j} {incr k 2} {
-        set v [lindex $order [expr {$k + 1}]]
-        tiles::rect $v [expr {$x - $hv}] [expr {$y - $hv}] [expr {$x + $hv}] [expr {$y + $hv}]
-        set m [lindex $order [expr {$k + 2}]]
-        if {$m ne $to} {tiles::rect $m [expr {$x - $hv}] [expr {$y - 0.25}] [expr {$x + $hv}] [expr {$y + 0.25}]}
-    }
+    route::bar [expr {$x - $hv}] $y [expr {$x + $hv}]
 }
 
 # A stack of via arrays from a Metal1 strip up to Metal4 along x1..x2 at height y: a supply's

@@ -190,7 +190,7 @@ def test_design_lead_in_the_netlist_and_layout():
     assert "XSW2 q2 vlead p2 vss sg13_lv_nmos w=200u l=0.13u" in text
     layout = netlist.tcl_dict(des, "test")
     assert f"R2 {{seg {{{2 * r.m:g} {r.l:g}}} pins {{n2 q2}}}}" in layout
-    assert "sw2 {device sg13_lv_nmos w 5 l 0.13 rows 1 groups {A 20} ring none pins {A q2 g vlead s p2}}" in layout
+    assert "sw2 {device sg13_lv_nmos w 5 l 0.13 groups {A 20} ring none pins {A q2 g vlead s p2}}" in layout
     plain = design(lead__switch_w_um=0.0)
     assert f"XR2 n2 p2 vss rppd" in netlist.spice(plain, "test") and "XSW" not in netlist.spice(plain, "test")
     # 250 ps at I_t = 150 uA (C2 = 18.1 pF): five segments of 2 x 0.53 um

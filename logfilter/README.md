@@ -132,7 +132,8 @@ self-heating model sends every operating point that holds one to gmin stepping: 
 
 The extracted core does not yet work as the schematic does. `benches/exttime.py` runs the ac
 and thd benches at tt 27 C on the schematic top cell with its core's subcircuit taken from
-the extraction (the top cell is not drawn, so signoff itself still simulates the schematic):
+the extraction (the top cell is not drawn, so signoff itself still simulates the schematic),
+on the layout of b35b2d5, which later commits leave as it is:
 
 | bench | schematic | extracted core | CPU time, schematic / extracted |
 |---|---|---|---|

@@ -12,7 +12,7 @@ once in `lib/common.tcl` by their rule in the *SG13G2 Layout Rules*.
 | `lib/mos.tcl` | `mos_unit`, `mirror` | one lv MOS finger; MOS mirrors in common centroid with end dummies |
 | `lib/mim.tcl` | `mim_array` | cap_cmim unit arrays: one to three groups in common centroid, rings of dummy units, one bottom plate |
 | `lib/rppd.tcl` | `rppd_string` | rppd segments of two or more groups interdigitated in one row, each group in series, end dummies |
-| `lib/route.tcl` | `route::build`, `route::place`, `route::channel`, `route::stub`, `route::stack`, `route::bar`, `route::vias` | wiring between placed cells: a cell's pins (every `tiles::pin` is logged) moved into its parent, a channel of Metal3 tracks, Metal4 stubs onto it, via stacks and bars of via arrays |
+| `lib/route.tcl` | `route::build`, `route::info`, `route::place`, `route::channel`, `route::stub`, `route::cut`, `route::bar`, `route::vias` | wiring between placed cells: a cell's pins (every `tiles::pin` is logged) moved into its parent, a channel of Metal3 tracks, Metal4 stubs onto it, via stacks and bars of via arrays |
 | `units.tcl` | | writes `npn13G2_nx1` to `npn13G2_nx10` (plain tclsh) |
 | `build.tcl` | | builds one `cells/CELL.tcl` in Magic into `build/gds` and `build/mag` |
 
