@@ -239,7 +239,7 @@ The block's figures are not repeated here. The filter's are in the figures table
      - The core is extracted and timed: 864 devices (225 npn13G2, 416 MOS, 220 cap_cmim,
        3 rppd, 100 of them dummies), about twice the block's budget on its own. The widest
        finger that matching allows is the unit cell's own 8 um (case 13), so the bias mirrors
-       take 344 fingers. Open: ``budget:logfilter:extracted_devices``.
+       take 344 fingers. Open: ``layoutcheck:logfilter:logfilter``.
      - ``logfilter/benches/exttime.py`` at tt 27 C: ac 56.3 against 6.5 CPU-s, thd 86.0
        against 11.8 (``doc/ci-budget.md``).
    * - case 1
@@ -415,7 +415,7 @@ The block's figures are not repeated here. The filter's are in the figures table
        n2 strap meet, on TopMetal where the clearance from TRANS allows it, or R2 drawn short by
        the wiring's share of the lead.
      - ``logfilter/benches/exttime.py`` on the extraction and its variants without the three
-       nets' resistance; ``layout:logfilter:lead_wiring`` in ``signoff/pending``.
+       nets' resistance; ``logfilter:spec:edge_high`` in ``signoff/pending``.
 
    * - case 16
      - The extraction gives the wires to an npn13G2 no resistance, so the emitter paths are in
@@ -428,7 +428,7 @@ The block's figures are not repeated here. The filter's are in the figures table
      - Not fixed yet: emitter buses and row tracks wide enough for a tenth of that (TopMetal
        tracks in the rows' channels, which sit 8 um from TRANS, and via arrays at the buses),
        or shorter arrays.
-     - The estimate only; ``layout:logfilter:emitter_paths`` in ``signoff/pending``.
+     - The estimate only; ``logfilter:spec:mask`` in ``signoff/pending``.
 
    * - case 17
      - A planted fault on row ``mask`` can catch nothing while that row fails on the clean
