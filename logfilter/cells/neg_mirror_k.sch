@@ -10,7 +10,7 @@ C {iopin.sym} -400 40 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 60 0 0 {name=p4 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p5 lab=vcp}
 C {iopin.sym} -400 100 0 0 {name=p6 lab=vcn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=P1 w=1.8u l=0.13u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=P1 w=0.9u l=0.13u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=dp1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
@@ -20,7 +20,7 @@ C {lab_pin.sym} 270 30 0 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} 230 0 0 0 {name=l6 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 270 -30 0 0 {name=l7 sig_type=std_logic lab=dp1}
 C {lab_pin.sym} 270 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=P2 w=1.8u l=0.13u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=P2 w=0.9u l=0.13u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 30 0 0 {name=l9 sig_type=std_logic lab=dp2}
 C {lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=in}
 C {lab_pin.sym} 520 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
