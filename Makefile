@@ -10,7 +10,7 @@ BUILD := build
 
 TILE_CELLS := $(basename $(notdir $(wildcard tiles/cells/*.tcl)))
 TILE_GDS := $(TILE_CELLS:%=$(BUILD)/gds/%.gds)
-FILTER_CELLS := $(basename $(notdir $(filter-out %.dict.tcl,$(wildcard logfilter/cells/*.tcl))))
+FILTER_CELLS := $(basename $(notdir $(filter-out %.dict.tcl %.lib.tcl,$(wildcard logfilter/cells/*.tcl))))
 FILTER_GDS := $(FILTER_CELLS:%=$(BUILD)/gds/%.gds)
 UNITS := $(BUILD)/gds/.units
 LIB := $(wildcard tiles/lib/*.tcl) tiles/build.tcl
@@ -44,8 +44,9 @@ $(BUILD)/gds/%.gds: tiles/cells/%.tcl $(LIB) $(UNITS)
 	$(MAGIC) tiles/build.tcl $< $(BUILD) > $(BUILD)/$*.build.log 2>&1 || { tail -5 $(BUILD)/$*.build.log; exit 1; }
 	@grep '^built ' $(BUILD)/$*.build.log
 
-# The filter's cells: the core from synth's dict (logfilter_core.dict.tcl, `make synth`).
-$(BUILD)/gds/%.gds: logfilter/cells/%.tcl $(wildcard logfilter/cells/*.dict.tcl) $(LIB) $(UNITS)
+# The filter's cells: the core from synth's dict (logfilter_core.dict.tcl, `make synth`), the
+# sign inverters from their shared procs (neg_mirror.lib.tcl).
+$(BUILD)/gds/%.gds: logfilter/cells/%.tcl $(wildcard logfilter/cells/*.dict.tcl logfilter/cells/*.lib.tcl) $(LIB) $(UNITS)
 	$(MAGIC) tiles/build.tcl $< $(BUILD) > $(BUILD)/$*.build.log 2>&1 || { tail -5 $(BUILD)/$*.build.log; exit 1; }
 	@grep '^built ' $(BUILD)/$*.build.log
 
