@@ -148,6 +148,38 @@ sources and C2's plates (p2) 3.1 ohm, and between R2 and the n2 port 6.0 ohm, ag
 of an npn13G2 (signoff's note), so the emitter paths inside the arrays, whose Metal4 buses run
 up to 290 um, are not in these figures; case 16 holds an estimate of them.
 
+## Layout of the sign inverters
+
+`neg_mirror` and `neg_mirror_k` are drawn by the procs of `cells/neg_mirror.lib.tcl` from the
+library's generators, in two rows. The bottom row holds the NMOS pair XN1/XN2 (`mirror`,
+two-finger units in one row, BABBBBAB, in a ptap ring) and the cascode XNC (`mirror` in a
+ptap ring drawn around it, since its source is dn), placed so that XNC's d3 bus is level
+with the pair's gate bus. The pair is one row, not the two of `mirror_inv`, because a second
+row joins its buses on Metal4, which a periphery cell leaves to the top cell. The top row
+holds the PMOS pair XP1/XP2 (`mirror`, ABBA, in an ntap well ring) and the cascodes
+XPC1/XPC2. The mirror generator cannot draw the cascodes, whose sources are dp1 and dp2 while
+their bulk is vdd, so they are `mos_unit` fingers in a child cell, DABBAABBAD (DABBAD in
+`neg_mirror_k`), in an ntap ring of the cell's own; the layout checker holds their centroid
+and end dummies as it does an array's.
+
+Every port is one Metal3 strip at the cell's left edge, at least 4 um tall: vdd and vss
+(2 um wide) outermost, vcn and vcp next, in and out innermost (0.8 um). Nothing is drawn on
+Metal4 or above, so the top cell can land Via3 on a strip at any height along it and run its
+Metal4 over the cell. Sourcing the cell file builds the cell and sets `::cellinfo(CELL)` to
+its box and ports (`cells/tests/test_neg_mirror.py` holds these to the 37 x 28 um slot of
+each of the three instances).
+
+| cell | box (um) | area (um2) | devices (dummies) | wiring |
+|---|---|---|---|---|
+| neg_mirror | 32.82 x 24.09 | 792 | 48 (8) | 67.0 fF, 344 resistors |
+| neg_mirror_k | 30.30 x 19.47 | 591 | 40 (8) | 44.7 fF, 338 resistors |
+
+The box is Magic's, the area signoff's `area_um2` (the GDS, with its implants, is 0.03 um
+larger on each side). Both cells pass drc, lvs (7 devices and 6 ports) and pex in `signoff
+run signoff/logfilter.toml --only drc,lvs,pex` at commit c861b1a, and `make check-layout`.
+The three instances add 136 devices to the block's extraction, 24 of them dummies, every
+finger of the schematic drawn as one device.
+
 ## Figures on the schematic
 
 This table is the filter's datasheet until `datasheet.md` exists, and other documents point
