@@ -50,6 +50,9 @@ $(BUILD)/gds/%.gds: logfilter/cells/%.tcl $(wildcard logfilter/cells/*.dict.tcl 
 	$(MAGIC) tiles/build.tcl $< $(BUILD) > $(BUILD)/$*.build.log 2>&1 || { tail -5 $(BUILD)/$*.build.log; exit 1; }
 	@grep '^built ' $(BUILD)/$*.build.log
 
+# The block's top cell builds the core and the periphery again in its own run.
+$(BUILD)/gds/logfilter.gds: $(filter-out logfilter/cells/logfilter.tcl,$(wildcard logfilter/cells/*.tcl))
+
 # The filter's synthesis: writes logfilter/cells/logfilter_core.spice and its layout dict.
 synth: deps
 	python3 logfilter/synth/synth.py

@@ -1,11 +1,12 @@
 """Bench times on the extracted core beside the schematic periphery, against the schematic.
 
-    python3 logfilter/benches/exttime.py EXTRACTED_CORE OUTDIR [BENCH ...]
+    python3 logfilter/benches/exttime.py EXTRACTED_CORE OUTDIR [BENCH ...] [CORNER=TEMP]
 
 signoff judges the block's rows on its top cell, which is still a schematic; this runs the
 benches of logfilter/benches/run.py once on the schematic and once with the core's subcircuit
-taken from EXTRACTED_CORE (signoff extract's netlist), at tt 27 C, and prints the CPU time of
-each with the figures it printed.
+taken from EXTRACTED_CORE (signoff extract's netlist), at tt 27 C or at the corner and
+temperature given as CORNER=TEMP (ss=85), and prints the CPU time of each with the figures it
+printed.
 """
 import os
 import re
@@ -36,10 +37,10 @@ def splice(schematic, extracted, name="logfilter_core"):
     return schematic[:old.start()] + new + ("" if new.endswith("\n") else "\n") + schematic[old.end():]
 
 
-def run(bench, netlist, header, work, init):
+def run(bench, netlist, header, work, init, corner="tt", temp="27"):
     os.makedirs(work, exist_ok=True)
     env = dict(os.environ, SIGNOFF_NETLIST=netlist, SIGNOFF_HEADER=header, SIGNOFF_DIR=work,
-               SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.5", SIGNOFF_TEMP="27", SIGNOFF_SEED="1",
+               SIGNOFF_CORNER=corner, SIGNOFF_PROCESS=corner, SIGNOFF_VDD="1.5", SIGNOFF_TEMP=temp, SIGNOFF_SEED="1",
                SPICE_USERINIT_DIR=init)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     res = subprocess.run([sys.executable, os.path.join(HERE, "run.py"), bench], cwd=ROOT, env=env,
@@ -57,14 +58,16 @@ def main(argv):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     extracted, out = os.path.abspath(argv[0]), os.path.abspath(argv[1])
-    benches = argv[2:] or ["ac", "thd"]
+    at = [a for a in argv[2:] if "=" in a]
+    corner, temp = at[-1].split("=") if at else ("tt", "27")
+    benches = [a for a in argv[2:] if "=" not in a] or ["ac", "thd"]
     with open(extracted) as f:
         ext = f.read()
-    # the schematic netlist and the tt 27 C header, as signoff writes them
+    # the schematic netlist and the corner's header, as signoff writes them
     ref = os.path.join(out, "signoff")
-    subprocess.run(["signoff", "sim", CONFIG, "tune", "--schematic", "--corner", "tt", "--at", "temp=27",
+    subprocess.run(["signoff", "sim", CONFIG, "tune", "--schematic", "--corner", corner, "--at", f"temp={temp}",
                     "--samples", "0", "--out", ref], cwd=ROOT, check=True, capture_output=True)
-    run_dir = os.path.join(ref, "spec", "tune", "tt_temp_27.0")
+    run_dir = os.path.join(ref, "spec", "tune", f"{corner}_temp_{float(temp):.1f}")
     header, cells = os.path.join(run_dir, "header.spice"), os.path.join(run_dir, "cells.spice")
     with open(cells) as f:
         sch = f.read()
@@ -77,7 +80,7 @@ def main(argv):
                               ("extracted core", mixed)):
             # the kit's start-up file (osdi models), as signoff writes it
             cpu, fig = run(bench, netlist, header, os.path.join(out, bench, kind.replace(" ", "_")),
-                           os.path.join(ref, "spice"))
+                           os.path.join(ref, "spice"), corner, temp)
             shown = ", ".join(f"{k}={v}" for k, v in fig.items() if not k.startswith("vce") and "scanned" not in k)
             print(f"{bench} {kind}: {cpu:.1f} CPU-s; {shown}", flush=True)
     return 0

@@ -185,7 +185,7 @@ proc core::draw {d} {
     # MOS arrays and the lead resistor under the MIM, in two columns, each where its boxes
     # and its Metal4 stubs clear those placed before
     set ytop [expr {$ym + $my2 - $my1 - 6.0}]
-    lassign [core::lead $tracks $mos $mim_pins $xa [expr {$ym + 9.0}]] boxes lead_used
+    lassign [core::lead $tracks $mos $mim_pins $xa [expr {$ym + 9.0}] [expr {$ym + 2.5}]] boxes lead_used
     lappend used {*}$lead_used
     foreach name [lsort -command [list core::by_area $mos] [dict keys [dict remove $mos sw2 R2]]] {
         set info [dict get $mos $name]
@@ -216,12 +216,12 @@ proc core::draw {d} {
 }
 
 # The lead: R2 at (x, y) and SW2 right of it, R2's q2 head level with SW2's drain bus, wired
-# without the channel, since every ohm on the way adds to R2's 12.9 ohm: R2's heads and SW2's
-# source bus through via bars to Metal4; q2 a Metal4 plate from R2's head over SW2's drain
-# bus; p2 a Metal4 plate 8.7 um tall under both to C2's TopMetal1 bus, run on below the MIM;
-# n2 a stub 2 um tall to its track. Both substrate rings join one vss line. Returns {boxes
-# used}.
-proc core::lead {tracks mos mim_pins x y} {
+# without the channel, since every ohm on the way adds to R2's 12.9 ohm. The wires are
+# Metal4 plates stacked from the MIM's stubs up: p2 from C2's TopMetal1 bus under both to
+# SW2's source bus; n2 from its track up to R2's lower head; q2 from R2's upper head over
+# SW2. Above them run the switch's gate line and the rings' vss line. pa is the p2 plate's
+# bottom. Returns {boxes used}.
+proc core::lead {tracks mos mim_pins x y pa} {
     set sw [dict get $mos sw2]; set r2 [dict get $mos R2]
     lassign [lindex $sw 0] sx1 sy1 sx2 sy2
     lassign [lindex $r2 0] rx1 ry1 rx2 ry2
@@ -233,8 +233,9 @@ proc core::lead {tracks mos mim_pins x y} {
     set src [lsearch -inline -index 0 $swp p2]
     set ring [lsearch -inline -index 0 [lsearch -all -inline -index 1 $swp m1] vss]
     lassign $drain - - dx1 dy1 dx2 dy2
+    lassign $src - - px1 py1 px2 py2
     set yd [expr {($dy1 + $dy2) / 2.0}]
-    set ys [expr {([lindex $src 3] + [lindex $src 5]) / 2.0}]
+    set ys [expr {($py1 + $py2) / 2.0}]
     # R2: a head's Metal1 pad is centred 0.3475 um beyond the body's end, the signal segment
     # the second of the row, its own Via1 at the pad's middle (rppd.tcl)
     set r2x [expr {$x - $rx1}]; set r2y [expr {$yd - $l - 0.3475}]
@@ -247,43 +248,48 @@ proc core::lead {tracks mos mim_pins x y} {
         route::bar [expr {$sc + 0.5}] $yh $sb
         tiles::rect m4 $sa [expr {$yh - 0.25}] $sb [expr {$yh + 0.25}]
     }
-    # q2: R2's head to SW2's drain bus, over SW2 down to clear the vss line
-    tiles::rect m4 $sa [expr {$yd - 0.25}] $dx2 [expr {$yd + 0.25}]
-    tiles::rect m4 [expr {$sb + 0.5}] [expr {$yd - 2.7}] $dx2 [expr {$yd + 0.25}]
-    route::vias via3 [list $dx1 $dy1 $dx2 $dy2] [list $dx1 $dy1 $dx2 $dy2]
-    # n2: R2's other head to the n2 track
-    route::stub $tracks n2 [expr {$yn - 0.5}] 2.0 $sa $sb
-    # vlead: the gate bus to its track
-    lassign $gate - - gx1 gy1 gx2 gy2
-    route::stub $tracks vlead [expr {($gy1 + $gy2) / 2.0}] [expr {$gy2 - $gy1}] $gx1 [expr {$gx1 + 0.6}]
-    route::vias via3 [list $gx1 $gy1 [expr {$gx1 + 0.6}] $gy2] [list $gx1 $gy1 $gx2 $gy2]
-    # p2: SW2's source bus, the length of its drain bus, to C2's bus
+    set pb [expr {$ys + 0.3}]
+    set nb [expr {$pb + 0.5}]
+    if {$pa > $pb - 3.0} {error "logfilter_core: the p2 plate from $pa to $pb is under 3 um tall"}
+    # p2: SW2's source bus to C2's bus, the bus run on down to the plate
     set bus [lsearch -inline -index 0 [lsearch -all -inline -index 1 $mim_pins m6] p2]
     lassign $bus - - bx1 by1 bx2 by2
-    set pa [expr {$ys - 5.5}]; set pb [expr {$ys + 3.2}]
     route::bar [expr {$dx1 - 0.5}] $ys [expr {$dx2 + 0.5}]
     tiles::rect m4 $bx1 $pa [expr {$dx2 + 0.5}] $pb
     tiles::rect m6 $bx1 $pa $bx2 $by1
     tiles::rect via4 [expr {$bx1 + 0.1}] [expr {$pa + 0.1}] [expr {$bx2 - 0.1}] [expr {$pb - 0.1}]
     tiles::rect m5 $bx1 $pa $bx2 $pb
     tiles::rect via5 [expr {$bx1 + 0.32}] [expr {$pa + 0.32}] [expr {$bx2 - 0.32}] [expr {$pb - 0.1}]
-    # the rings: one vss line along R2's bottom side and across SW2's left side
+    # n2: from its track to R2's lower head, as tall as the heads leave
+    lassign [dict get $tracks n2] xt wt
+    set n2 [list [expr {$xt - $wt / 2.0}] $nb $sb [expr {$yn + 0.5}]]
+    tiles::rect m4 {*}$n2
+    route::vias via3 $n2 [list [expr {$xt - $wt / 2.0}] $nb [expr {$xt + $wt / 2.0}] [expr {$yn + 0.5}]]
+    # q2: R2's upper head over SW2 down to the p2 plate's clearance
+    tiles::rect m4 $sa [expr {$yd - 0.25}] $dx2 [expr {$yd + 0.25}]
+    tiles::rect m4 [expr {$sb + 0.5}] $nb $dx2 [expr {$yd + 0.25}]
+    route::vias via3 [list $dx1 $dy1 $dx2 $dy2] [list $dx1 $dy1 $dx2 $dy2]
+    # vlead: the gate bus to its track
+    lassign $gate - - gx1 gy1 gx2 gy2
+    route::stub $tracks vlead [expr {($gy1 + $gy2) / 2.0}] [expr {$gy2 - $gy1}] $gx1 [expr {$gx1 + 0.6}]
+    route::vias via3 [list $gx1 $gy1 [expr {$gx1 + 0.6}] $gy2] [list $gx1 $gy1 $gx2 $gy2]
+    # the rings: one vss line above the gate line, onto both rings' left sides
     set rring [lsearch -inline -index 0 [lsearch -all -inline -index 1 $rp m1] vss]
     lassign $rring - - rqx1 rqy1 rqx2 rqy2
-    set yv [expr {$rqy1 - 0.25}]
     lassign $ring - - qx1 qy1 qx2 qy2
-    if {$yv < $qy1 + 0.3 || $yv > $qy2 - 0.3} {error "logfilter_core: SW2's ring side misses R2's at $yv"}
+    # 0.21 um from the gate line (M4.b), the cuts inside both rings' left sides
+    set yv [expr {$gy2 + 0.47}]
+    if {$yv > $rqy2 - 0.2 || $yv > $qy2 - 0.2} {error "logfilter_core: the vss line at $yv misses a ring's side"}
     route::cut [expr {$rqx1 + 0.25}] $yv
     route::cut [expr {($qx1 + $qx2) / 2.0}] $yv
     route::stub $tracks vss $yv 0.5 [expr {$rqx1 + 0.1}] [expr {($qx1 + $qx2) / 2.0 + 0.15}]
     set boxes [list [list $xs $y [expr {$xs + $sx2 - $sx1}] [expr {$y + $sy2 - $sy1}]] \
         [list $x [expr {$r2y + $ry1}] [expr {$x + $rx2 - $rx1}] [expr {$r2y + $ry2}]]]
-    set used [list [list $pa $pb] [list [expr {$yd - 2.7}] [expr {$yd + 0.25}]] \
-        [list [expr {$yn - 1.5}] [expr {$yn + 0.5}]] [list $gy1 $gy2] [list [expr {$yv - 0.25}] [expr {$yv + 0.25}]]]
+    set used [list [list $pa $pb] [list $nb [expr {$yd + 0.25}]] [list $gy1 $gy2] \
+        [list [expr {$yv - 0.25}] [expr {$yv + 0.25}]]]
     # the Metal4 heights left of R2, where every piece runs to the channel, may not touch
-    set left [list [list $pa $pb] [list [expr {$yn - 1.5}] [expr {$yn + 0.5}]] [list $gy1 $gy2] \
-        [list [expr {$yv - 0.25}] [expr {$yv + 0.25}]] [list [expr {$yd - 0.25}] [expr {$yd + 0.25}]]]
-    set sorted [lsort -real -index 0 $left]
+    set sorted [lsort -real -index 0 [list [list $pa $pb] [list $nb [expr {$yn + 0.5}]] [list $gy1 $gy2] \
+        [list [expr {$yv - 0.25}] [expr {$yv + 0.25}]]]]
     for {set i 1} {$i < [llength $sorted]} {incr i} {
         if {[lindex $sorted $i 0] < [lindex $sorted [expr {$i - 1}] 1] + 0.21} {
             error "logfilter_core: the lead's Metal4 at [lindex $sorted $i] meets [lindex $sorted [expr {$i - 1}]]"
