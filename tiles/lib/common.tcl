@@ -8,6 +8,7 @@ namespace eval rules {
     variable Cnt_b  0.18  ;# Cnt.b   Cont space
     variable Cnt_c  0.07  ;# Cnt.c   Activ enclosure of Cont
     variable Act_a  0.15  ;# Act.a   Activ width
+    variable Act_b  0.21  ;# Act.b   Activ space
     variable Gat_a  0.13  ;# Gat.a   GatPoly width
     variable Gat_c  0.18  ;# Gat.c   GatPoly extension over Activ (endcap)
     variable Gat_b  0.18  ;# Gat.b   GatPoly space
