@@ -9,9 +9,9 @@ state node replica, keep-alive and the start-up clamp's line), `bias_src`, `bias
 benches (`benches/`); xschem views of every cell (`cells/CELL.sch`, and `CELL.sym` for the
 cells others instantiate), generated from the SPICE by `cells/sch.py` and netlisted back to
 the same devices by `cells/tests/test_sch.py`; the core's layout `cells/logfilter_core.tcl`
-(below). The top cell holds the core, `tune_bias`, the output trim and the three sign
-inverters. Not built yet: the periphery's layout and the top cell's, the model, the block's
-own symbol. `study/core.md` records the inverter, the phase lead, the bias
+(below), and the output trim's `cells/out_trim.tcl` (below). The top cell holds the core,
+`tune_bias`, the output trim and the three sign inverters. Not built yet: the rest of the
+periphery's layout and the top cell's, the model, the block's own symbol. `study/core.md` records the inverter, the phase lead, the bias
 references, the tuning input and the noise and supply variants, variant by variant;
 `study/noise.md` is the specification's noise and DR study.
 
@@ -27,12 +27,12 @@ references, the tuning input and the noise and supply variants, variant by varia
 | trim0 to trim6 | the output trim's code, trim6 the most significant bit, each 0 or vdd; one die holds one code |
 
 The output expander sits on a level shift of its own (QSE, 8 units on the last state node),
-biased by 0.375 I_t from bias cells plus the trim cell `out_trim`: 127 unit PMOS cells of I_t /
-512 by W/L in binary groups, switched at their gates, with a return mirror that takes the same
-current back out of the last state node (DR-1). The output current follows that bias, so the
-gain moves by about 0.04 dB a step, from about -2.5 to +2.3 dB about code 64, where the bias is
-I_t / 2 by W/L (the narrow cells carry about 13 % more, and the typical die at tt 27 C takes
-code 68, run 9fd13ab). A 60 pF capacitor of lv PMOS (50 units of 10 x 10 um, gate on the last
+biased by 0.375 I_t from bias cells plus the trim cell `out_trim`: seven binary-weighted PMOS
+bits of I_t / 512 by W/L a step, each a few fingers switched at their gates, with a return
+mirror that takes the same current back out of the last state node (DR-1). The output current
+follows that bias, so the gain moves by about 0.04 dB a step, from about -2.5 to +2.3 dB about
+code 64, where the bias is I_t / 2 by W/L (the narrow steps carry about 13 % more, and the
+typical die at tt 27 C takes code 68, run 9fd13ab). A 60 pF capacitor of lv PMOS (50 units of 10 x 10 um, gate on the last
 state node) sits across QSE: no signal crosses it, and it shorts the noise of QSE and its bias,
 which would reach the output unshaped. The code is found once per die, with the edge tuned to
 50 MHz at 27 C, as the gain at 100 kHz nearest 0 dB, and then held at every temperature and
@@ -147,6 +147,31 @@ sources and C2's plates (p2) 3.1 ohm, and between R2 and the n2 port 6.0 ohm, ag
 (case 15) records the rework these ask for. The extraction gives no resistance to the wires
 of an npn13G2 (signoff's note), so the emitter paths inside the arrays, whose Metal4 buses run
 up to 290 um, are not in these figures; case 16 holds an estimate of them.
+
+## Layout of the output trim
+
+`cells/out_trim.tcl` draws the trim from the library's generators: the return mirror (A and B
+of two units of 16 um fingers at L 16 um, ABBA) at the bottom, and one `mirror` array per bit
+from bit 2 up (se and nd of two units each, ABBA; bit 6 in two such arrays), one per side for
+bits 0 and 1. The switches and the inverters are `mos_unit` fingers in one PMOS and one NMOS
+row, every device split in two fingers placed mirror-symmetrically, since the pass switch's
+source (vbp) is no supply and `mirror` cannot draw it. A channel of Metal2 trunks runs up
+between the two columns of bit arrays and across the return mirror; vdd, which the bits take
+their Vsg from, has two 3 um trunks and taps with via arrays on every ring. Every port is a
+Metal3 pin on the left edge.
+
+| figure | value |
+|---|---|
+| box | 206.6 x 87.9 um (18,175 um2) |
+| devices (Magic's extraction) | 146: 120 PMOS and 26 NMOS, 26 of them dummies |
+| one step on the extracted netlist at tt 27 C | 331.6 nA, bits 1 to 6 within 0.23 % of binary, code 127 0.24 % below the sum of its bits (the vdd wiring) |
+| current returned against current taken, extracted | within 0.30 uA at every code (the test allows 0.375 uA) |
+
+Figures from `signoff run signoff/logfilter.toml --only drc,lvs,pex` (drc, lvs and pex pass)
+and `logfilter/cells/tests/test_out_trim.py`'s bench on `signoff extract` of the layout at
+commit ca48da1. The cell is three times the 66 x 89 um planned for it under the MIM: the
+return mirror alone is a row of ten gates 16 um long (168 um, 2,560 um2 of gate with its
+dummies), and the bits take 3,750 um2 of gate with theirs.
 
 ## Figures on the schematic
 
