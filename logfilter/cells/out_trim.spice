@@ -13,8 +13,8 @@
 * fingers each, their W/L that of a 0.5, 0.3 or 0.15/0.13 um device.
 * The return mirror is twice as long as the fingers because its diode's drain sits at one Vgs
 * and its copy's at the state node: at 8 um the difference returned up to 0.4 % of I_t more
-* than it took. Its 16 um fingers carry more per um than narrow ones, so 64 um of width gives
-* the diode the gate voltage that 127 narrow cells gave it.
+* than it took. Its 16 um fingers carry more per um than narrow ones; 64 um of width keeps what
+* it returns within 0.25 % of I_t of what se takes at every code.
 .subckt out_trim se ns vdd vss vbp trim0 trim1 trim2 trim3 trim4 trim5 trim6
 * bit 0
 XI0P tb0 trim0 vdd vdd sg13_lv_pmos w=0.36u l=0.31u ng=1 m=2
