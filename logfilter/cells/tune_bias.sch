@@ -45,12 +45,12 @@ C {lab_pin.sym} 1250 30 0 0 {name=l22 sig_type=std_logic lab=vbn}
 C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RP w=0.5u l=38u b=0 m=1 model=rppd spiceprefix=X body=vdd}
 C {lab_pin.sym} 1500 -30 0 0 {name=l23 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 1500 30 0 0 {name=l24 sig_type=std_logic lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 0 0 0 {name=CN w=10u l=10u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 0 0 0 {name=CN w=34u l=18.38u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 -30 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1730 0 0 0 {name=l26 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1770 30 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1770 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=CP w=10u l=10u ng=1 m=100 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=CP w=34u l=18.38u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 0 0 0 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 -30 0 0 {name=l31 sig_type=std_logic lab=vdd}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 3770 -30 0 0 {name=l57 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 3730 0 0 0 {name=l58 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3770 30 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3770 0 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=PCR w=0.4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=PCR w=0.6u l=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 280 0 0 {name=l61 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} -20 250 0 0 {name=l62 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 220 0 0 {name=l63 sig_type=std_logic lab=vdd}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 520 220 0 0 {name=l69 sig_type=std_logic lab=vlead}
 C {lab_pin.sym} 480 250 0 0 {name=l70 sig_type=std_logic lab=vlead}
 C {lab_pin.sym} 520 280 0 0 {name=l71 sig_type=std_logic lab=est}
 C {lab_pin.sym} 520 250 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 250 0 0 {name=PSU w=0.15u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 250 0 0 {name=PSU w=0.36u l=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 280 0 0 {name=l73 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 730 250 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 770 220 0 0 {name=l75 sig_type=std_logic lab=vdd}

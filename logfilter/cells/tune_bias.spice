@@ -6,9 +6,9 @@
 * reference. Both NMOS drains are held at the state nodes' voltage by cascodes on vcn, so the
 * references work at the Vds of the sinks they feed.
 * vbn and vbp reach the core through rppd resistors that, with the lines' gate capacitance, cut
-* the references' own noise above about 150 kHz. Above that corner the states' signal reaches
+* the references' own noise above about 300 kHz. Above that corner the states' signal reaches
 * the lines through the sinks' and sources' Cgd, so each line carries MOS capacitance that
-* holds it (XCN about 100 pF, XCP about 40 pF): without it the passband bent by 0.3 dB between
+* holds it (XCN about 50 pF, XCP about 20 pF): without it the passband bent by 0.3 dB between
 * 100 kHz and 1 MHz (logfilter/study/core.md). Without the resistors, ngspice's operating point
 * fails at -40 C. XCP is thick-oxide: the gate current of thin oxide at 0.6 V, flowing out
 * through XRP, lifted vbp by 5.5 mV at 85 C at the top of the range, and the gain there with it.
@@ -41,8 +41,8 @@ XP1 vbpr vbpr vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=4
 XRN itune vbn vss rppd w=0.5u l=38u b=0 m=1
 XRP vbpr vbp vdd rppd w=0.5u l=38u b=0 m=1
 * line capacitors
-XCN vss vbn vss vss sg13_lv_nmos w=10u l=10u ng=1 m=100
-XCP vdd vbp vdd vdd sg13_hv_pmos w=10u l=10u ng=1 m=100
+XCN vss vbn vss vss sg13_lv_nmos w=34u l=18.38u ng=1 m=8
+XCP vdd vbp vdd vdd sg13_hv_pmos w=34u l=18.38u ng=1 m=8
 * state node replica
 XPA r1 vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=1
 XQR1 r1 r1 vref vss npn13G2 Nx=1
@@ -52,12 +52,12 @@ XNE est vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=4
 XPB vcn vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=1
 XNCR vcn vcn est vss sg13_lv_nmos w=2u l=0.25u ng=1 m=1
 XNB vcp vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 m=2
-XPCR vcp vcp vdd vdd sg13_lv_pmos w=0.4u l=0.5u ng=1 m=1
+XPCR vcp vcp vdd vdd sg13_lv_pmos w=0.6u l=0.75u ng=1 m=1
 * lead switch gate
 XPL vlead vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=1
 XNL vlead vlead est vss sg13_lv_nmos w=1u l=8u ng=1 m=1
 * start-up
-XPSU vcn vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=1
+XPSU vcn vss vdd vdd sg13_lv_pmos w=0.36u l=48u ng=1 m=1
 * keep-alive: into itune, and the start-up clamp's line, one Vbe over 0.17 V at about 8 uA
 XRKA vdd itune vss rppd w=0.5u l=4800u b=0 m=1
 XRKC vdd vcl vss rppd w=0.5u l=133u b=0 m=1
