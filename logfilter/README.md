@@ -148,6 +148,46 @@ sources and C2's plates (p2) 3.1 ohm, and between R2 and the n2 port 6.0 ohm, ag
 of an npn13G2 (signoff's note), so the emitter paths inside the arrays, whose Metal4 buses run
 up to 290 um, are not in these figures; case 16 holds an estimate of them.
 
+## Layout of tune_bias
+
+`make layout` builds `tune_bias` from `cells/tune_bias.tcl` in the core's own frame: the top
+cell places it with its origin on the core's origin. It fills three places that the core
+leaves free and joins them inside the cell, on Metal1 to Metal3 only (the core's Metal4 stubs
+and the MIM's Metal5 lie above).
+
+| part | where (core frame, um) | holds |
+|---|---|---|
+| N, below the MIM | x 384.5 to 432, y 47.5 to 92.3 | the four npn13G2 in one row with shared ties (TRANS up to y 91.4, 8.5 um from the MIM's Metal5), XRN, XRP and XRKC in one rppd string, XRCL, XPA |
+| R, under the MIM | x 383 to 432, y 101.5 to 178.4 | the other references and cascodes in ten mirrors, XNL |
+| channel | x 432.1 to 441.3, y 47.5 to 238.1 | one Metal2 trunk per net that leaves N or R, the supplies' trunks doubled on Metal3 |
+| bundle | x 264.9 to 441.3, y 225.5 to 238.1 | ten Metal3 lines from the trunks to the feeders in B, in the gap between the core's top arrays and the band |
+| B, under the MIM | x 40.1 to 304.4, y 239.95 to 327.9 | XRKA (60 segments of 0.5 x 80 um), XCN over XCP (8 fingers of 34 x 18.38 um each), XPSU, the ports' pins |
+
+Every shape keeps 0.5 um from the core's shapes on its own layer. Each port has one Metal3 pin
+in B, 6 um tall, at a height of its own, on a Metal2 feeder over the capacitors' right end:
+
+| port | pin x1, y1, x2, y2 (um) |
+|---|---|
+| vdd | 268.25, 243.4, 270.25, 249.4 |
+| itune | 273.6, 250.2, 274.4, 256.2 |
+| vbp | 277.6, 257.0, 278.4, 263.0 |
+| vref | 279.6, 263.8, 280.4, 269.8 |
+| vcl | 283.6, 270.6, 284.4, 276.6 |
+| vss | 265.15, 281.0, 267.15, 287.0 |
+| vbn | 275.6, 288.0, 276.4, 294.0 |
+| vcp | 281.6, 295.0, 282.4, 301.0 |
+| vlead | 285.6, 302.0, 286.4, 308.0 |
+| vcn | 296.3, 309.0, 297.1, 315.0 |
+
+The cell passes DRC, LVS (25 devices, 10 ports) and pex (2,534 fF and 1,577 resistors of
+wiring) in `signoff run signoff/logfilter.toml --only drc,lvs,pex`, and the layout checker.
+`signoff extract signoff/logfilter.toml tune_bias` gives 159 devices: 127 of the schematic's
+fingers and segments and 32 dummies (two per mirror, two per rppd string). The kit's DRC also
+passes on the core and tune_bias placed together at the origin. Between the capacitors'
+sources next to the pins and the references in R, the extracted wiring has 24 ohm on vss (XCN
+to XNI) and 21 ohm on vdd (XCP to XP1): about 1.6 mV and 1.2 mV at the 66 uA and 55 uA that
+the schematic draws at tt 27 C with itune at 15 uA (its operating point in ngspice).
+
 ## Figures on the schematic
 
 This table is the filter's datasheet until `datasheet.md` exists, and other documents point
