@@ -19,11 +19,11 @@ namespace eval tune_bias {
 
     # children: generator, dict and the origin of the child's own frame in the core's frame
     variable arrays {
-        rka {rppd_string {seg {0.5 80} groups {A 60} dummies 1 ring sub pins {A {vdd itune} sub vss}} {41.545 244.6}}
+        rka {rppd_string {seg {0.5 80} groups {A 60} dummies 1 ring sub pins {A {vdd itune} sub vss}} {41.545 245.1}}
         xcp {mirror {device sg13_hv_pmos w 34 l 18.38 fingers 2 rows 1 dummies 1 ring well groups {A 4} diode none
-                     pins {A vdd g vbp s vdd}} {114.155 242.57}}
+                     pins {A vdd g vbp s vdd}} {114.155 243.07}}
         xcn {mirror {device sg13_lv_nmos w 34 l 18.38 fingers 2 rows 1 dummies 1 ring sub groups {A 4} diode none
-                     pins {A vss g vbn s vss}} {114.155 284.735}}
+                     pins {A vss g vbn s vss}} {114.155 285.235}}
         res {rppd_string {seg {0.5 19} groups {A 2 B 2 C 7} dummies 1 ring sub
                           pins {A {itune vbn} B {vbpr vbp} C {vdd vcl} sub vss}} {416.345 54.75}}
         rcl {rppd_string {seg {0.5 20.5} groups {A 2} dummies 1 ring sub pins {A {xcl vss} sub vss}} {409.055 51.15}}
@@ -57,7 +57,7 @@ namespace eval tune_bias {
     # the lone devices of the top cell: the lead gate's diode and the start-up PMOS
     variable units {
         xnl {type lv_nmos w 1.0 l 8.0 at {415.87 135.15} pins {d vlead g vlead s est} ring sub supply vss}
-        xpsu {type lv_pmos w 0.36 l 48.0 at {248.0 325.64} pins {d vcn g vss s vdd} ring well supply vdd}
+        xpsu {type lv_pmos w 0.36 l 48.0 at {248.0 326.14} pins {d vcn g vss s vdd} ring well supply vdd}
     }
     # Metal2 trunks up the right edge, {x width}
     variable trunks {
@@ -79,8 +79,8 @@ namespace eval tune_bias {
     variable pin_width 0.8
     variable supply_width 2.0
     variable heights {
-        vdd 243.4 itune 250.2 vbp 257.0 vref 263.8 vcl 270.6
-        vss 281.0 vbn 288.0 vcp 295.0 vlead 302.0 vcn 309.0
+        vdd 243.9 itune 250.7 vbp 257.5 vref 264.3 vcl 271.1
+        vss 281.5 vbn 288.5 vcp 295.5 vlead 302.5 vcn 309.5
     }
     # Metal3 lanes from the npn13G2 row in N, {y net}, each 0.5 um tall
     variable lanes {57.9 r1 59.3 vref 60.7 est 62.1 vdd 63.5 vcl 64.9 xcl}
@@ -400,7 +400,7 @@ proc tune_bias::draw_b {} {
         route::vias via2 [list $xf $y1 [expr {$xf + $wf}] $y2] [list $xf $y1 [expr {$xf + $wf}] $y2]
         tune_bias::grow tune_bias::rises $net $y1 $y2
     }
-    tune_bias::bridge [tune_bias::side rka right] [tune_bias::side xcn left] 300.0 301.0
+    tune_bias::bridge [tune_bias::side rka right] [tune_bias::side xcn left] 300.5 301.5
     # capacitor buses and rings on the feeders that cross them
     foreach {name net} {xcp vdd xcp vbp xcn vss xcn vbn} {
         lassign [lindex [tune_bias::buses $name $net] 0] - - x1 y1 x2 y2
