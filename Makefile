@@ -15,7 +15,7 @@ FILTER_GDS := $(FILTER_CELLS:%=$(BUILD)/gds/%.gds)
 UNITS := $(BUILD)/gds/.units
 LIB := $(wildcard tiles/lib/*.tcl) tiles/build.tcl
 
-.PHONY: all deps layout units synth xor check-layout test test-tiles test-synth test-benches test-study check signoff signoff-tiles signoff-logfilter signoff-ldo noise-study crossings mc inverter clean
+.PHONY: all deps layout units synth xor check-layout test test-tiles test-synth test-benches test-study check signoff signoff-tiles signoff-logfilter signoff-extracted signoff-ldo noise-study crossings mc inverter clean
 .DELETE_ON_ERROR:
 
 all: layout synth signoff
@@ -63,9 +63,12 @@ xor: $(UNITS)
 	$(KLAYOUT) -rd gds_dir=$(BUILD)/gds -rd nx="1 2 4 8 10" -r tiles/xor/xor.py
 
 # The layout checker (tiles/check) on every built cell: labels, centroids, dummies, rings.
+# The block's top cell is left out: the checker takes the arrays one level down, and the top
+# cell's arrays lie two levels down, in cells it checks on their own (signoff/pending).
+CHECKED_CELLS := $(TILE_CELLS:%=tiles/cells/%) $(filter-out logfilter/cells/logfilter,$(FILTER_CELLS:%=logfilter/cells/%))
 check-layout: layout
 	@mkdir -p $(BUILD)/check; fail=0; \
-	for f in $(TILE_CELLS:%=tiles/cells/%) $(FILTER_CELLS:%=logfilter/cells/%); do c=$$(basename $$f); \
+	for f in $(CHECKED_CELLS); do c=$$(basename $$f); \
 	    $(MAGIC) tiles/check/check.tcl $$f.tcl $$f.spice $(BUILD)/gds/$$c.gds \
 	        $(BUILD)/check/$$c > $(BUILD)/check/$$c.log 2>&1 || fail=1; \
 	    grep '^check-layout:' $(BUILD)/check/$$c.log || { echo "check-layout: $$c: error: the checker printed nothing"; fail=1; }; \
@@ -96,8 +99,16 @@ signoff: signoff-tiles signoff-logfilter signoff-ldo
 signoff-tiles: layout
 	signoff run signoff/tiles.toml
 
-signoff-logfilter: deps | signoff-tiles
+# The block's layout first (drc, lvs and pex of the top cell), then the whole sign-off with
+# the rows on the schematic; its report is the one left in build/signoff/logfilter.
+signoff-logfilter: deps layout | signoff-tiles
+	signoff run signoff/logfilter.toml -D top=$(BUILD)/gds/logfilter.gds --only drc,lvs,pex
 	signoff run signoff/logfilter.toml
+
+# Every row on the block's extracted netlist, outside CI: about twenty times the schematic's
+# CPU time (doc/ci-budget.md).
+signoff-extracted: deps layout
+	signoff run signoff/logfilter.toml -D top=$(BUILD)/gds/logfilter.gds
 
 signoff-ldo: | signoff-logfilter
 	signoff run signoff/ldo.toml
