@@ -409,11 +409,15 @@ The block's figures are not repeated here. The filter's are in the figures table
        0.30 dB. A first layout with the lead on 0.8 um channel tracks and single vias had
        reached 27 MHz.
      - high
-     - Not fixed yet: R2 and SW2 sit beside the channel and join each other and C2's bus on
-       Metal4 plates, which halved the path. What is left is R2's own heads and dummies (16 um
-       wide each) and the n2 stub to the node's track. Next: SW2 and R2 where C2's bus and the
-       n2 strap meet, on TopMetal where the clearance from TRANS allows it, or R2 drawn short by
-       the wiring's share of the lead.
+     - Not fixed. Attempts: the lead's wires as Metal4 plates stacked from the MIM's stubs up
+       (p2 8.3 um tall under both devices, n2 6 um from its track to R2's head, q2 7 um over
+       SW2) took the path from 13.8 to 11.6 ohm (n2 4.4, q2 4.1, p2 3.1; commit a2c4305).
+       What is left is the heads' via stacks (about 1 ohm each), C2's share of the MIM's buses
+       and the point where the extraction joins the npn13G2's emitters. R2 drawn at 24 and
+       32 um instead of 16 um (on that extraction, `exttime.py`): at 32 um the core tunes to
+       50 MHz at tt 27 C with a mask of 0.37 dB and at ff -40 C with 0.21 dB, but at tt -40 C
+       and ss 85 C the edge stays at 45 and 33 MHz at the range's top, so R2 was left as
+       synthesised. Case 20 shows that the supplies and C1 and C3 weigh more than the lead.
      - ``logfilter/benches/exttime.py`` on the extraction and its variants without the three
        nets' resistance; ``logfilter:spec:edge_high`` in ``signoff/pending``.
 
@@ -442,6 +446,52 @@ The block's figures are not repeated here. The filter's are in the figures table
      - ``faults:logfilter:translinear_be_short`` and ``faults:logfilter:c2_cut`` in
        ``signoff/pending``; signoff's answer to the entry in the fresh-clone ``.ci/run`` of
        b35b2d5.
+
+   * - case 18
+     - The output trim, drawn with few large devices (146 against 536 before), is 206.6 x
+       87.9 um: its return mirror keeps 16 um gates for the Vds difference of its diode and
+       copy, a row of ten of them with its dummies, 168 um long. It does not fit under the MIM
+       beside tune_bias's line capacitors, so it sits above the core, and the block is
+       442.8 x 425.4 um, 188,370 um2 against the 150,000 um2 of row ``area``.
+     - high
+     - Not fixed: out_trim redrawn as a strip the block's width and 44 um tall gives about
+       169,000 um2; the MIM's dummy ring in narrow dummies (about 15,000 um2) and the line
+       capacitors in thick oxide under more of the MIM are the other reserves.
+     - ``logfilter:spec:area`` in ``signoff/pending``; signoff's ``logfilter.area_um2`` in the
+       run with ``-D top=build/gds/logfilter.gds``.
+
+   * - case 19
+     - The block's extracted netlist holds 1,305 devices (229 npn13G2, 764 lv and 10 hv MOS,
+       220 cap_cmim, 82 rppd), 9,663 resistors and 5,349 capacitors. An ac step at tt 27 C
+       takes about 30 s against 1.5 s on the schematic, so the sign-off's 69 CPU-minutes would
+       grow to about 1,400, against about 100 for the whole of CI. Most of it is the supplies'
+       resistor meshes (the rings of every array): the tune bench takes 185 CPU-s on the
+       extraction and 33 with vdd's and vss's resistors merged.
+     - high
+     - CI runs drc, lvs and pex on the block's layout and judges the rows on the schematic
+       with every drawn cell; ``make signoff-extracted`` judges every row on the extraction,
+       outside CI. Next: fewer fingers (the bias units, 344 fingers of 8 um, in wider fingers
+       with their reference), supply straps that leave fewer mesh nodes.
+     - ``doc/ci-budget.md``; ``layoutcheck:logfilter:logfilter`` and the ``logfilter:spec``
+       rows in ``signoff/pending``.
+
+   * - case 20
+     - On the block's extraction at tt 27 C the edge at the range's top (60 uA) is 39.4 MHz
+       against 148.9 MHz on the schematic, and the bottom 12.3 against 15.7 MHz: the passband
+       sags from 1 MHz on and the response loses its ripple. Merging the resistors of groups of
+       nets (the tune bench on variants of signoff's netlist of commit 6233a13) gives the
+       top edge at 127.2 MHz with every resistor merged, 56.2 with vdd's and vss's, 94.3 with
+       those and n1's and n3's (C1 and C3 and their emitters), 68.5 with the supplies and the
+       lead (n2, p2, q2), 57.4 with the supplies and the bias lines, and 121.0 with the
+       supplies and every signal net.
+     - high
+     - Not fixed. The supplies run on 3 um Metal3 tracks 335 um long (about 11 ohm end to
+       end) and through the rings' meshes, so tune_bias's references and the core's mirrors
+       sit millivolts apart at the range's top; C1 and C3 see their buses' resistance in
+       series. Next: TopMetal2 supply straps, the references' sources joined to the mirrors'
+       at one point, the MIM groups' buses strapped on TopMetal2.
+     - The tune bench on the extraction and on its variants; ``logfilter:spec:edge_high`` in
+       ``signoff/pending``.
 
 The library's arrays keep every group's collector, base and emitter on nets of their own
 (``tiles/lib/hbt.tcl``). The filter's arrays, whose injectors share vdd, are what case 5

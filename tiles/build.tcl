@@ -14,7 +14,11 @@ if {[catch {
     source $cellfile
     load $cell -silent
     select top cell
-    gds write [file normalize [file join $outdir gds $cell.gds]]
+    # written beside the target and renamed, so that a build or check running at the same
+    # time never reads half a file
+    set gds [file normalize [file join $outdir gds $cell.gds]]
+    gds write $gds.[pid].tmp
+    file rename -force $gds.[pid].tmp $gds
     set n [feedback count]
     for {set i 1} {$i <= $n} {incr i} {feedback find $i; puts "feedback: [feedback why] at [box values]"}
     cd [file join $outdir mag]

@@ -185,7 +185,7 @@ proc core::draw {d} {
     # MOS arrays and the lead resistor under the MIM, in two columns, each where its boxes
     # and its Metal4 stubs clear those placed before
     set ytop [expr {$ym + $my2 - $my1 - 6.0}]
-    lassign [core::lead $tracks $mos $mim_pins $xa [expr {$ym + 9.0}] [expr {$ym + 2.5}]] boxes lead_used
+    lassign [core::lead $tracks $mos $mim_pins $xa [expr {$ym + 8.5}] [expr {$ym + 2.5}]] boxes lead_used
     lappend used {*}$lead_used
     foreach name [lsort -command [list core::by_area $mos] [dict keys [dict remove $mos sw2 R2]]] {
         set info [dict get $mos $name]

@@ -72,7 +72,11 @@ proc gds::write {path libname cellname shapes} {
     }
     append out [gds::_rec 0x07 0x00 ""]
     append out [gds::_rec 0x04 0x00 ""]
-    set f [open $path wb]
+    # write beside the target and rename: a build running at the same time reads either the
+    # old file or the new one, never half of one
+    set tmp "$path.[pid].tmp"
+    set f [open $tmp wb]
     puts -nonewline $f $out
     close $f
+    file rename -force $tmp $path
 }

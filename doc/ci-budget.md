@@ -82,3 +82,22 @@ far over the budget of about 100. The layout issue that draws the periphery must
 count down (the bias mirrors' 344 fingers of 8 um are set by the kit's W dependence, case 13,
 so the cut must come from the reference cells' finger, the trim and the line capacitors) and
 cut search steps and transient lengths by count, never corners, temperatures or samples.
+
+## The block's layout
+
+The block's top cell (commit 6233a13 onward) adds to CI its build (one Magic run that builds
+the core and the periphery again, about 12 s), the layout checker on the four periphery cells,
+and a second signoff run, `signoff run signoff/logfilter.toml -D top=build/gds/logfilter.gds
+--only drc,lvs,pex`: drc 41 s, lvs 14 s and pex 136 s on 8 cores (signoff's own count), about
+6 CPU-minutes. The rows stay on the schematic in CI.
+
+The block's extracted netlist holds 1,305 devices, 9,663 resistors and 5,349 capacitors. One
+ac step (an operating point and the sweep) takes about 30 s of one core at tt 27 C, against
+about 1.5 s on the schematic, so every row on it would cost about 1,400 CPU-minutes, fourteen
+times the budget of the whole of CI. Most of that is the supplies' resistor meshes: the tune
+bench takes 185 CPU-s on the extraction and 33 with vdd's and vss's resistors merged, and the
+core's ac bench, on the core's extraction without its wires' resistance, 26 CPU-s with every MOS
+finger apart and 13 with parallel fingers merged
+(design review, cases 19 and 20). `make signoff-extracted` runs every row on the extraction,
+outside CI; cutting search steps and transient lengths by count cannot win back a factor of
+fourteen, so the cut has to come from the layout (fewer fingers, fewer mesh nodes).

@@ -208,7 +208,8 @@ dummies), and the bits take 3,750 um2 of gate with theirs.
 ## Layout of tune_bias
 
 `make layout` builds `tune_bias` from `cells/tune_bias.tcl` in the core's own frame: the top
-cell places it with its origin on the core's origin. It fills three places that the core
+cell places it with its origin on the core's origin. Its part B sits 0.5 um higher than first
+drawn, clear of the core's top arrays since the lead's rework (commit a2c4305). It fills three places that the core
 leaves free and joins them inside the cell, on Metal1 to Metal3 only (the core's Metal4 stubs
 and the MIM's Metal5 lie above).
 
@@ -218,23 +219,23 @@ and the MIM's Metal5 lie above).
 | R, under the MIM | x 383 to 432, y 101.5 to 178.4 | the other references and cascodes in ten mirrors, XNL |
 | channel | x 432.1 to 441.3, y 47.5 to 238.1 | one Metal2 trunk per net that leaves N or R, the supplies' trunks doubled on Metal3 |
 | bundle | x 264.9 to 441.3, y 225.5 to 238.1 | ten Metal3 lines from the trunks to the feeders in B, in the gap between the core's top arrays and the band |
-| B, under the MIM | x 40.1 to 304.4, y 239.95 to 327.9 | XRKA (60 segments of 0.5 x 80 um), XCN over XCP (8 fingers of 34 x 18.38 um each), XPSU, the ports' pins |
+| B, under the MIM | x 40.1 to 304.4, y 240.45 to 328.4 | XRKA (60 segments of 0.5 x 80 um), XCN over XCP (8 fingers of 34 x 18.38 um each), XPSU, the ports' pins |
 
 Every shape keeps 0.5 um from the core's shapes on its own layer. Each port has one Metal3 pin
 in B, 6 um tall, at a height of its own, on a Metal2 feeder over the capacitors' right end:
 
 | port | pin x1, y1, x2, y2 (um) |
 |---|---|
-| vdd | 268.25, 243.4, 270.25, 249.4 |
-| itune | 273.6, 250.2, 274.4, 256.2 |
-| vbp | 277.6, 257.0, 278.4, 263.0 |
-| vref | 279.6, 263.8, 280.4, 269.8 |
-| vcl | 283.6, 270.6, 284.4, 276.6 |
-| vss | 265.15, 281.0, 267.15, 287.0 |
-| vbn | 275.6, 288.0, 276.4, 294.0 |
-| vcp | 281.6, 295.0, 282.4, 301.0 |
-| vlead | 285.6, 302.0, 286.4, 308.0 |
-| vcn | 296.3, 309.0, 297.1, 315.0 |
+| vdd | 268.25, 243.9, 270.25, 249.9 |
+| itune | 273.6, 250.7, 274.4, 256.7 |
+| vbp | 277.6, 257.5, 278.4, 263.5 |
+| vref | 279.6, 264.3, 280.4, 270.3 |
+| vcl | 283.6, 271.1, 284.4, 277.1 |
+| vss | 265.15, 281.5, 267.15, 287.5 |
+| vbn | 275.6, 288.5, 276.4, 294.5 |
+| vcp | 281.6, 295.5, 282.4, 301.5 |
+| vlead | 285.6, 302.5, 286.4, 308.5 |
+| vcn | 296.3, 309.5, 297.1, 315.5 |
 
 The cell passes DRC, LVS (25 devices, 10 ports) and pex (2,534 fF and 1,577 resistors of
 wiring) in `signoff run signoff/logfilter.toml --only drc,lvs,pex`, and the layout checker.
@@ -244,6 +245,34 @@ passes on the core and tune_bias placed together at the origin. Between the capa
 sources next to the pins and the references in R, the extracted wiring has 24 ohm on vss (XCN
 to XNI) and 21 ohm on vdd (XCP to XP1): about 1.6 mV and 1.2 mV at the 66 uA and 55 uA that
 the schematic draws at tt 27 C with itune at 15 uA (its operating point in ngspice).
+
+## Layout of the block
+
+`make layout` builds the top cell `logfilter` from `cells/logfilter.tcl`, which builds the core
+and the four periphery cells again in its own Magic run and places them:
+
+| instance | cell | where (um) |
+|---|---|---|
+| Xcore | logfilter_core | at the origin, 442.8 x 335.4 |
+| Xtune | tune_bias | in the core's frame, in its free places (above) |
+| XN1, XN2, XN3 | neg_mirror, neg_mirror, neg_mirror_k | a column at the band's right end, x 407 to 440, y 242 to 314 |
+| XT | out_trim | above the core, x 39.2 to 245.8, y 337.3 to 425.3 |
+
+Every periphery pin reaches its net on a Metal4 wire of its own height, over the cells in
+between: to the core's channel track of its net (the tracks that out_trim needs run on above
+the core), to one of two Metal3 spines left of the inverter column (vcp and vcn), or to the
+block's left side (itune and trim0 to trim6, labelled there). The heights are given in the
+order of the pins' tops, each the lowest free one in its pin. vdd, vss, iin, iout and vref are
+labelled at the channel's bottom end.
+
+The block is 442.8 x 425.4 um, 188,370 um2 (signoff's `logfilter.area_um2`), against the
+150,000 um2 of row `area`: out_trim does not fit under the MIM (design review, case 18). Its
+extraction holds 1,305 devices (229 npn13G2, 764 lv and 10 hv MOS, 220 cap_cmim, 82 rppd),
+9,663 resistors and 5,349 capacitors (`signoff extract signoff/logfilter.toml logfilter`).
+The block passes drc, lvs and pex in `signoff run signoff/logfilter.toml -D
+top=build/gds/logfilter.gds --only drc,lvs,pex`, which CI runs. The layout checker runs on
+each of its cells; on the top cell itself it would take the arrays two levels down as one
+group, so it leaves it out (`signoff/pending`).
 
 ## Figures on the schematic
 
