@@ -230,7 +230,8 @@ class Bench:
         """Secant search on itune for the edge at target (Hz); at most `steps` AC runs, every
         one inside the datasheet's tuning range. A search that asks to pass a bound of the
         range is held at that bound, says so, and returns the sweep there, so the bench
-        measures a filter that cannot be tuned instead of failing."""
+        measures a filter that cannot be tuned instead of failing. A search that finds no edge
+        within tol in its steps is held likewise, at the run whose edge came nearest."""
         lo, hi = RANGE[0] * X_NOMINAL, RANGE[1] * X_NOMINAL
         x0 = clamp(self.start(target), lo, hi)
         f, g, idc = self.ac(x0)
@@ -239,6 +240,7 @@ class Bench:
         if abs(e0 / target - 1) < tol:
             self.tuned[(self.at(), target)] = x0
             return x0, f, g, e0, idc
+        nearest = (abs(e0 / target - 1), x0, f, g, e0, idc)
         x1 = clamp(x0 * target / e0, lo, hi)
         if x1 == x0 and x0 in (lo, hi):
             return self.hold(target, x0, f, g, e0, idc)
@@ -249,6 +251,8 @@ class Bench:
             if abs(e1 / target - 1) < tol:
                 self.tuned[(self.at(), target)] = x1
                 return x1, f, g, e1, idc
+            if abs(e1 / target - 1) < nearest[0]:
+                nearest = (abs(e1 / target - 1), x1, f, g, e1, idc)
             # an edge that did not move gives the secant no slope: step in proportion instead
             x2 = x1 + (target - e1) * (x1 - x0) / (e1 - e0) if e1 != e0 else 0.0
             if not x2 > 0:
@@ -257,13 +261,18 @@ class Bench:
             if x2 == x1 and x1 in (lo, hi):
                 return self.hold(target, x1, f, g, e1, idc)
             x0, e0, x1 = x1, e1, x2
-        raise spice.SimError(f"no tuning current gives a {target / 1e6:g} MHz edge in {steps} steps (last {e1 / 1e6:.3f} MHz)")
+        return self.hold(target, *nearest[1:], steps=steps)
 
-    def hold(self, target, itune, f, g, e, idc):
-        """The search held at a bound of the range that the edge asks to pass."""
-        side = "bottom" if itune == RANGE[0] * X_NOMINAL else "top"
-        print(f"# the edge search ran out of the tuning range: {target / 1e6:g} MHz sought, held at its {side}, "
-              f"itune = {itune * 1e6:.6g} uA, where the edge is {e / 1e6:.6g} MHz", flush=True)
+    def hold(self, target, itune, f, g, e, idc, steps=None):
+        """The search held at a bound of the range that the edge asks to pass, or after its
+        steps at the run whose edge came nearest the target."""
+        if steps is None:
+            side = "bottom" if itune == RANGE[0] * X_NOMINAL else "top"
+            print(f"# the edge search ran out of the tuning range: {target / 1e6:g} MHz sought, held at its {side}, "
+                  f"itune = {itune * 1e6:.6g} uA, where the edge is {e / 1e6:.6g} MHz", flush=True)
+        else:
+            print(f"# the edge search found no {target / 1e6:g} MHz edge in {steps} steps: held at the nearest, "
+                  f"itune = {itune * 1e6:.6g} uA, where the edge is {e / 1e6:.6g} MHz", flush=True)
         self.tuned[(self.at(), target)] = itune
         return itune, f, g, e, idc
 

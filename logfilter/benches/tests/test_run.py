@@ -288,6 +288,42 @@ def test_klu_only_from_a_nodeset_and_never_for_noise(bench_env):
     assert ".options klu" not in b.deck("noise", "", "noise v(nout) IIN dec 20 1e3 1e8", klu=False)
 
 
+class FakeStuck(FakeSearch):
+    """A sample whose edge, whatever the current, lands on either side of 50 MHz by 20 % of
+    it over the number of runs so far, so the search never gets within its tolerance."""
+
+    def edge(self, f, g):
+        k = len(self.currents) - 1
+        return 50e6 * (1 + 0.2 * (-1) ** k / (k + 1))
+
+
+def test_search_that_finds_no_edge_in_its_steps_holds_at_the_nearest(capsys):
+    b = FakeStuck(1.0)
+    it, _, _, e, _ = b.tune(50e6, steps=5)
+    out = capsys.readouterr().out
+    assert len(b.currents) == 5
+    assert "# the edge search found no 50 MHz edge in 5 steps: held at the nearest" in out
+    # the edges are 60, 45, 53.3, 47.5 and 52 MHz: the last is the nearest
+    assert e == pytest.approx(52e6) and it == b.currents[4]
+    assert b.tuned[(27.0, 50e6)] == it
+    assert "ran out of the tuning range" not in out
+
+
+class FakeDrifting(FakeSearch):
+    """A sample whose edge moves away from 50 MHz on either side, run by run: the first run
+    is the nearest."""
+
+    def edge(self, f, g):
+        k = len(self.currents) - 1
+        return 50e6 * (1 + 0.05 * (k + 1) * (-1) ** k)
+
+
+def test_search_holds_at_an_early_run_when_the_later_ones_drift_away(capsys):
+    b = FakeDrifting(1.0)
+    it, _, _, e, _ = b.tune(50e6, steps=4)
+    assert len(b.currents) == 4 and e == pytest.approx(52.5e6) and it == b.currents[0]
+    assert "held at the nearest" in capsys.readouterr().out
+
 class FakeValley(FakeSearch):
     """A sample whose ripple is deeper than 1 dB below its gain at 100 kHz: the highest -1 dB
     crossing is the valley's, at 0.4 of the true edge, which grows with the current as before."""

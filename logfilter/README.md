@@ -208,8 +208,7 @@ dummies), and the bits take 3,750 um2 of gate with theirs.
 ## Layout of tune_bias
 
 `make layout` builds `tune_bias` from `cells/tune_bias.tcl` in the core's own frame: the top
-cell places it with its origin on the core's origin. Its part B sits 0.5 um higher than first
-drawn, clear of the core's top arrays since the lead's rework (commit a2c4305). It fills three places that the core
+cell places it with its origin on the core's origin. It fills three places that the core
 leaves free and joins them inside the cell, on Metal1 to Metal3 only (the core's Metal4 stubs
 and the MIM's Metal5 lie above).
 
