@@ -273,43 +273,50 @@ top=build/gds/logfilter.gds --only drc,lvs,pex`, which CI runs. The layout check
 each of its cells; on the top cell itself it would take the arrays two levels down as one
 group, so it leaves it out (`signoff/pending`).
 
-## Figures on the schematic
+## Figures
 
 This table is the filter's datasheet until `datasheet.md` exists, and other documents point
-here. Run: `signoff run signoff/logfilter.toml` at commit 3596c3f (the top cell is not
-drawn, so every row is judged on the schematic and stays open). Every row without mismatch
-is the same as in the fresh-clone `.ci/run` of c103c4d; the mask over mismatch is not, since
-the trim and the inverters moved from the core to the top cell, and ngspice draws each
-device's mismatch in the order of the netlist, so every sample is a new die (c103c4d: 0.609 dB,
-3 of 120 out). Worst is over tt, ss, ff, sf and fs at -40, 27 and
-85 C, and the mask also over 40 mismatch samples at tt at each temperature. The tt 27 C column
-is the typical point without mismatch. Every die is trimmed as the benches above describe; the
-mask, noise and supply rows hold at the code each run found or at code 127. `study/core.md`
-compares this design with the ones before it.
+here. The schematic columns come from `signoff run signoff/logfilter.toml` at commit 6b6e208
+(the mask over mismatch from run 4534004), in which every row is judged on the schematic: CI
+judges them there, because every row on the block's extraction would take about 1,400
+CPU-minutes (design review, case 19). Worst is over tt, ss, ff, sf and fs at -40, 27 and 85 C,
+and the mask also over 40 mismatch samples at tt at each temperature. The extracted column is
+`signoff sim signoff/logfilter.toml BENCH -D top=build/gds/logfilter.gds --corner tt --at
+temp=27 --samples 0` for every bench at commit 6b6e208, the only corner run on the extraction.
+There the 50 and 100 MHz searches ran out at the range's top (60 uA, edge 39.1 MHz), so the
+rows at those edges were measured at a filter that does not reach them (marked held); case 20
+of the design review traces the sag to the wiring's resistance, most of it the supplies'.
+Every die is trimmed as the benches above describe. `study/core.md` compares this design with
+the ones before it.
 
-| row | limit | tt 27 C | worst | where | state |
-|---|---|---|---|---|---|
-| edge_low | at most 25 MHz | 15.7 | 21.9 | ff -40 C | met |
-| edge_high | at least 100 MHz | 148.9 | 105.5 | ss 85 C | met |
-| mask | at most 0.5 dB | 0.00 (trim code 68) | 0.951 | tt -40 C, sample 32 (14 of 120 samples out) | missed |
-| mask_25 | at most 0.5 dB | 0.04 | 0.25 | sf -40 C | met |
-| mask_100 | at most 0.5 dB | 0.09 | 0.33 | sf 85 C | met |
-| thd | at most -40 dB | -43.0 | -41.1 | ff 85 C | met |
-| thd_25 | at most -40 dB | -41.2 | -40.4 | ff 85 C | met |
-| thd_100 | at most -40 dB | -43.9 | -42.2 | ss 85 C | met |
-| dr | at least 45 dB | 43.0 | 41.8 | ff -40 C (15 of 15 short) | missed (out of reach within the supply, `study/core.md`) |
-| dr_25 | at least 45 dB | 42.1 | 41.2 | ff -40 C (15 of 15 short) | missed (the same) |
-| dr_100 | at least 45 dB | 44.2 | 42.7 | ff -40 C (12 of 15 short) | missed (the same) |
-| idd | at most 3 mA | 1.83 | 2.47 | ss 85 C, trim code 127 | met |
-| area | at most 150000 um2 | no layout | | | open |
-| vce_tune, vce_ac, vce_ac25, vce_ac100, vce_thd, vce_thd25, vce_thd100, vce_noise, vce_noise25, vce_noise100, vce_supply | at most 1.5 V | 1.12 to 1.14 | 1.15 | sf and ff 85 C | met |
-| vce_startup | at most 1.5 V | 1.390 | 1.403 | ss 85 C | met |
-| vebr_startup | at most 1.0 V | 0.26 | 0.27 | ss 85 C | met |
-| model_edge | at most 2 % | no model | | | open |
-| mask_rail (stretch) | at most 0.5 dB | 0.00 (1.425 and 1.575 V) | 0.15 | ff -40 C, 1.575 V | met |
-| vce_rail (stretch) | at most 1.5 V | | 1.20 | ff 85 C, 1.575 V | met |
-| im3_46mhz (project) | at most -40 dB | -38.7 | -35.1 | ff 85 C (12 of 15 over) | missed |
-| vce_startup_rail (project) | at most 1.5 V | | 1.460 | fs 85 C, 1.575 V | met |
+| row | limit | schematic, tt 27 C | schematic, worst | where | extracted, tt 27 C | state |
+|---|---|---|---|---|---|---|
+| edge_low | at most 25 MHz | 15.6 | 21.8 | ff -40 C | 12.3 | met on both |
+| edge_high | at least 100 MHz | 147.3 | 104.6 | ss 85 C | 39.4 | missed on the extraction |
+| mask | at most 0.5 dB | MASKTT | MASKWORST | MASKWHERE | 0.07 (held) | missed |
+| mask_25 | at most 0.5 dB | 0.07 | 0.25 | ff 85 C | 1.16 | missed on the extraction |
+| mask_100 | at most 0.5 dB | 0.11 | 0.37 | sf 85 C | 0.07 (held) | met on the schematic |
+| thd | at most -40 dB | -42.7 | -40.9 | ff 85 C | -36.6 (held) | missed on the extraction |
+| thd_25 | at most -40 dB | -40.8 | -40.1 | ff 85 C | -43.0 | met on both |
+| thd_100 | at most -40 dB | -43.5 | -41.6 | ss 85 C | -38.8 (held) | missed on the extraction |
+| dr | at least 45 dB | 43.0 | 41.8 | ff -40 C (15 of 15 short) | 47.0 (held) | missed (out of reach within the supply, `study/core.md`) |
+| dr_25 | at least 45 dB | 42.1 | 41.4 | ff -40 C (15 of 15 short) | 42.2 | missed (the same) |
+| dr_100 | at least 45 dB | 44.2 | 42.7 | ff -40 C (12 of 15 short) | 46.1 (held) | missed (the same) |
+| idd | at most 3 mA | 1.83 | 2.47 | ss 85 C, trim code 127 | 6.03 (held) | missed on the extraction |
+| area | at most 150000 um2 | | | | 188,370 | missed (case 18) |
+| vce_tune, vce_ac, vce_ac25, vce_ac100, vce_thd, vce_thd25, vce_thd100, vce_noise, vce_noise25, vce_noise100, vce_supply | at most 1.5 V | 1.12 to 1.14 | 1.15 | sf 85 C | 1.12 to 1.13 | met on both |
+| vce_startup | at most 1.5 V | 1.391 | 1.412 | ss 85 C | 1.389 | met on both |
+| vebr_startup | at most 1.0 V | 0.26 | 0.28 | ss 27 C | 0.24 | met on both |
+| model_edge | at most 2 % | no model | | | | open |
+| im3_46mhz (project) | at most -40 dB | -38.8 | -35.2 | ff 85 C (12 of 15 over) | -49.3 (held) | missed |
+| vce_startup_rail (project) | at most 1.5 V | | 1.472 | ss 85 C, 1.575 V | 1.444 | met on both |
+
+Since the last schematic pass (run c103c4d) the line capacitors were halved and the trim and
+the inverters redrawn for the layout; at the schematic's worst points edge_high moved from
+105.5 to 104.6 MHz, mask_100 from 0.33 to 0.37 dB, thd from -41.1 to -40.9 dB and vce_startup_rail
+from 1.460 to 1.472 V, each within its margin. On the extraction every row that moved past its
+margin moved with the sag of case 20: the edge at the range's top, and with it every row that
+the 50 and 100 MHz searches set up.
 
 The two-tone bench also prints state 2's least current over I_ref (case 3 below): 0.30 I_ref
 or more at every corner point, 0.301 at ff 85 C.
