@@ -293,7 +293,7 @@ the ones before it.
 |---|---|---|---|---|---|---|
 | edge_low | at most 25 MHz | 15.6 | 21.8 | ff -40 C | 12.3 | met on both |
 | edge_high | at least 100 MHz | 147.3 | 104.6 | ss 85 C | 39.4 | missed on the extraction |
-| mask | at most 0.5 dB | MASKTT | MASKWORST | MASKWHERE | 0.07 (held) | missed |
+| mask | at most 0.5 dB | 0.02 (trim code 68) | 0.866 | tt 27 C, sample 12 (12 of 120 samples out) | 0.07 (held), samples not run | missed |
 | mask_25 | at most 0.5 dB | 0.07 | 0.25 | ff 85 C | 1.16 | missed on the extraction |
 | mask_100 | at most 0.5 dB | 0.11 | 0.37 | sf 85 C | 0.07 (held) | met on the schematic |
 | thd | at most -40 dB | -42.7 | -40.9 | ff 85 C | -36.6 (held) | missed on the extraction |
@@ -321,22 +321,25 @@ the 50 and 100 MHz searches set up.
 The two-tone bench also prints state 2's least current over I_ref (case 3 below): 0.30 I_ref
 or more at every corner point, 0.301 at ff 85 C.
 
-Over the 40 mismatch samples the gain at 100 kHz before the trim has a sigma of 0.61 dB at
-tt 27 C (mean -0.04 dB, -1.37 to +1.28 dB), trimmed with codes 32 to 104 (run 3596c3f). The
-mask misses in 6, 5 and 3 samples at -40, 27 and 85 C (worst 0.951, 0.906 and 0.859 dB), each
-by its passband peak. `make mc` over 200 samples at tt 27 C (tree
-of f5cd4d8, the design of 9fd13ab): untrimmed gain sigma 0.72 dB, codes 23 to 111, no sample
-untrimmable, 15 of 200 outside the mask, 1.01 dB worst (9 of 200 and 0.91 dB on the design of
-c26d938, before vbp's line capacitor went to thick oxide).
+Over the 40 mismatch samples (run 4534004) the mask misses in 5, 5 and 2 samples at -40, 27
+and 85 C (worst 0.818, 0.866 and 0.830 dB), each by its passband peak. The samples are new dies
+again, since the trim and the inverters were redrawn and ngspice draws mismatch in the
+netlist's order (run 3596c3f: 14 of 120, 0.951 dB). In two samples at -40 C (3 and 18) the edge
+search found no edge within its tolerance in twelve steps and held at the nearest run (59.7
+and 50.2 MHz, masks 0.36 and 0.31 dB). `make mc` over 200 samples at tt 27 C (tree of f5cd4d8,
+the design of 9fd13ab): untrimmed gain sigma 0.72 dB, codes 23 to 111, no sample untrimmable,
+15 of 200 outside the mask, 1.01 dB worst.
 
 On 1.425 V at ss -40 C the PMOS sources keep 0.23 V across them (the shifted nodes, the input
 and the output level shift against the rail, in the ac bench's operating point), and the
 trimmed mask there is 0.00 dB.
 
-Both ends of the tuning range, the supply, THD at every edge, the mask at 25 and 100 MHz and
-the mask on the 1.425 and 1.575 V rails are met. DR is 3.3 dB short at ff -40 C and short at
-most points, out of reach within the supply; the mask over mismatch misses in 14 samples of
-120 by up to 0.45 dB; IM3 misses by up to 4.9 dB. `study/core.md` lists what is left.
+On the schematic, both ends of the tuning range, the supply, THD at every edge, the mask at
+25 and 100 MHz and the mask on the 1.425 and 1.575 V rails are met. DR is 3.2 dB short at
+ff -40 C and short at most points, out of reach within the supply; the mask over mismatch
+misses in 12 samples of 120 by up to 0.37 dB; IM3 misses by up to 4.8 dB. `study/core.md`
+lists what is left. On the extraction the block does not reach a 50 MHz edge at tt 27 C
+(design review, case 20), which comes before every other row.
 
 Checks by a second route, made on the design before the redesign (run 4ab8209): Vce at the
 typical operating point, 1.185 V from the scan, is the rail (1.5 V) less state node 3 (0.315 V in the same operating point): the
