@@ -487,11 +487,54 @@ The block's figures are not repeated here. The filter's are in the figures table
      - high
      - Not fixed. The supplies run on 3 um Metal3 tracks 335 um long (about 11 ohm end to
        end) and through the rings' meshes, so tune_bias's references and the core's mirrors
-       sit millivolts apart at the range's top; C1 and C3 see their buses' resistance in
-       series. Next: TopMetal2 supply straps, the references' sources joined to the mirrors'
-       at one point, the MIM groups' buses strapped on TopMetal2.
+       sit millivolts apart at the range's top, where the core draws about 6 mA. The schematic
+       shows the same with a resistor in the core's supply alone (tune bench, tt 27 C): 3 ohm
+       in vss takes the top edge from 147.3 to 48.3 MHz, 3 ohm in vdd to 126.5 MHz, 3 ohm in
+       each to 49.1 MHz, while 20 ohm in each of tune_bias's own gives 142.9 MHz. The sinks'
+       units (8 um by 4 um at I_t / 40) work near weak inversion, where 15 mV at their sources
+       moves their current by about a third against the sources'. On the extraction the vss
+       network puts 3.2 to 22.7 ohm (median 12.3) between the reference XNI's source and the
+       sinks' sources (its resistors alone, solved for each sink). C1 and C3 see their buses'
+       resistance in series. Next: the sinks' reference diode inside the sinks' arrays (its
+       vbn taken where the sinks' sources are), source degeneration in the bias units, vss
+       straps on TopMetal2, the MIM groups' buses strapped on TopMetal2.
      - The tune bench on the extraction and on its variants; ``logfilter:spec:edge_high`` in
        ``signoff/pending``.
+
+   * - case 21
+     - The layout checker takes a cell's arrays one level down. On the block's top cell the
+       arrays lie two levels down, in the core and the periphery cells, so it would judge every
+       device of the block as one group and fail it.
+     - low
+     - Not fixed: ``make check-layout`` checks the core and the four periphery cells on their
+       own and leaves the top cell out. Across cells, the npn13G2 keep-out from the MIM stands
+       on tune_bias's own figure (its TRANS 8.5 um from the core's Metal5) and the kit's DRC
+       of the block passes.
+     - ``layoutcheck:logfilter:logfilter`` in ``signoff/pending``; the Makefile's
+       ``CHECKED_CELLS``.
+
+   * - case 22
+     - In a copy of the project, signoff ran the clean builds of two faults (``make layout``)
+       and the layout checker of a third at the same time; the checker read
+       ``logfilter_core.gds`` while another build was writing it and stopped on a garbled
+       record, so ``mim_near_trans`` could not be judged (run of 6b6e208).
+     - medium
+     - Every GDS is written beside its target and renamed onto it (``tiles/build.tcl``,
+       ``gds::write``), so a reader sees the old file or the new one. Fixed.
+     - The faults of run 4534004, all eight caught.
+
+   * - case 23
+     - A mask sample whose edge search found no 50 MHz edge within its tolerance in twelve
+       steps stopped the ac bench with an error: two of the 120 mask samples of run 6b6e208
+       gave no value, and signoff counted the mask row as an error instead of a figure.
+     - medium
+     - The search is held at the run whose edge came nearest, says so and measures there,
+       as it already did at a bound of the range (``Bench.tune`` in
+       ``logfilter/benches/run.py``). Fixed.
+     - ``test_search_that_finds_no_edge_in_its_steps_holds_at_the_nearest`` and
+       ``test_search_holds_at_an_early_run_when_the_later_ones_drift_away``
+       (``logfilter/benches/tests/test_run.py``); run 4534004 (two samples held, masks 0.36
+       and 0.31 dB).
 
 The library's arrays keep every group's collector, base and emitter on nets of their own
 (``tiles/lib/hbt.tcl``). The filter's arrays, whose injectors share vdd, are what case 5

@@ -24,6 +24,7 @@ so no set-up comes before them.
 | `make check-layout` | the layout checker on every built cell: labels, centroids and dummies (per child array in a composite cell), substrate and well rings, nothing but connecting metal over TRANS and MIM and the top metals 4.9 um from it |
 | `make synth` | the filter's synthesis: its netlists, layout sizes and xschem views |
 | `make signoff-tiles` | `signoff run signoff/tiles.toml` (likewise `signoff-logfilter`, `signoff-ldo`) |
+| `make signoff-extracted` | every filter row on the block's extracted netlist, outside CI (about 1,400 CPU-minutes) |
 | `make mc` | the filter's ac bench over 200 mismatch samples at tt 27 C, outside CI: the DC gain's mean, sigma, least and greatest value, and the count outside the mask |
 | `make noise-study` | the filter's noise and DR prediction from .noise at every corner and temperature, and the transient at tt 27 C that checks it (`logfilter/study/noise.md`); part of `make check` |
 | `make crossings` | the filter's ac bench at the crossings of the specification's ranges (slow and cold, fast and hot on the lowest rail, passives against transistors), outside CI |
@@ -61,7 +62,7 @@ run`, compares them with `../shared/lock`.
 | configuration | deliverable | state |
 |---|---|---|
 | `signoff/tiles.toml` | the library's showcase cells | HBT unit, pair, quad and 1:8, both rings, the lv NMOS, lv PMOS and hv PMOS mirrors, the inverter's NMOS pair, a cap_cmim array and an rppd string built, drc, lvs and pex clean, every row met, the planted faults caught: SIGNOFF PASS (figures in `tiles/README.md`) |
-| `signoff/logfilter.toml` | the log-domain filter | synthesis with even MIM unit counts, transistor-level schematic with whole-unit 3:1 sign inverters, the tuning input at I_t / 10, xschem views, benches (THD and DR also at the 25 and 100 MHz edges) and the Vce scan; every row measured on the schematic over corners: supply, tuning range, THD at every edge and the mask at 25 and 100 MHz met, DR missed and out of reach within the supply, the mask over mismatch and IM3 missed (figures table in `logfilter/README.md`); the core drawn from synth's dict, drc, lvs and pex clean and the layout checker passing, its extraction measured but not yet working as the schematic does (lead path, `logfilter/README.md`); the periphery and the top cell not drawn yet |
+| `signoff/logfilter.toml` | the log-domain filter | synthesis with even MIM unit counts, transistor-level schematic with whole-unit 3:1 sign inverters, the tuning input at I_t / 10, xschem views, benches (THD and DR also at the 25 and 100 MHz edges) and the Vce scan; every row measured on the schematic over corners: supply, tuning range, THD at every edge and the mask at 25 and 100 MHz met, DR missed and out of reach within the supply, the mask over mismatch and IM3 missed (figures table in `logfilter/README.md`); the whole block drawn (core, tune_bias, out_trim, the sign inverters, top cell), drc, lvs and pex clean (`-D top=build/gds/logfilter.gds`, run in CI) and the layout checker passing on its cells; its area over the limit and its extraction not yet working as the schematic does and too slow to sign off in CI (`logfilter/README.md`, design review cases 18 to 20) |
 | `signoff/ldo.toml` | the LDO | not built yet |
 
 ## Layout

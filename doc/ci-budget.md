@@ -4,19 +4,16 @@
 To leave room for extraction and the LDO, the whole run is kept under about 100 CPU-minutes.
 Each issue that adds runs adds its row here.
 
-The last fresh-clone run was `.ci/run` on commit f83dadd with an empty HOME and no other
-environment, on this machine kind with 8 cores and nothing else running. It took 1297 s of
-wall time for `make check` and 5543 CPU-seconds in all (92 CPU-minutes, user and system time
-of the whole run). The last schematic pass added no run to CI; the supply bench now solves one
-more operating point (case 12 of the design review), and the filter's sign-off took 571 s of
-spec and 98 s of faults. On 2 cores that is about 46 minutes of parallel work plus the noise
-study's two transients, which run on one core, so about 52 minutes against the 60 allowed.
-The same design ran three times more with identical figures: c103c4d in 1074 s and 65
-CPU-minutes, d2fe267 in 1239 s and 88, and e3cd1de in 1509 s and 104, over the budget of
-about 100. Nothing of this project ran beside any of them, so the count follows the machine
-(its cores' other load), not the work; what moved it was not found. Taken at its largest, the
-run would need about 55 minutes on 2 cores, and the layout issues must win time back (fewer
-extracted devices, search steps and transient lengths cut by count) before they add runs.
+The last fresh-clone run was `.ci/run` on commit b3928e3 with an empty HOME and no other
+environment, on this machine kind with 8 cores and nothing else running. It took 1500 s of
+wall time for `make check` and 104 CPU-minutes in all (user and system time of the whole run),
+just over the budget of about 100. It holds the block's layout: its build, the layout checker
+on four more cells, the partial sign-off of the top cell (drc, lvs and pex) and two more layout
+faults. On 2 cores that is about 52 minutes of parallel work plus the noise study's two
+transients on one core, about 58 minutes against the 60 allowed, with nothing to spare. Earlier
+runs of one design differed by up to 40 % in CPU time (c103c4d 65, d2fe267 88 and e3cd1de 104
+CPU-minutes, with identical figures), so the count follows the machine as much as the work.
+The layout issues still to come must win time back before they add runs.
 
 | step | runs | wall time on 8 cores | measured at |
 |---|---|---|---|
