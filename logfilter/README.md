@@ -108,7 +108,7 @@ of 4 um in a side array.
 | output bypass CSE: 20 fingers of 25 x 10 um | under the MIM | 7,460 |
 | lead resistor R2 and switch SW2 | under the MIM, beside the channel | 632 |
 | channel: 20 Metal3 tracks and the state nodes' TopMetal2 straps | the left 40 um, under the MIM's buses | inside the boxes above |
-| free under the MIM for tune_bias's MOS (its line capacitors 2 x 10,000 um2 of gate), the trim (about 7,600 um2 of gate) and the inverters | under the MIM, right of the channel | about 63,000 |
+| free under the MIM, taken by tune_bias and the sign inverters (below) | under the MIM, right of the channel | about 63,000 |
 | the core's box (`logfilter_core.area_um2`) | | 148,540 |
 | the block's limit (row `area`) | | 150,000 |
 
@@ -117,10 +117,10 @@ core's box is the same after the lead's rework. Nothing but connecting metal lie
 TRANS region, and MIM, Metal5 and the top metals keep 4.9 um from every TRANS: the layout
 checker's invariant `trans` (DR-17) holds it, with a planted fault
 (`tests/faults/mim_near_trans.patch`, the MIM 1 um above the rows, caught as "Metal5 at
-3.33 um from TRANS"). The periphery's MOS fit under the MIM with about 20 % to spare, and its
-npn13G2 (tune_bias's four units) in the free ends of the first and fourth rows, so the
-block's box can stay the core's: the margin against 150,000 um2 is then about 1 %. Narrow
-dummy MIM units at the array's edge would win about 15,000 um2 and are the first reserve.
+3.33 um from TRANS"). tune_bias (with its line capacitors halved) and the sign inverters fit
+under and beside the MIM; out_trim does not and sits above the core (`Layout of the block`
+below). Narrow dummy MIM units at the array's edge would win about 15,000 um2 and are the
+first reserve.
 
 The core passes DRC with the kit's full deck, LVS with pins and sizes and pex (`rc`) in
 `signoff run signoff/logfilter.toml`, and the layout checker (`make check-layout`). Magic
@@ -132,8 +132,8 @@ self-heating model sends every operating point that holds one to gmin stepping: 
 
 The extracted core does not yet work as the schematic does. `benches/exttime.py` runs the ac
 and thd benches at tt 27 C on the schematic top cell with its core's subcircuit taken from
-the extraction (the top cell is not drawn, so signoff itself still simulates the schematic),
-on the layout of b35b2d5, which later commits leave as it is:
+the extraction, on the layout of b35b2d5 (before the block's top cell was drawn; the block's
+own figures are in `Figures` below):
 
 | bench | schematic | extracted core | CPU time, schematic / extracted |
 |---|---|---|---|
@@ -143,8 +143,9 @@ on the layout of b35b2d5, which later commits leave as it is:
 The wiring of the lead path slows it: between R2 and SW2's drains (q2) 4.7 ohm, between SW2's
 sources and C2's plates (p2) 3.1 ohm, and between R2 and the n2 port 6.0 ohm, against R2's
 12.9 ohm; with those three nets' resistance left out, the extracted core tunes to 50 MHz at
-20.6 uA with a mask of 0.30 dB. C1 and C3 each see 1.3 ohm in series. `doc/design_review.rst`
-(case 15) records the rework these ask for. The extraction gives no resistance to the wires
+20.6 uA with a mask of 0.30 dB. C1 and C3 each see 1.3 ohm in series. The lead's rework on
+wider Metal4 plates (commit a2c4305) took the three to 4.4, 4.1 and 3.2 ohm;
+`doc/design_review.rst` (cases 15 and 20) records it and what weighs more. The extraction gives no resistance to the wires
 of an npn13G2 (signoff's note), so the emitter paths inside the arrays, whose Metal4 buses run
 up to 290 um, are not in these figures; case 16 holds an estimate of them.
 
