@@ -495,7 +495,10 @@ The block's figures are not repeated here. The filter's are in the figures table
        moves their current by about a third against the sources'. On the extraction the vss
        network puts 3.2 to 22.7 ohm (median 12.3) between the reference XNI's source and the
        sinks' sources (its resistors alone, solved for each sink). C1 and C3 see their buses'
-       resistance in series. Next: the sinks' reference diode inside the sinks' arrays (its
+       resistance in series. Attempt: the via bars and Metal4 stub at each bias array's ring
+       run along the array's whole bottom side instead of its first 40 um; the top edge stayed
+       at 38.7 MHz and the resistances as they were, so the rings are not where the drop is,
+       and the change was left out. Next: the sinks' reference diode inside the sinks' arrays (its
        vbn taken where the sinks' sources are), source degeneration in the bias units, vss
        straps on TopMetal2, the MIM groups' buses strapped on TopMetal2.
      - The tune bench on the extraction and on its variants; ``logfilter:spec:edge_high`` in
