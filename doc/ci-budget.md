@@ -4,16 +4,16 @@
 To leave room for extraction and the LDO, the whole run is kept under about 100 CPU-minutes.
 Each issue that adds runs adds its row here.
 
-The last fresh-clone run was `.ci/run` on commit b3928e3 with an empty HOME and no other
-environment, on this machine kind with 8 cores and nothing else running. It took 1500 s of
-wall time for `make check` and 104 CPU-minutes in all (user and system time of the whole run),
-just over the budget of about 100. It holds the block's layout: its build, the layout checker
-on four more cells, the partial sign-off of the top cell (drc, lvs and pex) and two more layout
-faults. On 2 cores that is about 52 minutes of parallel work plus the noise study's two
-transients on one core, about 58 minutes against the 60 allowed, with nothing to spare. Earlier
-runs of one design differed by up to 40 % in CPU time (c103c4d 65, d2fe267 88 and e3cd1de 104
-CPU-minutes, with identical figures), so the count follows the machine as much as the work.
-The layout issues still to come must win time back before they add runs.
+The last fresh-clone run was `.ci/run` on commit 7242262 with an empty HOME and no other
+environment, on this machine kind with 8 cores and nothing else running. It took 1131 s of
+wall time for `make check` and 78 CPU-minutes in all (user and system time of the whole run).
+It holds the block's layout: its build, the layout checker on four more cells, the partial
+sign-off of the top cell (drc, lvs and pex) and two more layout faults. On 2 cores that is
+about 40 minutes of parallel work plus the noise study's two transients on one core, about 46
+minutes against the 60 allowed. A fresh-clone run of b3928e3, with other simulations of this
+session beside it, took 1500 s and 104 CPU-minutes; earlier runs of one design also differed by
+up to 40 % (c103c4d 65, d2fe267 88 and e3cd1de 104 CPU-minutes, with identical figures), so
+the count follows the machine's other load as much as the work.
 
 | step | runs | wall time on 8 cores | measured at |
 |---|---|---|---|
