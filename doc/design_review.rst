@@ -452,7 +452,7 @@ The block's figures are not repeated here. The filter's are in the figures table
        87.9 um: its return mirror keeps 16 um gates for the Vds difference of its diode and
        copy, a row of ten of them with its dummies, 168 um long. It does not fit under the MIM
        beside tune_bias's line capacitors, so it sits above the core, and the block is
-       442.8 x 425.4 um, 188,370 um2 against the 150,000 um2 of row ``area``.
+       442.8 x 425.4 um, 188,353 um2 against the 150,000 um2 of row ``area``.
      - high
      - Not fixed: out_trim redrawn as a strip the block's width and 44 um tall gives about
        169,000 um2; the MIM's dummy ring in narrow dummies (about 15,000 um2) and the line

@@ -19,22 +19,9 @@ foreach top::cell {tune_bias out_trim neg_mirror neg_mirror_k} {
 
 namespace eval top {
     variable space 0.5      ;# between Metal4 wires of different nets
-    variable band {242.0 331.5}
-    variable edge 442.79    ;# the core's right side
-    variable top 335.37     ;# the core's top side
+    variable band {242.0 331.5}     ;# free under the MIM, above the core's arrays
     # the inverters: instance, cell, input net, output net
     variable inverters {XN1 neg_mirror m12 n1 XN2 neg_mirror m23 n2 XN3 neg_mirror_k mk3 n3}
-}
-
-# The channel's tracks as the core draws them: net -> {x width}.
-proc top::tracks {} {
-    set x 0.0
-    set out [dict create]
-    foreach {net w} [core::nets] {
-        dict set out $net [list [expr {$x + $w / 2.0}] $w]
-        set x [expr {$x + $w + $core::gap}]
-    }
-    return $out
 }
 
 # Place a cell with the lower-left of its box at (x, y) as instance id; returns its pins in
@@ -97,8 +84,13 @@ proc top::draw {} {
     foreach cell {tune_bias out_trim neg_mirror neg_mirror_k} {
         if {![info exists ::cellinfo($cell)] || ![llength [lindex $::cellinfo($cell) 1]]} return
     }
+    # the core's channel tracks (net -> {x width}) and box, as its build left them
+    set tracks $::core::tracks
+    load logfilter_core -silent
+    select top cell
+    lassign [box values] - - edge top
+    select clear
     load logfilter -silent
-    set tracks [top::tracks]
     lassign $top::band yb1 yb2
 
     # the core at the origin, tune_bias in the core's frame
@@ -110,10 +102,10 @@ proc top::draw {} {
 
     # the sign inverters in a column at the band's right end, out_trim above the core
     set yi $yb1
-    set xcol $top::edge
+    set xcol $edge
     foreach {id cell in out} $top::inverters {
         lassign [lindex $::cellinfo($cell) 0] bx1 by1 bx2 by2
-        set xcol [expr {min($xcol, $top::edge - 3.0 - ($bx2 - $bx1))}]
+        set xcol [expr {min($xcol, $edge - 3.0 - ($bx2 - $bx1))}]
     }
     set inv {}
     foreach {id cell in out} $top::inverters {
@@ -122,9 +114,8 @@ proc top::draw {} {
         set yi [expr {$yi + $by2 - $by1 + 2.0}]
     }
     if {$yi - 2.0 > $yb2} {error "logfilter: the inverters reach y $yi, above the band"}
-    set wc 0.0
-    foreach {n w} [core::nets] {set wc [expr {$wc + $w + $core::gap}]}
-    set trim [top::place out_trim XT [expr {$wc + 2.0}] [expr {$top::top + 2.0}] {ns n3}]
+    set wc [tcl::mathfunc::max {*}[lmap {n t} $tracks {expr {[lindex $t 0] + [lindex $t 1] / 2.0}}]]
+    set trim [top::place out_trim XT [expr {$wc + $core::gap + 2.0}] [expr {$top + 2.0}] {ns n3}]
 
     # every pin: to its channel track, to a spine (the inverters' bias lines, two Metal3
     # spines left of the column), or to the block's left side (itune, trim0 to trim6)
@@ -151,7 +142,7 @@ proc top::draw {} {
                 # the track's Via3 array, the track run on above the core where out_trim needs it
                 lassign [dict get $tracks $net] xt wt
                 set xb [expr {$xt + $wt / 2.0}]
-                if {$y2 > $top::top} {tiles::rect m3 $x0 [expr {$top::top - 1.0}] $xb $y2}
+                if {$y2 > $top} {tiles::rect m3 $x0 [expr {$top - 1.0}] $xb $y2}
                 set t [list $x0 [lindex $yw 0] $xb [lindex $yw 1]]
                 route::vias via3 $t $t
             }

@@ -176,6 +176,8 @@ proc core::draw {d} {
 
     # the channel of Metal3 tracks
     set tracks [route::channel 0.0 0.0 $yc2 $nets $core::gap [lsearch -all -inline -not -regexp $ports {^n[13]$}]]
+    # kept for the block's top cell, which wires the periphery to these tracks
+    set ::core::tracks $tracks
 
     # MIM array: its buses join the channel near their lower ends, nearest the npn13G2 rows
     set mim_pins [route::place core_mim $mim 0.0 $ym]
@@ -233,7 +235,7 @@ proc core::lead {tracks mos mim_pins x y pa} {
     set src [lsearch -inline -index 0 $swp p2]
     set ring [lsearch -inline -index 0 [lsearch -all -inline -index 1 $swp m1] vss]
     lassign $drain - - dx1 dy1 dx2 dy2
-    lassign $src - - px1 py1 px2 py2
+    lassign $src - - - py1 - py2
     set yd [expr {($dy1 + $dy2) / 2.0}]
     set ys [expr {($py1 + $py2) / 2.0}]
     # R2: a head's Metal1 pad is centred 0.3475 um beyond the body's end, the signal segment

@@ -265,7 +265,7 @@ block's left side (itune and trim0 to trim6, labelled there). The heights are gi
 order of the pins' tops, each the lowest free one in its pin. vdd, vss, iin, iout and vref are
 labelled at the channel's bottom end.
 
-The block is 442.8 x 425.4 um, 188,370 um2 (signoff's `logfilter.area_um2`), against the
+The block is 442.8 x 425.4 um, 188,353 um2 (signoff's `logfilter.area_um2`), against the
 150,000 um2 of row `area`: out_trim does not fit under the MIM (design review, case 18). Its
 extraction holds 1,305 devices (229 npn13G2, 764 lv and 10 hv MOS, 220 cap_cmim, 82 rppd),
 9,663 resistors and 5,349 capacitors (`signoff extract signoff/logfilter.toml logfilter`).
@@ -283,7 +283,10 @@ judges them there, because every row on the block's extraction would take about 
 CPU-minutes (design review, case 19). Worst is over tt, ss, ff, sf and fs at -40, 27 and 85 C,
 and the mask also over 40 mismatch samples at tt at each temperature. The extracted column is
 `signoff sim signoff/logfilter.toml BENCH -D top=build/gds/logfilter.gds --corner tt --at
-temp=27 --samples 0` for every bench at commit 6b6e208, the only corner run on the extraction.
+temp=27 --samples 0` for every bench at commit 6b6e208, the only corner run on the extraction;
+later commits moved the lead 0.5 um down and the periphery 0.03 um, with the same wiring, and
+were not simulated on the extraction again. The schematic figures are the same in the CI run
+of the last commit.
 There the 50 and 100 MHz searches ran out at the range's top (60 uA, edge 39.1 MHz), so the
 rows at those edges were measured at a filter that does not reach them (marked held); case 20
 of the design review traces the sag to the wiring's resistance, most of it the supplies'.
@@ -304,13 +307,15 @@ the ones before it.
 | dr_25 | at least 45 dB | 42.1 | 41.4 | ff -40 C (15 of 15 short) | 42.2 | missed (the same) |
 | dr_100 | at least 45 dB | 44.2 | 42.7 | ff -40 C (12 of 15 short) | 46.1 (held) | missed (the same) |
 | idd | at most 3 mA | 1.83 | 2.47 | ss 85 C, trim code 127 | 6.03 (held) | missed on the extraction |
-| area | at most 150000 um2 | | | | 188,370 | missed (case 18) |
+| area | at most 150000 um2 | | | | 188,353 (the layout itself) | missed (case 18) |
 | vce_tune, vce_ac, vce_ac25, vce_ac100, vce_thd, vce_thd25, vce_thd100, vce_noise, vce_noise25, vce_noise100, vce_supply | at most 1.5 V | 1.12 to 1.14 | 1.15 | sf 85 C | 1.12 to 1.13 | met on both |
 | vce_startup | at most 1.5 V | 1.391 | 1.412 | ss 85 C | 1.389 | met on both |
 | vebr_startup | at most 1.0 V | 0.26 | 0.28 | ss 27 C | 0.24 | met on both |
 | model_edge | at most 2 % | no model | | | | open |
 | im3_46mhz (project) | at most -40 dB | -38.8 | -35.2 | ff 85 C (12 of 15 over) | -49.3 (held) | missed |
 | vce_startup_rail (project) | at most 1.5 V | | 1.472 | ss 85 C, 1.575 V | 1.444 | met on both |
+| mask_rail (stretch) | at most 0.5 dB | 0.00 and 0.04 (1.425 and 1.575 V) | 0.11 | ff -40 C, 1.575 V | 1.65 at 1.425 V, 0.07 at 1.575 V (held) | met on the schematic |
+| vce_rail (stretch) | at most 1.5 V | 1.193 (1.575 V) | 1.197 | ff 85 C, 1.575 V | 1.195 | met on both |
 
 Since the last schematic pass (run c103c4d) the line capacitors were halved and the trim and
 the inverters redrawn for the layout; at the schematic's worst points edge_high moved from
