@@ -78,7 +78,8 @@ The block's figures are not repeated here. The filter's are in the figures table
        on the bench, 1.545 V from the LDO).
      - high
      - A keep-alive from the rail (an rppd into the tuning input,
-       ``logfilter/cells/tune_bias.spice``) biases every node whatever itune does.
+       ``logfilter/cells/tune_bias.spice``) biases every node whatever itune does once the
+       rail is up; while it rises, itune is held at zero (case 24).
      - The startup bench (rows ``vce_startup`` and ``vce_startup_rail``). The keep-alive
        into itune biases the nodes but does not charge the state capacitors within the 1 us
        ramp, so a second branch of it now makes the line vcl of a start-up clamp: npn13G2
@@ -538,6 +539,12 @@ The block's figures are not repeated here. The filter's are in the figures table
        ``test_search_holds_at_an_early_run_when_the_later_ones_drift_away``
        (``logfilter/benches/tests/test_run.py``); run 4534004 (two samples held, masks 0.36
        and 0.31 dB).
+   * - case 24
+     - The THD rows hold for ideal sources at vref and iin, the start-up rows for itune held
+       at zero while the rail rises; the ports table said neither.
+     - medium
+     - The ports table says so.
+     - Runs of b39fac0 named there.
 
 The library's arrays keep every group's collector, base and emitter on nets of their own
 (``tiles/lib/hbt.tcl``). The filter's arrays, whose injectors share vdd, are what case 5

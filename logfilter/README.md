@@ -20,10 +20,10 @@ references, the tuning input and the noise and supply variants, variant by varia
 | port | what |
 |---|---|
 | vdd, vss | 1.5 V rail |
-| itune | tuning current in, I_t / 10 (design.toml: tuning.input_ratio); about 0.3 uA of keep-alive from the rail adds to it (DR-6) |
-| iin | signal current in, at the compressor; its DC bias I_ref = I_t / 2 is internal |
+| itune | tuning current in, I_t / 10 (design.toml: tuning.input_ratio); about 0.3 uA of keep-alive from the rail adds to it (DR-6). Hold itune at zero until vdd is up where the rail may exceed 1.5 V: with itune flowing while the rail rises, an npn13G2 on vdd sees nearly the whole rail, which fails the 1.5 V limit on 1.545 V (at ss 85 C, 1.538 V on the schematic and 1.542 V on the extraction, with itune at 60 uA from the start and the rail up in 10 ns; runs of b39fac0) |
+| iin | signal current in, at the compressor; its DC bias I_ref = I_t / 2 is internal. The THD figures are for an ideal current source. Capacitance at iin costs THD: 0.5 pF to vss fails thd at ff 85 C with the edge at 50 MHz (-39.48 dB against -40.88 dB without; run of b39fac0) |
 | iout | open collector: signal plus DC (about 1.05 I_ref), its voltage from the load (benches: vdd) |
-| vref | the compressor's and expander's emitter node, fed in at 0.40 V (design.toml: tuning.vref_v); it sinks about 2.3 I_ref |
+| vref | the compressor's and expander's emitter node, fed in at 0.40 V (design.toml: tuning.vref_v); it sinks about 2.3 I_ref. The THD figures are for an ideal 0.40 V source. vref carries the compressor's and the expander's signal currents, so feed it from a source well under 5 ohm up to several times the edge: with 5 ohm in series, thd_100 fails at ss 85 C (-39.50 dB; 2 ohm: -41.23 dB; none: -41.59 dB; runs of b39fac0) |
 | trim0 to trim6 | the output trim's code, trim6 the most significant bit, each 0 or vdd; one die holds one code |
 
 The output expander sits on a level shift of its own (QSE, 8 units on the last state node),
@@ -283,10 +283,11 @@ judges them there, because every row on the block's extraction would take about 
 CPU-minutes (design review, case 19). Worst is over tt, ss, ff, sf and fs at -40, 27 and 85 C,
 and the mask also over 40 mismatch samples at tt at each temperature. The extracted column is
 `signoff sim signoff/logfilter.toml BENCH -D top=build/gds/logfilter.gds --corner tt --at
-temp=27 --samples 0` for every bench at commit 6b6e208, the only corner run on the extraction;
-later commits moved the lead 0.5 um down and the periphery 0.03 um, with the same wiring, and
-were not simulated on the extraction again. The schematic figures are the same in the CI run
-of the last commit.
+temp=27 --samples 0` for every bench at commit 6b6e208, the only corner run on the extraction
+for every row; later commits moved the lead 0.5 um down and the periphery 0.03 um, with the
+same wiring, and only thd25 was simulated on their extraction (b39fac0, at tt 27 C with the
+same figure as before, and at ff 85 C: row thd_25). The schematic figures are the same in the
+CI run of the last commit.
 There the 50 and 100 MHz searches ran out at the range's top (60 uA, edge 39.1 MHz), so the
 rows at those edges were measured at a filter that does not reach them (marked held); case 20
 of the design review traces the sag to the wiring's resistance, most of it the supplies'.
@@ -301,7 +302,7 @@ the ones before it.
 | mask_25 | at most 0.5 dB | 0.07 | 0.25 | ff 85 C | 1.16 | missed on the extraction |
 | mask_100 | at most 0.5 dB | 0.11 | 0.37 | sf 85 C | 0.07 (held) | met on the schematic |
 | thd | at most -40 dB | -42.7 | -40.9 | ff 85 C | -36.6 (held) | missed on the extraction |
-| thd_25 | at most -40 dB | -40.8 | -40.1 | ff 85 C | -43.0 | met on both |
+| thd_25 | at most -40 dB | -40.8 | -40.1 | ff 85 C | -43.0 | met on the schematic, 0.09 dB inside at ff 85 C; on the extraction run at tt 27 C and ff 85 C only (-41.5 dB at ff 85 C, run b39fac0) |
 | thd_100 | at most -40 dB | -43.5 | -41.6 | ss 85 C | -38.8 (held) | missed on the extraction |
 | dr | at least 45 dB | 43.0 | 41.8 | ff -40 C (15 of 15 short) | 47.0 (held) | missed (out of reach within the supply, `study/core.md`) |
 | dr_25 | at least 45 dB | 42.1 | 41.4 | ff -40 C (15 of 15 short) | 42.2 | missed (the same) |
@@ -309,11 +310,11 @@ the ones before it.
 | idd | at most 3 mA | 1.83 | 2.47 | ss 85 C, trim code 127 | 6.03 (held) | missed on the extraction |
 | area | at most 150000 um2 | | | | 188,353 (the layout itself) | missed (case 18) |
 | vce_tune, vce_ac, vce_ac25, vce_ac100, vce_thd, vce_thd25, vce_thd100, vce_noise, vce_noise25, vce_noise100, vce_supply | at most 1.5 V | 1.12 to 1.14 | 1.15 | sf 85 C | 1.12 to 1.13 | met on both |
-| vce_startup | at most 1.5 V | 1.391 | 1.412 | ss 85 C | 1.389 | met on both |
+| vce_startup | at most 1.5 V | 1.391 | 1.412 | ss 85 C | 1.389 | met on both, with itune held at zero until the rail is up |
 | vebr_startup | at most 1.0 V | 0.26 | 0.28 | ss 27 C | 0.24 | met on both |
 | model_edge | at most 2 % | no model | | | | open |
 | im3_46mhz (project) | at most -40 dB | -38.8 | -35.2 | ff 85 C (12 of 15 over) | -49.3 (held) | missed |
-| vce_startup_rail (project) | at most 1.5 V | | 1.472 | ss 85 C, 1.575 V | 1.444 | met on both |
+| vce_startup_rail (project) | at most 1.5 V | | 1.472 | ss 85 C, 1.575 V | 1.444 | met on both, with itune held at zero until the rail is up |
 | mask_rail (stretch) | at most 0.5 dB | 0.00 and 0.04 (1.425 and 1.575 V) | 0.11 | ff -40 C, 1.575 V | 1.65 at 1.425 V, 0.07 at 1.575 V (held) | met on the schematic |
 | vce_rail (stretch) | at most 1.5 V | 1.193 (1.575 V) | 1.197 | ff 85 C, 1.575 V | 1.195 | met on both |
 
@@ -370,3 +371,5 @@ Rules that the second review (`doc/design_review.rst`) adds to the design:
 - **Start-up on the highest rail (case 4).** The startup bench runs on the 1.5 V bench rail
   and on 1.575 V (row `vce_startup_rail`), against the same 1.5 V limit, so a dead or weak
   keep-alive fails; a planted fault removes the keep-alive and must fail that row.
+  Both rows hold itune at zero while the rail rises, as a user must where the rail may exceed
+  1.5 V (ports table, itune).
