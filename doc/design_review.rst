@@ -544,7 +544,7 @@ The block's figures are not repeated here. The filter's are in the figures table
        at zero while the rail rises; the ports table said neither.
      - medium
      - The ports table says so.
-     - Runs of b39fac0 named there.
+     - signoff sim at b39fac0, sources changed.
 
 The library's arrays keep every group's collector, base and emitter on nets of their own
 (``tiles/lib/hbt.tcl``). The filter's arrays, whose injectors share vdd, are what case 5

@@ -20,10 +20,10 @@ references, the tuning input and the noise and supply variants, variant by varia
 | port | what |
 |---|---|
 | vdd, vss | 1.5 V rail |
-| itune | tuning current in, I_t / 10 (design.toml: tuning.input_ratio); about 0.3 uA of keep-alive from the rail adds to it (DR-6). Hold itune at zero until vdd is up where the rail may exceed 1.5 V: with itune flowing while the rail rises, an npn13G2 on vdd sees nearly the whole rail, which fails the 1.5 V limit on 1.545 V (at ss 85 C, 1.538 V on the schematic and 1.542 V on the extraction, with itune at 60 uA from the start and the rail up in 10 ns; runs of b39fac0) |
-| iin | signal current in, at the compressor; its DC bias I_ref = I_t / 2 is internal. The THD figures are for an ideal current source. Capacitance at iin costs THD: 0.5 pF to vss fails thd at ff 85 C with the edge at 50 MHz (-39.48 dB against -40.88 dB without; run of b39fac0) |
+| itune | tuning current in, I_t / 10 (design.toml: tuning.input_ratio); about 0.3 uA of keep-alive from the rail adds to it (DR-6). Hold itune at zero until vdd is up where the rail may exceed 1.5 V: with itune flowing while the rail rises, an npn13G2 on vdd sees nearly the whole rail, which fails the 1.5 V limit on 1.545 V (at ss 85 C, 1.538 V on the schematic and 1.542 V on the extraction, with itune at 60 uA from the start and the rail up in 10 ns; signoff sim at b39fac0, the startup bench's sources changed so) |
+| iin | signal current in, at the compressor; its DC bias I_ref = I_t / 2 is internal. The THD figures are for an ideal current source. Capacitance at iin costs THD: 0.5 pF to vss fails thd at ff 85 C with the edge at 50 MHz (-39.48 dB against -40.88 dB without; signoff sim at b39fac0, the capacitor added to the thd bench) |
 | iout | open collector: signal plus DC (about 1.05 I_ref), its voltage from the load (benches: vdd) |
-| vref | the compressor's and expander's emitter node, fed in at 0.40 V (design.toml: tuning.vref_v); it sinks about 2.3 I_ref. The THD figures are for an ideal 0.40 V source. vref carries the compressor's and the expander's signal currents, so feed it from a source well under 5 ohm up to several times the edge: with 5 ohm in series, thd_100 fails at ss 85 C (-39.50 dB; 2 ohm: -41.23 dB; none: -41.59 dB; runs of b39fac0) |
+| vref | the compressor's and expander's emitter node, fed in at 0.40 V (design.toml: tuning.vref_v); it sinks about 2.3 I_ref. The THD figures are for an ideal 0.40 V source. vref carries the compressor's and the expander's signal currents, so feed it from a source well under 5 ohm up to several times the edge: with 5 ohm in series, thd_100 fails at ss 85 C (-39.50 dB; 2 ohm: -41.23 dB; none: -41.59 dB; signoff sim at b39fac0, the resistor added to the thd100 bench) |
 | trim0 to trim6 | the output trim's code, trim6 the most significant bit, each 0 or vdd; one die holds one code |
 
 The output expander sits on a level shift of its own (QSE, 8 units on the last state node),
