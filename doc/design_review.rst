@@ -539,12 +539,30 @@ The block's figures are not repeated here. The filter's are in the figures table
        ``test_search_holds_at_an_early_run_when_the_later_ones_drift_away``
        (``logfilter/benches/tests/test_run.py``); run 4534004 (two samples held, masks 0.36
        and 0.31 dB).
+
    * - case 24
      - The THD rows hold for ideal sources at vref and iin, the start-up rows for itune held
        at zero while the rail rises; the ports table said neither.
      - medium
      - The ports table says so.
      - signoff sim at b39fac0, sources changed.
+
+   * - case 25
+     - Issue 36, on a clean checkout of 9e8bc07: ``logfilter:drc:logfilter/M4.e`` and
+       ``logfilter:drc:logfilter_core/M4.e``, one place at (62.045, 117.215). In the lead,
+       the rings' vss line and the switch's gate line, both Metal4 0.5 um wide and side by
+       side from x = 29.4 to 94.69 um, were 0.22 um apart against 0.24 um (M4.e). The
+       kit's KLayout deck and signoff's drc both passed the layout.
+     - high
+     - The vss line sits M4.e from the gate line, and the lead's own guard keeps the
+       lead's Metal4 heights M4.e apart, where it took M4.b before
+       (``core::lead`` in ``logfilter/cells/logfilter_core.tcl``). Fixed.
+     - The guard stops the build where two of the lead's Metal4 heights come closer. No
+       committed test measures M4.e. A probe of M1.e and M2.e to M5.e, not committed, found
+       this place and no other in the 33 cells built at 9e8bc07, and no place in the two
+       cells rebuilt with the fix; the kit's deck passes both of them. After the fix,
+       signoff's drc, lvs and pex of the block pass, and thd25 on its extraction at tt 27 C
+       gives -42.96 dB, as before.
 
 The library's arrays keep every group's collector, base and emitter on nets of their own
 (``tiles/lib/hbt.tcl``). The filter's arrays, whose injectors share vdd, are what case 5

@@ -279,8 +279,9 @@ proc core::lead {tracks mos mim_pins x y pa} {
     set rring [lsearch -inline -index 0 [lsearch -all -inline -index 1 $rp m1] vss]
     lassign $rring - - rqx1 rqy1 rqx2 rqy2
     lassign $ring - - qx1 qy1 qx2 qy2
-    # 0.21 um from the gate line (M4.b), the cuts inside both rings' left sides
-    set yv [expr {$gy2 + 0.47}]
+    # 0.24 um from the gate line (M4.e: both lines 0.5 um wide, side by side over more than
+    # 1 um), the cuts inside both rings' left sides
+    set yv [expr {$gy2 + $rules::Mn_e + 0.25}]
     if {$yv > $rqy2 - 0.2 || $yv > $qy2 - 0.2} {error "logfilter_core: the vss line at $yv misses a ring's side"}
     route::cut [expr {$rqx1 + 0.25}] $yv
     route::cut [expr {($qx1 + $qx2) / 2.0}] $yv
@@ -289,11 +290,12 @@ proc core::lead {tracks mos mim_pins x y pa} {
         [list $x [expr {$r2y + $ry1}] [expr {$x + $rx2 - $rx1}] [expr {$r2y + $ry2}]]]
     set used [list [list $pa $pb] [list $nb [expr {$yd + 0.25}]] [list $gy1 $gy2] \
         [list [expr {$yv - 0.25}] [expr {$yv + 0.25}]]]
-    # the Metal4 heights left of R2, where every piece runs to the channel, may not touch
+    # the Metal4 heights left of R2, where every piece runs to the channel, keep 0.24 um
+    # apart: each is wider than 0.39 um and runs beside the next for more than 1 um (M4.e)
     set sorted [lsort -real -index 0 [list [list $pa $pb] [list $nb [expr {$yn + 0.5}]] [list $gy1 $gy2] \
         [list [expr {$yv - 0.25}] [expr {$yv + 0.25}]]]]
     for {set i 1} {$i < [llength $sorted]} {incr i} {
-        if {[lindex $sorted $i 0] < [lindex $sorted [expr {$i - 1}] 1] + 0.21} {
+        if {[lindex $sorted $i 0] < [lindex $sorted [expr {$i - 1}] 1] + $rules::Mn_e - 1e-9} {
             error "logfilter_core: the lead's Metal4 at [lindex $sorted $i] meets [lindex $sorted [expr {$i - 1}]]"
         }
     }

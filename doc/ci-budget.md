@@ -88,7 +88,7 @@ and a second signoff run, `signoff run signoff/logfilter.toml -D top=build/gds/l
 --only drc,lvs,pex`: drc 41 s, lvs 14 s and pex 136 s on 8 cores (signoff's own count), about
 6 CPU-minutes. The rows stay on the schematic in CI.
 
-The block's extracted netlist holds 1,305 devices, 9,663 resistors and 5,349 capacitors. One
+The block's extracted netlist holds 1,305 devices, 9,676 resistors and 5,349 capacitors. One
 ac step (an operating point and the sweep) takes about 30 s of one core at tt 27 C, against
 about 1.5 s on the schematic, so every row on it would cost about 1,400 CPU-minutes, fourteen
 times the budget of the whole of CI. Most of that is the supplies' resistor meshes: the tune

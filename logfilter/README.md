@@ -268,7 +268,7 @@ labelled at the channel's bottom end.
 The block is 442.8 x 425.4 um, 188,353 um2 (signoff's `logfilter.area_um2`), against the
 150,000 um2 of row `area`: out_trim does not fit under the MIM (design review, case 18). Its
 extraction holds 1,305 devices (229 npn13G2, 764 lv and 10 hv MOS, 220 cap_cmim, 82 rppd),
-9,663 resistors and 5,349 capacitors (`signoff extract signoff/logfilter.toml logfilter`).
+9,676 resistors and 5,349 capacitors (`signoff extract signoff/logfilter.toml logfilter`).
 The block passes drc, lvs and pex in `signoff run signoff/logfilter.toml -D
 top=build/gds/logfilter.gds --only drc,lvs,pex`, which CI runs. The layout checker runs on
 each of its cells; on the top cell itself it would take the arrays two levels down as one
@@ -284,10 +284,11 @@ CPU-minutes (design review, case 19). Worst is over tt, ss, ff, sf and fs at -40
 and the mask also over 40 mismatch samples at tt at each temperature. The extracted column is
 `signoff sim signoff/logfilter.toml BENCH -D top=build/gds/logfilter.gds --corner tt --at
 temp=27 --samples 0` for every bench at commit 6b6e208, the only corner run on the extraction
-for every row; later commits moved the lead 0.5 um down and the periphery 0.03 um, with the
-same wiring, and only thd25 was simulated on their extraction (b39fac0, at tt 27 C with the
-same figure as before, and at ff 85 C: row thd_25). The schematic figures are the same in the
-CI run of the last commit.
+for every row; later commits moved the lead 0.5 um down, the periphery 0.03 um and the lead's
+vss line 0.02 um up (design review, case 25), with the same wiring, and only thd25 was
+simulated on their extraction (b39fac0, at tt 27 C with the same figure as before, and at ff 85
+C: row thd_25; again at tt 27 C after case 25's move, the same -42.96 dB). The schematic
+figures are the same in the CI run of the last commit.
 There the 50 and 100 MHz searches ran out at the range's top (60 uA, edge 39.1 MHz), so the
 rows at those edges were measured at a filter that does not reach them (marked held); case 20
 of the design review traces the sag to the wiring's resistance, most of it the supplies'.
