@@ -555,7 +555,8 @@ The block's figures are not repeated here. The filter's are in the figures table
        kit's KLayout deck and signoff's drc both passed the layout.
      - high
      - The vss line sits M4.e from the gate line, and the lead's own guard keeps the
-       lead's Metal4 heights M4.e apart, where it took M4.b before
+       lead's Metal4 heights M4.e apart, where it took M4.b before; it also holds the gate
+       line M4.e above q2's piece over SW2 (0.40 um now), which it did not check before
        (``core::lead`` in ``logfilter/cells/logfilter_core.tcl``). Fixed.
      - The guard stops the build where two of the lead's Metal4 heights come closer. No
        committed test measures M4.e. A probe of M1.e and M2.e to M5.e, not committed, found

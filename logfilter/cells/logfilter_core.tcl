@@ -299,6 +299,10 @@ proc core::lead {tracks mos mim_pins x y pa} {
             error "logfilter_core: the lead's Metal4 at [lindex $sorted $i] meets [lindex $sorted [expr {$i - 1}]]"
         }
     }
+    # right of R2 the gate line runs over q2's piece above SW2, which ends at yd + 0.25
+    if {$gy1 < $yd + 0.25 + $rules::Mn_e - 1e-9} {
+        error "logfilter_core: the gate line at $gy1 meets q2's Metal4, which ends at [expr {$yd + 0.25}]"
+    }
     return [list $boxes $used]
 }
 

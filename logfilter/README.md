@@ -286,8 +286,8 @@ and the mask also over 40 mismatch samples at tt at each temperature. The extrac
 temp=27 --samples 0` for every bench at commit 6b6e208, the only corner run on the extraction
 for every row; later commits moved the lead 0.5 um down, the periphery 0.03 um and the lead's
 vss line 0.02 um up (design review, case 25), with the same wiring, and only thd25 was
-simulated on their extraction (b39fac0, at tt 27 C with the same figure as before, and at ff 85
-C: row thd_25; again at tt 27 C after case 25's move, the same -42.96 dB). The schematic
+simulated on their extraction (b39fac0, at tt 27 C with the same figure as before, and at
+ff 85 C: row thd_25; again at tt 27 C after case 25's move, the same -42.96 dB). The schematic
 figures are the same in the CI run of the last commit.
 There the 50 and 100 MHz searches ran out at the range's top (60 uA, edge 39.1 MHz), so the
 rows at those edges were measured at a filter that does not reach them (marked held); case 20
